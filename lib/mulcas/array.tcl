@@ -1,0 +1,85 @@
+# Resistor array plan
+
+namespace eval ::mulcas::array {}
+
+# Units and their connections, shared by the netlist and the layout
+proc ::mulcas::array::plan {sizes} {
+    set rows [dict get $sizes rows]
+    set per_row [dict get $sizes per_row]
+    if {$rows < 1 || $per_row < 1} {
+        return -code error -errorcode {MULCAS ARRAY} "an array needs at least one row and one RD unit per row"
+    }
+    if {[dict get $sizes rs_units] != $rows || [dict get $sizes rd_units] != $rows * $per_row} {
+        return -code error -errorcode {MULCAS ARRAY} "unit counts do not fill the rows"
+    }
+
+    # Columns: dummy, RD left of RS, RS, RD right of RS, dummy
+    set left [expr {$per_row / 2}]
+    set columns [expr {$per_row + 3}]
+    set rs_column [expr {$left + 1}]
+    set rd_columns {}
+    for {set column 1} {$column < $columns - 1} {incr column} {
+        if {$column != $rs_column} {
+            lappend rd_columns $column
+        }
+    }
+
+    set units {}
+    set links {}
+    set net OUT
+    set count 0
+    set total [expr {$rows * $per_row}]
+
+    for {set row 0} {$row < $rows} {incr row} {
+        # Dummies at both row ends, tied to VSS
+        foreach column [list 0 [expr {$columns - 1}]] {
+            lappend units [dict create row $row column $column role dummy \
+                name "XRDUM[expr {2 * $row + ($column > 0)}]" bottom VSS top VSS]
+        }
+
+        # RS climbs the middle column, one unit per row
+        set below [expr {$row == 0 ? "S" : "RS$row"}]
+        set above [expr {$row == $rows - 1 ? "VSS" : "RS[expr {$row + 1}]"}]
+        lappend units [dict create row $row column $rs_column role rs \
+            name "XRS[expr {$row + 1}]" bottom $below top $above]
+        if {$row > 0} {
+            lappend links [dict create kind stack net $below row [expr {$row - 1}] column $rs_column]
+        }
+
+        # RD runs as a serpentine, left to right on even rows
+        set order $rd_columns
+        if {$row % 2 == 1} {
+            set order [lreverse $rd_columns]
+        }
+        set enter bottom
+        set previous ""
+        foreach column $order {
+            incr count
+            set leave [expr {$enter eq "bottom" ? "top" : "bottom"}]
+            set next [expr {$count == $total ? "VDD" : "RD$count"}]
+            lappend units [dict create row $row column $column role rd \
+                name "XRD$count" $enter $net $leave $next]
+            if {$previous ne ""} {
+                set skip [expr {abs($column - $previous) > 1}]
+                lappend links [dict create kind jumper net $net row $row side $enter \
+                    from $previous to $column layer [expr {$skip ? "metal2" : "metal1"}]]
+            } elseif {$row > 0} {
+                if {$arrival eq "top"} {
+                    lappend links [dict create kind stack net $net row [expr {$row - 1}] column $column]
+                } else {
+                    lappend links [dict create kind riser net $net row [expr {$row - 1}] column $column]
+                }
+            }
+            set net $next
+            set previous $column
+            set enter $leave
+            set arrival $leave
+        }
+    }
+    set first [lindex $rd_columns 0]
+    set last_row [expr {$rows - 1}]
+    set last_column [expr {$last_row % 2 == 0 ? [lindex $rd_columns end] : [lindex $rd_columns 0]}]
+    return [dict create columns $columns rows $rows rs_column $rs_column units $units links $links \
+        ends [dict create OUT [list 0 $first bottom] S [list 0 $rs_column bottom] \
+                          VDD [list $last_row $last_column $arrival] VSS [list $last_row $rs_column top]]]
+}

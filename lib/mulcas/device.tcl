@@ -1,0 +1,256 @@
+# Device characterisation
+
+namespace eval ::mulcas::device {
+    # Gate lengths that sizing may choose for M1, in um
+    variable lengths {1.0 1.5 2.0 2.5 3.0 3.5 4.0}
+    variable reference_width 20.0
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+}
+
+# Thermal voltage at a temperature in C
+proc ::mulcas::device::thermal_voltage {temperature} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($temperature + 273.15) / $charge}]
+}
+
+# Characterisation deck of one corner and temperature
+proc ::mulcas::device::deck {point spec} {
+    variable lengths
+    variable reference_width
+    set vdd [dict get $spec vdd]
+    set lines [list "* nfet_g5v0d10v5 and pixel follower at [dict get $point point]"]
+    lappend lines [::mulcas::ngspice::header $point [dict get $point temp]]
+
+    # Input device, bulk on source, one per candidate length
+    lappend lines "Vg g 0 0"
+    set index 0
+    foreach length $lengths {
+        incr index
+        lappend lines "Vd$index d$index 0 [expr {$vdd / 2.0}]"
+        lappend lines "XM$index d$index g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=$reference_width l=$length"
+    }
+
+    # Pixel follower, bulk on VSS, sunk by the column bias
+    set width [expr {[dict get $spec sf_width] * 1e6}]
+    set length [expr {[dict get $spec sf_length] * 1e6}]
+    lappend lines "Vp vp 0 $vdd"
+    lappend lines "Vsg sg 0 0"
+    lappend lines "XMsf vp sg ss 0 sky130_fd_pr__nfet_g5v0d10v5 w=$width l=$length"
+    lappend lines "Isf ss 0 [dict get $spec sf_current]"
+
+    set currents {}
+    for {set k 1} {$k <= $index} {incr k} {
+        lappend currents "i(Vd$k)"
+    }
+    lappend lines ".control"
+    lappend lines "set wr_singlescale"
+    lappend lines "dc Vg 0 [format %.3f [expr {min(2.5, $vdd)}]] 0.005"
+    lappend lines "wrdata input.txt [join $currents]"
+    lappend lines "dc Vsg 0.5 $vdd 0.01"
+    lappend lines "wrdata follower.txt v(ss)"
+    lappend lines "echo MULCAS_END"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# Fit n, I_spec per square and the threshold to one current curve
+proc ::mulcas::device::fit {gates currents ratio temperature} {
+    set thermal [thermal_voltage $temperature]
+    set count [llength $gates]
+    if {$count < 5 || $count != [llength $currents]} {
+        return -code error -errorcode {MULCAS DEVICE} "too few points to fit"
+    }
+
+    # Slope of ln I, from central differences
+    set slopes {}
+    for {set k 1} {$k < $count - 1} {incr k} {
+        set low [lindex $currents [expr {$k - 1}]]
+        set high [lindex $currents [expr {$k + 1}]]
+        if {$low <= 0 || $high <= 0} {
+            lappend slopes 0.0
+            continue
+        }
+        set step [expr {[lindex $gates [expr {$k + 1}]] - [lindex $gates [expr {$k - 1}]]}]
+        lappend slopes [expr {(log($high) - log($low)) / $step}]
+    }
+    set slopes [linsert $slopes 0 0.0]
+    lappend slopes 0.0
+
+    # Slope factor from the steepest weak-inversion slope
+    set floor [expr {1e-9 * $ratio}]
+    set best 0.0
+    set peak -1
+    for {set k 1} {$k < $count - 1} {incr k} {
+        if {[lindex $currents $k] > $floor && [lindex $slopes $k] > $best} {
+            set best [lindex $slopes $k]
+            set peak $k
+        }
+    }
+    if {$peak < 0} {
+        return -code error -errorcode {MULCAS DEVICE} "no weak-inversion region above [format %.2g $floor] A"
+    }
+    set n [expr {1.0 / ($thermal * $best)}]
+
+    # Specific current where gm n UT / I falls to one half (IC = 2)
+    set half ""
+    for {set k $peak} {$k < $count - 2} {incr k} {
+        set here [expr {[lindex $slopes $k] * $n * $thermal}]
+        set next [expr {[lindex $slopes [expr {$k + 1}]] * $n * $thermal}]
+        if {$here >= 0.5 && $next < 0.5} {
+            set part [expr {($here - 0.5) / ($here - $next)}]
+            set low [lindex $currents $k]
+            set high [lindex $currents [expr {$k + 1}]]
+            set half [expr {exp(log($low) + $part * (log($high) - log($low)))}]
+            break
+        }
+    }
+    if {$half eq ""} {
+        return -code error -errorcode {MULCAS DEVICE} "the sweep does not reach moderate inversion"
+    }
+    set ispec [expr {$half / (2.0 * $ratio)}]
+
+    # Threshold where the pinch-off voltage meets the source, 2q + ln q = 0
+    set target [expr {[threshold_inversion] * $ispec * $ratio}]
+    set threshold ""
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set low [lindex $currents $k]
+        set high [lindex $currents [expr {$k + 1}]]
+        if {$low > 0 && $low <= $target && $high > $target} {
+            set part [expr {(log($target) - log($low)) / (log($high) - log($low))}]
+            set threshold [expr {[lindex $gates $k] + $part * ([lindex $gates [expr {$k + 1}]] - [lindex $gates $k])}]
+            break
+        }
+    }
+    if {$threshold eq ""} {
+        return -code error -errorcode {MULCAS DEVICE} "no threshold crossing in the sweep"
+    }
+    return [dict create n $n ispec $ispec vt0 $threshold]
+}
+
+# Characterise every corner and temperature, and keep the results
+proc ::mulcas::device::characterise {spec points folder} {
+    variable lengths
+    variable reference_width
+    set jobs {}
+    foreach point $points {
+        set name [dict get $point point]
+        lappend jobs $name [file join $folder characterise $name] [deck $point $spec]
+    }
+    puts "characterise: [llength $points] points, [::mulcas::ngspice::cores] at once"
+    ::mulcas::ngspice::run $jobs characterise
+
+    set result [dict create]
+    foreach point $points {
+        set name [dict get $point point]
+        set run [file join $folder characterise $name]
+        set temperature [dict get $point temp]
+
+        # Fit the input device at each length
+        set rows [::mulcas::ngspice::table [file join $run input.txt]]
+        set gates {}
+        foreach row $rows {
+            lappend gates [lindex $row 0]
+        }
+        set fits [dict create]
+        set index 0
+        foreach length $lengths {
+            set currents {}
+            foreach row $rows {
+                # Drain current flows into the device, out of the source Vd
+                lappend currents [expr {-[lindex $row [expr {$index + 1}]]}]
+            }
+            set ratio [expr {$reference_width / $length}]
+            if {[llength [lindex $rows 0]] != [llength $lengths] + 1} {
+                return -code error -errorcode {MULCAS DEVICE} "$name: input.txt has the wrong columns"
+            }
+            if {[catch {fit $gates $currents $ratio $temperature} fitted]} {
+                return -code error -errorcode {MULCAS DEVICE} "$name, L = $length um: $fitted"
+            }
+            dict set fits $length $fitted
+            incr index
+        }
+
+        # Keep the follower's drop against its source voltage
+        set follower {}
+        foreach row [::mulcas::ngspice::table [file join $run follower.txt]] {
+            lassign $row gate source
+            if {$source > 0.05} {
+                lappend follower [list $source [expr {$gate - $source}]]
+            }
+        }
+        if {[llength $follower] < 2} {
+            return -code error -errorcode {MULCAS DEVICE} "$name: the pixel follower never conducts"
+        }
+        dict set result $name [dict create fits $fits follower $follower]
+    }
+    return $result
+}
+
+# Inversion coefficient where 2q + ln q = 0, q being the normalised charge
+proc ::mulcas::device::threshold_inversion {} {
+    set low 0.1
+    set high 1.0
+    for {set step 0} {$step < 60} {incr step} {
+        set q [expr {($low + $high) / 2.0}]
+        if {2.0 * $q + log($q) < 0} {
+            set low $q
+        } else {
+            set high $q
+        }
+    }
+    return [expr {$q * $q + $q}]
+}
+
+# Gate-source voltage from the charge-based EKV model, bulk on source
+proc ::mulcas::device::vgs {fit current ratio temperature} {
+    set thermal [thermal_voltage $temperature]
+    set ic [expr {$current / ([dict get $fit ispec] * $ratio)}]
+    set q [expr {(sqrt(1.0 + 4.0 * $ic) - 1.0) / 2.0}]
+    # Use q = IC where the square root loses digits in deep weak inversion
+    if {$ic < 1e-9} {
+        set q $ic
+    }
+    return [expr {[dict get $fit vt0] + [dict get $fit n] * $thermal * (2.0 * $q + log($q))}]
+}
+
+# Transconductance from the EKV interpolation
+proc ::mulcas::device::gm {fit current ratio temperature} {
+    set thermal [thermal_voltage $temperature]
+    set ic [expr {$current / ([dict get $fit ispec] * $ratio)}]
+    return [expr {$current / ([dict get $fit n] * $thermal) * 2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}]
+}
+
+# Inversion coefficient
+proc ::mulcas::device::inversion {fit current ratio} {
+    return [expr {$current / ([dict get $fit ispec] * $ratio)}]
+}
+
+# Thermal noise factor, n/2 in weak and 2n/3 in strong inversion
+proc ::mulcas::device::gamma {fit ic} {
+    set n [dict get $fit n]
+    return [expr {$n * (0.5 + (2.0 / 3.0 - 0.5) * $ic / (1.0 + $ic))}]
+}
+
+# Pixel follower drop at a source voltage, by linear interpolation
+proc ::mulcas::device::follower_drop {table source} {
+    set first [lindex $table 0]
+    set last [lindex $table end]
+    if {$source < [lindex $first 0] || $source > [lindex $last 0]} {
+        return -code error -errorcode {MULCAS DEVICE} \
+            "column voltage [format %.3f $source] V is outside the follower sweep"
+    }
+    for {set k 0} {$k < [llength $table] - 1} {incr k} {
+        lassign [lindex $table $k] x0 y0
+        lassign [lindex $table [expr {$k + 1}]] x1 y1
+        if {$source >= $x0 && $source <= $x1} {
+            if {$x1 == $x0} {
+                return $y0
+            }
+            return [expr {$y0 + ($source - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+        }
+    }
+    return [lindex $last 1]
+}

@@ -1,0 +1,48 @@
+# Floorplan rules shared by sizing and layout
+
+namespace eval ::mulcas::floorplan {
+    # Distances in um, drawn with the kit's Magic generators
+    variable rules {
+        stripe_width      0.29
+        ring_reach        0.815
+        dnwell_margin     1.5
+        guard_gap         1.25
+        guard_width       0.6
+        column_pitch      1.17
+        column_space      0.48
+        array_margin      1.0
+        row_gap           1.6
+        route_gap         4.0
+        mim_overhang      1.86
+        mim_margin        0.25
+        rail_gap          0.8
+    }
+}
+
+# One floorplan rule
+proc ::mulcas::floorplan::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+# Width that M1 with its rings takes, for a gate length and finger count
+proc ::mulcas::floorplan::m1_width {length fingers} {
+    set stripes [expr {$fingers * ($length + [rule stripe_width])}]
+    set side [expr {[rule ring_reach] + [rule dnwell_margin] + [rule guard_gap] + [rule guard_width]}]
+    return [expr {$stripes + 2.0 * $side}]
+}
+
+# Most fingers, an even count, that fit a cell width at a gate length
+proc ::mulcas::floorplan::fingers {length cell_width} {
+    set fingers 0
+    while {[m1_width $length [expr {$fingers + 2}]] <= $cell_width} {
+        incr fingers 2
+    }
+    return $fingers
+}
+
+# Resistor columns that fit a cell width
+proc ::mulcas::floorplan::columns {cell_width} {
+    return [expr {int(floor(($cell_width - 2.0 * [rule array_margin] + [rule column_space])
+        / [rule column_pitch]))}]
+}

@@ -1,0 +1,355 @@
+# Process kit reader
+
+namespace eval ::mulcas::kit {
+    variable cache [dict create]
+
+    # Statistical functions read as their mean, because sizing works on the corner itself
+    namespace eval tcl::mathfunc {
+        proc agauss {mean args} { return $mean }
+        proc gauss {mean args} { return $mean }
+        proc aunif {mean args} { return $mean }
+        proc unif {mean args} { return $mean }
+    }
+    variable functions {max min abs sqrt exp log log10 floor ceil pow agauss gauss aunif unif}
+}
+
+# Kit folder of the combined models
+proc ::mulcas::kit::root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return -code error -errorcode {MULCAS KIT} "PDK_ROOT is not set"
+    }
+    set pdk sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        set pdk $::env(PDK)
+    }
+    set path [file join $::env(PDK_ROOT) $pdk libs.tech combined]
+    if {![file isdirectory $path]} {
+        return -code error -errorcode {MULCAS KIT} "no combined models in $path"
+    }
+    return $path
+}
+
+# Read a file as logical SPICE lines (continuations joined)
+proc ::mulcas::kit::logical_lines {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {MULCAS KIT} "cannot read kit file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        # Drop inline comments
+        regsub {(^|\s)[;$].*$} $line {} line
+        set line [string trimright $line]
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[string index [string trimleft $line] 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                return -code error -errorcode {MULCAS KIT} "$path: continuation before any line"
+            }
+            set last [lindex $lines end]
+            lset lines end "$last [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Words of a line, whatever braces it holds
+proc ::mulcas::kit::words {line} {
+    return [regexp -all -inline {\S+} $line]
+}
+
+# Split 'a = x b = {y}' into name and expression pairs
+proc ::mulcas::kit::assignments {text} {
+    set matches [regexp -all -indices -inline {\m([A-Za-z_][A-Za-z0-9_]*)\s*=(?!=)} $text]
+    set pairs {}
+    set count [expr {[llength $matches] / 2}]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $matches [expr {2 * $index}]] start end
+        lassign [lindex $matches [expr {2 * $index + 1}]] namestart nameend
+        set name [string range $text $namestart $nameend]
+        if {$index + 1 < $count} {
+            set stop [expr {[lindex $matches [expr {2 * $index + 2}] 0] - 1}]
+        } else {
+            set stop end
+        }
+        set value [string trim [string range $text [expr {$end + 1}] $stop]]
+        set value [string map {\{ "" \} "" ' ""} $value]
+        lappend pairs [string tolower $name] [string trim $value]
+    }
+    return $pairs
+}
+
+# Top-level parameters of a kit file, in order
+proc ::mulcas::kit::parameters {path} {
+    set pairs {}
+    set depth 0
+    foreach line [logical_lines $path] {
+        set head [string tolower [lindex [words $line] 0]]
+        if {$head eq ".subckt"} {
+            incr depth
+        } elseif {$head eq ".ends"} {
+            incr depth -1
+        } elseif {$head eq ".param" && $depth == 0} {
+            lappend pairs {*}[assignments [string range [string trimleft $line] 6 end]]
+        }
+    }
+    return $pairs
+}
+
+# Parameter context of one corner
+proc ::mulcas::kit::context {process rc} {
+    variable cache
+    set key "$process/$rc"
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    if {$process ni {tt ss ff sf fs}} {
+        return -code error -errorcode {MULCAS KIT} "unknown process corner '$process'"
+    }
+    if {$rc ni {nom high low}} {
+        return -code error -errorcode {MULCAS KIT} "unknown RC corner '$rc'"
+    }
+    set base [root]
+    set definitions [dict create \
+        mc_mm_switch 0 mc_pr_switch 0 corner_factor 1 \
+        process_mc_factor 1 mismatch_factor 1]
+    foreach name [list parameters_fet_$process parameters_res_$rc parameters_cap_$rc \
+                       models_global models_fet models_resistors models_capacitors] {
+        foreach {parameter value} [parameters [file join $base continuous $name.spice]] {
+            dict set definitions $parameter $value
+        }
+    }
+    set context [dict create definitions $definitions values [dict create] \
+        process $process rc $rc]
+    dict set cache $key $context
+    return $context
+}
+
+# Evaluate a SPICE expression in a corner context, with local names first
+proc ::mulcas::kit::evaluate {context text {locals {}} {trail {}}} {
+    variable functions
+    set output ""
+    set rest [string trim $text]
+    if {$rest eq ""} {
+        return -code error -errorcode {MULCAS KIT} "empty expression"
+    }
+    while {$rest ne ""} {
+        if {[regexp {^(\s+)(.*)$} $rest -> space rest]} {
+            append output " "
+        } elseif {[regexp {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(.*)$} $rest -> literal rest]} {
+            append output [expr {double($literal)}]
+        } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)(\s*\()?(.*)$} $rest -> name call rest]} {
+            set lower [string tolower $name]
+            if {$call ne ""} {
+                if {$lower ni $functions} {
+                    return -code error -errorcode {MULCAS KIT} "unknown function '$name' in '$text'"
+                }
+                append output "${lower}("
+            } elseif {[dict exists $locals $lower]} {
+                append output [expr {double([dict get $locals $lower])}]
+            } else {
+                append output [value $context $lower $trail]
+            }
+        } elseif {[regexp {^(\*\*|[-+*/(),?:<>=!&|])(.*)$} $rest -> operator rest]} {
+            append output $operator
+        } else {
+            return -code error -errorcode {MULCAS KIT} "cannot read '$rest' in '$text'"
+        }
+    }
+    if {[catch {expr $output} result]} {
+        return -code error -errorcode {MULCAS KIT} "cannot evaluate '$text': $result"
+    }
+    return [expr {double($result)}]
+}
+
+# One named kit parameter of a corner
+proc ::mulcas::kit::value {context name {trail {}}} {
+    set name [string tolower $name]
+    set definitions [dict get $context definitions]
+    if {![dict exists $definitions $name]} {
+        return -code error -errorcode {MULCAS KIT} \
+            "kit parameter '$name' is not defined for [dict get $context process]/[dict get $context rc]"
+    }
+    if {$name in $trail} {
+        return -code error -errorcode {MULCAS KIT} "kit parameter '$name' refers to itself"
+    }
+    return [evaluate $context [dict get $definitions $name] {} [linsert $trail end $name]]
+}
+
+# Logical lines of one subcircuit in a kit file
+proc ::mulcas::kit::subckt {file name} {
+    variable cache
+    set key "subckt/$file/$name"
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    set lines {}
+    set inside 0
+    foreach line [logical_lines [file join [root] $file]] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside && [string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[string tolower [lindex $words 0]] eq ".ends"} {
+                break
+            }
+        }
+    }
+    if {!$inside || [string tolower [lindex [words [lindex $lines end]] 0]] ne ".ends"} {
+        return -code error -errorcode {MULCAS KIT} "no subcircuit $name in $file"
+    }
+    dict set cache $key $lines
+    return $lines
+}
+
+# Local parameters of a subcircuit, given instance values
+proc ::mulcas::kit::subckt_locals {context lines given} {
+    set locals [dict create]
+
+    # Take the defaults on the .subckt line
+    set header [lindex $lines 0]
+    foreach {name text} [assignments $header] {
+        dict set locals $name [evaluate $context $text $locals]
+    }
+    dict for {name number} $given {
+        dict set locals [string tolower $name] $number
+    }
+
+    # Evaluate the .param lines in order
+    foreach line [lrange $lines 1 end] {
+        if {[string tolower [lindex [words $line] 0]] eq ".param"} {
+            foreach {name text} [assignments [string range [string trimleft $line] 6 end]] {
+                dict set locals $name [evaluate $context $text $locals]
+            }
+        }
+    }
+    return $locals
+}
+
+# Instance line of a subcircuit by its element name
+proc ::mulcas::kit::element {lines element} {
+    foreach line $lines {
+        if {[string tolower [lindex [words $line] 0]] eq [string tolower $element]} {
+            return $line
+        }
+    }
+    return -code error -errorcode {MULCAS KIT} "no element $element in [lindex $lines 0]"
+}
+
+# Model card of a subcircuit, as name and expression pairs
+proc ::mulcas::kit::model {lines model} {
+    foreach line $lines {
+        set head [words $line]
+        if {[string tolower [lindex $head 0]] eq ".model" && [lindex $head 1] eq $model} {
+            return [assignments $line]
+        }
+    }
+    return -code error -errorcode {MULCAS KIT} "no model $model in [lindex $lines 0]"
+}
+
+# Resistance of one res_high_po unit at a temperature, with its parts
+proc ::mulcas::kit::resistor {context width length temperature} {
+    set lines [subckt continuous/models_resistors.spice sky130_fd_pr__res_high_po]
+    set locals [subckt_locals $context $lines [dict create w $width l $length]]
+
+    # Head and body as the kit's subcircuit draws them
+    set parts [dict create]
+    foreach {element model} {rhead rhead_model rbody rbody_model} {
+        set geometry [assignments [element $lines $element]]
+        set w [evaluate $context [dict get $geometry w] $locals]
+        set l [evaluate $context [dict get $geometry l] $locals]
+        set card [model $lines $model]
+        set card_locals [dict merge $locals [dict create w $w l $l]]
+        set sheet [evaluate $context [dict get $card rsh] $card_locals]
+        set ohms [expr {$sheet * $l / $w}]
+        set tnom 27.0
+        set tc1 0.0
+        set tc2 0.0
+        foreach name {tc1 tc2 tnom} {
+            if {[dict exists $card $name]} {
+                set $name [evaluate $context [dict get $card $name] $card_locals]
+            }
+        }
+        set delta [expr {$temperature - $tnom}]
+        set ohms [expr {$ohms * (1.0 + $tc1 * $delta + $tc2 * $delta * $delta)}]
+        dict set parts $element $ohms
+        dict set parts ${element}_sheet $sheet
+    }
+    dict set parts weff [dict get $locals weff]
+    dict set parts leff [dict get $locals leff]
+    dict set parts total [expr {[dict get $parts rhead] + [dict get $parts rbody]}]
+    return $parts
+}
+
+# Poly-to-substrate capacitance of one res_high_po unit, in farads
+proc ::mulcas::kit::resistor_capacitance {context width length} {
+    set lines [subckt continuous/models_resistors.spice sky130_fd_pr__res_high_po]
+    set locals [subckt_locals $context $lines [dict create w $width l $length]]
+    set parasitic [subckt continuous/models_capacitors.spice sky130_fd_pr__model__parasitic__cap_p2ps]
+    set total 0.0
+    foreach element {xc0 xc1} {
+        set line [element $lines $element]
+        set geometry [assignments $line]
+        set w [evaluate $context [dict get $geometry w] $locals]
+        set l [evaluate $context [dict get $geometry l] $locals]
+        set m 1.0
+        if {[dict exists $geometry m]} {
+            set m [evaluate $context [dict get $geometry m] $locals]
+        }
+        set inner [subckt_locals $context $parasitic [dict create w $w l $l]]
+        set card [assignments [element $parasitic c0]]
+        set total [expr {$total + $m * [evaluate $context [dict get $card c] $inner]}]
+    }
+    return $total
+}
+
+# Capacitance of one cap_mim_m3_1, sides in um, in farads
+proc ::mulcas::kit::mim {context width length} {
+    set lines [subckt continuous/models_capacitors.spice sky130_fd_pr__cap_mim_m3_1]
+    set locals [subckt_locals $context $lines [dict create w $width l $length]]
+    return [dict get $locals carea]
+}
+
+# Gate-drain overlap and drain junction coefficients of nfet_g5v0d10v5
+proc ::mulcas::kit::nfet_capacitance {context} {
+    set lines [subckt continuous/models_fet.spice sky130_fd_pr__nfet_g5v0d10v5]
+    set models [regexp -all -inline {nhv_model\.[0-9]+} [join $lines]]
+    if {[llength $models] == 0} {
+        set card {}
+        foreach line [logical_lines [file join [root] continuous/models_fet.spice]] {
+            if {[string match -nocase ".model nhv_model.1 *" $line]} {
+                set card [assignments $line]
+                break
+            }
+        }
+    } else {
+        set card [model $lines [lindex $models 0]]
+    }
+    if {[llength $card] == 0} {
+        return -code error -errorcode {MULCAS KIT} "no nhv_model card for nfet_g5v0d10v5"
+    }
+    set result [dict create]
+    foreach name {cgdo cjd cjswd cjswgd cjs cjsws cjswgs} {
+        if {[dict exists $card $name]} {
+            dict set result $name [evaluate $context [dict get $card $name]]
+        }
+    }
+    foreach {name fallback} {cjd cjs cjswd cjsws cjswgd cjswgs} {
+        if {![dict exists $result $name] && [dict exists $result $fallback]} {
+            dict set result $name [dict get $result $fallback]
+        }
+    }
+    foreach name {cgdo cjd cjswd cjswgd} {
+        if {![dict exists $result $name]} {
+            return -code error -errorcode {MULCAS KIT} "nhv_model has no $name"
+        }
+    }
+    return $result
+}

@@ -1,0 +1,11 @@
+# MULCAS package
+
+namespace eval ::mulcas {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {spec kit corners floorplan ngspice device size array netlist wiring cli} {
+    source [file join $::mulcas::home $part.tcl]
+}
+
+package provide mulcas 0.1

@@ -1,0 +1,72 @@
+# Schematic and bench parameter writers
+
+namespace eval ::mulcas::netlist {
+    variable resistor sky130_fd_pr__res_high_po_0p69
+}
+
+# Format a size in um for the kit's scaled netlists
+proc ::mulcas::netlist::um {value} {
+    return [string trimright [string trimright [format %.3f $value] 0] .]
+}
+
+# Schematic of the column amplifier, every unit as drawn
+proc ::mulcas::netlist::schematic {sizes spec_path} {
+    variable resistor
+    set m1 [dict get $sizes m1]
+    set unit [dict get $sizes unit]
+    set cl [dict get $sizes cl]
+    set lines [list "* Written by mulcas netlist from $spec_path; do not edit"]
+    lappend lines ".subckt column_amp VDD VSS IN OUT"
+
+    # Input device, bulk on its source in the isolated p-well
+    lappend lines "XM1 OUT IN S S sky130_fd_pr__nfet_g5v0d10v5 l=[um [dict get $m1 length]] w=[um [dict get $m1 width]] nf=[dict get $m1 fingers]"
+
+    # Resistor array, row by row
+    set plan [::mulcas::array::plan $sizes]
+    set length [um [dict get $unit length]]
+    foreach role {rs rd dummy} {
+        foreach item [dict get $plan units] {
+            if {[dict get $item role] ne $role} {
+                continue
+            }
+            lappend lines "[dict get $item name] [dict get $item bottom] [dict get $item top] VSS $resistor l=$length"
+        }
+    }
+
+    # Load, top plate on OUT
+    lappend lines "XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=[um [dict get $cl width]] l=[um [dict get $cl length]]"
+    lappend lines ".ends column_amp"
+    return "[join $lines \n]\n"
+}
+
+# Bench parameters: the spec's own load text and the pixel follower
+proc ::mulcas::netlist::parameters {sizes spec spec_path} {
+    set text [dict get $spec text]
+    set typical [dict get $sizes typical]
+    set lines [list "* Written by mulcas netlist from $spec_path; do not edit"]
+    lappend lines ".param cload_spec=[dict get $text cload]"
+    lappend lines ".param input_range=[dict get $text input_range]"
+    lappend lines ".param sf_w=[um [expr {[dict get $spec sf_width] * 1e6}]] sf_l=[um [expr {[dict get $spec sf_length] * 1e6}]]"
+    lappend lines ".param sf_current=[dict get $text sf_current]"
+    lappend lines [format "* MULCAS reset point at tt, 27 C: I = %.3f uA, IN = %.3f V, OUT = %.3f V, V_sf = %.3f V" \
+        [expr {[dict get $typical current] * 1e6}] [dict get $typical vin] [dict get $typical vout] [dict get $typical vsf]]
+    return "[join $lines \n]\n"
+}
+
+# Write a file only when its text changes
+proc ::mulcas::netlist::write {path text} {
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set old [read $channel]
+        close $channel
+        if {$old eq $text} {
+            puts "  unchanged $path"
+            return
+        }
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "  wrote $path"
+}

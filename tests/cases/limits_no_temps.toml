@@ -1,0 +1,8 @@
+kind = "analog"
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+
+[[spec]]
+name = "gain"

@@ -1,0 +1,42 @@
+# Netlist writer tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set sizes [dict create \
+    m1 [dict create width 111.0 length 4.0 fingers 2 finger 55.5] \
+    unit [dict create width 0.69 length 44.65 ohms 21550.0] \
+    rd_units 24 rs_units 2 rows 2 per_row 12 \
+    cl [dict create width 17.6 length 28.02] \
+    typical [dict create current 2.86e-6 vsf 0.942 vin 0.878 vout 1.820 gain 8.1 noise 34e-6]]
+
+test netlist-1.1 {the schematic names its generator and holds every unit as drawn} -body {
+    set text [::mulcas::netlist::schematic $sizes specs/column_amp.spec]
+    set lines [split [string trim $text] \n]
+    list [string match "* Written by mulcas netlist*" [lindex $lines 0]] \
+         [lindex $lines 1] \
+         [llength [lsearch -all -regexp $lines {^XR(S|D)\d+ }]] \
+         [llength [lsearch -all -regexp $lines {^XRDUM\d+ VSS VSS VSS }]] \
+         [llength [lsearch -all -regexp $lines {^XM1 OUT IN S S sky130_fd_pr__nfet_g5v0d10v5 }]] \
+         [llength [lsearch -all -regexp $lines {^XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 }]]
+} -result {1 {.subckt column_amp VDD VSS IN OUT} 26 4 1 1}
+
+test netlist-1.2 {the bench parameters carry the specification's own load text} -body {
+    set spec [::mulcas::spec::read [scratch load.spec [variant cload "cload 1000f"]]]
+    set text [::mulcas::netlist::parameters $sizes $spec specs/column_amp.spec]
+    list [regexp -line {^\.param cload_spec=1000f$} $text] [regexp -line {^\.param sf_w=1.8 sf_l=0.5$} $text]
+} -result {1 1}
+
+test netlist-1.3 {sizes print without trailing zeros} -body {
+    list [::mulcas::netlist::um 4.0] [::mulcas::netlist::um 44.650] [::mulcas::netlist::um 0.69]
+} -result {4 44.65 0.69}
+
+test netlist-1.4 {a file is left alone when its text is the same} -body {
+    set path [makeFile {} same.spice]
+    ::mulcas::netlist::write $path "one\n"
+    set before [file mtime $path]
+    after 1100
+    ::mulcas::netlist::write $path "one\n"
+    expr {[file mtime $path] == $before}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,106 @@
+# Specification reader tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Read a variant of the base file
+proc read_variant {key replacement} {
+    set path [scratch variant.spec [variant $key $replacement]]
+    return [::mulcas::spec::read $path]
+}
+
+test spec-1.1 {the base file reads with every key} -body {
+    set spec [::mulcas::spec::read [file join $cases column_amp.spec]]
+    list [expr {[dict get $spec vdd] == 3.3}] [expr {[dict get $spec cload] == 1e-12}] \
+        [expr {[dict get $spec tcds] == 4e-6}] [expr {[dict get $spec gain] == 8}] [dict get $spec text cload]
+} -result {1 1 1 1 1p}
+
+test spec-1.2 {cload 1000f reads as 1e-12} -body {
+    set spec [read_variant cload "cload 1000f"]
+    expr {abs([dict get $spec cload] - 1e-12) < 1e-24}
+} -result 1
+
+test spec-1.3 {SPICE suffixes, meg is mega and m is milli} -body {
+    lmap {text value} {2meg 2e6 2M 2e-3 1.5e-3u 1.5e-9 .5p 5e-13} {
+        expr {abs([lindex [::mulcas::spec::number $text] 0] - $value) <= 1e-12 * $value}
+    }
+} -result {1 1 1 1}
+
+test spec-2.1 {cload 1 fails for want of a suffix, naming key and line} -body {
+    failure {read_variant cload "cload 1"}
+} -match regexp -result {variant.spec:4: cload: '1' has no unit suffix}
+
+test spec-2.2 {cload 1 pF fails as two words} -body {
+    failure {read_variant cload "cload 1 pF"}
+} -match regexp -result {variant.spec:4: cload: expected one value, found '1 pF'}
+
+test spec-2.3 {cload 1pF fails, letters after the suffix} -body {
+    failure {read_variant cload "cload 1pF"}
+} -match regexp -result {variant.spec:4: cload: not a number}
+
+test spec-2.4 {a missing key fails with its name} -body {
+    failure {read_variant tcds -}
+} -match regexp -result {missing key 'tcds'}
+
+test spec-2.5 {an unknown key fails with its name and line} -body {
+    failure {read_variant colour "colour blue"}
+} -match regexp -result {variant.spec:\d+: unknown key 'colour'}
+
+test spec-2.6 {a duplicated key fails and names both lines} -body {
+    failure {read_variant nokey "gain 9"}
+} -match regexp -result {variant.spec:\d+: gain: given again \(first on line 7\)}
+
+test spec-2.7 {a garbled value fails} -body {
+    failure {read_variant tcds "tcds 4u2"}
+} -match regexp -result {variant.spec:5: tcds: not a number}
+
+test spec-2.8 {a ratio with a suffix fails} -body {
+    failure {read_variant gain "gain 8k"}
+} -match regexp -result {variant.spec:7: gain: '8k' is a ratio}
+
+test spec-2.9 {a key with no value fails} -body {
+    failure {read_variant vdd "vdd"}
+} -match regexp -result {variant.spec:2: vdd: expected one value, found ''}
+
+test spec-2.10 {a control character fails as garbled} -body {
+    failure {read_variant vdd "vdd 3.3\x01"}
+} -match regexp -result {variant.spec:2: garbled line}
+
+test spec-2.11 {a missing file fails} -body {
+    failure {::mulcas::spec::read [file join $cases no_such.spec]}
+} -match regexp -result {cannot read the specification}
+
+# Just inside and just past each bound of every key
+set cases_run 0
+foreach row [::mulcas::spec::table] {
+    lassign $row key unit rule low high about
+    set suffix [expr {$rule eq "needed" ? "u" : ""}]
+    set scale [expr {$rule eq "needed" ? 1e6 : 1.0}]
+    foreach {bound factor outcome} [list $low 1.0 pass $low 0.999 fail $high 1.0 pass $high 1.001 fail] {
+        set value [expr {$bound * $factor * $scale}]
+        set text [format %.6g $value]$suffix
+        incr cases_run
+        test spec-3.$cases_run "$key $text ($outcome)" -body {
+            set message [failure {read_variant $key "$key $text"}]
+            if {$outcome eq "pass"} {
+                set message
+            } else {
+                regexp "$key: $text is out of range" $message
+            }
+        } -result [expr {$outcome eq "pass" ? "no error" : 1}]
+    }
+}
+
+test spec-4.1 {reading never changes the file} -body {
+    set path [file join $cases column_amp.spec]
+    set before [file mtime $path]
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    ::mulcas::spec::read $path
+    set channel [open $path rb]
+    set after [read $channel]
+    close $channel
+    list [string equal $text $after] [expr {[file mtime $path] == $before}]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,87 @@
+# MULCAS
+
+MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. You give it a specification file, and it sizes a column-level open-loop degenerate common-source amplifier with the noise model of the reference thesis (Synchronous and Asynchronous Detection of Ultra-Low Light Levels Using CMOS-Compatible Semiconductor Technologies, chapter 4), writes its schematic and bench parameters, and draws its layout in Magic with the kit's own device generators. The amplifier is then judged by `signoff` on the extracted layout.
+
+## Set-up
+
+You need the SKY130 kit under `$PDK_ROOT` (`sky130A`), `tclsh` 8.6 with tcllib, `ngspice`, `magic`, `netgen` and `signoff` on your path. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+Two commands build and test everything:
+
+    make          # size, write the netlists and draw the layout of specs/column_amp.spec
+    make test     # run the project's own tests
+
+Then you judge the block:
+
+    signoff run signoff/column_amp.toml
+
+## The circuit
+
+| Instance | Device | Between |
+|---|---|---|
+| M1 | sky130_fd_pr__nfet_g5v0d10v5 | drain OUT, gate IN, source and bulk S, in a p-well isolated by deep n-well |
+| RS | sky130_fd_pr__res_high_po_0p69 units in series | S to VSS |
+| RD | sky130_fd_pr__res_high_po_0p69 units in series | VDD to OUT |
+| CL | sky130_fd_pr__cap_mim_m3_1 | OUT (top plate) to VSS |
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.3 V, also biases the deep n-well |
+| VSS | ground | substrate, guard ring, RS and CL return |
+| IN | input | column line from the pixel source follower |
+| OUT | output | to the correlated double sampling stage |
+
+## The specification file
+
+The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`). MULCAS reads it and never writes it. A key that is missing, unknown, given twice or garbled, a value without the suffix that its unit needs (`cload 1`), a value in two words (`cload 1 pF`) and a value out of range each stop the run with the file, line and key.
+
+| Key | Unit | Suffix | Column amplifier |
+|---|---|---|---|
+| vdd | V | optional | 3.3 |
+| current_budget | A | needed | 8u |
+| cload | F | needed | 1p |
+| tcds | s | needed | 4u |
+| n_tau | | none | 4.6 |
+| gain | V/V | none | 8 |
+| input_range | V | optional | 60m |
+| cell_width | m | needed | 20u |
+| sf_width | m | needed | 1.8u |
+| sf_length | m | needed | 0.5u |
+| sf_current | A | needed | 1u |
+
+The last three keys describe the pixel source follower that closes the reset loop (an nfet_g5v0d10v5 with its bulk on VSS, sunk by the column bias). Its gate-source drop V_sf is not a sizing result: MULCAS simulates the follower at every corner and temperature, and solves the reset current from the loop OUT − V_sf = IN = V_GS + I·RS. The benches put the same follower in the loop.
+
+## What `make` does
+
+| Step | Command | Result |
+|---|---|---|
+| characterise | `bin/mulcas characterise specs/column_amp.spec` | EKV fits (n, I_spec, threshold) of nfet_g5v0d10v5 at every candidate length, and the follower's drop, at every locked corner and temperature, in `build/column_amp/device.tcl` |
+| size | `bin/mulcas size specs/column_amp.spec` | sizes in `build/column_amp/sizes.tcl`, with every term printed as it is computed and a table of predicted figures per corner |
+| netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param` |
+| layout | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column_amp.tcl` | `build/column_amp/column_amp.gds` and `.mag` |
+
+The corners and temperatures come from the locked limits, `signoff/column_amp.limits.toml`. The resistor, MIM and overlap values at each corner are read from the kit's parameter and model files, so the sizing carries no typed process numbers.
+
+The schematic `cells/column_amp.spice` and the bench parameters `benches/column_amp.param` are committed. After a change that moves a size, run `make update`, which copies the built views over them, and commit both. `signoff` compares the committed views with the built ones.
+
+## Wiring on OUT
+
+Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/column_amp.wiring`, which `make wiring` writes from the last extracted netlist of `signoff`. Without that file the estimate is 5 fF. After a layout change, run `signoff run signoff/column_amp.toml --only pex`, then `make wiring` and `make update`, and commit the three files.
+
+## Benches
+
+The benches are plain ngspice decks with no `.lib` and no temperature of their own. `signoff` supplies the corner.
+
+| Bench | Figures |
+|---|---|
+| `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
+
+The gain bench closes the reset loop through the pixel follower, finds the reset point with `.op`, then holds IN at that level with the loop open for the analyses.
+
+## Tests
+
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file in its own `tclsh` and ends with `N passed, N failed`. Test inputs are in `tests/cases/`. The tests that run ngspice or `make` need the tools above.
+
+## Open items
+
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet, each with its reason. CI prints it.
