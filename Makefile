@@ -38,7 +38,7 @@ layout: $(BUILD)/$(NAME).gds
 wiring:
 	bin/mulcas wiring $(SPEC)
 
-test:
+test: all
 	tclsh tests/all.tcl
 
 signoff:

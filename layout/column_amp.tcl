@@ -361,19 +361,21 @@ rect metal2 [expr {min($s_x, $rs_x) - 0.2}] [expr {$jog_s - 0.2}] [expr {max($s_
 rect metal2 [expr {$rs_x - 0.2}] $jog_s [expr {$rs_x + 0.2}] $rs_pad_y
 via1 $rs_x $rs_pad_y
 
-# VDD: n-well ring up the left dummy column to the last RD unit
+# VDD: n-well ring up the left dummy column, along a rail above the array, down to the last RD unit
 lassign [dict get $plan ends VDD] row column side
 lassign [pad_centre $row $column $side] vdd_x vdd_y
 set vdd_y [expr {$side eq "top" ? $vdd_y + 0.5 : $vdd_y - 0.5}]
 set rail_x [column_x 0]
+set rail_y [expr {$top_y + 1.2}]
 set ring_y [expr {$dn_y1 + 0.03}]
 set ring_x [expr {$dn_x0 + 0.6}]
 mcon $ring_x $ring_y
 rect metal1 [expr {$ring_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$ring_x + 0.2}] [expr {$ring_y + 0.2}]
 via1 $ring_x $ring_y
 rect metal2 [expr {min($ring_x, $rail_x) - 0.2}] [expr {$ring_y - 0.2}] [expr {max($ring_x, $rail_x) + 0.2}] [expr {$ring_y + 0.2}]
-rect metal2 [expr {$rail_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$rail_x + 0.2}] $vdd_y
-rect metal2 [expr {min($rail_x, $vdd_x) - 0.2}] [expr {$vdd_y - 0.2}] [expr {max($rail_x, $vdd_x) + 0.2}] [expr {$vdd_y + 0.2}]
+rect metal2 [expr {$rail_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$rail_x + 0.2}] [expr {$rail_y + 0.2}]
+rect metal2 [expr {min($rail_x, $vdd_x) - 0.2}] [expr {$rail_y - 0.2}] [expr {max($rail_x, $vdd_x) + 0.2}] [expr {$rail_y + 0.2}]
+rect metal2 [expr {$vdd_x - 0.2}] $vdd_y [expr {$vdd_x + 0.2}] $rail_y
 via1 $vdd_x $vdd_y
 pin VDD metal2 [expr {$rail_x - 0.2}] [expr {$channel + 1.0}] [expr {$rail_x + 0.2}] [expr {$channel + 1.4}]
 
