@@ -29,7 +29,7 @@ update: $(BUILD)/sizes.tcl
 	bin/mulcas netlist $(SPEC) --update
 
 # Layout in Magic with the kit's generators
-$(BUILD)/$(NAME).gds: $(BUILD)/sizes.tcl layout/$(NAME).tcl
+$(BUILD)/$(NAME).gds: $(BUILD)/sizes.tcl layout/$(NAME).tcl $(LIB)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(NAME).tcl < /dev/null
 
 layout: $(BUILD)/$(NAME).gds

@@ -45,4 +45,15 @@ test layout-1.3 {one row of nine} -body {
     draw_variant single 1 9 1.5 4 20.0 30.0
 } -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
 
+test layout-2.1 {the generator fails without its sizes} -body {
+    set folder [file join $top build runs layout_missing]
+    file delete -force $folder
+    file mkdir $folder
+    set ::env(MULCAS_BUILD) $folder
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $top layout column_amp.tcl] < /dev/null 2>@1} output]
+    unset ::env(MULCAS_BUILD)
+    list $status [regexp {layout: .*sizes.tcl is missing} $output] [file exists [file join $folder column_amp.gds]]
+} -result {1 1 0}
+
 cleanupTests

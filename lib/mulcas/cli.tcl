@@ -34,7 +34,7 @@ proc ::mulcas::cli::load {path what} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^#}] \n]
+    set body [string trim [join [lsearch -all -inline -not -regexp [split $text \n] {^#}] \n]]
     if {[catch {dict size $body}]} {
         return -code error -errorcode {MULCAS CLI} "$path is not a saved result"
     }
