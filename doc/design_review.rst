@@ -58,4 +58,4 @@ The figures quoted below come from the run described under each row: ``make`` fo
      - V_sf was a free sizing result, so the benches could force a reset point that no pixel follower reaches, and V_sf could even be negative.
      - high
      - V_sf is no longer an output. The specification names the pixel follower (``sf_width``, ``sf_length``, ``sf_current``), MULCAS simulates it at every corner and temperature and solves the reset current from the loop OUT − V_sf = V_GS + I·RS, and the gain bench closes the same loop through the same follower before it holds IN.
-     - Tests ``size-5.1`` (the loop closes within 1 uV), ``size-5.2`` (a larger drop gives less current), ``size-5.3`` (a loop without a solution fails). ``signoff run``: the gain bench found V_sf = 0.945 V and 2.83 uA at tt, 27 °C on the extracted netlist, against 0.943 V and 2.85 uA from the sizing.
+     - Tests ``size-5.1`` (the loop closes within 1 uV), ``size-5.2`` (a larger drop gives less current), ``size-5.3`` (a loop without a solution fails). Two rows of ``signoff/column_amp.toml`` keep the case at all 15 points: ``follower_drop`` (V_sf of the simulated follower between 0.5 and 1.5 V, met from 0.78 to 1.12 V) and ``reset_hold`` (OUT moves by less than 1 mV when IN is held at the loop's level, met within 0.05 mV). The gain bench found V_sf = 0.945 V and 2.83 uA at tt, 27 °C on the extracted netlist, against 0.943 V and 2.85 uA from the sizing.

@@ -76,7 +76,7 @@ The benches are plain ngspice decks with no `.lib` and no temperature of their o
 |---|---|
 | `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
 
-The gain bench closes the reset loop through the pixel follower, finds the reset point with `.op`, then holds IN at that level with the loop open for the analyses.
+The gain bench closes the reset loop through the pixel follower, finds the reset point with `.op`, then holds IN at that level with the loop open for the analyses. It also prints `vsf_reset` and `hold_drift_mv`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and OUT must move by less than 1 mV when the loop opens.
 
 ## Tests
 
