@@ -51,3 +51,8 @@ proc failure {script} {
     }
     return "no error"
 }
+
+# Relative closeness of two numbers
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance * abs($b)}]
+}

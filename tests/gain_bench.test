@@ -2,9 +2,12 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Run the gain bench at tt, 27 C, on a stand-in cell
+# Run the gain bench at tt, 27 C, on a stand-in cell, once per cell
 proc run_bench {name cell} {
-    global top cases
+    global top cases figures_of
+    if {[info exists figures_of($name)]} {
+        return $figures_of($name)
+    }
     set folder [file join $top build runs gain_$name]
     file mkdir $folder
     file copy -force [file join $top benches column_amp.param] [file join $folder column_amp.param]
@@ -20,11 +23,8 @@ proc run_bench {name cell} {
     # Take the bench's closing marker after its own prints
     set body [string map {"\n.endc" "\necho MULCAS_END\n.endc"} $body]
     set deck "$title\n[::mulcas::ngspice::header $corner 27]\n.param vdd=3.3\n$model\n$body"
-    return [dict get [::mulcas::ngspice::run [list $name $folder $deck] gain] $name]
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance * abs($b)}]
+    set figures_of($name) [dict get [::mulcas::ngspice::run [list $name $folder $deck] gain] $name]
+    return $figures_of($name)
 }
 
 test gain-1.1 {gain, pole and output capacitance of an RC stand-in against a hand calculation} -body {

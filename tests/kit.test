@@ -2,11 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Relative difference
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance * abs($b)}]
-}
-
 test kit-1.1 {res_high_po unit at tt, 27 C, against a hand calculation} -body {
     # Head 345.8312 / (weff + 0.1558), body 325 (l + 0.247) / weff with tc1, tc2 from 30 C
     set weff [expr {0.69 - 0.001}]

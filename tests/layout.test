@@ -2,6 +2,16 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# Run the generator on a build folder; return its status and output
+proc generate {folder} {
+    global top
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set ::env(MULCAS_BUILD) $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $top layout column_amp.tcl] < /dev/null 2>@1} output]
+    unset ::env(MULCAS_BUILD)
+    return [list $status $output]
+}
+
 # Draw a variant of the committed sizes and judge it with DRC and LVS only
 proc draw_variant {name rows per_row length fingers finger unit_length} {
     global top cases
@@ -21,10 +31,11 @@ proc draw_variant {name rows per_row length fingers finger unit_length} {
     close $channel
     file copy [file join $cases layout_variant.toml] [file join $folder signoff variant.toml]
 
-    set ::env(MULCAS_BUILD) [file join $folder build]
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    exec magic -dnull -noconsole -rcfile $magicrc [file join $top layout column_amp.tcl] < /dev/null >@stdout 2>@1
-    unset ::env(MULCAS_BUILD)
+    lassign [generate [file join $folder build]] status output
+    puts [join [lsearch -all -inline [split $output \n] layout:*] \n]
+    if {$status != 0} {
+        return "generator failed"
+    }
     set here [pwd]
     cd $folder
     catch {exec signoff run signoff/variant.toml --only drc,lvs 2>@1} output
@@ -49,10 +60,7 @@ test layout-2.1 {the generator fails without its sizes} -body {
     set folder [file join $top build runs layout_missing]
     file delete -force $folder
     file mkdir $folder
-    set ::env(MULCAS_BUILD) $folder
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $top layout column_amp.tcl] < /dev/null 2>@1} output]
-    unset ::env(MULCAS_BUILD)
+    lassign [generate $folder] status output
     list $status [regexp {layout: .*sizes.tcl is missing} $output] [file exists [file join $folder column_amp.gds]]
 } -result {1 1 0}
 

@@ -2,10 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance * abs($b)}]
-}
-
 test size-1.1 {the slowest point is the largest time constant, in either order} -body {
     list [::mulcas::size::slowest {ss_85 3.9e-7 ff_85 4.0e-7}] \
          [::mulcas::size::slowest {ff_85 4.0e-7 ss_85 3.9e-7}] \
