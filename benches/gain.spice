@@ -1,4 +1,4 @@
-* column amplifier gain, bandwidth, current and output capacitance at the reset point
+* column amplifier gain, bandwidth, current, input and output capacitance at the reset point
 .include column_amp.param
 
 * Supplies and the amplifier
@@ -63,6 +63,11 @@ let f3db_khz = f3db / 1e3
 set gain = "$&gain_ac"
 set f3db_khz = $&f3db_khz
 
+* Input capacitance from the admittance of IN at 1 kHz, where the Miller gain is the low-frequency gain
+ac lin 1 1k 1k
+let cin_pf = 1e12 * imag(-i(vsig) / v(in)) / (2 * pi * 1e3)
+set cin_pf = "$&cin_pf"
+
 * Capacitance on OUT from its admittance, IN held
 alter vsig acmag = 0
 alter iprobe acmag = 1
@@ -76,6 +81,7 @@ echo "gain = $gain"
 echo "f3db_khz = $f3db_khz"
 echo "idd_ua = $&idd_ua"
 echo "cout_pf = $&cout_pf"
+echo "cin_pf = $cin_pf"
 echo "cload_spec_pf = $cload_spec_pf"
 echo "vin_reset = $vin_reset"
 echo "vout_reset = $vout_reset"

@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the Design review of the architecture. Finding 9 is case 1 of the second review of the plan. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 and 10 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
-The figures quoted below come from the run described under each row: ``make`` followed by ``signoff run signoff/column_amp.toml`` on the layout drawn from the committed sizes, or from a transient of the netlist that run extracted.
+Figures quoted below come from ``make`` followed by ``signoff run signoff/column_amp.toml`` on the layout drawn from the committed sizes, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The figures quoted below come from the run described under each row: ``make`` fo
      - The RD rule of the plan misses 1% settling in 4 us at the RC-high corners, because a unit of res_high_po rises 19% at ff_rc_high and 85 °C and CL 12%.
      - high
      - ``mulcas size`` computes the time constant at all 15 locked points from the kit's own parameter and model files (sheet, head, sw_polycd, tc1 and tc2 from 30 °C, MIM area and edge), picks the slowest, budgets C_out by name (overlap, drain junction, a third of RD's poly, wiring), and repeats until no size moves. The target is 3.6 us at the slowest point. The wiring term is the extracted capacitance on OUT, kept in ``layout/column_amp.wiring``.
-     - Tests ``size-1.1`` (slowest pick with unequal values in both orders), ``size-7.1`` (the slowest point is an RC-high one), ``kit-1.1`` to ``kit-1.4`` (kit values against a hand calculation and ngspice). A transient of the extracted netlist settled within 1% of a 100 mV step in 3.58 us at ff_rc_high, 85 °C and 3.47 us at ss_rc_high, 85 °C, and the gain bench gave f3db = 205.2 kHz at ff_rc_high, 85 °C against 203.3 kHz from the sizing. The settle bench and its ``signoff`` row come with the benches part and are not written yet.
+     - Tests ``size-1.1`` (slowest pick with unequal values in both orders), ``size-7.1`` (the slowest point is an RC-high one), ``kit-1.1`` to ``kit-1.4`` (kit values against a hand calculation and ngspice). In ``signoff run`` the gain bench gives f3db = 212.8 kHz at ff_rc_high, 85 °C, against a pole of 203.4 kHz from the sizing. The settle bench and its ``signoff`` row come with the benches part and are not written yet.
    * - 2
      - The "CL taken in fF" fault, planted in the spec reader, feeds 1 fF to both the equations and the netlist, so every comparison agrees, and the sizing runs away.
      - high
@@ -55,7 +55,17 @@ The figures quoted below come from the run described under each row: ``make`` fo
      - Keep the three rows in ``signoff/pending`` until the layout exists, while their schematic items pass.
      - ``signoff/pending`` holds the three rows. ``signoff/buffer_shaper.toml`` is not written yet.
    * - 9
+     - RD/RS sits on a rounding edge for a gain of 8, and widening M1 alone cannot bring the INL back at the upper ratio. The first layout (M1 110.72/4 um, RD/RS = 12) gave 2.11% at ss_rc_high and ss_rc_low, −40 °C, against 2%.
+     - high
+     - ``mulcas size`` computes the end-point INL at every point from the reset loop and the EKV law over the whole input range (``model::linearity``), never from the first-order formula. When the worst point is above 90% of the INL row of the limits file, the linearity step first lowers RD/RS one RD unit at a time (two RS units give half steps), while the least gain stays above 1.1 times the row's minimum and the noise under 90% of its row. Only then it raises W/L, first by shortening L toward 1 um at the same width, then by widening at 1 um, and it stops naming the cap when the input capacitance of M1 would pass 1 pF first. The step starts afresh from the gain's ratio and the base M1 each round. A ratio in half steps leaves a spare place in the last array row, drawn as a dummy tied to the end dummy.
+     - Tests ``model-3.1`` (INL of an exponential law against its closed form), ``model-3.2`` (against the first-order formula), ``size-1.3`` (worst-point pick in both orders), ``size-5.1`` and ``size-5.2`` (INL just inside and just past the aim), ``size-5.3`` (the ratio moves, not the width), ``size-5.4`` (the width moves when the noise is at its aim), ``size-5.5`` (the cap stops the step), ``array-1.5`` and ``layout-1.4`` (spare dummies), ``inl-2.1`` (1.802% simulated on the schematic at ss_rc_low, −40 °C, against 1.793% predicted). The sizing settles at M1 229.52/1 um in 8 fingers and RD/RS = 23/2, and the ``inl`` row of ``signoff run`` is met at all 15 points, worst 1.803% at ss_rc_low, −40 °C.
+   * - 10
+     - The Miller bound on the column line misses a third of the input load: cgdo W (1 + G) leaves out the lightly doped overlap and the bootstrapped gate-source part.
+     - medium
+     - ``model::input_capacitance`` takes W (cgdo + cgdl) (1 + G), plus W (cgso + cgsl) and (n − 1)/n of the oxide over W (L − 2 dlc), divided by 1 + gm RS. The extracted IN–OUT wiring of ``layout/column_amp.wiring`` adds its own Miller part. The gain bench prints ``cin_pf`` from the admittance of IN at 1 kHz, and the project's own row ``input_capacitance`` holds it under 1 pF at all 15 points.
+     - Tests ``model-4.1`` (hand calculation), ``gain-1.1`` (a stand-in with known gate capacitances), ``gain-2.1`` (0.795 pF simulated on the schematic at ff_rc_high, −40 °C, against 0.838 pF predicted). ``signoff run``: ``input_capacitance`` met, worst 0.923 pF at ff_rc_low, −40 °C.
+   * - P1
      - V_sf was a free sizing result, so the benches could force a reset point that no pixel follower reaches, and V_sf could even be negative.
      - high
      - V_sf is no longer an output. The specification names the pixel follower (``sf_width``, ``sf_length``, ``sf_current``), MULCAS simulates it at every corner and temperature and solves the reset current from the loop OUT − V_sf = V_GS + I·RS, and the gain bench closes the same loop through the same follower before it holds IN.
-     - Tests ``size-5.1`` (the loop closes within 1 uV), ``size-5.2`` (a larger drop gives less current), ``size-5.3`` (a loop without a solution fails). Two rows of ``signoff/column_amp.toml`` keep the case at all 15 points: ``follower_drop`` (V_sf of the simulated follower between 0.5 and 1.5 V, met from 0.78 to 1.12 V) and ``reset_hold`` (OUT moves by less than 1 mV when IN is held at the loop's level, met within 0.05 mV). The gain bench found V_sf = 0.945 V and 2.83 uA at tt, 27 °C on the extracted netlist, against 0.943 V and 2.85 uA from the sizing.
+     - Tests ``model-2.1`` (the loop closes within 1 uV), ``model-2.2`` (a larger drop gives less current), ``model-2.3`` (a loop without a solution fails). Two rows of ``signoff/column_amp.toml`` keep the case at all 15 points: ``follower_drop`` (V_sf of the simulated follower between 0.5 and 1.5 V, met from 0.758 to 1.105 V) and ``reset_hold`` (OUT moves by less than 1 mV when IN is held at the loop's level, met within 0.093 mV). The gain bench found V_sf = 0.926 V and 3.20 uA at tt, 27 °C on the extracted netlist, against 0.924 V and 3.24 uA from the sizing.

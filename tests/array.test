@@ -79,12 +79,42 @@ test array-1.4 {RD steps over the RS column on metal 2 only} -body {
     lsort -unique $layers
 } -result {- metal2}
 
-test array-2.1 {unit counts that do not fill the rows fail} -body {
-    failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 23]}
-} -result {unit counts do not fill the rows}
+test array-1.5 {a spare place at the end of the last row becomes a dummy tied to the end dummy} -body {
+    set plan [::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 23]]
+    set dummies {}
+    foreach unit [dict get $plan units] {
+        if {[dict get $unit role] eq "dummy"} {
+            lappend dummies [list [dict get $unit row] [dict get $unit column] [dict get $unit name]]
+        }
+    }
+    set ties [lmap link [dict get $plan links] {
+        if {[dict get $link kind] ne "tie"} continue
+        list [dict get $link side] [dict get $link from] [dict get $link to]
+    }]
+    list [walk $plan rd OUT VDD] [dict get $plan spares] [lsort $dummies] $ties [dict get $plan ends VDD]
+} -result {23 1 {{0 0 XRDUM0} {0 14 XRDUM1} {1 0 XRDUM2} {1 1 XRDUM4} {1 14 XRDUM3}} {{bottom 1 0} {top 1 0}} {1 2 top}}
+
+test array-1.6 {on an even last row the spares sit at the right end} -body {
+    set plan [::mulcas::array::plan [dict create rows 1 per_row 12 rs_units 1 rd_units 10]]
+    set ties [lmap link [dict get $plan links] {
+        if {[dict get $link kind] ne "tie"} continue
+        list [dict get $link side] [dict get $link from] [dict get $link to]
+    }]
+    list [walk $plan rd OUT VDD] [dict get $plan spares] $ties
+} -result {10 2 {{bottom 12 14} {top 12 14}}}
+
+test array-2.1 {unit counts beyond the rows, or leaving the last row empty, fail} -body {
+    list [failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 25]}] \
+         [failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 12]}] \
+         [failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 1 rd_units 24]}]
+} -result {{unit counts do not fill the rows} {unit counts do not fill the rows} {unit counts do not fill the rows}}
 
 test array-2.2 {an empty array fails} -body {
     failure {::mulcas::array::plan [dict create rows 0 per_row 12 rs_units 0 rd_units 0]}
 } -match glob -result {an array needs*}
+
+test array-2.3 {spares that would reach past the RS column fail} -body {
+    failure {::mulcas::array::plan [dict create rows 1 per_row 12 rs_units 1 rd_units 6]}
+} -result {6 spare places would reach past the RS column}
 
 cleanupTests

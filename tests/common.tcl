@@ -56,3 +56,28 @@ proc failure {script} {
 proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance * abs($b)}]
 }
+
+# Run a bench on a cell file at one corner and temperature, once per name
+proc run_bench {name bench cell {process tt} {rc nom} {temperature 27}} {
+    global top figures_of
+    if {[info exists figures_of($name)]} {
+        return $figures_of($name)
+    }
+    set folder [file join $top build runs bench_$name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy -force [file join $top benches column_amp.param] [file join $folder column_amp.param]
+    set channel [open [file join $top benches $bench] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open [file join $top $cell] r]
+    set model [read $channel]
+    close $channel
+
+    # Take the bench's closing marker after its own prints
+    set body [string map {"\n.endc" "\necho MULCAS_END\n.endc"} [join [lrange $lines 1 end] \n]]
+    set corner [dict create process $process rc $rc]
+    set deck "[lindex $lines 0]\n[::mulcas::ngspice::header $corner $temperature]\n.param vdd=3.3\n$model\n$body"
+    set figures_of($name) [dict get [::mulcas::ngspice::run [list $name $folder $deck] $bench] $name]
+    return $figures_of($name)
+}

@@ -65,9 +65,11 @@ test kit-2.4 {assignments split, braces and quotes dropped} -body {
     ::mulcas::kit::assignments {.param a = {1+b} c='2*d' e = 3 tnom=30}
 } -result {a 1+b c 2*d e 3 tnom 30}
 
-test kit-2.5 {overlap and junction coefficients of nfet_g5v0d10v5} -body {
+test kit-2.5 {overlap, oxide and junction values of nfet_g5v0d10v5} -body {
     set fet [::mulcas::kit::nfet_capacitance [::mulcas::kit::context tt nom]]
-    list [near [dict get $fet cgdo] 2.754679e-10 1e-6] [expr {[dict get $fet cjd] > 0}]
-} -result {1 1}
+    list [near [dict get $fet cgdo] 2.754679e-10 1e-6] [near [dict get $fet cgdl] 4.49025e-11 1e-6] \
+         [near [dict get $fet toxe] 1.16e-8 1e-9] [near [dict get $fet dlc] 6.5995e-8 1e-9] \
+         [expr {[dict get $fet cjd] > 0}]
+} -result {1 1 1 1 1}
 
 cleanupTests

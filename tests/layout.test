@@ -13,7 +13,7 @@ proc generate {folder} {
 }
 
 # Draw a variant of the committed sizes and judge it with DRC and LVS only
-proc draw_variant {name rows per_row length fingers finger unit_length} {
+proc draw_variant {name rows per_row length fingers finger unit_length {rd_units ""}} {
     global top cases
     set folder [file join $top build runs layout_$name]
     file delete -force $folder
@@ -21,7 +21,10 @@ proc draw_variant {name rows per_row length fingers finger unit_length} {
     set sizes [::mulcas::cli::load [file join $top build column_amp sizes.tcl] "size specs/column_amp.spec"]
     dict set sizes rows $rows
     dict set sizes per_row $per_row
-    dict set sizes rd_units [expr {$rows * $per_row}]
+    if {$rd_units eq ""} {
+        set rd_units [expr {$rows * $per_row}]
+    }
+    dict set sizes rd_units $rd_units
     dict set sizes rs_units $rows
     dict set sizes unit length $unit_length
     dict set sizes m1 [dict create width [expr {$fingers * $finger}] length $length fingers $fingers finger $finger]
@@ -54,6 +57,10 @@ test layout-1.2 {three rows of ten, two fingers: RD climbs by risers} -body {
 
 test layout-1.3 {one row of nine} -body {
     draw_variant single 1 9 1.5 4 20.0 30.0
+} -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
+
+test layout-1.4 {three rows of eleven with one spare dummy, six fingers at 1 um} -body {
+    draw_variant spare 3 11 1.0 6 25.0 20.0 32
 } -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
 
 test layout-2.1 {the generator fails without its sizes} -body {

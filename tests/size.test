@@ -13,24 +13,36 @@ test size-1.2 {no time constants fail} -body {
     failure {::mulcas::size::slowest {}}
 } -result {no time constants to compare}
 
-test size-2.1 {noise terms against a hand calculation} -body {
-    # kT at 300.15 K is 4.14402e-21 J; RS 45 k, RD 540 k, gm 50 uS, gamma 1, CL 1 pF
-    set terms [::mulcas::size::noise 27.0 45e3 540e3 50e-6 1.0 1e-12]
-    list [near [dict get $terms rs] 2.62806e-5 1e-4] [near [dict get $terms m1] 1.75204e-5 1e-4] \
-         [near [dict get $terms rd] 1.09584e-5 1e-4] \
-         [near [dict get $terms total] [expr {sqrt(2.62806e-5 ** 2 + 1.75204e-5 ** 2 + 1.09584e-5 ** 2)}] 1e-4]
-} -result {1 1 1 1}
+test size-1.3 {the worst INL and the least gain are picked in either order} -body {
+    set forward {ss_m40 {inl 1.91 gain 7.6} tt_27 {inl 1.62 gain 8.1}}
+    set backward {tt_27 {inl 1.62 gain 8.1} ss_m40 {inl 1.91 gain 7.6}}
+    list [::mulcas::size::extreme $forward inl] [::mulcas::size::extreme $backward inl] \
+         [::mulcas::size::extreme $forward gain least] [::mulcas::size::extreme $backward gain least] \
+         [::mulcas::size::extreme {a {inl 1.0} b {inl 1.0}} inl]
+} -result {{ss_m40 1.91} {ss_m40 1.91} {ss_m40 7.6} {ss_m40 7.6} {a 1.0}}
 
-test size-2.2 {noise falls as RD/RS and CL rise} -body {
-    set base [dict get [::mulcas::size::noise 27.0 45e3 540e3 50e-6 1.0 1e-12] rs]
-    set ratio [dict get [::mulcas::size::noise 27.0 40e3 540e3 50e-6 1.0 1e-12] rs]
-    set load [dict get [::mulcas::size::noise 27.0 45e3 540e3 50e-6 1.0 2e-12] rs]
-    list [expr {$ratio < $base}] [expr {$load < $base}]
-} -result {1 1}
+test size-1.4 {a point without the figure, or no point, fails} -body {
+    list [failure {::mulcas::size::extreme {a {inl 1.0} b {gain 8}} inl}] \
+         [failure {::mulcas::size::extreme {} inl}]
+} -result {{b has no figure 'inl'} {no points to compare}}
 
-test size-2.3 {gain of equation 4.2 against a hand calculation} -body {
-    near [::mulcas::size::gain 50e-6 540e3 45e3] [expr {27.0 / 3.25}] 1e-9
-} -result 1
+test size-2.1 {the aims sit 90% inside the locked rows, the gain 10% above its minimum} -body {
+    set path [file join $top signoff column_amp.limits.toml]
+    set targets [::mulcas::size::targets $path [::mulcas::corners::rows $path]]
+    list [near [dict get $targets inl] 1.8 1e-9] [near [dict get $targets noise] 40.5e-6 1e-9] \
+         [near [dict get $targets gain_low] 7.15 1e-9]
+} -result {1 1 1}
+
+test size-2.2 {a limits file without the INL row, or with a row in another unit, fails} -body {
+    set path [file join $top signoff column_amp.limits.toml]
+    set rows [::mulcas::corners::rows $path]
+    list [failure {::mulcas::size::targets $path [dict remove $rows inl]}] \
+         [failure {::mulcas::size::targets $path [dict set rows noise unit mVrms]}]
+} -match glob -result {{*no binding row 'inl'} {*row 'noise' is in 'mVrms', expected 'uVrms'}}
+
+test size-2.3 {a garbled bound in the limits fails} -body {
+    failure {::mulcas::corners::rows [file join $cases limits_garbled_max.toml]}
+} -match glob -result {*unreadable max 'two'}
 
 test size-3.1 {a size just past its bound stops with its name} -body {
     list [::mulcas::size::bound "M1 width" 1000.0 20 1000 um] \
@@ -56,65 +68,104 @@ test size-4.3 {the unit length gives the unit resistance asked for} -body {
     near [dict get [::mulcas::kit::resistor $context 0.69 $length 27.0] total] 20e3 0.001
 } -result 1
 
-test size-5.1 {the reset loop closes: OUT - V_sf = VGS + I RS} -body {
-    set fit [dict create n 1.5 ispec 1e-6 vt0 0.7]
-    set follower {{0.1 0.95} {2.0 0.95}}
-    set current [::mulcas::size::reset_current 3.3 540e3 45e3 $fit 30.0 27.0 $follower]
-    set vin [expr {[::mulcas::device::vgs $fit $current 30.0 27.0] + $current * 45e3}]
-    set vout [expr {3.3 - $current * 540e3}]
-    list [expr {abs($vout - $vin - 0.95) < 1e-6}] [expr {$current > 1e-6 && $current < 5e-6}]
-} -result {1 1}
+test size-4.4 {M1 folds into the fingers that fit, and a column too narrow fails} -body {
+    list [::mulcas::size::fold 229.5 1.0 20.0] [::mulcas::size::fold 125.51 4.0 20.0] \
+         [failure {::mulcas::size::fold 100.0 4.0 9.0}]
+} -result {{width 229.52 length 1.0 fingers 8 finger 28.69} {width 125.52 length 4.0 fingers 2 finger 62.76} {M1 at L = 4.0 um with its rings does not fit 9.0 um}}
 
-test size-5.2 {a larger follower drop gives a smaller reset current} -body {
-    set fit [dict create n 1.5 ispec 1e-6 vt0 0.7]
-    set small [::mulcas::size::reset_current 3.3 540e3 45e3 $fit 30.0 27.0 {{0.1 0.8} {2.0 0.8}}]
-    set large [::mulcas::size::reset_current 3.3 540e3 45e3 $fit 30.0 27.0 {{0.1 1.1} {2.0 1.1}}]
-    expr {$large < $small}
-} -result 1
+test size-4.5 {shapes raise W/L: the base, shorter lengths at its width, then wider at 1 um} -body {
+    set shapes [::mulcas::size::shapes [::mulcas::size::fold 125.5 4.0 20.0] 20.0]
+    set rising 1
+    set previous 0.0
+    foreach shape $shapes {
+        set ratio [expr {[dict get $shape width] / [dict get $shape length]}]
+        if {$ratio <= $previous} {
+            set rising 0
+        }
+        set previous $ratio
+    }
+    list $rising [lmap shape [lrange $shapes 0 7] {dict get $shape length}] \
+         [expr {[dict get [lindex $shapes 8] width] > [dict get [lindex $shapes 7] width]}] \
+         [expr {[dict get [lindex $shapes end] width] <= [::mulcas::size::rule width_max]}]
+} -result {1 {4.0 3.5 3.0 2.5 2.0 1.5 1.0 1.0} 1 1}
 
-test size-5.3 {a loop without a solution fails} -body {
-    set fit [dict create n 1.5 ispec 1e-6 vt0 0.7]
-    failure {::mulcas::size::reset_current 1.0 540e3 45e3 $fit 30.0 27.0 {{0.0 3.0} {3.0 3.0}}}
-} -match glob -result {*no solution*}
-
-test size-5.4 {IN held lower gives less current} -body {
-    set fit [dict create n 1.5 ispec 1e-6 vt0 0.7]
-    set high [::mulcas::size::held_current 0.90 45e3 $fit 30.0 27.0]
-    set low [::mulcas::size::held_current 0.84 45e3 $fit 30.0 27.0]
-    expr {$low < $high}
-} -result 1
-
-test size-6.1 {C_out parts add up and the overlap is cgdo W} -body {
-    set context [::mulcas::kit::context tt nom]
-    set parts [::mulcas::size::output_capacitance $context \
-        [dict create width 100.0 finger 50.0 fingers 2 rd_units 24] 2e-15]
-    set fet [::mulcas::kit::nfet_capacitance $context]
-    set sum [expr {[dict get $parts overlap] + [dict get $parts junction] + [dict get $parts poly] + [dict get $parts wiring]}]
-    list [near [dict get $parts overlap] [expr {[dict get $fet cgdo] * 100e-6}] 1e-9] \
-         [near [dict get $parts poly] 16e-15 1e-9] [near [dict get $parts total] $sum 1e-12]
-} -result {1 1 1}
-
-# Whole sizing on this machine's characterisation
+# The linearity step on this machine's characterisation, at three points
 set device_file [file join $top build column_amp device.tcl]
 set spec [::mulcas::spec::read [file join $cases column_amp.spec]]
-set points [::mulcas::corners::read [file join $top signoff column_amp.limits.toml]]
+set limits [file join $top signoff column_amp.limits.toml]
+set points [::mulcas::corners::read $limits]
+set aims [::mulcas::size::targets $limits [::mulcas::corners::rows $limits]]
+set few [lmap point $points {
+    if {[dict get $point point] ni {tt_27 ss_rc_low_m40 ss_rc_low_85}} continue
+    set point
+}]
+set base [dict create rd_units 23 rs_units 2 rows 2 per_row 12 unit_length 44.28 \
+    width 125.52 length 4.0 fingers 2 finger 62.76]
+set wiring [dict create out 77e-15 in 13e-15]
 
-test size-7.1 {the sizing settles with every size bounded and the slowest point at RC high} -body {
+# Worst INL of the base design, and the step run against chosen aims
+proc base_inl {} {
+    global spec base wiring few device_file
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
-    set sizes [::mulcas::size::run $spec $points $device]
-    list [dict get $sizes rows] [expr {[dict get $sizes per_row] >= 10}] \
+    set values [::mulcas::size::corner_values $few 44.28 {17.6 28.02}]
+    lindex [::mulcas::size::extreme [::mulcas::size::evaluate $spec $device $base $values $wiring] inl] 1
+}
+proc step {targets} {
+    global spec base wiring few device_file
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set values [::mulcas::size::corner_values $few 44.28 {17.6 28.02}]
+    lassign [::mulcas::size::linearity_step $spec $device $base $values $wiring $targets 20.0] design table
+    list $design [lindex [::mulcas::size::extreme $table inl] 1]
+}
+
+test size-5.1 {INL just inside the aim leaves the design as it is} -body {
+    set worst [base_inl]
+    lassign [step [dict replace $aims inl [expr {$worst * 1.001}]]] design inl
+    list [expr {$design eq $base}] [near $inl $worst 1e-9]
+} -result {1 1}
+
+test size-5.2 {INL just past the aim moves the design until the aim is met} -body {
+    set worst [base_inl]
+    set aim [expr {$worst * 0.999}]
+    lassign [step [dict replace $aims inl $aim]] design inl
+    list [expr {$design ne $base}] [expr {$inl <= $aim}]
+} -result {1 1}
+
+test size-5.3 {with room in gain and noise the ratio moves, not the width} -body {
+    set worst [base_inl]
+    lassign [step [dict replace $aims inl [expr {$worst * 0.95}] noise 1.0 gain_low 0.0]] design inl
+    list [dict get $design rd_units] [dict get $design width] [dict get $design length] [dict get $design per_row]
+} -result {22 125.52 4.0 11}
+
+test size-5.4 {with the noise at its aim the width moves, not the ratio} -body {
+    set worst [base_inl]
+    lassign [step [dict replace $aims inl [expr {$worst * 0.95}] noise 1e-9]] design inl
+    list [dict get $design rd_units] [expr {[dict get $design width] / [dict get $design length] > 125.52 / 4.0}]
+} -result {23 1}
+
+test size-5.5 {INL out of reach under the input capacitance cap stops naming the cap} -body {
+    set worst [base_inl]
+    failure {step [dict replace $aims inl [expr {$worst * 0.5}] noise 1e-9]}
+} -match glob -result {INL cannot reach * with the input capacitance of M1 under its 1 pF cap: best *}
+
+# Whole sizing on this machine's characterisation
+test size-7.1 {the sizing settles with INL and input capacitance inside their aims} -body {
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set sizes [::mulcas::size::run $spec $points $device $aims]
+    list [dict get $sizes rows] [expr {[dict get $sizes rd_units] >= 20}] \
          [string match *rc_high* [dict get $sizes slowest]] \
-         [expr {[dict get $sizes cl width] <= 19.0}] [expr {[dict get $sizes m1 length] >= 1.0}]
+         [expr {[dict get $sizes linearity worst] <= [dict get $aims inl]}] \
+         [expr {[dict get $sizes input_capacitance worst] <= 1e-12}]
 } -result {2 1 1 1 1}
 
 test size-7.2 {a gain the column cannot hold stops on its bound} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
-    failure {::mulcas::size::run [dict replace $spec gain 20.0] $points $device}
+    failure {::mulcas::size::run [dict replace $spec gain 20.0] $points $device $aims}
 } -match glob -result {RD units per row = * is outside its bound*}
 
 test size-7.3 {a column too narrow for M1 stops} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
-    failure {::mulcas::size::run [dict replace $spec cell_width 9e-6] $points $device}
+    failure {::mulcas::size::run [dict replace $spec cell_width 9e-6] $points $device $aims}
 } -match glob -result {*outside its bound*}
 
 cleanupTests

@@ -6,10 +6,11 @@ namespace eval ::mulcas::array {}
 proc ::mulcas::array::plan {sizes} {
     set rows [dict get $sizes rows]
     set per_row [dict get $sizes per_row]
+    set total [dict get $sizes rd_units]
     if {$rows < 1 || $per_row < 1} {
         return -code error -errorcode {MULCAS ARRAY} "an array needs at least one row and one RD unit per row"
     }
-    if {[dict get $sizes rs_units] != $rows || [dict get $sizes rd_units] != $rows * $per_row} {
+    if {[dict get $sizes rs_units] != $rows || $total > $rows * $per_row || $total <= ($rows - 1) * $per_row} {
         return -code error -errorcode {MULCAS ARRAY} "unit counts do not fill the rows"
     }
 
@@ -24,11 +25,20 @@ proc ::mulcas::array::plan {sizes} {
         }
     }
 
+    # Spare places at the end of the last row become dummies too
+    set spares [expr {$rows * $per_row - $total}]
+    set last_row [expr {$rows - 1}]
+    set reach [expr {$last_row % 2 == 0 ? $per_row - $left : $left}]
+    if {$spares >= $reach} {
+        return -code error -errorcode {MULCAS ARRAY} "$spares spare places would reach past the RS column"
+    }
+
     set units {}
     set links {}
     set net OUT
     set count 0
-    set total [expr {$rows * $per_row}]
+    set spare 0
+    set arrival bottom
 
     for {set row 0} {$row < $rows} {incr row} {
         # Dummies at both row ends, tied to VSS
@@ -54,6 +64,12 @@ proc ::mulcas::array::plan {sizes} {
         set enter bottom
         set previous ""
         foreach column $order {
+            if {$count == $total} {
+                lappend units [dict create row $row column $column role dummy \
+                    name "XRDUM[expr {2 * $rows + $spare}]" bottom VSS top VSS]
+                incr spare
+                continue
+            }
             incr count
             set leave [expr {$enter eq "bottom" ? "top" : "bottom"}]
             set next [expr {$count == $total ? "VDD" : "RD$count"}]
@@ -74,12 +90,21 @@ proc ::mulcas::array::plan {sizes} {
             set previous $column
             set enter $leave
             set arrival $leave
+            set vdd_end [list $row $column $leave]
+        }
+    }
+
+    # Tie the spares to the end dummy on both sides
+    if {$spares > 0} {
+        set inner [lindex $order end-[expr {$spares - 1}]]
+        set end [expr {$last_row % 2 == 0 ? $columns - 1 : 0}]
+        foreach side {bottom top} {
+            lappend links [dict create kind tie net VSS row $last_row side $side from $inner to $end]
         }
     }
     set first [lindex $rd_columns 0]
-    set last_row [expr {$rows - 1}]
-    set last_column [expr {$last_row % 2 == 0 ? [lindex $rd_columns end] : [lindex $rd_columns 0]}]
     return [dict create columns $columns rows $rows rs_column $rs_column units $units links $links \
+        spares $spares \
         ends [dict create OUT [list 0 $first bottom] S [list 0 $rs_column bottom] \
-                          VDD [list $last_row $last_column $arrival] VSS [list $last_row $rs_column top]]]
+                          VDD $vdd_end VSS [list $last_row $rs_column top]]]
 }

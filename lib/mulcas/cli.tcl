@@ -61,7 +61,9 @@ proc ::mulcas::cli::size {spec_path} {
     if {[file exists [dict get $paths wiring]]} {
         set wiring [::mulcas::wiring::read [dict get $paths wiring]]
     }
-    set sizes [::mulcas::size::run $spec $points $device $wiring]
+    set limits [dict get $paths limits]
+    set targets [::mulcas::size::targets $limits [::mulcas::corners::rows $limits]]
+    set sizes [::mulcas::size::run $spec $points $device $targets $wiring]
     save [dict get $paths sizes] $sizes "mulcas size $spec_path"
     puts "size: wrote [dict get $paths sizes]"
 }

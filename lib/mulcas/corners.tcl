@@ -2,8 +2,8 @@
 
 namespace eval ::mulcas::corners {}
 
-# Read [[corner]] tables and the temperatures of one row from a limits file
-proc ::mulcas::corners::read {path {row gain}} {
+# Tables of a limits file, each as its kind, first line and keys
+proc ::mulcas::corners::tables {path} {
     if {![file readable $path]} {
         return -code error -errorcode {MULCAS CORNERS} "$path: cannot read the limits"
     }
@@ -11,9 +11,8 @@ proc ::mulcas::corners::read {path {row gain}} {
     set lines [split [::read $channel] \n]
     close $channel
 
-    set corners {}
-    set temperatures {}
-    set table ""
+    set tables {}
+    set kind ""
     set current [dict create]
     set number 0
     foreach line [concat $lines {{[[end]]}}] {
@@ -25,25 +24,27 @@ proc ::mulcas::corners::read {path {row gain}} {
 
         # Close the table before a new one starts
         if {[regexp {^\[\[?([A-Za-z_]+)\]\]?$} $body -> name]} {
-            if {$table eq "corner"} {
-                lappend corners [finish $path $current]
-            } elseif {$table eq "spec" && [dict exists $current name]
-                      && [dict get $current name] eq $row && [dict exists $current at]} {
-                set temperatures [dict get $current at]
+            if {$kind ne ""} {
+                lappend tables [list $kind [dict get $current line] $current]
             }
-            set table $name
+            set kind $name
             set current [dict create line $number]
             continue
         }
-        if {$table ni {corner spec}} {
+        if {$kind ni {corner spec}} {
             continue
         }
 
         # Keep the keys that sizing needs
         if {[regexp {^([A-Za-z_]+)\s*=\s*"([^"]*)"$} $body -> key text]} {
             dict set current $key $text
-        } elseif {[regexp {^([A-Za-z_]+)\s*=\s*([-+]?[0-9.]+)$} $body -> key text]} {
+        } elseif {[regexp {^([A-Za-z_]+)\s*=\s*(\S+)$} $body -> key text] && $key in {min max temp vdd}} {
+            if {![string is double -strict $text]} {
+                return -code error -errorcode {MULCAS CORNERS} "$path:$number: unreadable $key '$text'"
+            }
             dict set current $key $text
+        } elseif {[regexp {^([A-Za-z_]+)\s*=\s*(true|false)$} $body -> key text]} {
+            dict set current $key [expr {$text eq "true"}]
         } elseif {[regexp {^at\s*=\s*\{\s*temp\s*=\s*\[([^\]]*)\]\s*\}$} $body -> list]} {
             set values {}
             foreach item [split $list ,] {
@@ -54,6 +55,22 @@ proc ::mulcas::corners::read {path {row gain}} {
                 lappend values $item
             }
             dict set current at $values
+        }
+    }
+    return $tables
+}
+
+# Corners of a limits file, swept over the temperatures of one row
+proc ::mulcas::corners::read {path {row gain}} {
+    set corners {}
+    set temperatures {}
+    foreach table [tables $path] {
+        lassign $table kind line current
+        if {$kind eq "corner"} {
+            lappend corners [finish $path $current]
+        } elseif {$kind eq "spec" && [dict exists $current name]
+                  && [dict get $current name] eq $row && [dict exists $current at]} {
+            set temperatures [dict get $current at]
         }
     }
     if {[llength $corners] == 0} {
@@ -72,6 +89,45 @@ proc ::mulcas::corners::read {path {row gain}} {
         }
     }
     return $points
+}
+
+# Bounds of the binding rows that sizing aims inside, by row name
+proc ::mulcas::corners::rows {path} {
+    set rows [dict create]
+    foreach table [tables $path] {
+        lassign $table kind line current
+        if {$kind ne "spec" || ![dict exists $current name]} {
+            continue
+        }
+        if {[dict exists $current stretch] && [dict get $current stretch]} {
+            continue
+        }
+        set row [dict create line $line]
+        foreach key {min max unit} {
+            if {[dict exists $current $key]} {
+                dict set row $key [dict get $current $key]
+            }
+        }
+        dict set rows [dict get $current name] $row
+    }
+    return $rows
+}
+
+# One bound of a row, in the unit that the sizing expects
+proc ::mulcas::corners::bound {path rows name key unit} {
+    if {![dict exists $rows $name]} {
+        return -code error -errorcode {MULCAS CORNERS} "$path: no binding row '$name'"
+    }
+    set row [dict get $rows $name]
+    if {![dict exists $row $key]} {
+        return -code error -errorcode {MULCAS CORNERS} "$path:[dict get $row line]: row '$name' has no $key"
+    }
+    set given [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    if {$given ne $unit} {
+        return -code error -errorcode {MULCAS CORNERS} \
+            "$path:[dict get $row line]: row '$name' is in '$given', expected '$unit'"
+    }
+    return [dict get $row $key]
 }
 
 # Check one corner table and name its RC corner

@@ -242,15 +242,22 @@ proc ::mulcas::device::follower_drop {table source} {
         return -code error -errorcode {MULCAS DEVICE} \
             "column voltage [format %.3f $source] V is outside the follower sweep"
     }
-    for {set k 0} {$k < [llength $table] - 1} {incr k} {
-        lassign [lindex $table $k] x0 y0
-        lassign [lindex $table [expr {$k + 1}]] x1 y1
-        if {$source >= $x0 && $source <= $x1} {
-            if {$x1 == $x0} {
-                return $y0
-            }
-            return [expr {$y0 + ($source - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+
+    # Find the segment by bisection, because the sweep holds hundreds of steps
+    set low 0
+    set high [expr {[llength $table] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $table $middle 0] <= $source} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    return [lindex $last 1]
+    lassign [lindex $table $low] x0 y0
+    lassign [lindex $table $high] x1 y1
+    if {$x1 == $x0} {
+        return $y0
+    }
+    return [expr {$y0 + ($source - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
 }

@@ -317,8 +317,13 @@ proc ::mulcas::kit::mim {context width length} {
     return [dict get $locals carea]
 }
 
-# Gate-drain overlap and drain junction coefficients of nfet_g5v0d10v5
+# Overlap, oxide and drain junction values of nfet_g5v0d10v5, equal in every bin of nhv_model
 proc ::mulcas::kit::nfet_capacitance {context} {
+    variable cache
+    set key "fet/[dict get $context process]/[dict get $context rc]"
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
     set lines [subckt continuous/models_fet.spice sky130_fd_pr__nfet_g5v0d10v5]
     set models [regexp -all -inline {nhv_model\.[0-9]+} [join $lines]]
     if {[llength $models] == 0} {
@@ -336,7 +341,7 @@ proc ::mulcas::kit::nfet_capacitance {context} {
         return -code error -errorcode {MULCAS KIT} "no nhv_model card for nfet_g5v0d10v5"
     }
     set result [dict create]
-    foreach name {cgdo cjd cjswd cjswgd cjs cjsws cjswgs} {
+    foreach name {cgdo cgso cgdl cgsl toxe epsrox dlc cjd cjswd cjswgd cjs cjsws cjswgs} {
         if {[dict exists $card $name]} {
             dict set result $name [evaluate $context [dict get $card $name]]
         }
@@ -346,10 +351,11 @@ proc ::mulcas::kit::nfet_capacitance {context} {
             dict set result $name [dict get $result $fallback]
         }
     }
-    foreach name {cgdo cjd cjswd cjswgd} {
+    foreach name {cgdo cgso cgdl cgsl toxe epsrox dlc cjd cjswd cjswgd} {
         if {![dict exists $result $name]} {
             return -code error -errorcode {MULCAS KIT} "nhv_model has no $name"
         }
     }
+    dict set cache $key $result
     return $result
 }

@@ -1,7 +1,7 @@
 # Sizing of the column amplifier
 
 namespace eval ::mulcas::size {
-    # Design rules
+    # Design choices
     variable rules {
         unit_width        0.69
         unit_length_min   2.0
@@ -20,8 +20,13 @@ namespace eval ::mulcas::size {
         mim_width_max     19.0
         mim_length_max    150.0
         columns_spare     3
+        length_min        1.0
+        cin_max           1e-12
+        row_share         0.9
+        gain_margin       0.1
+        widen_step        1.09
+        inl_steps         32
     }
-    variable boltzmann 1.380649e-23
 }
 
 # One rule value
@@ -55,6 +60,26 @@ proc ::mulcas::size::slowest {taus} {
     return $worst
 }
 
+# Point and value where a figure of the table is greatest, or least; ties go to the first
+proc ::mulcas::size::extreme {table key {sense greatest}} {
+    set found ""
+    set best ""
+    dict for {point figures} $table {
+        if {![dict exists $figures $key]} {
+            return -code error -errorcode {MULCAS SIZE} "$point has no figure '$key'"
+        }
+        set value [dict get $figures $key]
+        if {$best eq "" || ($sense eq "greatest" && $value > $best) || ($sense eq "least" && $value < $best)} {
+            set best $value
+            set found $point
+        }
+    }
+    if {$found eq ""} {
+        return -code error -errorcode {MULCAS SIZE} "no points to compare"
+    }
+    return [list $found $best]
+}
+
 # Unit length for a unit resistance at the typical corner
 proc ::mulcas::size::unit_length {context ohms} {
     set width [rule unit_width]
@@ -81,92 +106,283 @@ proc ::mulcas::size::mim_size {context cload cell_width} {
     return [list $width $length]
 }
 
-# Capacitance on OUT, part by part
-proc ::mulcas::size::output_capacitance {context sizes unit_capacitance {wiring ""}} {
-    set fet [::mulcas::kit::nfet_capacitance $context]
-    set width [dict get $sizes width]
-    set finger [dict get $sizes finger]
-    set drains [expr {[dict get $sizes fingers] / 2}]
-    set stripe [::mulcas::floorplan::rule stripe_width]
-
-    # Overlap, junction at zero bias, a third of RD's poly, wiring
-    set overlap [expr {[dict get $fet cgdo] * $width * 1e-6}]
-    set area [expr {$drains * $stripe * $finger * 1e-12}]
-    set perimeter [expr {$drains * 2.0 * $stripe * 1e-6}]
-    set junction [expr {[dict get $fet cjd] * $area + [dict get $fet cjswd] * $perimeter}]
-    set junction [expr {$junction + [dict get $fet cjswgd] * $drains * 2.0 * $finger * 1e-6}]
-    set poly [expr {[dict get $sizes rd_units] * $unit_capacitance / 3.0}]
-    if {$wiring eq ""} {
-        set wiring [rule wiring]
-    }
-    return [dict create overlap $overlap junction $junction poly $poly wiring $wiring \
-        total [expr {$overlap + $junction + $poly + $wiring}]]
+# Aims inside the rows of the limits: INL and noise at 90%, the gain 10% above its minimum
+proc ::mulcas::size::targets {path rows} {
+    set share [rule row_share]
+    set inl [::mulcas::corners::bound $path $rows inl max "% of output span"]
+    set noise [::mulcas::corners::bound $path $rows noise max uVrms]
+    set low [::mulcas::corners::bound $path $rows gain min V/V]
+    return [dict create inl [expr {$share * $inl}] noise [expr {$share * $noise * 1e-6}] \
+        gain_low [expr {(1.0 + [rule gain_margin]) * $low}]]
 }
 
-# Reset current from the loop OUT - V_sf = IN = VGS + I RS
-proc ::mulcas::size::reset_current {vdd rd rs fit ratio temperature follower} {
-    set low 1e-12
-    set high [expr {$vdd / ($rd + $rs)}]
-    set residual {apply {{vdd rd rs fit ratio temperature follower current} {
+# M1 folded into an even number of fingers that fit the cell
+proc ::mulcas::size::fold {width length cell_width} {
+    set most [::mulcas::floorplan::fingers $length $cell_width]
+    if {$most < 2} {
+        return -code error -errorcode {MULCAS SIZE} \
+            "M1 at L = $length um with its rings does not fit [format %.1f $cell_width] um"
+    }
+    set fingers [expr {max(2, min($most, 2 * int(floor($width / (2.0 * [rule finger_min])))))}]
+    set finger [expr {max([rule finger_min], ceil($width / $fingers * 100.0) / 100.0)}]
+    return [dict create width [expr {$fingers * $finger}] length $length fingers $fingers finger $finger]
+}
+
+# Kit values at every point for one unit length and the load
+proc ::mulcas::size::corner_values {points unit_length mim} {
+    set width [rule unit_width]
+    set values [dict create]
+    foreach point $points {
+        set context [::mulcas::kit::context [dict get $point process] [dict get $point rc]]
+        dict set values [dict get $point point] [dict create \
+            context $context temp [dict get $point temp] \
+            unit [dict get [::mulcas::kit::resistor $context $width $unit_length [dict get $point temp]] total] \
+            unit_capacitance [::mulcas::kit::resistor_capacitance $context $width $unit_length] \
+            load [::mulcas::kit::mim $context {*}$mim] \
+            fet [::mulcas::kit::nfet_capacitance $context]]
+    }
+    return $values
+}
+
+# Every figure of one design at every point
+proc ::mulcas::size::evaluate {spec device design values wiring} {
+    set vdd [dict get $spec vdd]
+    set range [dict get $spec input_range]
+    set length [dict get $design length]
+    set width [dict get $design width]
+    set ratio [expr {$width / $length}]
+    set table [dict create]
+    dict for {name value} $values {
+        set temperature [dict get $value temp]
+        set rd [expr {[dict get $design rd_units] * [dict get $value unit]}]
+        set rs [expr {[dict get $design rs_units] * [dict get $value unit]}]
+        set data [dict get $device $name]
+        set fit [dict get $data fits $length]
+
+        # Reset point from the loop
+        set current [::mulcas::model::reset_current $vdd $rd $rs $fit $ratio $temperature [dict get $data follower]]
         set vin [expr {[::mulcas::device::vgs $fit $current $ratio $temperature] + $current * $rs}]
         set vout [expr {$vdd - $current * $rd}]
-        # Hold the drop at the table ends while bracketing
-        set first [lindex $follower 0]
-        set last [lindex $follower end]
-        set column [expr {min(max($vin, [lindex $first 0]), [lindex $last 0])}]
-        set drop [::mulcas::device::follower_drop $follower $column]
-        return [expr {$vout - $vin - $drop}]
-    }}}
-    if {[{*}$residual $vdd $rd $rs $fit $ratio $temperature $follower $high] > 0
-        || [{*}$residual $vdd $rd $rs $fit $ratio $temperature $follower $low] < 0} {
-        return -code error -errorcode {MULCAS SIZE} "the reset loop has no solution below VDD / (RD + RS)"
+        set gm [::mulcas::device::gm $fit $current $ratio $temperature]
+        set ic [::mulcas::device::inversion $fit $current $ratio]
+        set gain [::mulcas::model::gain $gm $rd $rs]
+        set thermal [::mulcas::device::thermal_voltage $temperature]
+
+        # Noise on the load as the thesis writes it, settling on all of OUT
+        set gamma [::mulcas::device::gamma $fit $ic]
+        set terms [::mulcas::model::noise $temperature $rs $rd $gm $gamma [dict get $value load]]
+        set parts [::mulcas::model::output_capacitance [dict get $value fet] $design \
+            [dict get $design rd_units] [dict get $value unit_capacitance] [dict get $wiring out]]
+        set tau [expr {$rd * ([dict get $value load] + [dict get $parts total])}]
+
+        # Both ends of the input range
+        set linear [::mulcas::model::linearity $vdd $rd $rs $fit $ratio $temperature $vin $range [rule inl_steps]]
+        set end_current [::mulcas::model::held_current [expr {$vin - $range}] $rs $fit $ratio $temperature]
+        set input [::mulcas::model::input_capacitance [dict get $value fet] $width $length $gain $gm $rs [dict get $fit n]]
+        set coupling [expr {[dict get $wiring in] * (1.0 + $gain)}]
+
+        dict set table $name [dict create current $current vin $vin vout $vout vsf [expr {$vout - $vin}] \
+            rd $rd rs $rs gm $gm gain $gain ic $ic gamma $gamma end_current $end_current \
+            vds [expr {$vout - $current * $rs}] \
+            saturation [expr {2.0 * $thermal * sqrt($ic + 0.25) + 3.0 * $thermal}] \
+            top [expr {$vout + $gain * $range}] \
+            load [dict get $value load] cout [dict get $parts total] cout_parts $parts \
+            tau $tau settle [expr {log(100.0) * $tau}] \
+            noise [dict get $terms total] noise_rs [dict get $terms rs] noise_m1 [dict get $terms m1] \
+            noise_rd [dict get $terms rd] inl [dict get $linear inl] span [dict get $linear span] \
+            cin_device [dict get $input total] cin [expr {[dict get $input total] + $coupling}]]
     }
-    for {set step 0} {$step < 80} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[{*}$residual $vdd $rd $rs $fit $ratio $temperature $follower $middle] > 0} {
-            set low $middle
-        } else {
-            set high $middle
+    return $table
+}
+
+# Stop where the reset point leaves the budget, saturation or the supply
+proc ::mulcas::size::check_points {spec table} {
+    set vdd [dict get $spec vdd]
+    dict for {name row} $table {
+        if {[dict get $row current] > [dict get $spec current_budget]} {
+            return -code error -errorcode {MULCAS SIZE} \
+                "$name: reset current [format %.3g [dict get $row current]] A is over the budget"
+        }
+        if {[dict get $row vds] < [dict get $row saturation] + [rule headroom]} {
+            return -code error -errorcode {MULCAS SIZE} \
+                "$name: M1 leaves saturation at reset (VDS [format %.3f [dict get $row vds]] V)"
+        }
+        if {[dict get $row top] > $vdd - [rule ceiling]} {
+            return -code error -errorcode {MULCAS SIZE} \
+                "$name: OUT reaches [format %.3f [dict get $row top]] V at the end of the input range"
         }
     }
-    set current [expr {sqrt($low * $high)}]
-
-    # The solution must lie inside the follower's sweep
-    ::mulcas::device::follower_drop $follower \
-        [expr {[::mulcas::device::vgs $fit $current $ratio $temperature] + $current * $rs}]
-    return $current
 }
 
-# Current with IN held below its reset value
-proc ::mulcas::size::held_current {vin rs fit ratio temperature} {
-    set low 1e-15
-    set high [expr {$vin / $rs}]
-    for {set step 0} {$step < 80} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        set vgs [::mulcas::device::vgs $fit $middle $ratio $temperature]
-        if {$vgs + $middle * $rs < $vin} {
-            set low $middle
-        } else {
-            set high $middle
+# RD from the slowest point, in whole units at the present RD/RS
+proc ::mulcas::size::resistors {design values cout tau_target nominal per_row_max} {
+    set width [rule unit_width]
+    set unit_nominal [dict get [::mulcas::kit::resistor $nominal $width [dict get $design unit_length] 27.0] total]
+    set taus [dict create]
+    dict for {name value} $values {
+        dict set taus $name [expr {[dict get $value unit] / $unit_nominal * ([dict get $value load] + [dict get $cout $name])}]
+    }
+    set worst [slowest $taus]
+    set scale [expr {[dict get $values $worst unit] / $unit_nominal}]
+    set rd_nominal [expr {$tau_target / [dict get $taus $worst]}]
+    say "slowest point %s: RD x %.3f, C = %.1f fF, RD at tt = %.1f kOhm" $worst $scale \
+        [expr {[dict get $taus $worst] / $scale * 1e15}] [expr {$rd_nominal / 1e3}]
+
+    # Add rows until the unit is short enough
+    set ratio [expr {double([dict get $design rd_units]) / [dict get $design rs_units]}]
+    set rows 1
+    while 1 {
+        set rd_units [expr {max(1, int(round($ratio * $rows)))}]
+        set unit_length [unit_length $nominal [expr {$rd_nominal / $rd_units}]]
+        if {$unit_length <= [rule unit_length_max] || $rows >= [rule rows_max]} {
+            break
+        }
+        incr rows
+    }
+    bound "resistor unit length" $unit_length [rule unit_length_min] [rule unit_length_max] um
+    set per_row [expr {($rd_units + $rows - 1) / $rows}]
+    bound "RD units per row" $per_row 1 $per_row_max units
+    set unit_ohms [dict get [::mulcas::kit::resistor $nominal $width $unit_length 27.0] total]
+    say "unit %.2f um x %.2f um = %.4g kOhm; RD = %d units, RS = %d units, %d row(s)" \
+        $width $unit_length [expr {$unit_ohms / 1e3}] $rd_units $rows $rows
+    return [list [dict merge $design [dict create unit_length $unit_length rows $rows rs_units $rows \
+        rd_units $rd_units per_row $per_row]] $worst]
+}
+
+# M1 for the gm RS aim at the typical point; the length is held after the first round
+proc ::mulcas::size::input_device {fits here cell_width cload nominal held} {
+    set current [dict get $here current]
+    set rs [dict get $here rs]
+    set thermal [::mulcas::device::thermal_voltage 27.0]
+    set chosen ""
+    foreach candidate $::mulcas::device::lengths {
+        if {$held ne "" && $candidate != $held} {
+            continue
+        }
+        if {[::mulcas::floorplan::fingers $candidate $cell_width] < 2} {
+            continue
+        }
+        set fit [dict get $fits $candidate]
+
+        # Inversion for the gm RS aim, held above its floor
+        set fraction [expr {[rule gm_rs_min] / $rs * [dict get $fit n] * $thermal / $current}]
+        set ic 0.0
+        if {$fraction < 1.0} {
+            set ic [expr {((2.0 / $fraction - 1.0) ** 2 - 1.0) / 4.0}]
+        }
+        set reachable [expr {$ic >= [rule ic_floor]}]
+        set ic [expr {max($ic, [rule ic_floor])}]
+        set shape [fold [expr {$candidate * $current / ($ic * [dict get $fit ispec])}] $candidate $cell_width]
+
+        # Take the longest length whose drain stays a small part of the load
+        set drain [::mulcas::model::output_capacitance [::mulcas::kit::nfet_capacitance $nominal] $shape 0 0.0 0.0]
+        set share [expr {([dict get $drain overlap] + [dict get $drain junction]) / $cload}]
+        if {$held ne "" || $share <= [rule drain_share] || $chosen eq ""} {
+            set chosen [dict merge $shape [dict create reachable $reachable share $share]]
         }
     }
-    return [expr {sqrt($low * $high)}]
+    if {$chosen eq ""} {
+        return -code error -errorcode {MULCAS SIZE} "M1 with its rings does not fit [format %.1f $cell_width] um at any length"
+    }
+    bound "M1 width" [dict get $chosen width] [rule finger_min] [rule width_max] um
+    return $chosen
 }
 
-# Thesis noise terms after CDS, equations 4.8 to 4.10, in volts
-proc ::mulcas::size::noise {temperature rs rd gm gamma cload} {
-    variable boltzmann
-    set kt [expr {$boltzmann * ($temperature + 273.15)}]
-    set rs_term [expr {sqrt(2.0 * $rs / $rd * $kt / $cload)}]
-    set m1_term [expr {sqrt(2.0 * $kt * $gamma / ($gm * $rd * $cload))}]
-    set rd_term [expr {sqrt(2.0 * ((1.0 + $gm * $rs) / ($gm * $rd)) ** 2 * $kt / $cload)}]
-    return [dict create rs $rs_term m1 $m1_term rd $rd_term \
-        total [expr {sqrt($rs_term ** 2 + $m1_term ** 2 + $rd_term ** 2)}]]
+# RD units for the target gain, with the gm that M1 gives at the typical point
+proc ::mulcas::size::gain_units {spec design fit here} {
+    set ratio [expr {[dict get $design width] / [dict get $design length]}]
+    set gm [::mulcas::device::gm $fit [dict get $here current] $ratio 27.0]
+    set rs_wanted [expr {[dict get $here rd] / [dict get $spec gain] - 1.0 / $gm}]
+    if {$rs_wanted <= 0} {
+        return -code error -errorcode {MULCAS SIZE} "gm is too small for the target gain"
+    }
+    set rd_units [expr {int(round([dict get $design rs_units] * [dict get $here rd] / $rs_wanted))}]
+    say "gm = %.2f uS at tt; RS wanted %.2f kOhm, so RD = %d units over %d RS units" \
+        [expr {$gm * 1e6}] [expr {$rs_wanted / 1e3}] $rd_units [dict get $design rs_units]
+    return $rd_units
 }
 
-# Gain of equation 4.2
-proc ::mulcas::size::gain {gm rd rs} {
-    return [expr {$gm * $rd / (1.0 + $gm * $rs)}]
+# M1 shapes of rising W/L: the base, then shorter at its width, then wider at the shortest length
+proc ::mulcas::size::shapes {base cell_width} {
+    set shapes [list $base]
+    set width [dict get $base width]
+    foreach length [lsort -real -decreasing $::mulcas::device::lengths] {
+        if {$length < [dict get $base length] && $length >= [rule length_min]} {
+            lappend shapes [fold $width $length $cell_width]
+        }
+    }
+    set length [dict get [lindex $shapes end] length]
+    while {$width * [rule widen_step] <= [rule width_max]} {
+        set width [expr {$width * [rule widen_step]}]
+        lappend shapes [fold $width $length $cell_width]
+    }
+    return $shapes
+}
+
+# Meet the INL aim: lower RD/RS while gain and noise allow, then raise W/L under the input capacitance cap
+proc ::mulcas::size::linearity_step {spec device design values wiring targets cell_width} {
+    set table [evaluate $spec $device $design $values $wiring]
+    lassign [extreme $table inl] point worst
+    if {$worst <= [dict get $targets inl]} {
+        say "INL %.2f%% at %s, within %.2f%%" $worst $point [dict get $targets inl]
+        return [list $design $table]
+    }
+    say "INL %.2f%% at %s is above %.2f%%: lower RD/RS, then raise W/L" $worst $point [dict get $targets inl]
+
+    set start [dict get $design rd_units]
+    set rows [dict get $design rows]
+    set best ""
+    set capped 0
+    foreach shape [shapes $design $cell_width] {
+        for {set rd_units $start} {$rd_units > [dict get $design rs_units]} {incr rd_units -1} {
+            set candidate [dict merge $design $shape [dict create rd_units $rd_units \
+                per_row [expr {($rd_units + $rows - 1) / $rows}]]]
+            if {[catch {::mulcas::array::plan $candidate} message]} {
+                say "RD = %d units: %s" $rd_units $message
+                break
+            }
+            set table [evaluate $spec $device $candidate $values $wiring]
+            set label [format "M1 %.2f/%.2f um, RD/RS = %.2f" [dict get $shape width] [dict get $shape length] \
+                [expr {double($rd_units) / [dict get $design rs_units]}]]
+            lassign [extreme $table cin] cin_point cin
+            lassign [extreme $table inl] inl_point inl
+            lassign [extreme $table gain least] gain_point gain
+            lassign [extreme $table noise] noise_point noise
+
+            # The cap ends the widening, a missed gain or noise aim ends the lowering
+            if {$cin > [rule cin_max]} {
+                say "%s: input capacitance %.3f pF at %s is above the %.3g pF cap" $label \
+                    [expr {$cin * 1e12}] $cin_point [expr {[rule cin_max] * 1e12}]
+                set capped [expr {$rd_units == $start}]
+                break
+            }
+            if {$rd_units < $start && $gain < [dict get $targets gain_low]} {
+                say "%s: gain %.3f at %s is under %.3f" $label $gain $gain_point [dict get $targets gain_low]
+                break
+            }
+            if {$rd_units < $start && $noise >= [dict get $targets noise]} {
+                say "%s: noise %.2f uV at %s is not under %.2f uV" $label [expr {$noise * 1e6}] $noise_point \
+                    [expr {[dict get $targets noise] * 1e6}]
+                break
+            }
+            if {$best eq "" || $inl < [lindex $best 1]} {
+                set best [list $label $inl $inl_point]
+            }
+            if {$inl <= [dict get $targets inl]} {
+                say "%s: INL %.2f%% at %s, input capacitance %.3f pF" $label $inl $inl_point [expr {$cin * 1e12}]
+                return [list $candidate $table]
+            }
+        }
+        if {$capped} {
+            break
+        }
+    }
+    if {$best eq ""} {
+        set best [list "no shape under the cap" $worst $point]
+    }
+    return -code error -errorcode {MULCAS SIZE} [format \
+        "INL cannot reach %.2f%% with the input capacitance of M1 under its %.3g pF cap: best %.2f%% at %s (%s)" \
+        [dict get $targets inl] [expr {[rule cin_max] * 1e12}] [lindex $best 1] [lindex $best 2] [lindex $best 0]]
 }
 
 # Print one computed term
@@ -174,13 +390,26 @@ proc ::mulcas::size::say {text args} {
     puts "  [format $text {*}$args]"
 }
 
+# Sizes that no round moved
+proc ::mulcas::size::settled {old new} {
+    foreach key {rd_units rs_units rows fingers length} {
+        if {[dict get $old $key] != [dict get $new $key]} {
+            return 0
+        }
+    }
+    foreach key {width unit_length} {
+        if {abs([dict get $old $key] - [dict get $new $key]) > 0.01 * [dict get $new $key]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # The whole sizing procedure
-proc ::mulcas::size::run {spec points device {extracted ""}} {
-    set vdd [dict get $spec vdd]
+proc ::mulcas::size::run {spec points device targets {extracted ""}} {
     set cload [dict get $spec cload]
-    set typical [::mulcas::corners::typical $points]
+    set typical [dict get [::mulcas::corners::typical $points] point]
     set nominal [::mulcas::kit::context tt nom]
-    set unit_width [rule unit_width]
     set cell_width [expr {[dict get $spec cell_width] * 1e6}]
 
     # Resistor columns that fit the cell: two dummies, RS and RD
@@ -189,257 +418,131 @@ proc ::mulcas::size::run {spec points device {extracted ""}} {
     puts "sizing: $columns resistor columns fit [format %.1f $cell_width] um, so at most $per_row_max RD units per row"
 
     # Load, sized once at the typical corner
-    lassign [mim_size $nominal $cload $cell_width] mim_width mim_length
-    say "CL = %.2f um x %.2f um, %.4g pF at tt" $mim_width $mim_length \
-        [expr {[::mulcas::kit::mim $nominal $mim_width $mim_length] * 1e12}]
+    set mim [mim_size $nominal $cload $cell_width]
+    say "CL = %.2f um x %.2f um, %.4g pF at tt" {*}$mim [expr {[::mulcas::kit::mim $nominal {*}$mim] * 1e12}]
 
     # Settling target at the slowest point, with a reserve for extraction
     set tau_target [expr {(1.0 - [rule extraction]) * [dict get $spec tcds] / [dict get $spec n_tau]}]
     say "tau target = %.4g us (T_cds / n_tau less %.0f%% for extraction)" \
         [expr {$tau_target * 1e6}] [expr {100.0 * [rule extraction]}]
+    say "aims: INL under %.2f%%; when RD/RS falls, gain over %.3f and noise under %.2f uV" \
+        [dict get $targets inl] [dict get $targets gain_low] [expr {[dict get $targets noise] * 1e6}]
 
-    # Wiring on OUT: the estimate until an extraction replaces it
+    # Wiring on OUT and between IN and OUT: estimates until an extraction replaces them
     if {$extracted eq ""} {
-        set wiring [rule wiring]
-        say "wiring on OUT = %.1f fF, the estimate before any extraction" [expr {$wiring * 1e15}]
+        set wiring [dict create out [rule wiring] in 0.0]
+        say "wiring on OUT = %.1f fF, the estimate before any extraction" [expr {[rule wiring] * 1e15}]
     } else {
-        set wiring [dict get $extracted total]
-        say "wiring on OUT = %.1f fF, from the last extraction" [expr {$wiring * 1e15}]
+        set wiring [dict create out [dict get $extracted total] \
+            in [expr {[dict exists $extracted IN] ? [dict get $extracted IN] : 0.0}]]
+        say "wiring on OUT = %.1f fF, %.1f fF of it to IN, from the last extraction" \
+            [expr {[dict get $wiring out] * 1e15}] [expr {[dict get $wiring in] * 1e15}]
     }
 
     # Start from the gain limit RD/RS and a first guess of the device
-    set ratio_target [expr {[dict get $spec gain] * (1.0 + 1.0 / [rule gm_rs_min])}]
-    set per_row [expr {int(round($ratio_target))}]
-    set rows 1
-    set length 2.0
-    set fingers 2
-    set finger [rule finger_min]
-    set width [expr {$fingers * $finger}]
-    set unit_length 20.0
+    set design [dict create rd_units [expr {int(round([dict get $spec gain] * (1.0 + 1.0 / [rule gm_rs_min])))}] \
+        rs_units 1 rows 1 per_row 1 unit_length 20.0 length 2.0 fingers 2 finger [rule finger_min] \
+        width [expr {2.0 * [rule finger_min]}]]
     set cout [dict create]
     foreach point $points {
-        dict set cout [dict get $point point] $wiring
+        dict set cout [dict get $point point] [dict get $wiring out]
     }
+    set held ""
 
-    set settled 0
+    set done 0
     for {set round 1} {$round <= [rule rounds]} {incr round} {
         puts "round $round"
-        set previous [list $per_row $rows $fingers $length $width $unit_length]
+        set previous $design
 
-        # Step 3: RD from the slowest point
-        set taus [dict create]
-        set scales [dict create]
-        foreach point $points {
-            set name [dict get $point point]
-            set context [::mulcas::kit::context [dict get $point process] [dict get $point rc]]
-            set scale [expr {[dict get [::mulcas::kit::resistor $context $unit_width $unit_length [dict get $point temp]] total]
-                / [dict get [::mulcas::kit::resistor $nominal $unit_width $unit_length 27.0] total]}]
-            set load [::mulcas::kit::mim $context $mim_width $mim_length]
-            dict set scales $name $scale
-            dict set taus $name [expr {$scale * ($load + [dict get $cout $name])}]
-        }
-        set worst [slowest $taus]
-        set rd_nominal [expr {$tau_target / [dict get $taus $worst]}]
-        say "slowest point %s: RD x %.3f, C = %.1f fF, RD at tt = %.1f kOhm" $worst \
-            [dict get $scales $worst] [expr {[dict get $taus $worst] / [dict get $scales $worst] * 1e15}] \
-            [expr {$rd_nominal / 1e3}]
+        # Whole resistor units for the slowest point
+        set values [corner_values $points [dict get $design unit_length] $mim]
+        lassign [resistors $design $values $cout $tau_target $nominal $per_row_max] design worst
+        set values [corner_values $points [dict get $design unit_length] $mim]
 
-        # Whole units: rows of RD units and one RS unit per row
-        set rows 1
-        while 1 {
-            set unit_ohms [expr {$rd_nominal / ($per_row * $rows)}]
-            set unit_length [unit_length $nominal $unit_ohms]
-            if {$unit_length <= [rule unit_length_max] || $rows >= [rule rows_max]} {
-                break
-            }
-            incr rows
-        }
-        bound "resistor unit length" $unit_length [rule unit_length_min] [rule unit_length_max] um
-        bound "RD units per row" $per_row 1 $per_row_max units
-        set unit_nominal [dict get [::mulcas::kit::resistor $nominal $unit_width $unit_length 27.0] total]
-        set rd_units [expr {$per_row * $rows}]
-        set rs_units $rows
-        say "unit %.2f um x %.2f um = %.4g kOhm; RD = %d units, RS = %d units, %d row(s)" \
-            $unit_width $unit_length [expr {$unit_nominal / 1e3}] $rd_units $rs_units $rows
-
-        # Step 4: reset current from the loop at every point
-        set currents [dict create]
-        set ratio [expr {$width / $length}]
-        foreach point $points {
-            set name [dict get $point point]
-            set temperature [dict get $point temp]
-            set context [::mulcas::kit::context [dict get $point process] [dict get $point rc]]
-            set unit [dict get [::mulcas::kit::resistor $context $unit_width $unit_length $temperature] total]
-            set rd [expr {$rd_units * $unit}]
-            set rs [expr {$rs_units * $unit}]
-            set data [dict get $device $name]
-            set fit [dict get $data fits $length]
-            set current [reset_current $vdd $rd $rs $fit $ratio $temperature [dict get $data follower]]
-            set vin [expr {[::mulcas::device::vgs $fit $current $ratio $temperature] + $current * $rs}]
-            set vout [expr {$vdd - $current * $rd}]
-            set vsource [expr {$current * $rs}]
-            set gm [::mulcas::device::gm $fit $current $ratio $temperature]
-            set amplification [gain $gm $rd $rs]
-            set ic [::mulcas::device::inversion $fit $current $ratio]
-            set thermal [::mulcas::device::thermal_voltage $temperature]
-            set saturation [expr {2.0 * $thermal * sqrt($ic + 0.25) + 3.0 * $thermal}]
-            set top [expr {$vout + $amplification * [dict get $spec input_range]}]
-            set end_current [held_current [expr {$vin - [dict get $spec input_range]}] $rs $fit $ratio $temperature]
-            dict set currents $name [dict create current $current vin $vin vout $vout rd $rd rs $rs \
-                gm $gm gain $amplification ic $ic vsf [expr {$vout - $vin}] top $top \
-                end_current $end_current vds [expr {$vout - $vsource}] saturation $saturation]
-            if {$current > [dict get $spec current_budget]} {
-                return -code error -errorcode {MULCAS SIZE} \
-                    "$name: reset current [format %.3g $current] A is over the budget"
-            }
-            if {$vout - $vsource < $saturation + [rule headroom]} {
-                return -code error -errorcode {MULCAS SIZE} \
-                    "$name: M1 leaves saturation at reset (VDS [format %.3f [expr {$vout - $vsource}]] V)"
-            }
-            if {$top > $vdd - [rule ceiling]} {
-                return -code error -errorcode {MULCAS SIZE} \
-                    "$name: OUT reaches [format %.3f $top] V at the end of the input range"
-            }
-        }
-        set here [dict get $currents [dict get $typical point]]
+        # Reset point at every point
+        set table [evaluate $spec $device $design $values $wiring]
+        check_points $spec $table
+        set here [dict get $table $typical]
         say "reset at tt: I = %.3f uA, IN = %.3f V, OUT = %.3f V, V_sf = %.3f V" \
             [expr {[dict get $here current] * 1e6}] [dict get $here vin] [dict get $here vout] [dict get $here vsf]
 
-        # Step 5: width and length for gm RS at the typical point
-        set current [dict get $here current]
-        set rs_typical [dict get $here rs]
-        set data [dict get $device [dict get $typical point]]
-        set chosen ""
-        foreach candidate $::mulcas::device::lengths {
-            set most [::mulcas::floorplan::fingers $candidate $cell_width]
-            if {$most < 2} {
-                continue
-            }
-            set fit [dict get $data fits $candidate]
-            set thermal [::mulcas::device::thermal_voltage 27.0]
-            set wanted [expr {[rule gm_rs_min] / $rs_typical}]
-            set fraction [expr {$wanted * [dict get $fit n] * $thermal / $current}]
-            if {$fraction < 1.0} {
-                set ic [expr {((2.0 / $fraction - 1.0) ** 2 - 1.0) / 4.0}]
-            } else {
-                set ic 0.0
-            }
-            set reachable [expr {$ic >= [rule ic_floor]}]
-            set ic [expr {max($ic, [rule ic_floor])}]
-            set trial [expr {$candidate * $current / ($ic * [dict get $fit ispec])}]
-            set trial_fingers [expr {max(2, min($most, 2 * int(floor($trial / (2.0 * [rule finger_min])))))}]
-            set trial_finger [expr {max([rule finger_min], ceil($trial / $trial_fingers * 100.0) / 100.0)}]
-            set trial_sizes [dict create width [expr {$trial_fingers * $trial_finger}] finger $trial_finger \
-                fingers $trial_fingers rd_units 0]
-            set drain [output_capacitance $nominal $trial_sizes 0.0]
-            set share [expr {([dict get $drain overlap] + [dict get $drain junction]) / $cload}]
-            # Choose the length in the first round and hold it, so that rounds cannot flip it
-            if {$round > 1 && $candidate != $length} {
-                continue
-            }
-            if {$round > 1 || $share <= [rule drain_share] || $chosen eq ""} {
-                set chosen [list $candidate $trial_fingers $trial_finger $ic $reachable $share]
-            }
-        }
-        if {$chosen eq ""} {
-            return -code error -errorcode {MULCAS SIZE} "M1 with its rings does not fit [format %.1f $cell_width] um at any length"
-        }
-        lassign $chosen length fingers finger ic reachable share
-        set width [expr {$fingers * $finger}]
-        bound "M1 width" $width [rule finger_min] [rule width_max] um
-        set fit [dict get $data fits $length]
-        set ratio [expr {$width / $length}]
-        set gm [::mulcas::device::gm $fit $current $ratio 27.0]
+        # M1 and RD/RS for the target gain
+        set fits [dict get $device $typical fits]
+        set shape [input_device $fits $here $cell_width $cload $nominal $held]
+        set held [dict get $shape length]
+        set design [dict merge $design [dict remove $shape reachable share]]
+        set fit [dict get $fits $held]
+        set ratio [expr {[dict get $shape width] / [dict get $shape length]}]
+        set gm [::mulcas::device::gm $fit [dict get $here current] $ratio 27.0]
         say "M1 W/L = %.2f/%.2f um in %d fingers, IC = %.3f, drain capacitance %.1f%% of CL" \
-            $width $length $fingers [::mulcas::device::inversion $fit $current $ratio] [expr {100.0 * $share}]
-        if {$reachable} {
-            say "gm = %.2f uS, gm RS = %.2f" [expr {$gm * 1e6}] [expr {$gm * $rs_typical}]
-        } else {
-            say "gm = %.2f uS, gm RS = %.2f: %.1f is out of reach at %.2f uA, so IC stops at %.2f" \
-                [expr {$gm * 1e6}] [expr {$gm * $rs_typical}] [rule gm_rs_min] [expr {$current * 1e6}] [rule ic_floor]
+            [dict get $shape width] [dict get $shape length] [dict get $shape fingers] \
+            [::mulcas::device::inversion $fit [dict get $here current] $ratio] [expr {100.0 * [dict get $shape share]}]
+        if {![dict get $shape reachable]} {
+            say "gm RS = %.2f: %.1f is out of reach at %.2f uA, so IC stops at %.2f" \
+                [expr {$gm * [dict get $here rs]}] [rule gm_rs_min] [expr {[dict get $here current] * 1e6}] [rule ic_floor]
         }
+        set rd_units [gain_units $spec $design $fit $here]
+        dict set design rd_units $rd_units
+        dict set design per_row [expr {($rd_units + [dict get $design rows] - 1) / [dict get $design rows]}]
+        bound "RD units per row" [dict get $design per_row] 1 $per_row_max units
 
-        # Step 6: RS from the target gain, in whole units
-        set rd_typical [dict get $here rd]
-        set rs_wanted [expr {$rd_typical / [dict get $spec gain] - 1.0 / $gm}]
-        if {$rs_wanted <= 0} {
-            return -code error -errorcode {MULCAS SIZE} "gm is too small for the target gain"
-        }
-        set per_row [expr {int(round($rd_typical / $rs_wanted))}]
-        bound "RD units per row" $per_row 1 $per_row_max units
-        say "RS wanted %.2f kOhm, so RD/RS = %d" [expr {$rs_wanted / 1e3}] $per_row
-
-        # Recompute the capacitance on OUT at every point
-        set unit_capacitance_nominal [::mulcas::kit::resistor_capacitance $nominal $unit_width $unit_length]
-        foreach point $points {
-            set context [::mulcas::kit::context [dict get $point process] [dict get $point rc]]
-            set parts [output_capacitance $context [dict create width $width finger $finger \
-                fingers $fingers rd_units $rd_units] \
-                [::mulcas::kit::resistor_capacitance $context $unit_width $unit_length] $wiring]
-            dict set cout [dict get $point point] [dict get $parts total]
-            if {[dict get $point point] eq $worst} {
-                say "C_out at %s: overlap %.1f fF, junction %.1f fF, RD poly / 3 %.1f fF, wiring %.1f fF" $worst \
-                    [expr {[dict get $parts overlap] * 1e15}] [expr {[dict get $parts junction] * 1e15}] \
-                    [expr {[dict get $parts poly] * 1e15}] [expr {[dict get $parts wiring] * 1e15}]
-            }
+        # Linearity, then the capacitance on OUT for the next round
+        lassign [linearity_step $spec $device $design $values $wiring $targets $cell_width] design table
+        bound "M1 width" [dict get $design width] [rule finger_min] [rule width_max] um
+        set parts [dict get $table $worst cout_parts]
+        say "C_out at %s: overlap %.1f fF, junction %.1f fF, RD poly / 3 %.1f fF, wiring %.1f fF" $worst \
+            [expr {[dict get $parts overlap] * 1e15}] [expr {[dict get $parts junction] * 1e15}] \
+            [expr {[dict get $parts poly] * 1e15}] [expr {[dict get $parts wiring] * 1e15}]
+        set cout [dict create]
+        dict for {name row} $table {
+            dict set cout $name [dict get $row cout]
         }
 
         # Stop once no size moves
-        lassign $previous old_per_row old_rows old_fingers old_length old_width old_unit
-        if {$old_per_row == $per_row && $old_rows == $rows && $old_fingers == $fingers && $old_length == $length
-            && abs($old_width - $width) <= 0.01 * $width && abs($old_unit - $unit_length) <= 0.01 * $unit_length} {
-            set settled 1
+        if {[settled $previous $design]} {
+            set done 1
             break
         }
     }
-    if {!$settled} {
+    if {!$done} {
         return -code error -errorcode {MULCAS SIZE} "sizing did not settle in [rule rounds] rounds"
     }
+    check_points $spec $table
+    ::mulcas::array::plan $design
+    report $table
 
-    # Figures at the final sizes, every point
-    set table [dict create]
-    set ratio [expr {$width / $length}]
-    foreach point $points {
-        set name [dict get $point point]
-        set entry [dict get $currents $name]
-        set fit [dict get $device $name fits $length]
-        set temperature [dict get $point temp]
-        set context [::mulcas::kit::context [dict get $point process] [dict get $point rc]]
-        set load [::mulcas::kit::mim $context $mim_width $mim_length]
-        set gm [dict get $entry gm]
-        set gamma [::mulcas::device::gamma $fit [dict get $entry ic]]
-        set terms [noise $temperature [dict get $entry rs] [dict get $entry rd] $gm $gamma $load]
-        set tau [expr {[dict get $entry rd] * ($load + [dict get $cout $name])}]
-        set end_gm [::mulcas::device::gm $fit [dict get $entry end_current] $ratio $temperature]
-        set end_gain [gain $end_gm [dict get $entry rd] [dict get $entry rs]]
-        set linearity [expr {100.0 * abs([dict get $entry gain] - $end_gain) / (4.0 * ([dict get $entry gain] + $end_gain))}]
-        dict set table $name [dict merge $entry [dict create load $load cout [dict get $cout $name] \
-            tau $tau settle [expr {log(100.0) * $tau}] noise [dict get $terms total] \
-            noise_rs [dict get $terms rs] noise_m1 [dict get $terms m1] noise_rd [dict get $terms rd] \
-            gamma $gamma inl $linearity]]
-    }
-
-    puts "predicted figures at every point"
-    puts [format "  %-16s %7s %7s %7s %7s %8s %8s %7s" point I_uA V_sf gain gmRS noise_uV settle_us inl_pct]
-    foreach point $points {
-        set name [dict get $point point]
-        set row [dict get $table $name]
-        puts [format "  %-16s %7.3f %7.3f %7.3f %7.3f %8.2f %8.3f %7.2f" $name \
-            [expr {[dict get $row current] * 1e6}] [dict get $row vsf] [dict get $row gain] \
-            [expr {[dict get $row gm] * [dict get $row rs]}] [expr {[dict get $row noise] * 1e6}] \
-            [expr {[dict get $row settle] * 1e6}] [dict get $row inl]]
-    }
-
-    # Step 9: the typical operating point, for the record
-    set here [dict get $table [dict get $typical point]]
+    # Sizes for the netlist, the layout and the record
+    set here [dict get $table $typical]
+    set unit_ohms [dict get [::mulcas::kit::resistor $nominal [rule unit_width] [dict get $design unit_length] 27.0] total]
+    lassign [extreme $table inl] inl_point inl
+    lassign [extreme $table cin] cin_point cin
     return [dict create \
-        m1 [dict create width $width length $length fingers $fingers finger $finger] \
-        unit [dict create width $unit_width length $unit_length ohms $unit_nominal] \
-        rd_units $rd_units rs_units $rs_units rows $rows per_row $per_row \
-        cl [dict create width $mim_width length $mim_length] \
+        m1 [dict create width [dict get $design width] length [dict get $design length] \
+            fingers [dict get $design fingers] finger [dict get $design finger]] \
+        unit [dict create width [rule unit_width] length [dict get $design unit_length] ohms $unit_ohms] \
+        rd_units [dict get $design rd_units] rs_units [dict get $design rs_units] \
+        rows [dict get $design rows] per_row [dict get $design per_row] \
+        cl [dict create width [lindex $mim 0] length [lindex $mim 1]] \
         slowest $worst tau_target $tau_target \
+        linearity [dict create worst $inl point $inl_point aim [dict get $targets inl]] \
+        input_capacitance [dict create worst $cin point $cin_point cap [rule cin_max]] \
         typical [dict create current [dict get $here current] vsf [dict get $here vsf] \
             vin [dict get $here vin] vout [dict get $here vout] gain [dict get $here gain] \
-            noise [dict get $here noise]] \
+            noise [dict get $here noise] cin [dict get $here cin]] \
         points $table]
+}
+
+# Table of the predicted figures at every point
+proc ::mulcas::size::report {table} {
+    puts "predicted figures at every point (noise after CDS, thesis form)"
+    puts [format "  %-16s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s" \
+        point I_uA V_sf gain gmRS RS_uV M1_uV RD_uV all_uV set_us inl_% cin_pF]
+    dict for {name row} $table {
+        puts [format "  %-16s %6.3f %6.3f %6.3f %5.2f %6.2f %6.2f %6.2f %6.2f %6.3f %6.2f %6.3f" $name \
+            [expr {[dict get $row current] * 1e6}] [dict get $row vsf] [dict get $row gain] \
+            [expr {[dict get $row gm] * [dict get $row rs]}] \
+            [expr {[dict get $row noise_rs] * 1e6}] [expr {[dict get $row noise_m1] * 1e6}] \
+            [expr {[dict get $row noise_rd] * 1e6}] [expr {[dict get $row noise] * 1e6}] \
+            [expr {[dict get $row settle] * 1e6}] [dict get $row inl] [expr {[dict get $row cin] * 1e12}]]
+    }
 }

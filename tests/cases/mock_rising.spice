@@ -3,4 +3,6 @@
 Rload VDD OUT 100k
 Gm OUT VSS IN VSS 80u
 Cload OUT VSS 1p
+Cgs IN VSS 0.2p
+Cgd IN OUT 0.05p
 .ends column_amp

@@ -56,17 +56,25 @@ The last three keys describe the pixel source follower that closes the reset loo
 | Step | Command | Result |
 |---|---|---|
 | characterise | `bin/mulcas characterise specs/column_amp.spec` | EKV fits (n, I_spec, threshold) of nfet_g5v0d10v5 at every candidate length, and the follower's drop, at every locked corner and temperature, in `build/column_amp/device.tcl` |
-| size | `bin/mulcas size specs/column_amp.spec` | sizes in `build/column_amp/sizes.tcl`, with every term printed as it is computed and a table of predicted figures per corner |
+| size | `bin/mulcas size specs/column_amp.spec` | sizes in `build/column_amp/sizes.tcl`, with every term printed as it is computed and a table of predicted figures per corner (current, V_sf, gain, gm RS, the three noise terms and their total, settling, INL and input capacitance) |
 | netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param` |
 | layout | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column_amp.tcl` | `build/column_amp/column_amp.gds` and `.mag` |
 
-The corners and temperatures come from the locked limits, `signoff/column_amp.limits.toml`. The resistor, MIM and overlap values at each corner are read from the kit's parameter and model files, so the sizing carries no typed process numbers.
+The corners and temperatures come from the locked limits, `signoff/column_amp.limits.toml`, and so do the bounds that sizing aims inside: 90% of the INL and noise rows, and the gain row's window narrowed by 10% at each end. The resistor, MIM, overlap and oxide values at each corner are read from the kit's parameter and model files, so the sizing carries no typed process numbers.
+
+## Linearity
+
+A signal lowers IN, so the current falls and OUT rises from the reset level. The gain falls with the current, which bends the transfer curve most at the cold ss corners, where V_GS is highest and the drop across RD lowest. MULCAS computes the end-point INL at every point from the reset loop and the EKV law of M1, solved at 33 levels over the input range, and prints it with the other terms.
+
+When the worst point is above 90% of the INL row, the sizing first lowers RD/RS by one RD unit at a time, as long as the least gain stays 10% above the row's minimum and the noise stays under 90% of its row. With two RS units this gives half steps, and a half step leaves one spare place in the last row of the array, which is drawn as a dummy tied to the end dummy. When the ratio cannot move, the sizing raises W/L of M1: it first shortens L toward 1 um at the same width, then widens at 1 um in steps of 9%. Each step lowers V_GS, which raises the drop across RD through the reset loop. The step is taken afresh in every round, from the ratio that the target gain asks for and the base M1.
+
+The width is capped where the input capacitance of M1 reaches 1 pF, because the pixel follower must still drive the column line. The sizing counts the whole gate-drain capacitance (overlap and lightly doped overlap) times 1 + G, the bootstrapped gate-source part (overlaps and the weak-inversion channel) divided by 1 + gm RS, and the extracted IN–OUT wiring times 1 + G. When INL cannot be met under the cap, the sizing stops and names the cap, the best INL it found and where.
 
 The schematic `cells/column_amp.spice` and the bench parameters `benches/column_amp.param` are committed. After a change that moves a size, run `make update`, which copies the built views over them, and commit both. `signoff` compares the committed views with the built ones.
 
 ## Wiring on OUT
 
-Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/column_amp.wiring`, which `make wiring` writes from the last extracted netlist of `signoff`. Without that file the estimate is 5 fF. After a layout change, run `signoff run signoff/column_amp.toml --only pex`, then `make wiring` and `make update`, and commit the three files.
+Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/column_amp.wiring`, which `make wiring` writes from the last extracted netlist of `signoff`, and its IN part also enters the input capacitance. Without that file the estimate is 5 fF on OUT and none to IN. After a layout change, run `signoff run signoff/column_amp.toml --only pex`, then `make wiring` and `make update`, and commit the three files.
 
 ## Benches
 
@@ -74,9 +82,10 @@ The benches are plain ngspice decks with no `.lib` and no temperature of their o
 
 | Bench | Figures |
 |---|---|
-| `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
+| `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cin_pf` (capacitance on IN from its admittance at 1 kHz), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
+| `benches/inl.spice` | `inl_pct` (largest deviation from the line through both ends, in percent of the output span), `span_v` (the output span), `in_span_mv` (the input range swept) |
 
-The gain bench closes the reset loop through the pixel follower, finds the reset point with `.op`, then holds IN at that level with the loop open for the analyses. It also prints `vsf_reset` and `hold_drift_mv`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and OUT must move by less than 1 mV when the loop opens.
+Both benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset`, `hold_drift_mv` and `cin_pf`, which three rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, OUT must move by less than 1 mV when the loop opens, and the input capacitance must stay under 1 pF.
 
 ## Tests
 
