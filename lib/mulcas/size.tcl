@@ -175,14 +175,13 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
             [dict get $design rd_units] [dict get $value unit_capacitance] [dict get $wiring out]]
         set tau [expr {$rd * ([dict get $value load] + [dict get $parts total])}]
 
-        # Both ends of the input range
+        # Linearity over the input range, and the load on the column line
         set linear [::mulcas::model::linearity $vdd $rd $rs $fit $ratio $temperature $vin $range [rule inl_steps]]
-        set end_current [::mulcas::model::held_current [expr {$vin - $range}] $rs $fit $ratio $temperature]
         set input [::mulcas::model::input_capacitance [dict get $value fet] $width $length $gain $gm $rs [dict get $fit n]]
         set coupling [expr {[dict get $wiring in] * (1.0 + $gain)}]
 
         dict set table $name [dict create current $current vin $vin vout $vout vsf [expr {$vout - $vin}] \
-            rd $rd rs $rs gm $gm gain $gain ic $ic gamma $gamma end_current $end_current \
+            rd $rd rs $rs gm $gm gain $gain ic $ic gamma $gamma \
             vds [expr {$vout - $current * $rs}] \
             saturation [expr {2.0 * $thermal * sqrt($ic + 0.25) + 3.0 * $thermal}] \
             top [expr {$vout + $gain * $range}] \
