@@ -304,13 +304,6 @@ if {[catch {
                     rect metal2 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.18}]
                 }
             }
-            tie {
-                # Join spare dummies to the end dummy on metal 1
-                set side [dict get $link side]
-                lassign [pad $row [dict get $link from] $side] a b c d
-                lassign [pad $row [dict get $link to] $side] e f g h
-                rect metal1 [expr {min($a, $e)}] [expr {($b + $d) / 2.0 - 0.3}] [expr {max($c, $g)}] [expr {($b + $d) / 2.0 + 0.3}]
-            }
             stack {
                 set column [dict get $link column]
                 lassign [pad $row $column top] a b c d

@@ -88,7 +88,7 @@ test array-1.5 {a spare place at the end of the last row becomes a dummy tied to
         }
     }
     set ties [lmap link [dict get $plan links] {
-        if {[dict get $link kind] ne "tie"} continue
+        if {[dict get $link net] ne "VSS"} continue
         list [dict get $link side] [dict get $link from] [dict get $link to]
     }]
     list [walk $plan rd OUT VDD] [dict get $plan spares] [lsort $dummies] $ties [dict get $plan ends VDD]
@@ -97,7 +97,7 @@ test array-1.5 {a spare place at the end of the last row becomes a dummy tied to
 test array-1.6 {on an even last row the spares sit at the right end} -body {
     set plan [::mulcas::array::plan [dict create rows 1 per_row 12 rs_units 1 rd_units 10]]
     set ties [lmap link [dict get $plan links] {
-        if {[dict get $link kind] ne "tie"} continue
+        if {[dict get $link net] ne "VSS"} continue
         list [dict get $link side] [dict get $link from] [dict get $link to]
     }]
     list [walk $plan rd OUT VDD] [dict get $plan spares] $ties

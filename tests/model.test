@@ -64,7 +64,7 @@ test model-3.1 {INL of an exponential law against its closed form} -body {
     set slope [expr {(1.0 - exp(-$d)) / $d}]
     set touch [expr {-log($slope)}]
     set hand [expr {100.0 * (1.0 - $slope * $touch - exp(-$touch)) / (1.0 - exp(-$d))}]
-    set model [::mulcas::model::linearity 3.3 100e3 1e-3 $fit 1.0 27.0 0.0 0.06]
+    set model [::mulcas::model::linearity 3.3 100e3 1e-3 $fit 1.0 27.0 0.0 0.06 32]
     list [format %.1f $hand] [near [dict get $model inl] $hand 0.005]
 } -result {18.7 1}
 
@@ -72,7 +72,7 @@ test model-3.2 {INL of a degenerated stage within a third of the first-order for
     # INL ~ G^2 dV / (8 (gm/I) V_RD^2) in weak inversion, with the gain and V_RD at the middle of the range
     set fit [dict create n 2.1 ispec 1e-6 vt0 0.9]
     set vin 0.95
-    set model [::mulcas::model::linearity 3.3 500e3 45e3 $fit 200.0 27.0 $vin 0.06]
+    set model [::mulcas::model::linearity 3.3 500e3 45e3 $fit 200.0 27.0 $vin 0.06 32]
     set current [::mulcas::model::held_current [expr {$vin - 0.03}] 45e3 $fit 200.0 27.0]
     set gm [::mulcas::device::gm $fit $current 200.0 27.0]
     set gain [::mulcas::model::gain $gm 500e3 45e3]
@@ -83,7 +83,7 @@ test model-3.2 {INL of a degenerated stage within a third of the first-order for
 
 test model-3.3 {a flat output fails} -body {
     set fit [dict create n 1.5 ispec 1e-6 vt0 0.7]
-    failure {::mulcas::model::linearity 3.3 0.0 45e3 $fit 30.0 27.0 0.9 0.06}
+    failure {::mulcas::model::linearity 3.3 0.0 45e3 $fit 30.0 27.0 0.9 0.06 32}
 } -match glob -result {OUT does not move*}
 
 test model-4.1 {input capacitance against a hand calculation} -body {

@@ -89,6 +89,13 @@ test size-4.5 {shapes raise W/L: the base, shorter lengths at its width, then wi
          [expr {[dict get [lindex $shapes end] width] <= [::mulcas::size::rule width_max]}]
 } -result {1 {4.0 3.5 3.0 2.5 2.0 1.5 1.0 1.0} 1 1}
 
+test size-6.1 {an input capacitance just past the cap stops the sizing, one just inside passes} -body {
+    set row [dict create current 3e-6 vds 1.5 saturation 0.1 top 2.5 cin 0.999e-12]
+    set supply [dict create vdd 3.3 current_budget 8e-6]
+    list [failure {::mulcas::size::check_points $supply [dict create tt_27 $row]}] \
+         [failure {::mulcas::size::check_points $supply [dict create tt_27 $row ff_m40 [dict replace $row cin 1.001e-12]]}]
+} -result {{no error} {ff_m40: input capacitance 1.001 pF is above the 1 pF cap}}
+
 # The linearity step on this machine's characterisation, at three points
 set device_file [file join $top build column_amp device.tcl]
 set spec [::mulcas::spec::read [file join $cases column_amp.spec]]

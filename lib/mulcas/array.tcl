@@ -99,7 +99,7 @@ proc ::mulcas::array::plan {sizes} {
         set inner [lindex $order end-[expr {$spares - 1}]]
         set end [expr {$last_row % 2 == 0 ? $columns - 1 : 0}]
         foreach side {bottom top} {
-            lappend links [dict create kind tie net VSS row $last_row side $side from $inner to $end]
+            lappend links [dict create kind jumper net VSS row $last_row side $side from $inner to $end layer metal1]
         }
     }
     set first [lindex $rd_columns 0]

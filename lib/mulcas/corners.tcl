@@ -2,7 +2,7 @@
 
 namespace eval ::mulcas::corners {}
 
-# Tables of a limits file, each as its kind, first line and keys
+# Tables of a limits file, each as its kind and keys, the first line among them
 proc ::mulcas::corners::tables {path} {
     if {![file readable $path]} {
         return -code error -errorcode {MULCAS CORNERS} "$path: cannot read the limits"
@@ -25,7 +25,7 @@ proc ::mulcas::corners::tables {path} {
         # Close the table before a new one starts
         if {[regexp {^\[\[?([A-Za-z_]+)\]\]?$} $body -> name]} {
             if {$kind ne ""} {
-                lappend tables [list $kind [dict get $current line] $current]
+                lappend tables [list $kind $current]
             }
             set kind $name
             set current [dict create line $number]
@@ -65,7 +65,7 @@ proc ::mulcas::corners::read {path {row gain}} {
     set corners {}
     set temperatures {}
     foreach table [tables $path] {
-        lassign $table kind line current
+        lassign $table kind current
         if {$kind eq "corner"} {
             lappend corners [finish $path $current]
         } elseif {$kind eq "spec" && [dict exists $current name]
@@ -95,14 +95,14 @@ proc ::mulcas::corners::read {path {row gain}} {
 proc ::mulcas::corners::rows {path} {
     set rows [dict create]
     foreach table [tables $path] {
-        lassign $table kind line current
+        lassign $table kind current
         if {$kind ne "spec" || ![dict exists $current name]} {
             continue
         }
         if {[dict exists $current stretch] && [dict get $current stretch]} {
             continue
         }
-        set row [dict create line $line]
+        set row [dict create line [dict get $current line]]
         foreach key {min max unit} {
             if {[dict exists $current $key]} {
                 dict set row $key [dict get $current $key]

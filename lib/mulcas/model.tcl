@@ -77,7 +77,7 @@ proc ::mulcas::model::reset_residual {vdd rd rs fit ratio temperature follower c
 }
 
 # End-point INL of OUT as IN falls by the input range, in percent of the output span
-proc ::mulcas::model::linearity {vdd rd rs fit ratio temperature vin range {steps 32}} {
+proc ::mulcas::model::linearity {vdd rd rs fit ratio temperature vin range steps} {
     set outputs {}
     for {set k 0} {$k <= $steps} {incr k} {
         set current [held_current [expr {$vin - $range * $k / double($steps)}] $rs $fit $ratio $temperature]

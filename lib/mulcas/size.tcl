@@ -194,10 +194,14 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
     return $table
 }
 
-# Stop where the reset point leaves the budget, saturation or the supply
+# Stop where the reset point leaves the budget, saturation or the supply, or M1 loads the column line too much
 proc ::mulcas::size::check_points {spec table} {
     set vdd [dict get $spec vdd]
     dict for {name row} $table {
+        if {[dict get $row cin] > [rule cin_max]} {
+            return -code error -errorcode {MULCAS SIZE} [format "%s: input capacitance %.3f pF is above the %.3g pF cap" \
+                $name [expr {[dict get $row cin] * 1e12}] [expr {[rule cin_max] * 1e12}]]
+        }
         if {[dict get $row current] > [dict get $spec current_budget]} {
             return -code error -errorcode {MULCAS SIZE} \
                 "$name: reset current [format %.3g [dict get $row current]] A is over the budget"
