@@ -1,42 +1,44 @@
 # MULCAS build
 
 SPEC := specs/column_amp.spec
-NAME := column_amp
+LIMITS := signoff/column_amp.limits.toml
+NAME := $(basename $(notdir $(SPEC)))
 BUILD := build/$(NAME)
+MULCAS := bin/mulcas
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LIB := $(wildcard lib/mulcas/*.tcl)
+LIB := $(filter-out lib/mulcas/draw.tcl,$(wildcard lib/mulcas/*.tcl))
 
 .PHONY: all size netlist layout update wiring test signoff clean
 
 all: netlist layout
 
 # Device fits and pixel follower drops at every corner
-$(BUILD)/device.tcl: $(SPEC) signoff/$(NAME).limits.toml lib/mulcas/device.tcl lib/mulcas/ngspice.tcl
-	bin/mulcas characterise $(SPEC)
+$(BUILD)/device.tcl: $(SPEC) $(LIMITS) lib/mulcas/device.tcl lib/mulcas/ngspice.tcl
+	$(MULCAS) characterise $(SPEC) --limits $(LIMITS)
 
 # Sizes from the equations
-$(BUILD)/sizes.tcl: $(BUILD)/device.tcl $(LIB) layout/$(NAME).wiring
-	bin/mulcas size $(SPEC)
+$(BUILD)/sizes.tcl: $(BUILD)/device.tcl $(LIB) $(wildcard layout/$(NAME).wiring)
+	$(MULCAS) size $(SPEC) --limits $(LIMITS)
 
 size: $(BUILD)/sizes.tcl
 
 # Schematic and bench parameters into build/
 netlist: $(BUILD)/sizes.tcl
-	bin/mulcas netlist $(SPEC)
+	$(MULCAS) netlist $(SPEC) --limits $(LIMITS)
 
 # Copy them over the committed views
 update: $(BUILD)/sizes.tcl
-	bin/mulcas netlist $(SPEC) --update
+	$(MULCAS) netlist $(SPEC) --limits $(LIMITS) --update
 
-# Layout in Magic with the kit's generators
-$(BUILD)/$(NAME).gds: $(BUILD)/sizes.tcl layout/$(NAME).tcl $(LIB)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(NAME).tcl < /dev/null
+# Layout in Magic with the kit's generators, from the sizes of this build
+$(BUILD)/column_amp.gds: $(BUILD)/sizes.tcl layout/column_amp.tcl lib/mulcas/draw.tcl $(LIB)
+	MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
 
-layout: $(BUILD)/$(NAME).gds
+layout: $(BUILD)/column_amp.gds
 
 # Keep the extracted capacitance on OUT for the next sizing
 wiring:
-	bin/mulcas wiring $(SPEC)
+	$(MULCAS) wiring $(SPEC) --limits $(LIMITS)
 
 test: all
 	tclsh tests/all.tcl

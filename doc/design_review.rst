@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 and 10 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Figures quoted below come from ``make`` followed by ``signoff run signoff/column_amp.toml`` on the layout drawn from the committed sizes, unless the row names another run.
 
@@ -42,8 +42,8 @@ Figures quoted below come from ``make`` followed by ``signoff run signoff/column
    * - 6
      - A square 1 pF MIM is 22.2 um wide and does not fit the 20 um column.
      - medium
-     - CL is a rectangle. The kit's MIM generator adds a 1.86 um bottom-plate strip beside the MIM, so MULCAS takes the width as the cell width less that strip and 0.25 um each side, 17.6 um, and the length from the kit's model (28.02 um for 1.00 pF at tt).
-     - Test ``size-4.1`` (CL is 1 pF within 1% inside the width bound). ``signoff run``: the width row is met at 19.46 um.
+     - CL is a rectangle. The kit's MIM generator adds a 1.86 um bottom-plate strip beside the MIM, so MULCAS takes the width as the cell width less that strip and 0.25 um each side, 17.6 um in a 20 um cell, and the length from the kit's model (28.02 um for 1.00 pF at tt). A load that would need a side above the generator's 30 um limit is split into equal units in one column, and a load that needs more than 12 units stops the sizing.
+     - Tests ``size-4.6`` (the 1 pF load is one 17.6 um unit within 1%), ``size-4.1`` (a load just over one 30 um unit takes two), ``size-4.7`` (a 60 um cell keeps each side within 30 um, 5 pF in a 12 um cell takes nine units), ``size-4.9`` (more than 12 units stops), ``netlist-1.5`` (one schematic instance per unit), ``make-1.2`` (the 2 pF case in two units passes DRC and LVS) and the layout variants of ``layout.test``. The width row of ``signoff run`` (see the run named above).
    * - 7
      - A 1 GOhm PTAT reset needs 26 pA and an unbuildable resistor.
      - medium
@@ -64,8 +64,18 @@ Figures quoted below come from ``make`` followed by ``signoff run signoff/column
      - medium
      - ``model::input_capacitance`` takes W (cgdo + cgdl) (1 + G), plus W (cgso + cgsl) and (n − 1)/n of the oxide over W (L − 2 dlc), divided by 1 + gm RS. The extracted IN–OUT wiring of ``layout/column_amp.wiring`` adds its own Miller part. The gain bench prints ``cin_pf`` from the admittance of IN at 1 kHz, and the project's own row ``input_capacitance`` holds it under 1 pF at all 15 points.
      - Tests ``model-4.1`` (hand calculation), ``gain-1.1`` (a stand-in with known gate capacitances), ``gain-2.1`` (0.795 pF simulated on the schematic at ff_rc_high, −40 °C, against 0.838 pF predicted). ``signoff run``: ``input_capacitance`` met, worst 0.923 pF at ff_rc_low, −40 °C.
+   * - 11
+     - The plan's infeasible-budget stop divided by C_out alone, so it needed about 0.2 uA and could never fire, and MULCAS printed only "reset current ... is over the budget".
+     - medium
+     - The budget is checked once the sizing has settled. RD is capped by settling at τ_max / (CL + C_out) at the slowest point, and the reset loop then fixes the current at every point. When the largest of these currents is above ``current_budget``, MULCAS stops and names the budget, the current the loop needs, the point, the cause, and the smallest budget that sizes, rounded up to 0.01 uA, with a note when that is above the current row.
+     - Tests ``size-7.4`` (a budget 0.1% under the largest reset current stops with the whole message), ``size-7.5`` (0.1% over sizes), ``cli-2.1`` (a 2 pF load with a 3 us CDS interval needs 9.51 uA at ff_rc_low, 85 °C, above the 8 uA row).
+   * - 12
+     - A specification and the limits file can set conflicting targets: a budget above the current row, or T_cds / n_tau that sizes for more settling than the settling row allows.
+     - medium
+     - The specification gives the design inputs and the limits file the rows it has no key for. ``mulcas size`` stops with both named when ``current_budget`` is above the current row, when ln(100) × 0.9 × T_cds / n_tau is above the settling row, or when the target gain is outside the gain row.
+     - Tests ``size-6.2`` (a budget of 8.01 uA stops against the 8 uA row, 8 uA passes), ``size-6.3`` (T_cds of 4.45 us sizes for 4.010 us and stops, 4.43 us passes), ``size-6.4`` (a gain of 9.51 stops, 9.5 passes).
    * - P1
      - V_sf was a free sizing result, so the benches could force a reset point that no pixel follower reaches, and V_sf could even be negative.
      - high
      - V_sf is no longer an output. The specification names the pixel follower (``sf_width``, ``sf_length``, ``sf_current``), MULCAS simulates it at every corner and temperature and solves the reset current from the loop OUT − V_sf = V_GS + I·RS, and the gain bench closes the same loop through the same follower before it holds IN.
-     - Tests ``model-2.1`` (the loop closes within 1 uV), ``model-2.2`` (a larger drop gives less current), ``model-2.3`` (a loop without a solution fails). Two rows of ``signoff/column_amp.toml`` keep the case at all 15 points: ``follower_drop`` (V_sf of the simulated follower between 0.5 and 1.5 V, met from 0.758 to 1.105 V) and ``reset_hold`` (OUT moves by less than 1 mV when IN is held at the loop's level, met within 0.093 mV). The gain bench found V_sf = 0.926 V and 3.20 uA at tt, 27 °C on the extracted netlist, against 0.924 V and 3.24 uA from the sizing.
+     - Tests ``model-2.1`` (the loop closes within 1 uV), ``model-2.2`` (a larger drop gives less current), ``model-2.3`` (a loop without a solution fails). The row ``follower_drop`` of ``signoff/column_amp.toml`` keeps V_sf of the simulated follower between 0.5 and 1.5 V at all 15 points. An earlier row on the move of OUT when IN is held was removed, because IN is held at the level that the bench has just measured, so OUT could move only by print rounding. The gain bench found V_sf = 0.926 V and 3.20 uA at tt, 27 °C on the extracted netlist, against 0.924 V and 3.24 uA from the sizing.

@@ -2,98 +2,54 @@
 
 # Leave Magic with an error status on any failure, because Magic itself exits 0
 if {[catch {
-    # Find the sizes and the shared plan
+    # Sizes and the shared plan
     set root [file dirname [file dirname [file normalize [info script]]]]
     lappend auto_path [file join $root lib]
     package require mulcas
+    source [file join $root lib mulcas draw.tcl]
+    namespace import ::mulcas::draw::*
+    proc fp {name} { return [::mulcas::floorplan::rule $name] }
     set build [file join $root build column_amp]
     if {[info exists ::env(MULCAS_BUILD)]} {
         set build [file normalize $::env(MULCAS_BUILD)]
     }
-    set sizes [::mulcas::cli::load [file join $build sizes.tcl] "size specs/column_amp.spec"]
+    set sizes [::mulcas::cli::load [file join $build sizes.tcl] "size SPEC"]
+
+    # Cell width
+    if {![dict exists $sizes cell_width] || ![string is double -strict [dict get $sizes cell_width]]
+            || [dict get $sizes cell_width] <= 0} {
+        error "[file join $build sizes.tcl] gives no cell width"
+    }
+    set cell_width [dict get $sizes cell_width]
+
+    # Load as equal MIM units within the kit's sides
+    set side_min [::mulcas::size::kit mim_side_min]
+    set side_max [::mulcas::size::kit mim_side_max]
+    set cl [dict get $sizes cl]
+    set garbled [catch {
+        set mim_width [dict get $cl width]
+        set mim_length [dict get $cl length]
+        set mim_units [dict get $cl units]
+    }]
+    if {!$garbled} {
+        foreach side [list $mim_width $mim_length] {
+            if {![string is double -strict $side] || $side < $side_min || $side > $side_max} {
+                set garbled 1
+            }
+        }
+        if {![string is integer -strict $mim_units] || $mim_units < 1} {
+            set garbled 1
+        }
+    }
+    if {$garbled} {
+        error "cl {$cl} is not a width and length of $side_min to $side_max um and a count of units"
+    }
     set plan [::mulcas::array::plan $sizes]
-    set spec [::mulcas::spec::read [file join $root specs column_amp.spec]]
-    set cell_width [expr {[dict get $spec cell_width] * 1e6}]
-    proc fp {name} { return [::mulcas::floorplan::rule $name] }
-
-    # Grid and drawing helpers, all in um
-    proc ongrid {value} { return [expr {round($value / 0.005) * 0.005}] }
-    proc at {x0 y0 x1 y1} {
-        box values {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {int(round($value / 0.005))}}]
-    }
-    proc rect {layer x0 y0 x1 y1} {
-        at [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-        paint $layer
-    }
-    proc square {x y side} {
-        set x [ongrid $x]
-        set y [ongrid $y]
-        set half [expr {$side / 2.0}]
-        at [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    proc via1 {x y} { square $x $y 0.26; sky130::via1_draw }
-    proc via2 {x y} { square $x $y 0.28; sky130::via2_draw }
-    proc via3 {x y} { square $x $y 0.32; sky130::via3_draw }
-    proc mcon {x y} { square $x $y 0.17; sky130::mcon_draw }
-    proc pin {name layer x0 y0 x1 y1} {
-        rect $layer $x0 $y0 $x1 $y1
-        at $x0 $y0 $x1 $y1
-        label $name FreeSans 0.3um 0 0 0 c $layer
-        port make
-    }
-
-    # Rectangles of one layer in a saved cell, in um
-    proc cell_rects {cell layer} {
-        set channel [open $cell.mag r]
-        set text [read $channel]
-        close $channel
-        # Read coordinates as 0.005 um steps, which magscale 1 2 means
-        if {![regexp -line {^magscale 1 2$} $text]} {
-            error "$cell.mag is not at magscale 1 2"
-        }
-        set rects {}
-        set current ""
-        foreach line [split $text \n] {
-            if {[regexp {^<< (\S+) >>$} $line -> current]} {
-                continue
-            }
-            if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-                lappend rects [list [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
-            }
-        }
-        return $rects
-    }
-    proc extent {rects} {
-        set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-        foreach rect $rects {
-            lassign $rect a b c d
-            set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-            set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-        }
-        return [list $x0 $y0 $x1 $y1]
-    }
-
-    # Merge the slivers that the generator draws around each contact row
-    proc cluster {values} {
-        set groups {}
-        foreach value [lsort -real $values] {
-            if {[llength $groups] > 0 && $value - [lindex $groups end end] < 0.4} {
-                lset groups end [linsert [lindex $groups end] end $value]
-            } else {
-                lappend groups [list $value]
-            }
-        }
-        set centres {}
-        foreach group $groups {
-            lappend centres [expr {([lindex $group 0] + [lindex $group end]) / 2.0}]
-        }
-        return $centres
-    }
 
     # Start from an empty cell
     file mkdir $build
     cd $build
-    foreach old [glob -nocomplain column_amp.mag sky130_fd_pr__*.mag] {
+    foreach old [glob -nocomplain column_amp.mag column_amp.gds sky130_fd_pr__*.mag] {
         file delete $old
     }
     drc off
@@ -104,11 +60,11 @@ if {[catch {
 
     set m1 [dict get $sizes m1]
     set unit [dict get $sizes unit]
-    set cl [dict get $sizes cl]
     set xc [expr {$cell_width / 2.0}]
     set pitch [fp column_pitch]
     set columns [dict get $plan columns]
     set rows [dict get $plan rows]
+    set last_column [expr {$columns - 1}]
     proc column_x {column} {
         global xc pitch columns
         return [expr {$xc + ($column - ($columns - 1) / 2.0) * $pitch}]
@@ -144,25 +100,29 @@ if {[catch {
             }
         }
     }
-
     set stripes [lsort -real -index 0 $stripes]
-    set xs {}
-    foreach stripe $stripes {
-        lappend xs [lindex $stripe 0]
-    }
-    set stripe_x [cluster $xs]
+    set stripe_x [cluster [lmap stripe $stripes {lindex $stripe 0}]]
     if {[llength $stripe_x] != $fingers + 1} {
         error "expected [expr {$fingers + 1}] source and drain stripes, found [llength $stripe_x]"
     }
     set stripe_bottom [expr {max([lindex $stripes 0 1], [lindex $stripes end 1])}]
     set stripe_top [expr {min([lindex $stripes 0 2], [lindex $stripes end 2])}]
+    set sources {}
+    set drains {}
+    for {set k 0} {$k < [llength $stripe_x]} {incr k} {
+        if {$k % 2 == 0} {
+            lappend sources [lindex $stripe_x $k]
+        } else {
+            lappend drains [lindex $stripe_x $k]
+        }
+    }
 
     # Deep n-well with its n-well ring on VDD
     set dn_x0 [expr {$xc + $rx0 - $dn_margin}]
     set dn_x1 [expr {$xc + $rx1 + $dn_margin}]
     set dn_y0 [expr {$y_m1 + $ry0 - $dn_margin}]
     set dn_y1 [expr {$y_m1 + $ry1 + $dn_margin}]
-    at $dn_x0 $dn_y0 $dn_x1 $dn_y1
+    place $dn_x0 $dn_y0 $dn_x1 $dn_y1
     sky130::mvdeep_nwell_draw
 
     # VSS guard ring outside the deep n-well, contacted to metal 1
@@ -179,13 +139,14 @@ if {[catch {
         rect li $x0 $y0 $x1 $y1
         rect metal1 $x0 $y0 $x1 $y1
     }
-    set half [expr {$guard / 2.0}]
-    set inset 0.8
+    set middle [expr {$guard / 2.0}]
+    set inset [fp guard_cut_inset]
+    set cut [half guard_cut]
     foreach {x0 y0 x1 y1} [list \
-            [expr {$g_x0 + $inset}] [expr {$g_y0 + $half - 0.13}] [expr {$g_x1 - $inset}] [expr {$g_y0 + $half + 0.13}] \
-            [expr {$g_x0 + $inset}] [expr {$g_y1 - $half - 0.13}] [expr {$g_x1 - $inset}] [expr {$g_y1 - $half + 0.13}] \
-            [expr {$g_x0 + $half - 0.13}] [expr {$g_y0 + $inset}] [expr {$g_x0 + $half + 0.13}] [expr {$g_y1 - $inset}] \
-            [expr {$g_x1 - $half - 0.13}] [expr {$g_y0 + $inset}] [expr {$g_x1 - $half + 0.13}] [expr {$g_y1 - $inset}]] {
+            [expr {$g_x0 + $inset}] [expr {$g_y0 + $middle - $cut}] [expr {$g_x1 - $inset}] [expr {$g_y0 + $middle + $cut}] \
+            [expr {$g_x0 + $inset}] [expr {$g_y1 - $middle - $cut}] [expr {$g_x1 - $inset}] [expr {$g_y1 - $middle + $cut}] \
+            [expr {$g_x0 + $middle - $cut}] [expr {$g_y0 + $inset}] [expr {$g_x0 + $middle + $cut}] [expr {$g_y1 - $inset}] \
+            [expr {$g_x1 - $middle - $cut}] [expr {$g_y0 + $inset}] [expr {$g_x1 - $middle + $cut}] [expr {$g_y1 - $inset}]] {
         rect mvpsc $x0 $y0 $x1 $y1
         rect mcon $x0 $y0 $x1 $y1
     }
@@ -194,55 +155,53 @@ if {[catch {
     set gate_pads {}
     foreach rect [cell_rects $m1cell metal1] {
         lassign $rect a b c d
-        if {$d < 0 && $b + $y_m1 < $stripe_bottom && $c - $a > 0.5} {
+        if {$d + $y_m1 < $stripe_bottom && $a > $rx0 + 0.4 && $c < $rx1 - 0.4} {
             lappend gate_pads $rect
         }
     }
+    if {[llength $gate_pads] == 0} {
+        error "found no gate contacts under M1"
+    }
     lassign [extent $gate_pads] ga gb gc gd
-    set gate_y0 [expr {$gb + $y_m1}]
-    set gate_y1 [expr {$gd + $y_m1}]
-    rect metal1 [expr {$ga + $xc}] $gate_y0 [expr {$gc + $xc}] $gate_y1
+    set gate_y [expr {($gb + $gd) / 2.0 + $y_m1}]
+    rect metal1 [expr {$ga + $xc}] [expr {$gb + $y_m1}] [expr {$gc + $xc}] [expr {$gd + $y_m1}]
     set in_x [expr {($ga + $gc) / 2.0 + $xc}]
-    via1 $in_x [expr {($gate_y0 + $gate_y1) / 2.0}]
-    rect metal2 [expr {$in_x - 0.2}] 0 [expr {$in_x + 0.2}] [expr {($gate_y0 + $gate_y1) / 2.0}]
-    pin IN metal2 [expr {$in_x - 0.2}] 0 [expr {$in_x + 0.2}] 0.4
+    via1 $in_x $gate_y
+    rect metal2 [expr {$in_x - [half metal2]}] 0 [expr {$in_x + [half metal2]}] $gate_y
+    pin IN metal2 [expr {$in_x - [half pin]}] 0 [expr {$in_x + [half pin]}] [fp pin_length]
 
     # Source bar across the source stripes and the body ring
-    set sources {}
-    set drains {}
-    for {set k 0} {$k < [llength $stripe_x]} {incr k} {
-        if {$k % 2 == 0} {
-            lappend sources [lindex $stripe_x $k]
-        } else {
-            lappend drains [lindex $stripe_x $k]
-        }
-    }
+    set pad_x [half stripe_pad_x]
+    set pad_y [half stripe_pad_y]
     set s_bar [expr {($stripe_bottom + $stripe_top) / 2.0}]
     foreach x $sources {
-        rect metal1 [expr {$x - 0.18}] [expr {$s_bar - 0.25}] [expr {$x + 0.18}] [expr {$s_bar + 0.25}]
+        rect metal1 [expr {$x - $pad_x}] [expr {$s_bar - $pad_y}] [expr {$x + $pad_x}] [expr {$s_bar + $pad_y}]
         via1 $x $s_bar
     }
     set ring_sides [cluster $ring_sides]
-    set body_left [lindex $ring_sides 0]
-    set body_right [lindex $ring_sides end]
-    foreach x [list $body_left $body_right] {
+    foreach x [list [lindex $ring_sides 0] [lindex $ring_sides end]] {
         via1 $x $s_bar
     }
-    rect metal2 $body_left [expr {$s_bar - 0.18}] $body_right [expr {$s_bar + 0.18}]
+    hline metal2 $s_bar [lindex $ring_sides 0] [lindex $ring_sides end] [half bar]
 
     # Drain bar near the top of the stripes
-    set d_bar [expr {$stripe_top - 0.4}]
+    set d_bar [expr {$stripe_top - [fp drain_drop]}]
     foreach x $drains {
-        rect metal1 [expr {$x - 0.18}] [expr {$d_bar - 0.25}] [expr {$x + 0.18}] [expr {$d_bar + 0.25}]
+        rect metal1 [expr {$x - $pad_x}] [expr {$d_bar - $pad_y}] [expr {$x + $pad_x}] [expr {$d_bar + $pad_y}]
         via1 $x $d_bar
     }
-    rect metal2 [expr {[lindex $drains 0] - 0.18}] [expr {$d_bar - 0.18}] [expr {[lindex $drains end] + 0.18}] [expr {$d_bar + 0.18}]
+    hline metal2 $d_bar [lindex $drains 0] [lindex $drains end] [half bar]
 
-    # Routing channel above the guard ring, then the array
-    set channel [expr {$g_y1 + 0.6}]
+    # Routing channel above the guard ring, one metal 3 track a net, then the array
+    # Keep OUT's track lowest and VDD's highest, and take S from the right source stripe and VDD
+    # from the ring's right end. The metal 2 risers into the array then lie on or left of the
+    # centre, and the risers from M1 that pass OUT's track lie right of it, whatever the widths.
+    set channel [expr {$g_y1 + [fp channel_gap]}]
+    set track_out [expr {$channel + [fp track_lift]}]
+    set track_s [expr {$track_out + [fp track_pitch]}]
+    set track_vdd [expr {$track_s + [fp track_pitch]}]
+    set pin_y [expr {$track_vdd + [fp track_pitch] / 2.0}]
     set array_y0 [expr {$channel + [fp route_gap]}]
-    set d_x [lindex $drains [expr {[llength $drains] / 2}]]
-    set s_x [lindex $sources 0]
 
     # Resistor rows, one kit array each
     set unit_length [dict get $unit length]
@@ -280,6 +239,19 @@ if {[catch {
         lassign [pad $row $column $side] a b c d
         return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
     }
+
+    # Take a via into the outer part of a pad, leaving the inner part to steps
+    proc pad_via_y {row column side} {
+        lassign [pad_centre $row $column $side] x y
+        return [expr {$side eq "top" ? $y + [fp pad_reach] : $y - [fp pad_reach]}]
+    }
+
+    # Find the gap between a column and its neighbour away from RS
+    proc outer_gap {column} {
+        global plan pitch
+        set outward [expr {$column < [dict get $plan rs_column] ? -1 : 1}]
+        return [expr {[column_x $column] + $outward * $pitch / 2.0}]
+    }
     puts "layout: $rows row(s) of $columns units, [format %.2f $unit_length] um long"
 
     # Links inside the array
@@ -290,18 +262,17 @@ if {[catch {
                 set side [dict get $link side]
                 lassign [pad $row [dict get $link from] $side] a b c d
                 lassign [pad $row [dict get $link to] $side] e f g h
-                set left [expr {min($a, $e)}]
-                set right [expr {max($c, $g)}]
                 if {[dict get $link layer] eq "metal1"} {
-                    rect metal1 $left [expr {($b + $d) / 2.0 - 0.3}] $right [expr {($b + $d) / 2.0 + 0.3}]
+                    set y [expr {($b + $d) / 2.0}]
+                    rect metal1 [expr {min($a, $e)}] [expr {$y - [half jumper]}] [expr {max($c, $g)}] [expr {$y + [half jumper]}]
                 } else {
                     # Step over the RS head on metal 2
-                    set y [expr {$side eq "top" ? $b + 0.35 : $d - 0.35}]
+                    set y [expr {$side eq "top" ? $b + [fp step_reach] : $d - [fp step_reach]}]
                     lassign [pad_centre $row [dict get $link from] $side] x1
                     lassign [pad_centre $row [dict get $link to] $side] x2
                     via1 $x1 $y
                     via1 $x2 $y
-                    rect metal2 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.18}]
+                    hline metal2 $y $x1 $x2 [half bar]
                 }
             }
             stack {
@@ -311,101 +282,127 @@ if {[catch {
                 rect metal1 [expr {max($a, $e)}] $b [expr {min($c, $g)}] $h
             }
             riser {
-                # Climb over the unit itself on metal 2
+                # Climb beside the unit on metal 2, because a step over RS may end on its top pad
                 set column [dict get $link column]
-                lassign [pad_centre $row $column bottom] x y1
-                lassign [pad_centre [expr {$row + 1}] $column bottom] x2 y2
-                set y1 [expr {$y1 - 0.5}]
-                set y2 [expr {$y2 + 0.5}]
+                set x [column_x $column]
+                set gap_x [outer_gap $column]
+                set y1 [pad_via_y $row $column bottom]
+                set y2 [expr {[lindex [pad_centre [expr {$row + 1}] $column bottom] 1] + [fp pad_reach]}]
                 via1 $x $y1
                 via1 $x $y2
-                rect metal2 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] $y2
+                hline metal2 $y1 $x $gap_x [half bar]
+                vline metal2 $gap_x $y1 $y2 [half bar]
+                hline metal2 $y2 $gap_x $x [half bar]
             }
         }
     }
 
     # Dummy columns tied to VSS from the guard ring to the top rail
     set top_y [expr {[lindex $row_y end] + $py1 + [fp rail_gap]}]
-    foreach column [list 0 [expr {$columns - 1}]] {
+    set rail_top [expr {$top_y + [fp rail_height]}]
+    foreach column [list 0 $last_column] {
         set x [column_x $column]
-        rect metal1 [expr {$x - 0.295}] [expr {$g_y1 - $guard}] [expr {$x + 0.295}] [expr {$top_y + 0.5}]
+        rect metal1 [expr {$x - [half dummy]}] [expr {$g_y1 - $guard}] [expr {$x + [half dummy]}] $rail_top
     }
-    rect metal1 [column_x 0] $top_y [column_x [expr {$columns - 1}]] [expr {$top_y + 0.5}]
+    rect metal1 [column_x 0] $top_y [column_x $last_column] $rail_top
 
-    # RS: source end over the body connection, VSS end up to the rail
-    lassign [dict get $plan ends S] row column side
-    lassign [pad_centre $row $column $side] rs_x rs_y
+    # Stretch the ring's top metal 1 under both dummy columns, which lie beyond the ring when the array is wider
+    rect metal1 [expr {min($g_x0, [column_x 0] - [half dummy])}] [expr {$g_y1 - $guard}] \
+        [expr {max($g_x1, [column_x $last_column] + [half dummy])}] $g_y1
+
+    # RS: VSS end up to the rail
     lassign [dict get $plan ends VSS] row column side
     lassign [pad $row $column $side] a b c d
-    rect metal1 $a $b $c [expr {$top_y + 0.5}]
+    rect metal1 $a $b $c $rail_top
 
-    # OUT: drain up, across on metal 3, then up to the first RD unit
-    lassign [dict get $plan ends OUT] row column side
-    lassign [pad_centre $row $column $side] out_x out_y
-    set out_y [expr {$out_y - 0.5}]
-    set jog_d [expr {$channel + 0.5}]
-    set jog_s [expr {$channel + 2.2}]
-    rect metal2 [expr {$d_x - 0.2}] $d_bar [expr {$d_x + 0.2}] $jog_d
-    via2 $d_x $jog_d
-    via2 $out_x $jog_d
-    rect metal3 [expr {min($d_x, $out_x) - 0.2}] [expr {$jog_d - 0.2}] [expr {max($d_x, $out_x) + 0.2}] [expr {$jog_d + 0.2}]
-    rect metal2 [expr {$out_x - 0.2}] $jog_d [expr {$out_x + 0.2}] $out_y
-    via1 $out_x $out_y
-    pin OUT metal2 [expr {$out_x - 0.2}] [expr {$jog_d + 0.4}] [expr {$out_x + 0.2}] [expr {$jog_d + 0.8}]
-
-    # S: left source stripe up, across on metal 2, up to RS
-    set rs_pad_y [expr {$rs_y - 0.5}]
-    rect metal2 [expr {$s_x - 0.2}] $s_bar [expr {$s_x + 0.2}] $jog_s
-    rect metal2 [expr {min($s_x, $rs_x) - 0.2}] [expr {$jog_s - 0.2}] [expr {max($s_x, $rs_x) + 0.2}] [expr {$jog_s + 0.2}]
-    rect metal2 [expr {$rs_x - 0.2}] $jog_s [expr {$rs_x + 0.2}] $rs_pad_y
-    via1 $rs_x $rs_pad_y
-
-    # VDD: n-well ring up the left dummy column, along a rail above the array, down to the last RD unit
-    lassign [dict get $plan ends VDD] row column side
-    lassign [pad_centre $row $column $side] vdd_x vdd_y
-    set vdd_y [expr {$side eq "top" ? $vdd_y + 0.5 : $vdd_y - 0.5}]
-    set rail_x [column_x 0]
-    set rail_y [expr {$top_y + 1.2}]
-    set ring_y [expr {$dn_y1 + 0.03}]
-    set ring_x [expr {$dn_x0 + 0.6}]
-    mcon $ring_x $ring_y
-    rect metal1 [expr {$ring_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$ring_x + 0.2}] [expr {$ring_y + 0.2}]
-    via1 $ring_x $ring_y
-    rect metal2 [expr {min($ring_x, $rail_x) - 0.2}] [expr {$ring_y - 0.2}] [expr {max($ring_x, $rail_x) + 0.2}] [expr {$ring_y + 0.2}]
-    rect metal2 [expr {$rail_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$rail_x + 0.2}] [expr {$rail_y + 0.2}]
-    rect metal2 [expr {min($rail_x, $vdd_x) - 0.2}] [expr {$rail_y - 0.2}] [expr {max($rail_x, $vdd_x) + 0.2}] [expr {$rail_y + 0.2}]
-    rect metal2 [expr {$vdd_x - 0.2}] $vdd_y [expr {$vdd_x + 0.2}] $rail_y
-    via1 $vdd_x $vdd_y
-    pin VDD metal2 [expr {$rail_x - 0.2}] [expr {$channel + 1.0}] [expr {$rail_x + 0.2}] [expr {$channel + 1.4}]
-
-    # Load above the array, bottom plate on VSS, top plate on OUT
+    # Load above the array, one column of units
     set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w [dict get $cl width] l [dict get $cl length]]
+        w $mim_width l $mim_length nx 1 ny $mim_units]
     writeall force $mim_cell
     lassign [extent [cell_rects $mim_cell metal3]] ma mb mc md
     lassign [extent [cell_rects $mim_cell mimcapcontact]] ta tb tc td
     set mim_x [expr {$cell_width - [fp mim_margin] - $mc}]
-    set mim_y [expr {$array_y0 + 1.0 - $mb}]
+    set mim_y [expr {$array_y0 + [fp mim_lift] - $mb}]
     box values 0 0 0 0
     getcell $mim_cell child 0 0 parent [ongrid $mim_x]um [ongrid $mim_y]um
-    set vss_x [column_x [expr {$columns - 1}]]
-    set vss_y [expr {$mim_y + $mb - 0.6}]
-    rect metal3 [expr {$vss_x - 0.3}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.3}] [expr {$mim_y + $mb + 0.1}]
+    puts "layout: CL $mim_units x [format %.2f $mim_width] um x [format %.2f $mim_length] um"
+
+    # Bottom plate: last dummy column up on metal 3, across when the load lies to one side
+    set vss_x [column_x $last_column]
+    set vss_y [expr {$mim_y + $mb - [fp tie_drop]}]
+    set tie_x [expr {min(max($vss_x, $mim_x + $ma + [half tie]), $mim_x + $mc - [half tie])}]
     via1 $vss_x $vss_y
     via2 $vss_x $vss_y
-    set top_x [expr {$mim_x + $ta + 1.0}]
-    via3 $top_x $jog_d
-    rect metal3 [expr {min($d_x, $top_x) - 0.2}] [expr {$jog_d - 0.2}] [expr {max($d_x, $top_x) + 0.2}] [expr {$jog_d + 0.2}]
-    rect metal4 [expr {$top_x - 0.3}] $jog_d [expr {$top_x + 0.3}] [expr {$mim_y + $tb + 1.0}]
+    hline metal3 $vss_y $vss_x $tie_x [half tie]
+    vline metal3 $tie_x $vss_y [expr {$mim_y + $mb}] [half tie]
+
+    # OUT: middle drain up to its track, over to the first RD unit and to the top plate
+    set d_x [lindex $drains [expr {[llength $drains] / 2}]]
+    lassign [dict get $plan ends OUT] row column side
+    set out_x [column_x $column]
+    set out_via [pad_via_y $row $column $side]
+    set top_x [expr {$mim_x + $ta + [fp top_plate_inset]}]
+    vline metal2 $d_x $d_bar $track_out
+    via2 $d_x $track_out
+    via2 $out_x $track_out
+    via3 $top_x $track_out
+    hline metal3 $track_out [expr {min($d_x, $out_x, $top_x)}] [expr {max($d_x, $out_x, $top_x)}]
+    vline metal2 $out_x $track_out $out_via
+    via1 $out_x $out_via
+    vline metal4 $top_x $track_out [expr {$mim_y + $tb + [fp top_plate_inset]}]
+    pin OUT metal2 [expr {$out_x - [half pin]}] $pin_y [expr {$out_x + [half pin]}] [expr {$pin_y + [fp pin_length]}]
+
+    # S: right source stripe up to its track, over to the RS unit
+    set s_x [lindex $sources end]
+    lassign [dict get $plan ends S] row column side
+    set rs_x [column_x $column]
+    set rs_via [pad_via_y $row $column $side]
+    vline metal2 $s_x $s_bar $track_s
+    via2 $s_x $track_s
+    via2 $rs_x $track_s
+    hline metal3 $track_s $s_x $rs_x
+    vline metal2 $rs_x $track_s $rs_via
+    via1 $rs_x $rs_via
+
+    # VDD: n-well ring up to its track, over to the first dummy column and up past the array
+    set tap_x [expr {$dn_x1 - [fp tap_inset]}]
+    set tap_y [expr {$dn_y1 + [kit nwell_ring_offset]}]
+    set rail_x [column_x 0]
+    set rail_y [expr {$top_y + [fp vdd_rail_lift]}]
+    mcon $tap_x $tap_y
+    rect metal1 [expr {$tap_x - [half tap]}] [expr {$tap_y - [half tap]}] [expr {$tap_x + [half tap]}] [expr {$tap_y + [half tap]}]
+    via1 $tap_x $tap_y
+    vline metal2 $tap_x $tap_y $track_vdd
+    via2 $tap_x $track_vdd
+    via2 $rail_x $track_vdd
+    hline metal3 $track_vdd $rail_x $tap_x
+    vline metal2 $rail_x $track_vdd $rail_y
+    pin VDD metal2 [expr {$rail_x - [half pin]}] $pin_y [expr {$rail_x + [half pin]}] [expr {$pin_y + [fp pin_length]}]
+
+    # VDD end: along the rail, down the gap on the last RD unit's outer side, in to its pad
+    # Come down between columns, because a metal 2 step over RS may end on the unit's other pad.
+    lassign [dict get $plan ends VDD] row column side
+    set vdd_x [column_x $column]
+    set vdd_via [pad_via_y $row $column $side]
+    set gap_x [outer_gap $column]
+    hline metal2 $rail_y $rail_x $gap_x
+    vline metal2 $gap_x $vdd_via $rail_y
+    hline metal2 $vdd_via $gap_x $vdd_x
+    via1 $vdd_x $vdd_via
 
     # VSS pin on the guard ring
-    pin VSS metal1 [expr {$g_x1 - $guard}] [expr {$g_y0 + 1.0}] $g_x1 [expr {$g_y0 + 1.4}]
+    set pin_middle [expr {($g_y0 + $g_y1) / 2.0}]
+    pin VSS metal1 [expr {$g_x1 - $guard}] $pin_middle $g_x1 [expr {$pin_middle + [fp pin_length]}]
+
+    # Check the drawn width against the cell
+    select top cell
+    lassign [lmap value [box values] {expr {$value * [kit grid]}}] x0 y0 x1 y1
+    puts [format "layout: cell %.2f um x %.2f um in a %.2f um column" [expr {$x1 - $x0}] [expr {$y1 - $y0}] $cell_width]
+    if {$x0 < -1e-6 || $x1 > $cell_width + 1e-6} {
+        error [format "the drawing spans %.2f to %.2f um, outside the %.2f um cell" $x0 $x1 $cell_width]
+    }
 
     # Save the cell and its GDS
-    select top cell
-    set bbox [box values]
-    puts [format "layout: cell %.2f um x %.2f um" \
-        [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}] [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]]
     writeall force column_amp
     gds write column_amp.gds
     puts "layout: wrote [file join $build column_amp.gds]"

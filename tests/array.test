@@ -103,6 +103,13 @@ test array-1.6 {on an even last row the spares sit at the right end} -body {
     list [walk $plan rd OUT VDD] [dict get $plan spares] $ties
 } -result {10 2 {{bottom 12 14} {top 12 14}}}
 
+test array-1.7 {one RD unit per row in two or four rows runs OUT to VDD} -body {
+    lmap rows {1 2 3 4} {
+        set plan [plan_of $rows 1]
+        list [walk $plan rd OUT VDD] [walk $plan rs S VSS] [dict get $plan spares]
+    }
+} -result {{1 1 0} {2 2 0} {3 3 0} {4 4 0}}
+
 test array-2.1 {unit counts beyond the rows, or leaving the last row empty, fail} -body {
     list [failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 25]}] \
          [failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 12]}] \

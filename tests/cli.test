@@ -24,4 +24,40 @@ test cli-1.4 {a bad specification stops the command with status 1} -body {
     ::mulcas::cli::main [list size $bad]
 } -result 1
 
+test cli-1.5 {the build folder follows the specification's name, the limits default to the locked ones} -body {
+    list [dict get [::mulcas::cli::paths tests/cases/column_amp_2pf.spec] build] \
+         [dict get [::mulcas::cli::paths tests/cases/column_amp_2pf.spec] limits] \
+         [dict get [::mulcas::cli::paths specs/column_amp.spec other.toml] limits]
+} -result {build/column_amp_2pf signoff/column_amp.limits.toml other.toml}
+
+test cli-1.6 {--limits without a file, or --update on another step, returns 2} -body {
+    list [::mulcas::cli::main {size specs/column_amp.spec --limits}] \
+         [::mulcas::cli::main {size specs/column_amp.spec --update}]
+} -result {2 2}
+
+test cli-1.7 {--limits names the file whose corners are read, and a garbled one stops} -body {
+    list [::mulcas::cli::main [list characterise specs/column_amp.spec --limits [file join $cases limits_garbled_temp.toml]]] \
+         [::mulcas::cli::main [list size specs/column_amp.spec --limits [file join $cases no_such.toml]]]
+} -result {1 1}
+
+test cli-2.1 {a specification the budget cannot size stops naming current_budget and the smallest budget} -body {
+    # Take the device fits of the base build, since the follower and the corners are the same
+    set spec [file join $cases column_amp_3us.spec]
+    file mkdir [file join $top build column_amp_3us]
+    file copy -force [file join $top build column_amp device.tcl] [file join $top build column_amp_3us device.tcl]
+    set status [catch {exec [info nameofexecutable] [file join $top bin mulcas] size $spec 2>@1} output]
+    puts [join [lrange [split $output \n] end-4 end] \n]
+    list $status [regexp {mulcas size: current_budget 8u \(8e-06 A\) is below the [0-9.e-]+ A that the reset loop needs at ff_rc_low_85\.} $output] \
+         [regexp {Settling caps RD at tau_max / \(CL \+ C_out\)} $output] \
+         [regexp {smallest budget that sizes is the largest of these currents over all points: current_budget [0-9.]+u\. That is above the current row's 8 uA} $output] \
+         [file exists [file join $top build column_amp_3us sizes.tcl]]
+} -result {1 1 1 1 0}
+
+test cli-2.2 {every round prints the noise terms, the settling estimate and the INL at all 15 points} -body {
+    set rounds [regexp -all -line {^round \d+$} $output]
+    set headers [regexp -all -line {^  point +I_uA +V_sf +gain +gmRS +RS_uV +M1_uV +RD_uV +all_uV +set_us +inl_% +cin_pF$} $output]
+    set lines [regexp -all -line {^  (tt|ss_rc_high|ss_rc_low|ff_rc_high|ff_rc_low)_(m40|27|85)( +-?[0-9.]+){11}$} $output]
+    list [expr {$rounds > 1}] [expr {$headers == $rounds}] [expr {$lines == 15 * $rounds}]
+} -result {1 1 1}
+
 cleanupTests

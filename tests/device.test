@@ -68,6 +68,22 @@ test device-2.1 {the follower drop interpolates and refuses to extrapolate} -bod
          [failure {::mulcas::device::follower_drop $table 1.6}]
 } -result {0.95 {column voltage 1.600 V is outside the follower sweep}}
 
+test device-2.5 {the follower drop at both table ends and at a knot} -body {
+    set table {{0.1 0.5} {0.2 0.7} {0.4 0.8}}
+    list [::mulcas::device::follower_drop $table 0.1] [::mulcas::device::follower_drop $table 0.2] \
+         [::mulcas::device::follower_drop $table 0.4] [::mulcas::device::follower_drop $table 0.3]
+} -result {0.5 0.7 0.8 0.75}
+
+test device-3.1 {bisection finds the root of a rising and of a falling function, on a linear or a log scale} -body {
+    list [format %.9f [::mulcas::device::bisect {apply {{x} {expr {$x * $x - 2.0}}}} 0.0 2.0]] \
+         [format %.9f [::mulcas::device::bisect {apply {{x} {expr {2.0 - $x * $x}}}} 0.0 2.0]] \
+         [format %.6g [::mulcas::device::bisect {apply {{x} {expr {log10($x) + 6.0}}}} 1e-12 1.0 log]]
+} -result {1.414213562 1.414213562 1e-06}
+
+test device-3.2 {bounds that do not bracket a root fail} -body {
+    failure {::mulcas::device::bisect {apply {{x} {expr {$x + 1.0}}}} 0.0 2.0}
+} -result {no sign change between 0.0 and 2.0}
+
 test device-2.2 {a curve that never leaves weak inversion fails} -body {
     lassign [ekv_curve 1.4 0.8e-6 2.0 10.0 27.0] gates currents
     failure {::mulcas::device::fit $gates $currents 10.0 27.0}

@@ -40,13 +40,38 @@ test kit-1.4 {unit resistor and MIM at ff, RC high, 85 C, against ngspice} -body
          [near [dict get $figures kit c] [::mulcas::kit::mim $context 19.0 26.1] 1e-4]
 } -result {1 1}
 
+# Run a script with PDK set to a value, or unset for "", and put it back after
+proc with_pdk {value script} {
+    set saved [expr {[info exists ::env(PDK)] ? [list $::env(PDK)] : ""}]
+    if {$value eq ""} {
+        unset -nocomplain ::env(PDK)
+    } else {
+        set ::env(PDK) $value
+    }
+    set status [catch {uplevel 1 $script} result]
+    if {$saved eq ""} {
+        unset -nocomplain ::env(PDK)
+    } else {
+        set ::env(PDK) [lindex $saved 0]
+    }
+    return -code $status $result
+}
+
 test kit-2.1 {a kit that is not on this machine fails} -body {
-    set saved $::env(PDK)
-    set ::env(PDK) nokit
-    set message [failure {::mulcas::kit::root}]
-    set ::env(PDK) $saved
-    set message
+    with_pdk nokit {failure {::mulcas::kit::root}}
 } -match regexp -result {no combined models in .*nokit}
+
+test kit-2.6 {with PDK unset the kit is sky130A under PDK_ROOT} -body {
+    with_pdk "" {::mulcas::kit::root}
+} -match glob -result {*/sky130A/libs.tech/combined}
+
+test kit-2.7 {a missing PDK_ROOT fails} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set message [failure {::mulcas::kit::root}]
+    set ::env(PDK_ROOT) $saved
+    set message
+} -result {PDK_ROOT is not set}
 
 test kit-2.2 {an unknown process corner fails} -body {
     failure {::mulcas::kit::context nokit nom}

@@ -1,67 +1,135 @@
-# Layout generator tests on other array shapes
+# Layout generator tests on other geometries
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set generator [file join $top layout column_amp.tcl]
+
 # Run the generator on a build folder; return its status and output
 proc generate {folder} {
-    global top
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    global magicrc generator
     set ::env(MULCAS_BUILD) $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $top layout column_amp.tcl] < /dev/null 2>@1} output]
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc $generator < /dev/null 2>@1} output]
     unset ::env(MULCAS_BUILD)
     return [list $status $output]
 }
 
-# Draw a variant of the committed sizes and judge it with DRC and LVS only
-proc draw_variant {name rows per_row length fingers finger unit_length {rd_units ""}} {
+# Sizes that the generator and the schematic read, from a case file
+proc case_sizes {path} {
+    set case [::mulcas::cli::load $path "layout case"]
+    set m1 [dict get $case m1]
+    dict set m1 width [expr {[dict get $m1 fingers] * [dict get $m1 finger]}]
+    return [dict create m1 $m1 unit [dict create width 0.69 length [dict get $case unit_length]] \
+        rd_units [dict get $case rd_units] rs_units [dict get $case rows] \
+        rows [dict get $case rows] per_row [dict get $case per_row] \
+        cl [dict get $case cl] cell_width [dict get $case cell_width]]
+}
+
+# Fresh run folder with its sizes, schematic and sign-off configuration
+proc prepare {name sizes} {
     global top cases
     set folder [file join $top build runs layout_$name]
     file delete -force $folder
     file mkdir [file join $folder build] [file join $folder cells] [file join $folder signoff]
-    set sizes [::mulcas::cli::load [file join $top build column_amp sizes.tcl] "size specs/column_amp.spec"]
-    dict set sizes rows $rows
-    dict set sizes per_row $per_row
-    if {$rd_units eq ""} {
-        set rd_units [expr {$rows * $per_row}]
-    }
-    dict set sizes rd_units $rd_units
-    dict set sizes rs_units $rows
-    dict set sizes unit length $unit_length
-    dict set sizes m1 [dict create width [expr {$fingers * $finger}] length $length fingers $fingers finger $finger]
     ::mulcas::cli::save [file join $folder build sizes.tcl] $sizes "layout.test"
     set channel [open [file join $folder cells column_amp.spice] w]
     puts -nonewline $channel [::mulcas::netlist::schematic $sizes specs/column_amp.spec]
     close $channel
     file copy [file join $cases layout_variant.toml] [file join $folder signoff variant.toml]
-
-    lassign [generate [file join $folder build]] status output
-    puts [join [lsearch -all -inline [split $output \n] layout:*] \n]
-    if {$status != 0} {
-        return "generator failed"
-    }
-    set here [pwd]
-    cd $folder
-    catch {exec signoff run signoff/variant.toml --only drc,lvs 2>@1} output
-    cd $here
-    puts $output
-    return [lindex [split [string trim $output] \n] end]
+    return $folder
 }
 
-test layout-1.1 {three rows of eleven, four fingers: RD climbs by stacks} -body {
-    draw_variant odd 3 11 2.0 4 20.0 20.0
-} -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
+# Draw a case and judge it with DRC and LVS, in the background
+proc launch {name} {
+    global folder_of output_of magicrc generator running
+    set script {cd "$1" && MULCAS_BUILD="$1/build" magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null &&
+        signoff run signoff/variant.toml --only drc,lvs}
+    set channel [open |[list sh -c $script sh $folder_of($name) $magicrc $generator 2>@1] r]
+    set output_of($name) ""
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $name $channel]
+    incr running
+}
 
-test layout-1.2 {three rows of ten, two fingers: RD climbs by risers} -body {
-    draw_variant even 3 10 3.0 2 30.0 15.0
-} -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
+# Gather a run's output, and report it and start the next when it ends
+proc collect {name channel} {
+    global output_of verdict_of waiting running finished total
+    append output_of($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    set lines [split [string trim $output_of($name)] \n]
+    set verdict [lindex $lines end]
+    if {![string match SIGNOFF* $verdict]} {
+        set verdict "generator failed: [lindex [lsearch -all -inline $lines layout:*] end]"
+    }
+    set verdict_of($name) $verdict
+    set checks [lmap line [lsearch -all -inline -regexp $lines {^\S+\s+(drc|lvs)\s}] {
+        join [lrange [regexp -all -inline {\S+} $line] 0 1]
+    }]
+    set cell [lindex [lsearch -all -inline $lines {layout: cell *}] end]
+    incr finished
+    incr running -1
+    puts "layout: $name done ($finished of $total): [join $checks {, }]; [string range $cell 8 end]"
+    if {![string match "SIGNOFF PARTIAL*" $verdict]} {
+        puts $output_of($name)
+    }
+    if {[llength $waiting] > 0} {
+        set waiting [lassign $waiting next]
+        launch $next
+    } elseif {$running == 0} {
+        set ::all_done 1
+    }
+}
 
-test layout-1.3 {one row of nine} -body {
-    draw_variant single 1 9 1.5 4 20.0 30.0
-} -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
+# Draw every case, four at a time
+set names {}
+foreach path [lsort [glob [file join $cases layout_*.tcl]]] {
+    set name [string range [file rootname [file tail $path]] 7 end]
+    lappend names $name
+    set channel [open $path r]
+    set title_of($name) [string trim [string range [gets $channel] 1 end]]
+    close $channel
+    set folder_of($name) [prepare $name [case_sizes $path]]
+}
+set total [llength $names]
+set finished 0
+set running 0
+set waiting [lassign $names first second third fourth]
+puts "layout: drawing $total cases, four at a time"
+foreach name [list $first $second $third $fourth] {
+    if {$name ne ""} {
+        launch $name
+    }
+}
+vwait all_done
 
-test layout-1.4 {three rows of eleven with one spare dummy, six fingers at 1 um} -body {
-    draw_variant spare 3 11 1.0 6 25.0 20.0 32
-} -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
+# One test a case
+set index 0
+foreach name $names {
+    incr index
+    test layout-1.$index "$name: $title_of($name)" -body {
+        set verdict_of($name)
+    } -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
+}
+
+# Draw a case whose sizes are spoilt by one change
+proc spoilt {name key value} {
+    global top cases
+    set sizes [case_sizes [file join $cases layout_one_rs.tcl]]
+    if {$value eq "-"} {
+        dict unset sizes $key
+    } else {
+        dict set sizes $key $value
+    }
+    set folder [file join $top build runs layout_$name]
+    file delete -force $folder
+    ::mulcas::cli::save [file join $folder sizes.tcl] $sizes "layout.test"
+    lassign [generate $folder] status output
+    return [list $status $output [file exists [file join $folder column_amp.gds]]]
+}
 
 test layout-2.1 {the generator fails without its sizes} -body {
     set folder [file join $top build runs layout_missing]
@@ -69,6 +137,21 @@ test layout-2.1 {the generator fails without its sizes} -body {
     file mkdir $folder
     lassign [generate $folder] status output
     list $status [regexp {layout: .*sizes.tcl is missing} $output] [file exists [file join $folder column_amp.gds]]
+} -result {1 1 0}
+
+test layout-2.2 {the generator fails on sizes without a cell width} -body {
+    lassign [spoilt no_width cell_width -] status output drawn
+    list $status [regexp {layout: .*gives no cell width} $output] $drawn
+} -result {1 1 0}
+
+test layout-2.3 {the generator fails on a garbled load} -body {
+    lassign [spoilt garbled_load cl {width 17.6 length 28.02 units}] status output drawn
+    list $status [regexp {layout: cl .* is not a width and length} $output] $drawn
+} -result {1 1 0}
+
+test layout-2.4 {the generator fails on a MIM side beyond the kit's 30 um} -body {
+    lassign [spoilt long_load cl {width 17.6 length 56.04 units 1}] status output drawn
+    list $status [regexp {layout: cl .* is not a width and length} $output] $drawn
 } -result {1 1 0}
 
 cleanupTests

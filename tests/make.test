@@ -1,14 +1,35 @@
-# Full run tests
+# Full run of a second specification
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require sha256
 
-test make-1.1 {make leaves the specification file as it was} -body {
-    set path [file join $top specs column_amp.spec]
-    set before [::sha2::sha256 -hex -file $path]
-    exec make -C $top 2>@1
-    set after [::sha2::sha256 -hex -file $path]
-    string equal $before $after
-} -result 1
+set second [file join tests cases column_amp_2pf.spec]
+
+test make-1.1 {make SPEC= sizes and draws another specification into its own build folder, and leaves both files as they were} -body {
+    set paths [list [file join $top specs column_amp.spec] [file join $top $second]]
+    set before [lmap path $paths {::sha2::sha256 -hex -file $path}]
+    file delete -force [file join $top build column_amp_2pf]
+    puts "make: sizing and drawing $second"
+    exec make -C $top SPEC=$second layout netlist 2>@1
+    set after [lmap path $paths {::sha2::sha256 -hex -file $path}]
+    set sizes [::mulcas::cli::load [file join $top build column_amp_2pf sizes.tcl] "size $second"]
+    list [string equal $before $after] [dict get $sizes specification] [dict get $sizes cl units] \
+         [file exists [file join $top build column_amp_2pf column_amp.gds]] \
+         [file exists [file join $top build column_amp_2pf column_amp_2pf.spice]]
+} -result [list 1 $second 2 1 1]
+
+test make-1.2 {the drawn 2 pF layout passes DRC and LVS against its own schematic} -body {
+    set folder [file join $top build runs make_2pf]
+    file delete -force $folder
+    file mkdir [file join $folder build] [file join $folder cells] [file join $folder signoff]
+    file copy [file join $top build column_amp_2pf column_amp.gds] [file join $folder build column_amp.gds]
+    file copy [file join $top build column_amp_2pf column_amp_2pf.spice] [file join $folder cells column_amp.spice]
+    file copy [file join $cases column_amp_2pf.toml] [file join $folder signoff column_amp_2pf.toml]
+    cd $folder
+    catch {exec signoff run signoff/column_amp_2pf.toml --only drc,lvs 2>@1} output
+    cd $top
+    puts $output
+    lindex [split [string trim $output] \n] end
+} -match glob -result {SIGNOFF PARTIAL column_amp_2pf (not signed off): 2 passed;*}
 
 cleanupTests

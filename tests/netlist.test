@@ -6,7 +6,7 @@ set sizes [dict create \
     m1 [dict create width 111.0 length 4.0 fingers 2 finger 55.5] \
     unit [dict create width 0.69 length 44.65 ohms 21550.0] \
     rd_units 24 rs_units 2 rows 2 per_row 12 \
-    cl [dict create width 17.6 length 28.02] \
+    cl [dict create width 17.6 length 28.02 units 1] \
     typical [dict create current 2.86e-6 vsf 0.942 vin 0.878 vout 1.820 gain 8.1 noise 34e-6]]
 
 test netlist-1.1 {the schematic names its generator and holds every unit as drawn} -body {
@@ -19,6 +19,12 @@ test netlist-1.1 {the schematic names its generator and holds every unit as draw
          [llength [lsearch -all -regexp $lines {^XM1 OUT IN S S sky130_fd_pr__nfet_g5v0d10v5 }]] \
          [llength [lsearch -all -regexp $lines {^XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 }]]
 } -result {1 {.subckt column_amp VDD VSS IN OUT} 26 4 1 1}
+
+test netlist-1.5 {a MIM array is one instance per unit, all of one size, and a load without its unit count fails} -body {
+    set lines [split [::mulcas::netlist::schematic [dict set sizes cl units 3] specs/column_amp.spec] \n]
+    list [lsearch -all -inline -regexp $lines {^XCL}] \
+         [failure {::mulcas::netlist::schematic [dict set sizes cl {width 17.6 length 28.02}] specs/column_amp.spec}]
+} -result {{{XCL1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 l=28.02} {XCL2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 l=28.02} {XCL3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 l=28.02}} {key "units" not known in dictionary}}
 
 test netlist-1.2 {the bench parameters carry the specification's own load text} -body {
     set spec [::mulcas::spec::read [scratch load.spec [variant cload "cload 1000f"]]]

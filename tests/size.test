@@ -50,13 +50,45 @@ test size-3.1 {a size just past its bound stops with its name} -body {
          [failure {::mulcas::size::bound "CL length" 1.99 2 150 um}]
 } -result {1000.0 {M1 width = 1000 um is outside its bound (20 to 1000 um)} {CL length = 1.99 um is outside its bound (2 to 150 um)}}
 
-test size-4.1 {the load MIM is 1 pF within 1% inside the width bound} -body {
+# Total load of a MIM plan at tt
+proc load_of {mim} {
+    expr {[dict get $mim units] * [::mulcas::kit::mim [::mulcas::kit::context tt nom] [dict get $mim width] [dict get $mim length]]}
+}
+
+test size-4.1 {a load that one 30 um unit holds takes one unit, one just over it takes two equal units} -body {
     set context [::mulcas::kit::context tt nom]
-    lassign [::mulcas::size::mim_size $context 1e-12 20.0] width length
-    set value [::mulcas::kit::mim $context $width $length]
-    list [near $value 1e-12 0.01] [expr {$width <= 19.0}] \
-        [expr {$width + [::mulcas::floorplan::rule mim_overhang] <= 20.0}]
-} -result {1 1 1}
+    set most [::mulcas::kit::mim $context 17.6 30.0]
+    set one [::mulcas::size::mim_size $context $most 20.0]
+    set two [::mulcas::size::mim_size $context [expr {$most * 1.001}] 20.0]
+    list [dict get $one units] [dict get $one width] [near [load_of $one] $most 0.01] \
+         [dict get $two units] [expr {max([dict get $two width], [dict get $two length]) <= 17.6}] \
+         [near [load_of $two] [expr {$most * 1.001}] 0.01]
+} -result {1 17.6 1 2 1 1}
+
+test size-4.6 {the 1 pF load of the column amplifier is one 17.6 um unit within 1%} -body {
+    set mim [::mulcas::size::mim_size [::mulcas::kit::context tt nom] 1e-12 20.0]
+    list [dict get $mim units] [dict get $mim width] [near [load_of $mim] 1e-12 0.01]
+} -result {1 17.6 1}
+
+test size-4.7 {a wide cell keeps each side within the kit's 30 um, and 5 pF in a 12 um cell takes nine units} -body {
+    set context [::mulcas::kit::context tt nom]
+    set wide [::mulcas::size::mim_size $context 3e-12 60.0]
+    set narrow [::mulcas::size::mim_size $context 5e-12 12.0]
+    list [expr {max([dict get $wide width], [dict get $wide length]) <= 30.0}] [dict get $wide units] \
+         [near [load_of $wide] 3e-12 0.01] \
+         [dict get $narrow width] [dict get $narrow units] [expr {[dict get $narrow length] <= 30.0}] \
+         [near [load_of $narrow] 5e-12 0.01]
+} -result {1 2 1 9.6 9 1 1}
+
+test size-4.8 {a small load takes a square unit} -body {
+    set mim [::mulcas::size::mim_size [::mulcas::kit::context tt nom] 0.5e-12 20.0]
+    list [dict get $mim units] [expr {[dict get $mim width] == [dict get $mim length]}] \
+         [expr {[dict get $mim width] < 17.6}] [near [load_of $mim] 0.5e-12 0.01]
+} -result {1 1 1 1}
+
+test size-4.9 {a load that needs more than twelve units stops on the unit bound} -body {
+    failure {::mulcas::size::mim_size [::mulcas::kit::context tt nom] 20e-12 12.0}
+} -match glob -result {CL units = * is outside its bound (1 to 12 units)}
 
 test size-4.2 {a cell too narrow for the MIM stops} -body {
     failure {::mulcas::size::mim_size [::mulcas::kit::context tt nom] 1e-12 4.0}
@@ -72,6 +104,14 @@ test size-4.4 {M1 folds into the fingers that fit, and a column too narrow fails
     list [::mulcas::size::fold 229.5 1.0 20.0] [::mulcas::size::fold 125.51 4.0 20.0] \
          [failure {::mulcas::size::fold 100.0 4.0 9.0}]
 } -result {{width 229.52 length 1.0 fingers 8 finger 28.69} {width 125.52 length 4.0 fingers 2 finger 62.76} {M1 at L = 4.0 um with its rings does not fit 9.0 um}}
+
+test size-4.10 {shapes stop at the 1 um length floor even where the characterisation offers shorter} -body {
+    set saved $::mulcas::device::lengths
+    set ::mulcas::device::lengths [concat 0.5 $saved]
+    set lengths [lmap shape [::mulcas::size::shapes [::mulcas::size::fold 60.0 2.0 20.0] 20.0] {dict get $shape length}]
+    set ::mulcas::device::lengths $saved
+    list [lsort -unique -real $lengths] [expr {0.5 in $lengths}]
+} -result {{1.0 1.5 2.0} 0}
 
 test size-4.5 {shapes raise W/L: the base, shorter lengths at its width, then wider at 1 um} -body {
     set shapes [::mulcas::size::shapes [::mulcas::size::fold 125.5 4.0 20.0] 20.0]
@@ -114,13 +154,13 @@ set wiring [dict create out 77e-15 in 13e-15]
 proc base_inl {} {
     global spec base wiring few device_file
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
-    set values [::mulcas::size::corner_values $few 44.28 {17.6 28.02}]
+    set values [::mulcas::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
     lindex [::mulcas::size::extreme [::mulcas::size::evaluate $spec $device $base $values $wiring] inl] 1
 }
 proc step {targets} {
     global spec base wiring few device_file
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
-    set values [::mulcas::size::corner_values $few 44.28 {17.6 28.02}]
+    set values [::mulcas::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
     lassign [::mulcas::size::linearity_step $spec $device $base $values $wiring $targets 20.0] design table
     list $design [lindex [::mulcas::size::extreme $table inl] 1]
 }
@@ -150,20 +190,65 @@ test size-5.4 {with the noise at its aim the width moves, not the ratio} -body {
     list [dict get $design rd_units] [expr {[dict get $design width] / [dict get $design length] > 125.52 / 4.0}]
 } -result {23 1}
 
-test size-5.5 {INL out of reach under the input capacitance cap stops naming the cap} -body {
+test size-5.5 {INL out of reach under the input capacitance cap returns the best design and names the cap} -body {
     set worst [base_inl]
-    failure {step [dict replace $aims inl [expr {$worst * 0.5}] noise 1e-9]}
-} -match glob -result {INL cannot reach * with the input capacitance of M1 under its 1 pF cap: best *}
+    global spec base wiring few device_file
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set values [::mulcas::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
+    lassign [::mulcas::size::linearity_step $spec $device $base $values $wiring \
+        [dict replace $aims inl [expr {$worst * 0.5}] noise 1e-9] 20.0] design table unmet
+    list [expr {[lindex [::mulcas::size::extreme $table inl] 1] < $worst}] $unmet
+} -match glob -result {1 {INL cannot reach * with the input capacitance of M1 under its 1 pF cap: best *}}
+
+test size-6.2 {a budget just above the current row stops naming both, one on the row passes} -body {
+    set limits [file join $top signoff column_amp.limits.toml]
+    set rows [::mulcas::corners::rows $limits]
+    set over [::mulcas::spec::read [scratch over.spec [variant current_budget "current_budget 8.01u"]]]
+    set on [::mulcas::spec::read [scratch on.spec [variant current_budget "current_budget 8u"]]]
+    list [failure {::mulcas::size::conflicts $over $limits $rows}] [failure {::mulcas::size::conflicts $on $limits $rows}]
+} -match glob -result {{current_budget 8.01u is above the current row of *column_amp.limits.toml (max 8 uA)} {no error}}
+
+test size-6.3 {T_cds / n_tau just beyond the settling row stops naming both, just inside passes} -body {
+    # 4 us of settling at ln 100 x 90% of T_cds / 4.6 is T_cds = 4.4394 us
+    set limits [file join $top signoff column_amp.limits.toml]
+    set rows [::mulcas::corners::rows $limits]
+    set beyond [::mulcas::spec::read [scratch beyond.spec [variant tcds "tcds 4.45u"]]]
+    set inside [::mulcas::spec::read [scratch inside.spec [variant tcds "tcds 4.43u"]]]
+    list [failure {::mulcas::size::conflicts $beyond $limits $rows}] [failure {::mulcas::size::conflicts $inside $limits $rows}]
+} -match glob -result {{tcds 4.45u and n_tau 4.6 size for 4.010 us of 1% settling * beyond the settling row of *column_amp.limits.toml (max 4 us)} {no error}}
+
+test size-6.4 {a target gain just outside the gain row stops, on its edge passes} -body {
+    set limits [file join $top signoff column_amp.limits.toml]
+    set rows [::mulcas::corners::rows $limits]
+    set outside [::mulcas::spec::read [scratch outside.spec [variant gain "gain 9.51"]]]
+    set edge [::mulcas::spec::read [scratch edge.spec [variant gain "gain 9.5"]]]
+    list [failure {::mulcas::size::conflicts $outside $limits $rows}] [failure {::mulcas::size::conflicts $edge $limits $rows}]
+} -match glob -result {{gain 9.51 is outside the gain row of *column_amp.limits.toml (6.5 to 9.5 V/V)} {no error}}
 
 # Whole sizing on this machine's characterisation
 test size-7.1 {the sizing settles with INL and input capacitance inside their aims} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
     set sizes [::mulcas::size::run $spec $points $device $aims]
+    set needed [lindex [::mulcas::size::extreme [dict get $sizes points] current] 1]
     list [dict get $sizes rows] [expr {[dict get $sizes rd_units] >= 20}] \
          [string match *rc_high* [dict get $sizes slowest]] \
          [expr {[dict get $sizes linearity worst] <= [dict get $aims inl]}] \
-         [expr {[dict get $sizes input_capacitance worst] <= 1e-12}]
-} -result {2 1 1 1 1}
+         [expr {[dict get $sizes input_capacitance worst] <= 1e-12}] [dict get $sizes cell_width] \
+         [dict get $sizes cl units]
+} -result {2 1 1 1 1 20.0 1}
+
+test size-7.4 {a budget just under the current the reset loop needs stops, naming the budget, the point and the cause} -body {
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set budget [expr {$needed * 0.999}]
+    failure {::mulcas::size::run [dict replace $spec current_budget $budget text \
+        [dict replace [dict get $spec text] current_budget [format %.6gu [expr {$budget * 1e6}]]]] $points $device $aims}
+} -match glob -result "current_budget * is below the [format %.4g $needed] A that the reset loop needs at *.\nSettling caps RD at tau_max / (CL + C_out) = *\nand the loop then fixes the current at (VDD - V_sf - V_GS) / (RD + RS).\nThe smallest budget that sizes is the largest of these currents over all points: current_budget [format %g [expr {ceil($needed * 1e8) / 100.0}]]u."
+
+test size-7.5 {a budget just over the current the reset loop needs sizes} -body {
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set sizes [::mulcas::size::run [dict replace $spec current_budget [expr {$needed * 1.001}]] $points $device $aims]
+    dict get $sizes rd_units
+} -result 23
 
 test size-7.2 {a gain the column cannot hold stops on its bound} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]

@@ -29,7 +29,7 @@ proc ::mulcas::array::plan {sizes} {
     set spares [expr {$rows * $per_row - $total}]
     set last_row [expr {$rows - 1}]
     set reach [expr {$last_row % 2 == 0 ? $per_row - $left : $left}]
-    if {$spares >= $reach} {
+    if {$spares > 0 && $spares >= $reach} {
         return -code error -errorcode {MULCAS ARRAY} "$spares spare places would reach past the RS column"
     }
 

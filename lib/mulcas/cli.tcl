@@ -1,14 +1,21 @@
 # Command-line steps
 
-namespace eval ::mulcas::cli {}
+namespace eval ::mulcas::cli {
+    variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
 
-# Build folder and limits of a specification
-proc ::mulcas::cli::paths {spec_path} {
+# Build folder and views of a specification, with the locked limits unless another file is named
+proc ::mulcas::cli::paths {spec_path {limits ""}} {
+    variable home
     set name [file rootname [file tail $spec_path]]
-    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    if {$limits eq "" && [file normalize [pwd]] eq $home} {
+        set limits [file join signoff column_amp.limits.toml]
+    } elseif {$limits eq ""} {
+        set limits [file join $home signoff column_amp.limits.toml]
+    }
     return [dict create name $name \
         build [file join build $name] \
-        limits [file join signoff $name.limits.toml] \
+        limits $limits \
         device [file join build $name device.tcl] \
         sizes [file join build $name sizes.tcl] \
         schematic [file join cells $name.spice] \
@@ -42,8 +49,8 @@ proc ::mulcas::cli::load {path what} {
 }
 
 # mulcas characterise SPEC
-proc ::mulcas::cli::characterise {spec_path} {
-    set paths [paths $spec_path]
+proc ::mulcas::cli::characterise {spec_path options} {
+    set paths [paths $spec_path [dict get $options limits]]
     set spec [::mulcas::spec::read $spec_path]
     set points [::mulcas::corners::read [dict get $paths limits]]
     set device [::mulcas::device::characterise $spec $points [dict get $paths build]]
@@ -52,25 +59,29 @@ proc ::mulcas::cli::characterise {spec_path} {
 }
 
 # mulcas size SPEC
-proc ::mulcas::cli::size {spec_path} {
-    set paths [paths $spec_path]
+proc ::mulcas::cli::size {spec_path options} {
+    set paths [paths $spec_path [dict get $options limits]]
+    set limits [dict get $paths limits]
     set spec [::mulcas::spec::read $spec_path]
-    set points [::mulcas::corners::read [dict get $paths limits]]
+    set points [::mulcas::corners::read $limits]
+    set rows [::mulcas::corners::rows $limits]
+    ::mulcas::size::conflicts $spec $limits $rows
     set device [load [dict get $paths device] "characterise $spec_path"]
     set wiring ""
     if {[file exists [dict get $paths wiring]]} {
         set wiring [::mulcas::wiring::read [dict get $paths wiring]]
     }
-    set limits [dict get $paths limits]
-    set targets [::mulcas::size::targets $limits [::mulcas::corners::rows $limits]]
+    set targets [::mulcas::size::targets $limits $rows]
     set sizes [::mulcas::size::run $spec $points $device $targets $wiring]
+    dict set sizes specification $spec_path
+    dict set sizes limits $limits
     save [dict get $paths sizes] $sizes "mulcas size $spec_path"
     puts "size: wrote [dict get $paths sizes]"
 }
 
-# mulcas netlist SPEC [--update]: write into build/, and with --update over the committed views
-proc ::mulcas::cli::netlist {spec_path {option ""}} {
-    set paths [paths $spec_path]
+# mulcas netlist SPEC: write into build/, and with --update over the committed views
+proc ::mulcas::cli::netlist {spec_path options} {
+    set paths [paths $spec_path [dict get $options limits]]
     set spec [::mulcas::spec::read $spec_path]
     set sizes [load [dict get $paths sizes] "size $spec_path"]
     set views [list \
@@ -79,39 +90,58 @@ proc ::mulcas::cli::netlist {spec_path {option ""}} {
     puts "netlist:"
     foreach {committed text} $views {
         ::mulcas::netlist::write [file join [dict get $paths build] [file tail $committed]] $text
-        if {$option eq "--update"} {
+        if {[dict get $options update]} {
             ::mulcas::netlist::write $committed $text
         }
     }
 }
 
 # mulcas wiring SPEC: keep the extracted capacitance on OUT for the next sizing
-proc ::mulcas::cli::wiring {spec_path} {
-    set paths [paths $spec_path]
+proc ::mulcas::cli::wiring {spec_path options} {
+    set paths [paths $spec_path [dict get $options limits]]
     set parts [::mulcas::wiring::extracted [dict get $paths extracted] OUT]
     ::mulcas::netlist::write [dict get $paths wiring] \
         [::mulcas::wiring::format_parts $parts "mulcas wiring $spec_path" [dict get $paths extracted]]
 }
 
 # mulcas all SPEC
-proc ::mulcas::cli::all {spec_path} {
-    characterise $spec_path
-    size $spec_path
-    netlist $spec_path
+proc ::mulcas::cli::all {spec_path options} {
+    characterise $spec_path $options
+    size $spec_path $options
+    netlist $spec_path $options
 }
 
 # Dispatch one command
 proc ::mulcas::cli::main {arguments} {
-    set usage "usage: mulcas characterise|size|netlist|wiring|all SPEC, or mulcas netlist SPEC --update"
-    lassign $arguments command spec_path option
-    set options {}
-    if {$command eq "netlist" && $option eq "--update"} {
-        set options [list $option]
-    } elseif {[llength $arguments] != 2 || $command ni {characterise size netlist wiring all}} {
+    set usage "usage: mulcas characterise|size|netlist|wiring|all SPEC \[--limits FILE\] \[--update\]"
+    set options [dict create limits "" update 0]
+    set words {}
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        switch -- $word {
+            --limits {
+                incr index
+                if {$index >= [llength $arguments]} {
+                    puts stderr $usage
+                    return 2
+                }
+                dict set options limits [lindex $arguments $index]
+            }
+            --update {
+                dict set options update 1
+            }
+            default {
+                lappend words $word
+            }
+        }
+    }
+    lassign $words command spec_path
+    if {[llength $words] != 2 || $command ni {characterise size netlist wiring all}
+        || ([dict get $options update] && $command ne "netlist")} {
         puts stderr $usage
         return 2
     }
-    if {[catch {$command $spec_path {*}$options} message]} {
+    if {[catch {$command $spec_path $options} message]} {
         puts stderr "mulcas $command: $message"
         return 1
     }

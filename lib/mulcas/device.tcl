@@ -191,17 +191,25 @@ proc ::mulcas::device::characterise {spec points folder} {
 
 # Inversion coefficient where 2q + ln q = 0, q being the normalised charge
 proc ::mulcas::device::threshold_inversion {} {
-    set low 0.1
-    set high 1.0
+    set q [bisect {apply {{q} {expr {2.0 * $q + log($q)}}}} 0.1 1.0]
+    return [expr {$q * $q + $q}]
+}
+
+# Root of a rising or falling function between two bounds that bracket it
+proc ::mulcas::device::bisect {function low high {scale linear}} {
+    set sign [expr {[{*}$function $low] < 0}]
+    if {[expr {[{*}$function $high] < 0}] == $sign} {
+        return -code error -errorcode {MULCAS DEVICE} "no sign change between $low and $high"
+    }
     for {set step 0} {$step < 60} {incr step} {
-        set q [expr {($low + $high) / 2.0}]
-        if {2.0 * $q + log($q) < 0} {
-            set low $q
+        set middle [expr {$scale eq "log" ? sqrt($low * $high) : ($low + $high) / 2.0}]
+        if {([{*}$function $middle] < 0) == $sign} {
+            set low $middle
         } else {
-            set high $q
+            set high $middle
         }
     }
-    return [expr {$q * $q + $q}]
+    return [expr {$scale eq "log" ? sqrt($low * $high) : ($low + $high) / 2.0}]
 }
 
 # Gate-source voltage from the charge-based EKV model, bulk on source
@@ -243,17 +251,9 @@ proc ::mulcas::device::follower_drop {table source} {
             "column voltage [format %.3f $source] V is outside the follower sweep"
     }
 
-    # Find the segment by bisection, because the sweep holds hundreds of steps
-    set low 0
-    set high [expr {[llength $table] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $table $middle 0] <= $source} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    # Take the segment that holds the source voltage
+    set low [expr {min([lsearch -bisect -real -index 0 $table $source], [llength $table] - 2)}]
+    set high [expr {$low + 1}]
     lassign [lindex $table $low] x0 y0
     lassign [lindex $table $high] x1 y1
     if {$x1 == $x0} {

@@ -16,6 +16,20 @@ namespace eval ::mulcas::floorplan {
         mim_overhang      1.86
         mim_margin        0.25
         rail_gap          0.8
+        channel_gap       0.6
+        track_lift        0.5
+        track_pitch       1.0
+        tap_inset         0.6
+        drain_drop        0.4
+        pad_reach         0.5
+        step_reach        0.35
+        rail_height       0.5
+        vdd_rail_lift     1.2
+        guard_cut_inset   0.8
+        mim_lift          1.0
+        tie_drop          0.6
+        top_plate_inset   1.0
+        pin_length        0.4
     }
 }
 

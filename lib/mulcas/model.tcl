@@ -51,15 +51,8 @@ proc ::mulcas::model::reset_current {vdd rd rs fit ratio temperature follower} {
         || [reset_residual $vdd $rd $rs $fit $ratio $temperature $follower $low] < 0} {
         return -code error -errorcode {MULCAS MODEL} "the reset loop has no solution below VDD / (RD + RS)"
     }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[reset_residual $vdd $rd $rs $fit $ratio $temperature $follower $middle] > 0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set current [expr {sqrt($low * $high)}]
+    set current [::mulcas::device::bisect [list ::mulcas::model::reset_residual $vdd $rd $rs $fit $ratio $temperature $follower] \
+        $low $high log]
 
     # The solution must lie inside the follower's sweep
     ::mulcas::device::follower_drop $follower \
@@ -104,14 +97,14 @@ proc ::mulcas::model::input_capacitance {fet width length gain gm rs n} {
     set channel_length [expr {$length * 1e-6 - 2.0 * [dict get $fet dlc]}]
     set oxide [expr {[dict get $fet epsrox] * $vacuum / [dict get $fet toxe]}]
 
-    # Gate to drain: overlap and the lightly doped overlap
+    # Gate to drain overlaps
     set drain [expr {$w * ([dict get $fet cgdo] + [dict get $fet cgdl])}]
 
-    # Gate to source and bulk: overlaps and the weak-inversion channel, (n - 1) / n of the oxide
+    # Gate to source: overlaps and (n - 1) / n of the channel
     set channel [expr {$oxide * $w * $channel_length * ($n - 1.0) / $n}]
     set source [expr {$w * ([dict get $fet cgso] + [dict get $fet cgsl]) + $channel}]
 
-    # The source follows the gate by gm RS / (1 + gm RS)
+    # Bootstrapped by the source
     set total [expr {$drain * (1.0 + $gain) + $source / (1.0 + $gm * $rs)}]
     return [dict create drain $drain source $source channel $channel total $total]
 }
@@ -123,7 +116,7 @@ proc ::mulcas::model::output_capacitance {fet shape rd_units unit_capacitance wi
     set drains [expr {[dict get $shape fingers] / 2}]
     set stripe [::mulcas::floorplan::rule stripe_width]
 
-    # Overlap, junction at zero bias, a third of RD's poly, wiring
+    # Overlap, junction, RD poly, wiring
     set overlap [expr {[dict get $fet cgdo] * $width * 1e-6}]
     set area [expr {$drains * $stripe * $finger * 1e-12}]
     set perimeter [expr {$drains * 2.0 * $stripe * 1e-6}]

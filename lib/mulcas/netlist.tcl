@@ -33,8 +33,16 @@ proc ::mulcas::netlist::schematic {sizes spec_path} {
         }
     }
 
-    # Load, top plate on OUT
-    lappend lines "XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=[um [dict get $cl width]] l=[um [dict get $cl length]]"
+    # Load, top plate on OUT, in equal units when one side would pass the kit's limit
+    set units [dict get $cl units]
+    set size "w=[um [dict get $cl width]] l=[um [dict get $cl length]]"
+    if {$units == 1} {
+        lappend lines "XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 $size"
+    } else {
+        for {set index 1} {$index <= $units} {incr index} {
+            lappend lines "XCL$index OUT VSS sky130_fd_pr__cap_mim_m3_1 $size"
+        }
+    }
     lappend lines ".ends column_amp"
     return "[join $lines \n]\n"
 }

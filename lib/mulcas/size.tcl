@@ -1,9 +1,16 @@
 # Sizing of the column amplifier
 
 namespace eval ::mulcas::size {
+    # Kit facts: the fixed width of res_high_po_0p69, and the side limits
+    # (wmin, lmin, wmax, lmax) of the cap_mim_m3_1 generator in sky130A.tcl
+    variable kit {
+        unit_width        0.69
+        mim_side_min      2.0
+        mim_side_max      30.0
+    }
+
     # Design choices
     variable rules {
-        unit_width        0.69
         unit_length_min   2.0
         unit_length_max   60.0
         rows_max          8
@@ -17,8 +24,7 @@ namespace eval ::mulcas::size {
         ceiling           0.1
         rounds            10
         width_max         1000.0
-        mim_width_max     19.0
-        mim_length_max    150.0
+        mim_units_max     12
         columns_spare     3
         length_min        1.0
         cin_max           1e-12
@@ -27,6 +33,12 @@ namespace eval ::mulcas::size {
         widen_step        1.09
         inl_steps         32
     }
+}
+
+# One kit fact
+proc ::mulcas::size::kit {name} {
+    variable kit
+    return [dict get $kit $name]
 }
 
 # One rule value
@@ -60,7 +72,7 @@ proc ::mulcas::size::slowest {taus} {
     return $worst
 }
 
-# Point and value where a figure of the table is greatest, or least; ties go to the first
+# Greatest or least figure, ties to the first
 proc ::mulcas::size::extreme {table key {sense greatest}} {
     set found ""
     set best ""
@@ -80,9 +92,9 @@ proc ::mulcas::size::extreme {table key {sense greatest}} {
     return [list $found $best]
 }
 
-# Unit length for a unit resistance at the typical corner
+# Unit length for a resistance at tt
 proc ::mulcas::size::unit_length {context ohms} {
-    set width [rule unit_width]
+    set width [kit unit_width]
     set short [rule unit_length_min]
     set long 400.0
     set low [dict get [::mulcas::kit::resistor $context $width $short 27.0] total]
@@ -92,31 +104,48 @@ proc ::mulcas::size::unit_length {context ohms} {
     return [expr {round($length * 100.0) / 100.0}]
 }
 
-# MIM rectangle for the load at the typical corner
+# MIM units for the load at tt
 proc ::mulcas::size::mim_size {context cload cell_width} {
     # Leave room for the generator's bottom-plate strip beside the MIM
     set spare [expr {[::mulcas::floorplan::rule mim_overhang] + 2.0 * [::mulcas::floorplan::rule mim_margin]}]
-    set width [expr {floor(min([rule mim_width_max], $cell_width - $spare) * 10.0) / 10.0}]
-    bound "CL width" $width 2.0 [rule mim_width_max] um
-    set short [::mulcas::kit::mim $context $width 2.0]
-    set long [::mulcas::kit::mim $context $width 100.0]
-    set length [expr {2.0 + ($cload - $short) * 98.0 / ($long - $short)}]
+    set short [kit mim_side_min]
+    set long [kit mim_side_max]
+    set width [expr {floor(min($long, $cell_width - $spare) * 10.0) / 10.0}]
+    bound "CL width" $width $short $long um
+    set units [expr {int(ceil($cload / [::mulcas::kit::mim $context $width $long]))}]
+    bound "CL units" $units 1 [rule mim_units_max] units
+
+    # Square unit for a small load
+    set share [expr {$cload / $units}]
+    if {[::mulcas::kit::mim $context $width $width] >= $share} {
+        set side [::mulcas::device::bisect [list apply {{context share side} {
+            expr {[::mulcas::kit::mim $context $side $side] - $share}}} $context $share] $short $width]
+        set side [expr {round($side * 100.0) / 100.0}]
+        bound "CL side" $side $short $long um
+        return [dict create width $side length $side units $units]
+    }
+
+    # Invert the straight line C(l) at this width
+    set low [::mulcas::kit::mim $context $width $short]
+    set high [::mulcas::kit::mim $context $width $long]
+    set length [expr {$short + ($share - $low) * ($long - $short) / ($high - $low)}]
     set length [expr {round($length * 100.0) / 100.0}]
-    bound "CL length" $length 2.0 [rule mim_length_max] um
-    return [list $width $length]
+    bound "CL length" $length $short $long um
+    return [dict create width $width length $length units $units]
 }
 
-# Aims inside the rows of the limits: INL and noise at 90%, the gain 10% above its minimum
+# Aims inside the rows of the limits
 proc ::mulcas::size::targets {path rows} {
     set share [rule row_share]
     set inl [::mulcas::corners::bound $path $rows inl max "% of output span"]
     set noise [::mulcas::corners::bound $path $rows noise max uVrms]
     set low [::mulcas::corners::bound $path $rows gain min V/V]
+    set current [::mulcas::corners::bound $path $rows current max uA]
     return [dict create inl [expr {$share * $inl}] noise [expr {$share * $noise * 1e-6}] \
-        gain_low [expr {(1.0 + [rule gain_margin]) * $low}]]
+        gain_low [expr {(1.0 + [rule gain_margin]) * $low}] current [expr {$current * 1e-6}]]
 }
 
-# M1 folded into an even number of fingers that fit the cell
+# M1 in an even number of fingers
 proc ::mulcas::size::fold {width length cell_width} {
     set most [::mulcas::floorplan::fingers $length $cell_width]
     if {$most < 2} {
@@ -128,9 +157,9 @@ proc ::mulcas::size::fold {width length cell_width} {
     return [dict create width [expr {$fingers * $finger}] length $length fingers $fingers finger $finger]
 }
 
-# Kit values at every point for one unit length and the load
+# Kit values at every point
 proc ::mulcas::size::corner_values {points unit_length mim} {
-    set width [rule unit_width]
+    set width [kit unit_width]
     set values [dict create]
     foreach point $points {
         set context [::mulcas::kit::context [dict get $point process] [dict get $point rc]]
@@ -138,7 +167,7 @@ proc ::mulcas::size::corner_values {points unit_length mim} {
             context $context temp [dict get $point temp] \
             unit [dict get [::mulcas::kit::resistor $context $width $unit_length [dict get $point temp]] total] \
             unit_capacitance [::mulcas::kit::resistor_capacitance $context $width $unit_length] \
-            load [::mulcas::kit::mim $context {*}$mim] \
+            load [expr {[dict get $mim units] * [::mulcas::kit::mim $context [dict get $mim width] [dict get $mim length]]}] \
             fet [::mulcas::kit::nfet_capacitance $context]]
     }
     return $values
@@ -168,14 +197,14 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
         set gain [::mulcas::model::gain $gm $rd $rs]
         set thermal [::mulcas::device::thermal_voltage $temperature]
 
-        # Noise on the load as the thesis writes it, settling on all of OUT
+        # Noise on CL, settling on all of OUT
         set gamma [::mulcas::device::gamma $fit $ic]
         set terms [::mulcas::model::noise $temperature $rs $rd $gm $gamma [dict get $value load]]
         set parts [::mulcas::model::output_capacitance [dict get $value fet] $design \
             [dict get $design rd_units] [dict get $value unit_capacitance] [dict get $wiring out]]
         set tau [expr {$rd * ([dict get $value load] + [dict get $parts total])}]
 
-        # Linearity over the input range, and the load on the column line
+        # Linearity and input load
         set linear [::mulcas::model::linearity $vdd $rd $rs $fit $ratio $temperature $vin $range [rule inl_steps]]
         set input [::mulcas::model::input_capacitance [dict get $value fet] $width $length $gain $gm $rs [dict get $fit n]]
         set coupling [expr {[dict get $wiring in] * (1.0 + $gain)}]
@@ -194,17 +223,13 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
     return $table
 }
 
-# Stop where the reset point leaves the budget, saturation or the supply, or M1 loads the column line too much
+# Operating checks at every point
 proc ::mulcas::size::check_points {spec table} {
     set vdd [dict get $spec vdd]
     dict for {name row} $table {
         if {[dict get $row cin] > [rule cin_max]} {
             return -code error -errorcode {MULCAS SIZE} [format "%s: input capacitance %.3f pF is above the %.3g pF cap" \
                 $name [expr {[dict get $row cin] * 1e12}] [expr {[rule cin_max] * 1e12}]]
-        }
-        if {[dict get $row current] > [dict get $spec current_budget]} {
-            return -code error -errorcode {MULCAS SIZE} \
-                "$name: reset current [format %.3g [dict get $row current]] A is over the budget"
         }
         if {[dict get $row vds] < [dict get $row saturation] + [rule headroom]} {
             return -code error -errorcode {MULCAS SIZE} \
@@ -217,9 +242,9 @@ proc ::mulcas::size::check_points {spec table} {
     }
 }
 
-# RD from the slowest point, in whole units at the present RD/RS
+# RD in whole units for the slowest point
 proc ::mulcas::size::resistors {design values cout tau_target nominal per_row_max} {
-    set width [rule unit_width]
+    set width [kit unit_width]
     set unit_nominal [dict get [::mulcas::kit::resistor $nominal $width [dict get $design unit_length] 27.0] total]
     set taus [dict create]
     dict for {name value} $values {
@@ -252,7 +277,7 @@ proc ::mulcas::size::resistors {design values cout tau_target nominal per_row_ma
         rd_units $rd_units per_row $per_row]] $worst]
 }
 
-# M1 for the gm RS aim at the typical point; the length is held after the first round
+# M1 for the gm RS aim at tt
 proc ::mulcas::size::input_device {fits here cell_width cload nominal held} {
     set current [dict get $here current]
     set rs [dict get $here rs]
@@ -291,7 +316,7 @@ proc ::mulcas::size::input_device {fits here cell_width cload nominal held} {
     return $chosen
 }
 
-# RD units for the target gain, with the gm that M1 gives at the typical point
+# RD units for the target gain
 proc ::mulcas::size::gain_units {spec design fit here} {
     set ratio [expr {[dict get $design width] / [dict get $design length]}]
     set gm [::mulcas::device::gm $fit [dict get $here current] $ratio 27.0]
@@ -305,7 +330,7 @@ proc ::mulcas::size::gain_units {spec design fit here} {
     return $rd_units
 }
 
-# M1 shapes of rising W/L: the base, then shorter at its width, then wider at the shortest length
+# M1 shapes of rising W/L
 proc ::mulcas::size::shapes {base cell_width} {
     set shapes [list $base]
     set width [dict get $base width]
@@ -322,21 +347,22 @@ proc ::mulcas::size::shapes {base cell_width} {
     return $shapes
 }
 
-# Meet the INL aim: lower RD/RS while gain and noise allow, then raise W/L under the input capacitance cap
+# Linearity step
+# When the aim is out of reach, the best design found is returned with the reason, so a later round can still meet it.
 proc ::mulcas::size::linearity_step {spec device design values wiring targets cell_width} {
     set table [evaluate $spec $device $design $values $wiring]
     lassign [extreme $table inl] point worst
     if {$worst <= [dict get $targets inl]} {
         say "INL %.2f%% at %s, within %.2f%%" $worst $point [dict get $targets inl]
-        return [list $design $table]
+        return [list $design $table ""]
     }
     say "INL %.2f%% at %s is above %.2f%%: lower RD/RS, then raise W/L" $worst $point [dict get $targets inl]
 
     set start [dict get $design rd_units]
     set rows [dict get $design rows]
     set best ""
-    set capped 0
     foreach shape [shapes $design $cell_width] {
+        set capped 0
         for {set rd_units $start} {$rd_units > [dict get $design rs_units]} {incr rd_units -1} {
             set candidate [dict merge $design $shape [dict create rd_units $rd_units \
                 per_row [expr {($rd_units + $rows - 1) / $rows}]]]
@@ -352,11 +378,11 @@ proc ::mulcas::size::linearity_step {spec device design values wiring targets ce
             lassign [extreme $table gain least] gain_point gain
             lassign [extreme $table noise] noise_point noise
 
-            # The cap ends the widening, a missed gain or noise aim ends the lowering
+            # Gain, noise and cap limits
             if {$cin > [rule cin_max]} {
                 say "%s: input capacitance %.3f pF at %s is above the %.3g pF cap" $label \
                     [expr {$cin * 1e12}] $cin_point [expr {[rule cin_max] * 1e12}]
-                set capped [expr {$rd_units == $start}]
+                set capped 1
                 break
             }
             if {$rd_units < $start && $gain < [dict get $targets gain_low]} {
@@ -368,24 +394,29 @@ proc ::mulcas::size::linearity_step {spec device design values wiring targets ce
                     [expr {[dict get $targets noise] * 1e6}]
                 break
             }
-            if {$best eq "" || $inl < [lindex $best 1]} {
-                set best [list $label $inl $inl_point]
+            if {$best eq "" || $inl < [dict get $best inl]} {
+                set best [dict create label $label inl $inl point $inl_point design $candidate table $table]
             }
             if {$inl <= [dict get $targets inl]} {
                 say "%s: INL %.2f%% at %s, input capacitance %.3f pF" $label $inl $inl_point [expr {$cin * 1e12}]
-                return [list $candidate $table]
+                return [list $candidate $table ""]
             }
         }
-        if {$capped} {
+
+        # Stop widening at the cap
+        if {$capped && [dict get $shape width] > (1.0 + [rule widen_step]) / 2.0 * [dict get $design width]} {
             break
         }
     }
+    set reason [format "INL cannot reach %.2f%% with the input capacitance of M1 under its %.3g pF cap" \
+        [dict get $targets inl] [expr {[rule cin_max] * 1e12}]]
     if {$best eq ""} {
-        set best [list "no shape under the cap" $worst $point]
+        return [list $design [evaluate $spec $device $design $values $wiring] \
+            "$reason: no shape under the cap, [format %.2f $worst]% at $point as sized for the gain"]
     }
-    return -code error -errorcode {MULCAS SIZE} [format \
-        "INL cannot reach %.2f%% with the input capacitance of M1 under its %.3g pF cap: best %.2f%% at %s (%s)" \
-        [dict get $targets inl] [expr {[rule cin_max] * 1e12}] [lindex $best 1] [lindex $best 2] [lindex $best 0]]
+    say "best: %s, INL %.2f%% at %s" [dict get $best label] [dict get $best inl] [dict get $best point]
+    return [list [dict get $best design] [dict get $best table] [format "%s: best %.2f%% at %s (%s)" \
+        $reason [dict get $best inl] [dict get $best point] [dict get $best label]]]
 }
 
 # Print one computed term
@@ -408,126 +439,196 @@ proc ::mulcas::size::settled {old new} {
     return 1
 }
 
+# Specification against the limits
+proc ::mulcas::size::conflicts {spec path rows} {
+    set budget [dict get $spec current_budget]
+    set most [::mulcas::corners::bound $path $rows current max uA]
+    if {$budget > $most * 1e-6} {
+        return -code error -errorcode {MULCAS SIZE} [format \
+            "current_budget %s is above the current row of %s (max %s uA)" \
+            [dict get $spec text current_budget] $path $most]
+    }
+
+    # Settling aimed at
+    set settle [expr {log(100.0) * (1.0 - [rule extraction]) * [dict get $spec tcds] / [dict get $spec n_tau]}]
+    set longest [::mulcas::corners::bound $path $rows settling max us]
+    if {$settle > $longest * 1e-6} {
+        return -code error -errorcode {MULCAS SIZE} [format \
+            "tcds %s and n_tau %s size for %.3f us of 1%% settling (ln 100 x %.0f%% of T_cds / n_tau), beyond the settling row of %s (max %s us)" \
+            [dict get $spec text tcds] [dict get $spec text n_tau] [expr {$settle * 1e6}] \
+            [expr {100.0 * (1.0 - [rule extraction])}] $path $longest]
+    }
+
+    set low [::mulcas::corners::bound $path $rows gain min V/V]
+    set high [::mulcas::corners::bound $path $rows gain max V/V]
+    if {[dict get $spec gain] < $low || [dict get $spec gain] > $high} {
+        return -code error -errorcode {MULCAS SIZE} \
+            "gain [dict get $spec text gain] is outside the gain row of $path ($low to $high V/V)"
+    }
+}
+
+# Budget against the reset loop
+proc ::mulcas::size::check_budget {spec targets table slowest tau_target} {
+    lassign [extreme $table current] point needed
+    set budget [dict get $spec current_budget]
+    if {$needed <= $budget} {
+        return
+    }
+    set row [dict get $table $slowest]
+    set least [expr {ceil($needed * 1e8) / 1e8}]
+    return -code error -errorcode {MULCAS SIZE} [join [list \
+        [format "current_budget %s (%.4g A) is below the %.4g A that the reset loop needs at %s." \
+            [dict get $spec text current_budget] $budget $needed $point] \
+        [format "Settling caps RD at tau_max / (CL + C_out) = %.4g us / %.4g pF = %.1f kOhm at %s, the slowest point," \
+            [expr {$tau_target * 1e6}] [expr {([dict get $row load] + [dict get $row cout]) * 1e12}] \
+            [expr {[dict get $row rd] / 1e3}] $slowest] \
+        "and the loop then fixes the current at (VDD - V_sf - V_GS) / (RD + RS)." \
+        [format "The smallest budget that sizes is the largest of these currents over all points: current_budget %gu.%s" \
+            [expr {$least * 1e6}] [expr {$least > [dict get $targets current] ? [format \
+            " That is above the current row's %g uA, so no budget sizes this specification under these limits." \
+            [expr {[dict get $targets current] * 1e6}]] : ""}]]] \n]
+}
+
+# Wiring on OUT and to IN
+proc ::mulcas::size::wiring_from {extracted} {
+    if {$extracted eq ""} {
+        say "wiring on OUT = %.1f fF, the estimate before any extraction" [expr {[rule wiring] * 1e15}]
+        return [dict create out [rule wiring] in 0.0]
+    }
+    set wiring [dict create out [dict get $extracted total] \
+        in [expr {[dict exists $extracted IN] ? [dict get $extracted IN] : 0.0}]]
+    say "wiring on OUT = %.1f fF, %.1f fF of it to IN, from the last extraction" \
+        [expr {[dict get $wiring out] * 1e15}] [expr {[dict get $wiring in] * 1e15}]
+    return $wiring
+}
+
+# First guess
+proc ::mulcas::size::first_design {spec} {
+    return [dict create rd_units [expr {int(round([dict get $spec gain] * (1.0 + 1.0 / [rule gm_rs_min])))}] \
+        rs_units 1 rows 1 per_row 1 unit_length 20.0 length 2.0 fingers 2 finger [rule finger_min] \
+        width [expr {2.0 * [rule finger_min]}]]
+}
+
+# One sizing round
+proc ::mulcas::size::sizing_round {context design cout held} {
+    dict with context {}
+
+    # Whole resistor units for the slowest point
+    set values [corner_values $points [dict get $design unit_length] $mim]
+    lassign [resistors $design $values $cout $tau_target $nominal $per_row_max] design worst
+    set values [corner_values $points [dict get $design unit_length] $mim]
+
+    # Reset point at every point
+    set table [evaluate $spec $device $design $values $wiring]
+    set here [dict get $table $typical]
+    say "reset at tt: I = %.3f uA, IN = %.3f V, OUT = %.3f V, V_sf = %.3f V" \
+        [expr {[dict get $here current] * 1e6}] [dict get $here vin] [dict get $here vout] [dict get $here vsf]
+
+    # M1 and RD/RS for the target gain
+    set fits [dict get $device $typical fits]
+    set shape [input_device $fits $here $cell_width [dict get $spec cload] $nominal $held]
+    set design [dict merge $design [dict remove $shape reachable share]]
+    set fit [dict get $fits [dict get $shape length]]
+    set ratio [expr {[dict get $shape width] / [dict get $shape length]}]
+    set gm [::mulcas::device::gm $fit [dict get $here current] $ratio 27.0]
+    say "M1 W/L = %.2f/%.2f um in %d fingers, IC = %.3f, drain capacitance %.1f%% of CL" \
+        [dict get $shape width] [dict get $shape length] [dict get $shape fingers] \
+        [::mulcas::device::inversion $fit [dict get $here current] $ratio] [expr {100.0 * [dict get $shape share]}]
+    if {![dict get $shape reachable]} {
+        say "gm RS = %.2f: %.1f is out of reach at %.2f uA, so IC stops at %.2f" \
+            [expr {$gm * [dict get $here rs]}] [rule gm_rs_min] [expr {[dict get $here current] * 1e6}] [rule ic_floor]
+    }
+    set rd_units [gain_units $spec $design $fit $here]
+    dict set design rd_units $rd_units
+    dict set design per_row [expr {($rd_units + [dict get $design rows] - 1) / [dict get $design rows]}]
+    bound "RD units per row" [dict get $design per_row] 1 $per_row_max units
+
+    # Linearity, then every term at every point
+    lassign [linearity_step $spec $device $design $values $wiring $targets $cell_width] design table unmet
+    bound "M1 width" [dict get $design width] [rule finger_min] [rule width_max] um
+    set parts [dict get $table $worst cout_parts]
+    say "C_out at %s: overlap %.1f fF, junction %.1f fF, RD poly / 3 %.1f fF, wiring %.1f fF" $worst \
+        [expr {[dict get $parts overlap] * 1e15}] [expr {[dict get $parts junction] * 1e15}] \
+        [expr {[dict get $parts poly] * 1e15}] [expr {[dict get $parts wiring] * 1e15}]
+    report $table
+    return [list $design $table $worst [dict get $shape length] $unmet]
+}
+
 # The whole sizing procedure
 proc ::mulcas::size::run {spec points device targets {extracted ""}} {
-    set cload [dict get $spec cload]
-    set typical [dict get [::mulcas::corners::typical $points] point]
     set nominal [::mulcas::kit::context tt nom]
     set cell_width [expr {[dict get $spec cell_width] * 1e6}]
 
-    # Resistor columns that fit the cell: two dummies, RS and RD
+    # Resistor columns in the cell
     set columns [::mulcas::floorplan::columns $cell_width]
     set per_row_max [expr {$columns - [rule columns_spare]}]
     puts "sizing: $columns resistor columns fit [format %.1f $cell_width] um, so at most $per_row_max RD units per row"
 
     # Load, sized once at the typical corner
-    set mim [mim_size $nominal $cload $cell_width]
-    say "CL = %.2f um x %.2f um, %.4g pF at tt" {*}$mim [expr {[::mulcas::kit::mim $nominal {*}$mim] * 1e12}]
+    set mim [mim_size $nominal [dict get $spec cload] $cell_width]
+    say "CL = %d x %.2f um x %.2f um, %.4g pF at tt" [dict get $mim units] [dict get $mim width] [dict get $mim length] \
+        [expr {[dict get $mim units] * [::mulcas::kit::mim $nominal [dict get $mim width] [dict get $mim length]] * 1e12}]
 
-    # Settling target at the slowest point, with a reserve for extraction
+    # Settling target with extraction reserve
     set tau_target [expr {(1.0 - [rule extraction]) * [dict get $spec tcds] / [dict get $spec n_tau]}]
     say "tau target = %.4g us (T_cds / n_tau less %.0f%% for extraction)" \
         [expr {$tau_target * 1e6}] [expr {100.0 * [rule extraction]}]
     say "aims: INL under %.2f%%; when RD/RS falls, gain over %.3f and noise under %.2f uV" \
         [dict get $targets inl] [dict get $targets gain_low] [expr {[dict get $targets noise] * 1e6}]
 
-    # Wiring on OUT and between IN and OUT: estimates until an extraction replaces them
-    if {$extracted eq ""} {
-        set wiring [dict create out [rule wiring] in 0.0]
-        say "wiring on OUT = %.1f fF, the estimate before any extraction" [expr {[rule wiring] * 1e15}]
-    } else {
-        set wiring [dict create out [dict get $extracted total] \
-            in [expr {[dict exists $extracted IN] ? [dict get $extracted IN] : 0.0}]]
-        say "wiring on OUT = %.1f fF, %.1f fF of it to IN, from the last extraction" \
-            [expr {[dict get $wiring out] * 1e15}] [expr {[dict get $wiring in] * 1e15}]
-    }
+    set context [dict create spec $spec points $points device $device targets $targets \
+        wiring [wiring_from $extracted] mim $mim tau_target $tau_target nominal $nominal \
+        typical [dict get [::mulcas::corners::typical $points] point] \
+        cell_width $cell_width per_row_max $per_row_max]
 
-    # Start from the gain limit RD/RS and a first guess of the device
-    set design [dict create rd_units [expr {int(round([dict get $spec gain] * (1.0 + 1.0 / [rule gm_rs_min])))}] \
-        rs_units 1 rows 1 per_row 1 unit_length 20.0 length 2.0 fingers 2 finger [rule finger_min] \
-        width [expr {2.0 * [rule finger_min]}]]
+    # Rounds until no size moves
+    set design [first_design $spec]
     set cout [dict create]
     foreach point $points {
-        dict set cout [dict get $point point] [dict get $wiring out]
+        dict set cout [dict get $point point] [dict get $context wiring out]
     }
     set held ""
-
-    set done 0
-    for {set round 1} {$round <= [rule rounds]} {incr round} {
-        puts "round $round"
+    for {set count 1} {$count <= [rule rounds]} {incr count} {
+        puts "round $count"
         set previous $design
-
-        # Whole resistor units for the slowest point
-        set values [corner_values $points [dict get $design unit_length] $mim]
-        lassign [resistors $design $values $cout $tau_target $nominal $per_row_max] design worst
-        set values [corner_values $points [dict get $design unit_length] $mim]
-
-        # Reset point at every point
-        set table [evaluate $spec $device $design $values $wiring]
-        check_points $spec $table
-        set here [dict get $table $typical]
-        say "reset at tt: I = %.3f uA, IN = %.3f V, OUT = %.3f V, V_sf = %.3f V" \
-            [expr {[dict get $here current] * 1e6}] [dict get $here vin] [dict get $here vout] [dict get $here vsf]
-
-        # M1 and RD/RS for the target gain
-        set fits [dict get $device $typical fits]
-        set shape [input_device $fits $here $cell_width $cload $nominal $held]
-        set held [dict get $shape length]
-        set design [dict merge $design [dict remove $shape reachable share]]
-        set fit [dict get $fits $held]
-        set ratio [expr {[dict get $shape width] / [dict get $shape length]}]
-        set gm [::mulcas::device::gm $fit [dict get $here current] $ratio 27.0]
-        say "M1 W/L = %.2f/%.2f um in %d fingers, IC = %.3f, drain capacitance %.1f%% of CL" \
-            [dict get $shape width] [dict get $shape length] [dict get $shape fingers] \
-            [::mulcas::device::inversion $fit [dict get $here current] $ratio] [expr {100.0 * [dict get $shape share]}]
-        if {![dict get $shape reachable]} {
-            say "gm RS = %.2f: %.1f is out of reach at %.2f uA, so IC stops at %.2f" \
-                [expr {$gm * [dict get $here rs]}] [rule gm_rs_min] [expr {[dict get $here current] * 1e6}] [rule ic_floor]
-        }
-        set rd_units [gain_units $spec $design $fit $here]
-        dict set design rd_units $rd_units
-        dict set design per_row [expr {($rd_units + [dict get $design rows] - 1) / [dict get $design rows]}]
-        bound "RD units per row" [dict get $design per_row] 1 $per_row_max units
-
-        # Linearity, then the capacitance on OUT for the next round
-        lassign [linearity_step $spec $device $design $values $wiring $targets $cell_width] design table
-        bound "M1 width" [dict get $design width] [rule finger_min] [rule width_max] um
-        set parts [dict get $table $worst cout_parts]
-        say "C_out at %s: overlap %.1f fF, junction %.1f fF, RD poly / 3 %.1f fF, wiring %.1f fF" $worst \
-            [expr {[dict get $parts overlap] * 1e15}] [expr {[dict get $parts junction] * 1e15}] \
-            [expr {[dict get $parts poly] * 1e15}] [expr {[dict get $parts wiring] * 1e15}]
-        set cout [dict create]
-        dict for {name row} $table {
-            dict set cout $name [dict get $row cout]
-        }
-
-        # Stop once no size moves
+        lassign [sizing_round $context $design $cout $held] design table worst held unmet
+        set cout [dict map {name row} $table {dict get $row cout}]
         if {[settled $previous $design]} {
-            set done 1
             break
         }
     }
-    if {!$done} {
+    if {$count > [rule rounds]} {
         return -code error -errorcode {MULCAS SIZE} "sizing did not settle in [rule rounds] rounds"
     }
+    if {$unmet ne ""} {
+        return -code error -errorcode {MULCAS SIZE} $unmet
+    }
     check_points $spec $table
+    check_budget $spec $targets $table $worst $tau_target
     ::mulcas::array::plan $design
-    report $table
+    return [record $context $design $table $worst]
+}
 
-    # Sizes for the netlist, the layout and the record
-    set here [dict get $table $typical]
-    set unit_ohms [dict get [::mulcas::kit::resistor $nominal [rule unit_width] [dict get $design unit_length] 27.0] total]
+# Sizes for the record
+proc ::mulcas::size::record {context design table worst} {
+    set nominal [dict get $context nominal]
+    set here [dict get $table [dict get $context typical]]
+    set unit_ohms [dict get [::mulcas::kit::resistor $nominal [kit unit_width] [dict get $design unit_length] 27.0] total]
     lassign [extreme $table inl] inl_point inl
     lassign [extreme $table cin] cin_point cin
+    lassign [extreme $table current] current_point current
+    say "worst INL %.2f%% at %s, input capacitance %.3f pF at %s, current %.3f uA at %s" \
+        $inl $inl_point [expr {$cin * 1e12}] $cin_point [expr {$current * 1e6}] $current_point
     return [dict create \
+        cell_width [dict get $context cell_width] \
         m1 [dict create width [dict get $design width] length [dict get $design length] \
             fingers [dict get $design fingers] finger [dict get $design finger]] \
-        unit [dict create width [rule unit_width] length [dict get $design unit_length] ohms $unit_ohms] \
+        unit [dict create width [kit unit_width] length [dict get $design unit_length] ohms $unit_ohms] \
         rd_units [dict get $design rd_units] rs_units [dict get $design rs_units] \
         rows [dict get $design rows] per_row [dict get $design per_row] \
-        cl [dict create width [lindex $mim 0] length [lindex $mim 1]] \
-        slowest $worst tau_target $tau_target \
-        linearity [dict create worst $inl point $inl_point aim [dict get $targets inl]] \
+        cl [dict get $context mim] \
+        slowest $worst tau_target [dict get $context tau_target] \
+        linearity [dict create worst $inl point $inl_point aim [dict get $context targets inl]] \
         input_capacitance [dict create worst $cin point $cin_point cap [rule cin_max]] \
         typical [dict create current [dict get $here current] vsf [dict get $here vsf] \
             vin [dict get $here vin] vout [dict get $here vout] gain [dict get $here gain] \
@@ -535,9 +636,9 @@ proc ::mulcas::size::run {spec points device targets {extracted ""}} {
         points $table]
 }
 
-# Table of the predicted figures at every point
+# Every computed term at every point
 proc ::mulcas::size::report {table} {
-    puts "predicted figures at every point (noise after CDS, thesis form)"
+    puts "  terms at every point (noise after CDS in the thesis form, settling as ln 100 RD (CL + C_out))"
     puts [format "  %-16s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s" \
         point I_uA V_sf gain gmRS RS_uV M1_uV RD_uV all_uV set_us inl_% cin_pF]
     dict for {name row} $table {

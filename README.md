@@ -56,11 +56,33 @@ The last three keys describe the pixel source follower that closes the reset loo
 | Step | Command | Result |
 |---|---|---|
 | characterise | `bin/mulcas characterise specs/column_amp.spec` | EKV fits (n, I_spec, threshold) of nfet_g5v0d10v5 at every candidate length, and the follower's drop, at every locked corner and temperature, in `build/column_amp/device.tcl` |
-| size | `bin/mulcas size specs/column_amp.spec` | sizes in `build/column_amp/sizes.tcl`, with every term printed as it is computed and a table of predicted figures per corner (current, V_sf, gain, gm RS, the three noise terms and their total, settling, INL and input capacitance) |
+| size | `bin/mulcas size specs/column_amp.spec` | sizes in `build/column_amp/sizes.tcl`, with every term printed as it is computed |
 | netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param` |
-| layout | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column_amp.tcl` | `build/column_amp/column_amp.gds` and `.mag` |
+| layout | `MULCAS_BUILD=build/column_amp magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column_amp.tcl` | `build/column_amp/column_amp.gds` and `.mag` |
 
-The corners and temperatures come from the locked limits, `signoff/column_amp.limits.toml`, and so do the bounds that sizing aims inside: 90% of the INL and noise rows, and the gain row's window narrowed by 10% at each end. The resistor, MIM, overlap and oxide values at each corner are read from the kit's parameter and model files, so the sizing carries no typed process numbers.
+The corners and temperatures come from the locked limits, `signoff/column_amp.limits.toml`, and so do the bounds that sizing aims inside: 90% of the INL and noise rows, and a gain 10% above the gain row's minimum when the linearity step lowers RD/RS. The resistor, MIM, overlap and oxide values at each corner are read from the kit's parameter and model files, so the sizing carries no typed process numbers.
+
+Each round of the sizing prints the slowest point, the resistor unit, the reset point at tt, the choice of M1 and RD/RS, each step of the linearity search, the parts of C_out, and a table with every term at every point: current, V_sf, gain, gm RS, the RS, M1 and RD noise terms and their total after CDS, the settling estimate ln(100) RD (CL + C_out), the INL and the input capacitance.
+
+## Your own specification
+
+You can size any specification file. The build goes into `build/NAME/`, where NAME is the file's name without `.spec`. For example, the 2 pF case of the tests builds into `build/column_amp_2pf/`:
+
+    make SPEC=tests/cases/column_amp_2pf.spec
+
+Every step of `bin/mulcas` takes `--limits FILE`, and `make` takes `LIMITS=FILE`. Without it, the corners and rows come from the column amplifier's locked limits. The layout generator reads the sizes and the cell width of the build that `MULCAS_BUILD` names, so the drawing always follows the file you sized. The build holds `NAME.spice` and `NAME.param` beside the sizes, and the layout `column_amp.gds`, because the cell is called `column_amp` in every build.
+
+The specification gives the design inputs, and the limits file the rows that the specification has no key for. A key that is looser than its row stops the sizing with both named, because the tool never sizes for a target that `signoff` would fail:
+
+| Key | Row | Stops when |
+|---|---|---|
+| current_budget | current | the budget is above the row's maximum |
+| tcds, n_tau | settling | ln(100) × 0.9 × T_cds / n_tau, the settling that the sizing aims at with 10% kept for extraction, is above the row's maximum |
+| gain | gain | the target gain is outside the row |
+
+A load whose MIM would need a side above 30 um, the limit of the kit's cap_mim_m3_1 generator, is split into equal units stacked in one column, each as wide as the cell allows. The schematic holds one instance per unit (`XCL1`, `XCL2` and so on). A load that the cell cannot hold in 12 units stops the sizing.
+
+Some specifications have no solution with this topology. Settling caps RD at τ_max / (CL + C_out) at the slowest point, and the reset loop then fixes the current at every point at (VDD − V_sf − V_GS) / (RD + RS). When the largest of these currents is above `current_budget`, MULCAS stops, names the budget, the current the loop needs and the point where it is needed, and gives the smallest budget that sizes. For example, a 2 pF load with a 3 us CDS interval needs 9.51 uA at ff_rc_low, 85 °C, which is above the 8 uA current row, so no budget sizes it under the locked limits (`tests/cases/column_amp_3us.spec`, test `cli-2.1`).
 
 ## Linearity
 
@@ -68,7 +90,7 @@ A signal lowers IN, so the current falls and OUT rises from the reset level. The
 
 When the worst point is above 90% of the INL row, the sizing first lowers RD/RS by one RD unit at a time, as long as the least gain stays 10% above the row's minimum and the noise stays under 90% of its row. With two RS units this gives half steps, and a half step leaves one spare place in the last row of the array, which is drawn as a dummy tied to the end dummy. When the ratio cannot move, the sizing raises W/L of M1: it first shortens L toward 1 um at the same width, then widens at 1 um in steps of 9%. Each step lowers V_GS, which raises the drop across RD through the reset loop. The step is taken afresh in every round, from the ratio that the target gain asks for and the base M1.
 
-The width is capped where the input capacitance of M1 reaches 1 pF, because the pixel follower must still drive the column line. The sizing counts the whole gate-drain capacitance (overlap and lightly doped overlap) times 1 + G, the bootstrapped gate-source part (overlaps and the weak-inversion channel) divided by 1 + gm RS, and the extracted IN–OUT wiring times 1 + G. When INL cannot be met under the cap, the sizing stops and names the cap, the best INL it found and where.
+The width is capped where the input capacitance of M1 reaches 1 pF, because the pixel follower must still drive the column line. The sizing counts the whole gate-drain capacitance (overlap and lightly doped overlap) times 1 + G, the bootstrapped gate-source part (overlaps and the weak-inversion channel) divided by 1 + gm RS, and the extracted IN–OUT wiring times 1 + G. When INL cannot be met under the cap in the last round, the sizing stops and names the cap, the best INL it found and where. An earlier round carries its best design forward.
 
 The schematic `cells/column_amp.spice` and the bench parameters `benches/column_amp.param` are committed. After a change that moves a size, run `make update`, which copies the built views over them, and commit both. `signoff` compares the committed views with the built ones.
 
@@ -85,7 +107,7 @@ The benches are plain ngspice decks with no `.lib` and no temperature of their o
 | `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cin_pf` (capacitance on IN from its admittance at 1 kHz), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
 | `benches/inl.spice` | `inl_pct` (largest deviation from the line through both ends, in percent of the output span), `span_v` (the output span), `in_span_mv` (the input range swept) |
 
-Both benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset`, `hold_drift_mv` and `cin_pf`, which three rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, OUT must move by less than 1 mV when the loop opens, and the input capacitance must stay under 1 pF.
+Both benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset` and `cin_pf`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and the input capacitance must stay under 1 pF. It prints `hold_drift_mv`, the move of OUT when the loop opens, for your information only, because IN is held at the level that the bench has just measured.
 
 ## Tests
 
