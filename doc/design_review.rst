@@ -3,7 +3,7 @@ Design review
 
 This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
-Figures quoted below come from ``make`` followed by ``signoff run signoff/column_amp.toml`` on the layout drawn from the committed sizes, unless the row names another run.
+Figures quoted below come from ``bash .ci/run`` on a clean clone of commit c2cf583, with ``PDK`` unset and an empty ``HOME``: the sizes from its ``make``, the figures of tests from its ``make test``, and the rows from its ``signoff run signoff/column_amp.toml`` on the extracted layout. A row that quotes another source names it.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Figures quoted below come from ``make`` followed by ``signoff run signoff/column
      - The RD rule of the plan misses 1% settling in 4 us at the RC-high corners, because a unit of res_high_po rises 19% at ff_rc_high and 85 °C and CL 12%.
      - high
      - ``mulcas size`` computes the time constant at all 15 locked points from the kit's own parameter and model files (sheet, head, sw_polycd, tc1 and tc2 from 30 °C, MIM area and edge), picks the slowest, budgets C_out by name (overlap, drain junction, a third of RD's poly, wiring), and repeats until no size moves. The target is 3.6 us at the slowest point. The wiring term is the extracted capacitance on OUT, kept in ``layout/column_amp.wiring``.
-     - Tests ``size-1.1`` (slowest pick with unequal values in both orders), ``size-7.1`` (the slowest point is an RC-high one), ``kit-1.1`` to ``kit-1.4`` (kit values against a hand calculation and ngspice). In ``signoff run`` the gain bench gives f3db = 212.8 kHz at ff_rc_high, 85 °C, against a pole of 203.4 kHz from the sizing. The settle bench and its ``signoff`` row come with the benches part and are not written yet.
+     - Tests ``size-1.1`` (slowest pick with unequal values in both orders), ``size-7.1`` (the slowest point is an RC-high one), ``kit-1.1`` to ``kit-1.4`` (kit values against a hand calculation and ngspice). In ``signoff run`` the gain bench gives f3db = 212.6 kHz at ff_rc_high, 85 °C, against a pole of 203.3 kHz from the sizing. The settle bench and its ``signoff`` row come with the benches part and are not written yet.
    * - 2
      - The "CL taken in fF" fault, planted in the spec reader, feeds 1 fF to both the equations and the netlist, so every comparison agrees, and the sizing runs away.
      - high
@@ -43,7 +43,7 @@ Figures quoted below come from ``make`` followed by ``signoff run signoff/column
      - A square 1 pF MIM is 22.2 um wide and does not fit the 20 um column.
      - medium
      - CL is a rectangle. The kit's MIM generator adds a 1.86 um bottom-plate strip beside the MIM, so MULCAS takes the width as the cell width less that strip and 0.25 um each side, 17.6 um in a 20 um cell, and the length from the kit's model (28.02 um for 1.00 pF at tt). A load that would need a side above the generator's 30 um limit is split into equal units in one column, and a load that needs more than 12 units stops the sizing.
-     - Tests ``size-4.6`` (the 1 pF load is one 17.6 um unit within 1%), ``size-4.1`` (a load just over one 30 um unit takes two), ``size-4.7`` (a 60 um cell keeps each side within 30 um, 5 pF in a 12 um cell takes nine units), ``size-4.9`` (more than 12 units stops), ``netlist-1.5`` (one schematic instance per unit), ``make-1.2`` (the 2 pF case in two units passes DRC and LVS) and the layout variants of ``layout.test``. The width row of ``signoff run`` (see the run named above).
+     - Tests ``size-4.6`` (the 1 pF load is one 17.6 um unit within 1%), ``size-4.1`` (a load just over one 30 um unit takes two), ``size-4.7`` (a 60 um cell keeps each side within 30 um, 5 pF in a 12 um cell takes nine units), ``size-4.9`` (more than 12 units stops), ``netlist-1.5`` (one schematic instance per unit), ``make-1.2`` (the 2 pF case in two units passes DRC and LVS) and the layout variants of ``layout.test``. The width row of ``signoff run`` is met at 19.46 um.
    * - 7
      - A 1 GOhm PTAT reset needs 26 pA and an unbuildable resistor.
      - medium
@@ -55,7 +55,7 @@ Figures quoted below come from ``make`` followed by ``signoff run signoff/column
      - Keep the three rows in ``signoff/pending`` until the layout exists, while their schematic items pass.
      - ``signoff/pending`` holds the three rows. ``signoff/buffer_shaper.toml`` is not written yet.
    * - 9
-     - RD/RS sits on a rounding edge for a gain of 8, and widening M1 alone cannot bring the INL back at the upper ratio. The first layout (M1 110.72/4 um, RD/RS = 12) gave 2.11% at ss_rc_high and ss_rc_low, −40 °C, against 2%.
+     - RD/RS sits on a rounding edge for a gain of 8, and widening M1 alone cannot bring the INL back at the upper ratio. The review of the linearity change (Design review of the architecture, Review of the linearity change) quotes 2.11% at ss_rc_high and ss_rc_low, −40 °C, against 2%, for the first layout (M1 110.72/4 um, RD/RS = 12), from review benches that are not in this project.
      - high
      - ``mulcas size`` computes the end-point INL at every point from the reset loop and the EKV law over the whole input range (``model::linearity``), never from the first-order formula. When the worst point is above 90% of the INL row of the limits file, the linearity step first lowers RD/RS one RD unit at a time (two RS units give half steps), while the least gain stays above 1.1 times the row's minimum and the noise under 90% of its row. Only then it raises W/L, first by shortening L toward 1 um at the same width, then by widening at 1 um, and it stops naming the cap when the input capacitance of M1 would pass 1 pF first. The step starts afresh from the gain's ratio and the base M1 each round. A ratio in half steps leaves a spare place in the last array row, drawn as a dummy tied to the end dummy.
      - Tests ``model-3.1`` (INL of an exponential law against its closed form), ``model-3.2`` (against the first-order formula), ``size-1.3`` (worst-point pick in both orders), ``size-5.1`` and ``size-5.2`` (INL just inside and just past the aim), ``size-5.3`` (the ratio moves, not the width), ``size-5.4`` (the width moves when the noise is at its aim), ``size-5.5`` (the cap stops the step), ``array-1.5`` and ``layout-1.4`` (spare dummies), ``inl-2.1`` (1.802% simulated on the schematic at ss_rc_low, −40 °C, against 1.793% predicted). The sizing settles at M1 229.52/1 um in 8 fingers and RD/RS = 23/2, and the ``inl`` row of ``signoff run`` is met at all 15 points, worst 1.803% at ss_rc_low, −40 °C.
@@ -78,4 +78,4 @@ Figures quoted below come from ``make`` followed by ``signoff run signoff/column
      - V_sf was a free sizing result, so the benches could force a reset point that no pixel follower reaches, and V_sf could even be negative.
      - high
      - V_sf is no longer an output. The specification names the pixel follower (``sf_width``, ``sf_length``, ``sf_current``), MULCAS simulates it at every corner and temperature and solves the reset current from the loop OUT − V_sf = V_GS + I·RS, and the gain bench closes the same loop through the same follower before it holds IN.
-     - Tests ``model-2.1`` (the loop closes within 1 uV), ``model-2.2`` (a larger drop gives less current), ``model-2.3`` (a loop without a solution fails). The row ``follower_drop`` of ``signoff/column_amp.toml`` keeps V_sf of the simulated follower between 0.5 and 1.5 V at all 15 points. An earlier row on the move of OUT when IN is held was removed, because IN is held at the level that the bench has just measured, so OUT could move only by print rounding. The gain bench found V_sf = 0.926 V and 3.20 uA at tt, 27 °C on the extracted netlist, against 0.924 V and 3.24 uA from the sizing.
+     - Tests ``model-2.1`` (the loop closes within 1 uV), ``model-2.2`` (a larger drop gives less current), ``model-2.3`` (a loop without a solution fails). The row ``follower_drop`` of ``signoff/column_amp.toml`` keeps V_sf of the simulated follower between 0.5 and 1.5 V at all 15 points. An earlier row on the move of OUT when IN is held was removed, because IN is held at the level that the bench has just measured, so OUT could move only by print rounding. In ``signoff run`` the gain bench found V_sf = 0.926 V and 3.20 uA at tt, 27 °C on the extracted netlist, against 0.924 V and 3.24 uA from the sizing. ``follower_drop`` is met from 0.758 V (ff_rc_high, 85 °C) to 1.105 V (ss_rc_low, −40 °C).
