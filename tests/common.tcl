@@ -81,3 +81,13 @@ proc run_bench {name bench cell {process tt} {rc nom} {temperature 27}} {
     set figures_of($name) [dict get [::mulcas::ngspice::run [list $name $folder $deck] $bench] $name]
     return $figures_of($name)
 }
+
+# Fresh folder for a drawn check: build/, cells/ and a DRC and LVS configuration
+proc drawn_folder {name} {
+    global top cases
+    set folder [file join $top build runs $name]
+    file delete -force $folder
+    file mkdir [file join $folder build] [file join $folder cells] [file join $folder signoff]
+    file copy [file join $cases layout_variant.toml] [file join $folder signoff variant.toml]
+    return $folder
+}

@@ -27,15 +27,11 @@ proc case_sizes {path} {
 
 # Fresh run folder with its sizes, schematic and sign-off configuration
 proc prepare {name sizes} {
-    global top cases
-    set folder [file join $top build runs layout_$name]
-    file delete -force $folder
-    file mkdir [file join $folder build] [file join $folder cells] [file join $folder signoff]
+    set folder [drawn_folder layout_$name]
     ::mulcas::cli::save [file join $folder build sizes.tcl] $sizes "layout.test"
     set channel [open [file join $folder cells column_amp.spice] w]
     puts -nonewline $channel [::mulcas::netlist::schematic $sizes specs/column_amp.spec]
     close $channel
-    file copy [file join $cases layout_variant.toml] [file join $folder signoff variant.toml]
     return $folder
 }
 

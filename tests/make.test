@@ -19,17 +19,14 @@ test make-1.1 {make SPEC= sizes and draws another specification into its own bui
 } -result [list 1 $second 2 1 1]
 
 test make-1.2 {the drawn 2 pF layout passes DRC and LVS against its own schematic} -body {
-    set folder [file join $top build runs make_2pf]
-    file delete -force $folder
-    file mkdir [file join $folder build] [file join $folder cells] [file join $folder signoff]
+    set folder [drawn_folder make_2pf]
     file copy [file join $top build column_amp_2pf column_amp.gds] [file join $folder build column_amp.gds]
     file copy [file join $top build column_amp_2pf column_amp_2pf.spice] [file join $folder cells column_amp.spice]
-    file copy [file join $cases column_amp_2pf.toml] [file join $folder signoff column_amp_2pf.toml]
     cd $folder
-    catch {exec signoff run signoff/column_amp_2pf.toml --only drc,lvs 2>@1} output
+    catch {exec signoff run signoff/variant.toml --only drc,lvs 2>@1} output
     cd $top
     puts $output
     lindex [split [string trim $output] \n] end
-} -match glob -result {SIGNOFF PARTIAL column_amp_2pf (not signed off): 2 passed;*}
+} -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
 
 cleanupTests

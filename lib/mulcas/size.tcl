@@ -350,11 +350,11 @@ proc ::mulcas::size::shapes {base cell_width} {
 # Linearity step
 # When the aim is out of reach, the best design found is returned with the reason, so a later round can still meet it.
 proc ::mulcas::size::linearity_step {spec device design values wiring targets cell_width} {
-    set table [evaluate $spec $device $design $values $wiring]
-    lassign [extreme $table inl] point worst
+    set base_table [evaluate $spec $device $design $values $wiring]
+    lassign [extreme $base_table inl] point worst
     if {$worst <= [dict get $targets inl]} {
         say "INL %.2f%% at %s, within %.2f%%" $worst $point [dict get $targets inl]
-        return [list $design $table ""]
+        return [list $design $base_table ""]
     }
     say "INL %.2f%% at %s is above %.2f%%: lower RD/RS, then raise W/L" $worst $point [dict get $targets inl]
 
@@ -411,7 +411,7 @@ proc ::mulcas::size::linearity_step {spec device design values wiring targets ce
     set reason [format "INL cannot reach %.2f%% with the input capacitance of M1 under its %.3g pF cap" \
         [dict get $targets inl] [expr {[rule cin_max] * 1e12}]]
     if {$best eq ""} {
-        return [list $design [evaluate $spec $device $design $values $wiring] \
+        return [list $design $base_table \
             "$reason: no shape under the cap, [format %.2f $worst]% at $point as sized for the gain"]
     }
     say "best: %s, INL %.2f%% at %s" [dict get $best label] [dict get $best inl] [dict get $best point]
