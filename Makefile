@@ -5,10 +5,12 @@ LIMITS := signoff/column_amp.limits.toml
 NAME := $(basename $(notdir $(SPEC)))
 BUILD := build/$(NAME)
 MULCAS := bin/mulcas
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB := $(filter-out lib/mulcas/draw.tcl,$(wildcard lib/mulcas/*.tcl))
+DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
 
-.PHONY: all size netlist layout update wiring test signoff clean
+.PHONY: all size netlist layout redraw check-guard update wiring test signoff clean
 
 all: netlist layout
 
@@ -32,9 +34,17 @@ update: $(BUILD)/sizes.tcl
 
 # Layout in Magic with the kit's generators, from the sizes of this build
 $(BUILD)/column_amp.gds: $(BUILD)/sizes.tcl layout/column_amp.tcl lib/mulcas/draw.tcl $(LIB)
-	MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
+	$(DRAW)
 
 layout: $(BUILD)/column_amp.gds
+
+# Draw again from the sizes already built
+redraw:
+	$(DRAW)
+
+# VSS guard ring of the built layout
+check-guard:
+	$(PYTHON_EXE) layout/guard_ring.py $(BUILD)/column_amp.gds
 
 # Keep the extracted capacitance on OUT for the next sizing
 wiring:

@@ -28,7 +28,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit c2cf5
      - A rule that only asks for a closed p+ ring around M1 passes on the body ring that the kit's generator draws, so it cannot see a deleted guard ring.
      - high
      - The layout draws the guard ring as the plan defines it: a 0.6 um p+ tap ring wholly outside the deep n-well, enclosing the n-well ring, contacted to metal 1 and labelled VSS. The body ring stays on S.
-     - ``signoff run``: DRC and LVS pass with the body on S. The KLayout rule script that checks exactly this ring, its tests (body ring alone, guard ring alone, ring with a gap, ring on another net, missing GDS) and the guard-ring ``[[fault]]`` come with the layout faults and are not written yet.
+     - ``layout/guard_ring.py`` (KLayout, ``make check-guard``) checks exactly this ring and never counts a p+ tap inside the deep n-well. Tests ``guard-1.1`` (the body ring alone fails, even labelled VSS), ``guard-1.2`` and ``guard-1.3`` (the guard ring passes alone and around the body ring), ``guard-1.4`` and ``guard-1.5`` (a 0.3 um gap in the tap or in the implant fails), ``guard-1.6`` and ``guard-1.7`` (0.49 um fails, 0.50 um passes, the narrowest side is named on either side), ``guard-1.8`` and ``guard-1.9`` (a ring on VDD, or on no label, fails), ``guard-1.10`` (a ring crossing into the deep n-well fails), ``guard-1.11`` (metal 1 cut across the ring fails), ``guard-2.1`` to ``guard-2.5`` (a missing layer, a missing, truncated or foreign file and no argument fail), ``guard-3.1`` and ``make-1.3`` (the built cell and the 2 pF cell pass), and the last test of ``layout.test`` (every drawn layout case passes). In ``signoff run`` DRC and LVS pass with the body on S, and the ``guard_removed`` ``[[fault]]`` (the ring's tap, li, metal 1 and contacts left out) makes ``make check-guard`` fail with "no closed p+ tap ring outside the deep n-well encloses the n-well ring".
    * - 4
      - The buffer-shaper's f_lp, sized on gate gm alone, lands at 1.9 to 2.1 MHz against a 1.92 MHz maximum.
      - high

@@ -254,6 +254,25 @@ if {[catch {
     }
     puts "layout: $rows row(s) of $columns units, [format %.2f $unit_length] um long"
 
+    # Matching: one body size, centroids, dummies
+    set bodies [lsort -unique [lmap rect [cell_rects $row_cell ppolyres] {
+        lassign $rect a b c d
+        format "%.3f x %.3f" [expr {$c - $a}] [expr {$d - $b}]
+    }]]
+    if {[llength $bodies] != 1} {
+        error "resistor bodies of more than one size: [join $bodies {, }] um"
+    }
+    set match [::mulcas::array::matching $plan]
+    set y_middle [expr {[lindex $row_y 0] + ($py0 + $py1) / 2.0}]
+    foreach role {rs rd} {
+        lassign [dict get $match $role] column row
+        set centroid($role) [list [expr {[column_x 0] + $column * $pitch}] [expr {$y_middle + $row * $row_pitch}]]
+    }
+    puts "layout: every unit's body [lindex $bodies 0] um, [expr {$rows * $columns}] units"
+    puts [format "layout: RS centroid (%.2f, %.2f) um, RD centroid (%.2f, %.2f) um" \
+        {*}$centroid(rs) {*}$centroid(rd)]
+    puts "layout: a dummy at both ends of each of $rows row(s), [dict get $match dummies] in all"
+
     # Links inside the array
     foreach link [dict get $plan links] {
         set row [dict get $link row]

@@ -124,4 +124,52 @@ test array-2.3 {spares that would reach past the RS column fail} -body {
     failure {::mulcas::array::plan [dict create rows 1 per_row 12 rs_units 1 rd_units 6]}
 } -result {6 spare places would reach past the RS column}
 
+# Centroid offset of RD from RS, in columns and rows
+proc offset {plan} {
+    set match [::mulcas::array::matching $plan]
+    lassign [dict get $match rs] rs_column rs_row
+    lassign [dict get $match rd] rd_column rd_row
+    return [list [format %.3f [expr {$rd_column - $rs_column}]] [format %.3f [expr {$rd_row - $rs_row}]]]
+}
+
+# A plan without one of its dummies
+proc without {plan name} {
+    dict set plan units [lmap unit [dict get $plan units] {
+        if {[dict get $unit name] eq $name} continue
+        set unit
+    }]
+    return $plan
+}
+
+test array-3.1 {RS and RD centroids lie within one unit pitch for five array shapes} -body {
+    set shapes {{1 12 12} {1 13 13} {2 12 23} {3 7 21} {4 5 19}}
+    lmap shape $shapes {
+        lassign $shape rows per_row units
+        lassign [offset [::mulcas::array::plan [dict create rows $rows per_row $per_row rs_units $rows rd_units $units]]] dx dy
+        expr {abs($dx) <= 1.0 && abs($dy) <= 1.0}
+    }
+} -result {1 1 1 1 1}
+
+test array-3.2 {two rows of twelve with one spare: centroids by hand} -body {
+    set plan [::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 23]]
+    set match [::mulcas::array::matching $plan]
+    list [dict get $match rs] [lmap value [dict get $match rd] {format %.4f $value}] [dict get $match dummies]
+} -result {{7.0 0.5} {7.2609 0.4783} 4}
+
+test array-3.3 {a plan with a dummy missing fails, at either end} -body {
+    set plan [plan_of 2 12]
+    list [failure {::mulcas::array::matching [without $plan XRDUM1]}] \
+         [failure {::mulcas::array::matching [without $plan XRDUM2]}]
+} -result {{row 0 has no dummy at its right end} {row 1 has no dummy at its left end}}
+
+test array-3.4 {a plan without RS units or without its units fails} -body {
+    set plan [plan_of 1 12]
+    dict set plan units [lmap unit [dict get $plan units] {
+        if {[dict get $unit role] eq "rs"} continue
+        set unit
+    }]
+    list [failure {::mulcas::array::matching $plan}] \
+         [failure {::mulcas::array::matching [dict remove [plan_of 1 12] units]}]
+} -match glob -result {{the plan has no rs unit} {key "units" not known*}}
+
 cleanupTests

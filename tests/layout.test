@@ -111,6 +111,15 @@ foreach name $names {
     } -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
 }
 
+test layout-1.[incr index] {every drawn case passes the guard-ring rule} -body {
+    lmap name $names {
+        set status [catch {exec $::env(PYTHON_EXE) [file join $top layout guard_ring.py] \
+            [file join $folder_of($name) build column_amp.gds] 2>@1} output]
+        puts "layout: $name guard ring [lindex [split $output \n] end]"
+        set status
+    }
+} -result [lrepeat [llength $names] 0]
+
 # Draw a case whose sizes are spoilt by one change
 proc spoilt {name key value} {
     global top cases

@@ -29,4 +29,10 @@ test make-1.2 {the drawn 2 pF layout passes DRC and LVS against its own schemati
     lindex [split [string trim $output] \n] end
 } -match glob -result {SIGNOFF PARTIAL variant (not signed off): 2 passed;*}
 
+test make-1.3 {the drawn 2 pF layout passes the guard-ring rule through make check-guard} -body {
+    set status [catch {exec make -s -C $top SPEC=$second check-guard 2>@1} output]
+    puts $output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {0 {guard ring: PASS}}
+
 cleanupTests

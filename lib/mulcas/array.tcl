@@ -108,3 +108,44 @@ proc ::mulcas::array::plan {sizes} {
         ends [dict create OUT [list 0 $first bottom] S [list 0 $rs_column bottom] \
                           VDD $vdd_end VSS [list $last_row $rs_column top]]]
 }
+
+# Centroids of RS and RD in unit places, and the dummies at both ends of every row
+proc ::mulcas::array::matching {plan} {
+    set columns [dict get $plan columns]
+    set rows [dict get $plan rows]
+
+    # Dummies
+    set ends {}
+    foreach unit [dict get $plan units] {
+        if {[dict get $unit role] eq "dummy"} {
+            dict set ends [dict get $unit row] [dict get $unit column] 1
+        }
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        foreach column [list 0 [expr {$columns - 1}]] side {left right} {
+            if {![dict exists $ends $row $column]} {
+                return -code error -errorcode {MULCAS ARRAY} "row $row has no dummy at its $side end"
+            }
+        }
+    }
+
+    # Centroids
+    set result [dict create dummies [expr {2 * $rows}]]
+    foreach role {rs rd} {
+        set count 0
+        set column_sum 0.0
+        set row_sum 0.0
+        foreach unit [dict get $plan units] {
+            if {[dict get $unit role] eq $role} {
+                incr count
+                set column_sum [expr {$column_sum + [dict get $unit column]}]
+                set row_sum [expr {$row_sum + [dict get $unit row]}]
+            }
+        }
+        if {$count == 0} {
+            return -code error -errorcode {MULCAS ARRAY} "the plan has no $role unit"
+        }
+        dict set result $role [list [expr {$column_sum / $count}] [expr {$row_sum / $count}]]
+    }
+    return $result
+}

@@ -4,7 +4,7 @@ MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. 
 
 ## Set-up
 
-You need the SKY130 kit under `$PDK_ROOT` (`sky130A`), `tclsh` 8.6 with tcllib, `ngspice`, `magic`, `netgen` and `signoff` on your path. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+You need the SKY130 kit under `$PDK_ROOT` (`sky130A`), `tclsh` 8.6 with tcllib, `ngspice`, `magic`, `netgen` and `signoff` on your path, and `$PYTHON_EXE` set to a Python that has the klayout module. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 Two commands build and test everything:
 
@@ -60,6 +60,8 @@ The last three keys describe the pixel source follower that closes the reset loo
 | netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param` |
 | layout | `MULCAS_BUILD=build/column_amp magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column_amp.tcl` | `build/column_amp/column_amp.gds` and `.mag` |
 
+Two more targets work on a built layout. `make redraw` draws it again from the sizes already in the build, and `make check-guard` runs the guard-ring rule on it (see below).
+
 The corners and temperatures come from the locked limits, `signoff/column_amp.limits.toml`, and so do the bounds that sizing aims inside: 90% of the INL and noise rows, and a gain 10% above the gain row's minimum when the linearity step lowers RD/RS. The resistor, MIM, overlap and oxide values at each corner are read from the kit's parameter and model files, so the sizing carries no typed process numbers.
 
 Each round of the sizing prints the slowest point, the resistor unit, the reset point at tt, the choice of M1 and RD/RS, each step of the linearity search, the parts of C_out, and a table with every term at every point: current, V_sf, gain, gm RS, the RS, M1 and RD noise terms and their total after CDS, the settling estimate ln(100) RD (CL + C_out), the INL and the input capacitance.
@@ -98,6 +100,43 @@ The schematic `cells/column_amp.spice` and the bench parameters `benches/column_
 
 Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/column_amp.wiring`, which `make wiring` writes from the last extracted netlist of `signoff`, and its IN part also enters the input capacitance. Without that file the estimate is 5 fF on OUT and none to IN. After a layout change, run `signoff run signoff/column_amp.toml --only pex`, then `make wiring` and `make update`, and commit the three files.
 
+## The layout
+
+M1 sits at the bottom of the cell as interdigitated fingers in its isolated p-well, with its own p+ body ring on S, the n-well ring on VDD around the deep n-well, and the VSS guard ring around both. The resistor rows lie above it, with RS in the middle column, RD units on both sides and a dummy at each end of every row, and CL lies on metal 3 and 4 above the array. Each of OUT, S and VDD takes its own metal 3 track in the channel between M1 and the array.
+
+The generator prints the matching of the resistor array as it draws it (from `make` at this commit):
+
+    layout: every unit's body 0.690 x 44.120 um, 30 units
+    layout: RS centroid (10.00, 91.14) um, RD centroid (10.31, 90.05) um
+    layout: a dummy at both ends of each of 2 row(s), 4 in all
+
+It stops when the resistor bodies differ in size or when a row lacks a dummy at either end. The two centroids lie within one column pitch and one row pitch of each other. They differ here because 23 RD units fill 24 places, so the last place of the second row is a dummy, which moves the RD centroid 0.31 um right and 1.09 um down.
+
+### The guard ring
+
+`make check-guard` runs `layout/guard_ring.py` with `$PYTHON_EXE`, a Python that has the klayout module, on the built GDS. The rule passes only when a closed p+ tap ring (tap and psdm) lies wholly outside the deep n-well, encloses the n-well ring, is at least 0.5 um wide everywhere, has licon, li1 and metal 1 over its whole length, and is joined through contacts and metal 1 to the VSS label of the top cell. The body ring of M1 lies inside the deep n-well and is never counted, so a layout with the guard ring deleted fails. The rule prints each fault with its place in um and exits 1. It exits 2 on a missing or unreadable GDS and on a missing layer. On the column amplifier it prints:
+
+    guard ring: p+ tap 4.025, 3.350 to 15.975, 33.950 um lies inside the deep n-well and is not counted
+    guard ring: ring 0.675, 0.000 to 19.325, 37.300 um, closed, outside the deep n-well, encloses the n-well ring
+    guard ring: no part of the ring is narrower than 0.50 um
+    guard ring: 310 licon contacts on the ring
+    guard ring: li1 over the whole ring
+    guard ring: met1 over the whole ring
+    guard ring: joined to the VSS label at (19.025, 18.850) um
+    guard ring: PASS
+
+### Layout faults
+
+Each layout fault of the specification is a patch in `tests/faults/` against `layout/column_amp.tcl`. `signoff run` applies it to a copy of the project, draws the layout again with `make redraw`, and the check in the last column must then fail.
+
+| Fault | The patch | Must fail |
+|---|---|---|
+| rd_shortened | draws RD with 60% of its units (14 of 23), split evenly over the rows | `spec:gain` |
+| rs_shorted | adds a metal 1 strap up the RS column from its S end to the VSS rail | `lvs` |
+| mim_opened | leaves out via 3 and the metal 4 drop to the MIM top plate | `lvs` |
+| m1_quartered | draws M1 with a quarter of its fingers | `lvs` |
+| guard_removed | leaves out the guard ring's tap, li, metal 1 and contacts | `make check-guard` |
+
 ## Benches
 
 The benches are plain ngspice decks with no `.lib` and no temperature of their own. `signoff` supplies the corner.
@@ -111,7 +150,7 @@ Both benches close the reset loop through the pixel follower, find the reset poi
 
 ## Tests
 
-`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file in its own `tclsh` and ends with `N passed, N failed`. Test inputs are in `tests/cases/`. The tests that run ngspice or `make` need the tools above.
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file in its own `tclsh` and ends with `N passed, N failed`. Test inputs are in `tests/cases/`. The tests that run ngspice or `make` need the tools above, and the guard-ring tests need `$PYTHON_EXE`. Their small GDS files are not committed: `tests/cases/guard_ring_cases.py` writes them into `build/tests/guard_ring/` each time the tests run.
 
 ## Open items
 
