@@ -115,7 +115,7 @@ test layout-1.[incr index] {every drawn case passes the guard-ring rule} -body {
     lmap name $names {
         set status [catch {exec $::env(PYTHON_EXE) [file join $top layout guard_ring.py] \
             [file join $folder_of($name) build column_amp.gds] 2>@1} output]
-        puts "layout: $name guard ring [lindex [split $output \n] end]"
+        puts "layout: $name: [lindex [split $output \n] end]"
         set status
     }
 } -result [lrepeat [llength $names] 0]

@@ -104,7 +104,7 @@ Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1
 
 M1 sits at the bottom of the cell as interdigitated fingers in its isolated p-well, with its own p+ body ring on S, the n-well ring on VDD around the deep n-well, and the VSS guard ring around both. The resistor rows lie above it, with RS in the middle column, RD units on both sides and a dummy at each end of every row, and CL lies on metal 3 and 4 above the array. Each of OUT, S and VDD takes its own metal 3 track in the channel between M1 and the array.
 
-The generator prints the matching of the resistor array as it draws it (from `make` at this commit):
+The generator prints the matching of the resistor array as it draws it (from `make` in the CI run of commit 80b74ea):
 
     layout: every unit's body 0.690 x 44.120 um, 30 units
     layout: RS centroid (10.00, 91.14) um, RD centroid (10.31, 90.05) um
@@ -114,7 +114,7 @@ It stops when the resistor bodies differ in size or when a row lacks a dummy at 
 
 ### The guard ring
 
-`make check-guard` runs `layout/guard_ring.py` with `$PYTHON_EXE`, a Python that has the klayout module, on the built GDS. The rule passes only when a closed p+ tap ring (tap and psdm) lies wholly outside the deep n-well, encloses the n-well ring, is at least 0.5 um wide everywhere, has licon, li1 and metal 1 over its whole length, and is joined through contacts and metal 1 to the VSS label of the top cell. The body ring of M1 lies inside the deep n-well and is never counted, so a layout with the guard ring deleted fails. The rule prints each fault with its place in um and exits 1. It exits 2 on a missing or unreadable GDS and on a missing layer. On the column amplifier it prints:
+`make check-guard` runs `layout/guard_ring.py` with `$PYTHON_EXE`, a Python that has the klayout module, on the built GDS. The rule passes only when a closed p+ tap ring (tap and psdm) lies wholly outside the deep n-well, encloses the n-well ring, is at least 0.5 um wide everywhere, has licon, li1 and metal 1 over its whole length, and is joined through contacts and metal 1 to the VSS label of the top cell. The body ring of M1 lies inside the deep n-well and is never counted, so a layout with the guard ring deleted fails. The rule prints each fault with its place in um and exits 1. It exits 2 on a missing or unreadable GDS and on a missing layer. On the column amplifier it prints (from `make test` in the same run):
 
     guard ring: p+ tap 4.025, 3.350 to 15.975, 33.950 um lies inside the deep n-well and is not counted
     guard ring: ring 0.675, 0.000 to 19.325, 37.300 um, closed, outside the deep n-well, encloses the n-well ring
@@ -136,6 +136,8 @@ Each layout fault of the specification is a patch in `tests/faults/` against `la
 | mim_opened | leaves out via 3 and the metal 4 drop to the MIM top plate | `lvs` |
 | m1_quartered | draws M1 with a quarter of its fingers | `lvs` |
 | guard_removed | leaves out the guard ring's tap, li, metal 1 and contacts | `make check-guard` |
+
+In the CI run of commit 80b74ea all five were caught. The shortened RD gave a gain of 5.30 to 5.66 at the 15 points, against the row's 6.5 minimum. LVS found M1 at W = 57.38 um against 229.52 um, one res_high_po where the schematic has two, and a top-plate net of the MIM apart from OUT. The guard-ring rule printed "no closed p+ tap ring outside the deep n-well encloses the n-well ring".
 
 ## Benches
 
