@@ -54,6 +54,7 @@ proc ::mulcas::netlist::parameters {sizes spec spec_path} {
     set lines [list "* Written by mulcas netlist from $spec_path; do not edit"]
     lappend lines ".param cload_spec=[dict get $text cload]"
     lappend lines ".param input_range=[dict get $text input_range]"
+    lappend lines ".param tcds=[dict get $text tcds]"
     lappend lines ".param sf_w=[um [expr {[dict get $spec sf_width] * 1e6}]] sf_l=[um [expr {[dict get $spec sf_length] * 1e6}]]"
     lappend lines ".param sf_current=[dict get $text sf_current]"
     lappend lines [format "* MULCAS reset point at tt, 27 C: I = %.3f uA, IN = %.3f V, OUT = %.3f V, V_sf = %.3f V" \
