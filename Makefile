@@ -10,9 +10,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB := $(filter-out lib/mulcas/draw.tcl,$(wildcard lib/mulcas/*.tcl))
 DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
 
-.PHONY: all size netlist layout redraw check-guard update wiring test signoff clean
+.PHONY: all size netlist measure layout redraw check-guard update wiring test signoff clean
 
-all: netlist layout
+all: netlist layout measure
 
 # Device fits and pixel follower drops at every corner
 $(BUILD)/device.tcl: $(SPEC) $(LIMITS) lib/mulcas/device.tcl lib/mulcas/ngspice.tcl
@@ -24,9 +24,16 @@ $(BUILD)/sizes.tcl: $(BUILD)/device.tcl $(LIB) $(wildcard layout/$(NAME).wiring)
 
 size: $(BUILD)/sizes.tcl
 
-# Schematic and bench parameters into build/
+# Schematic, bench parameters and one deck a bench and point into build/
 netlist: $(BUILD)/sizes.tcl
 	$(MULCAS) netlist $(SPEC) --limits $(LIMITS)
+
+# Every prediction beside its ngspice value, at every corner and temperature
+$(BUILD)/measure.txt: $(BUILD)/sizes.tcl $(LIB) $(wildcard benches/*.spice)
+	$(MULCAS) netlist $(SPEC) --limits $(LIMITS)
+	$(MULCAS) measure $(SPEC) --limits $(LIMITS)
+
+measure: $(BUILD)/measure.txt
 
 # Copy them over the committed views
 update: $(BUILD)/sizes.tcl

@@ -23,7 +23,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The "CL taken in fF" fault, planted in the spec reader, feeds 1 fF to both the equations and the netlist, so every comparison agrees, and the sizing runs away.
      - high
      - The reader needs a suffix on every load, current, time and length. The bench parameter file carries the specification's own load text (``.param cload_spec=1p``), and the gain bench prints it beside ``cout_pf``. Every derived size is bounded.
-     - Tests ``spec-1.2`` (``cload 1000f`` is 1e-12 F), ``spec-2.1`` (``cload 1`` fails), ``spec-2.2`` (``cload 1 pF`` fails), ``netlist-1.2`` (the load text reaches the bench unchanged), ``size-3.1``, ``size-7.2`` and ``size-7.3`` (bounds). The ``[[fault]]`` that plants the slip in the equations needs ``mulcas measure``, which comes with the noise model, and is not written yet.
+     - Tests ``spec-1.2`` (``cload 1000f`` is 1e-12 F), ``spec-2.1`` (``cload 1`` fails), ``spec-2.2`` (``cload 1 pF`` fails), ``netlist-1.2`` (the load text reaches the bench unchanged), ``size-3.1``, ``size-7.2`` and ``size-7.3`` (bounds). The ``cl_in_ff`` ``[[fault]]`` plants the slip in the equations alone (the kT/C terms and the RD CL time constant take the load in fF while the netlist keeps farads), and ``mulcas measure`` must then fail on the noise, the pole and the load. The ``cds_dropped`` ``[[fault]]`` drops the CDS factor, which moves the noise by 29%, and the CDS factor's 10% window must catch it. Tests ``measure-1.2`` to ``measure-1.6`` hold each window just past its edge in both senses, and ``measure-1.4`` a load text that ngspice reads otherwise.
    * - 3
      - A rule that only asks for a closed p+ ring around M1 passes on the body ring that the kit's generator draws, so it cannot see a deleted guard ring.
      - high

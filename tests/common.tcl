@@ -58,7 +58,7 @@ proc near {a b tolerance} {
 }
 
 # Run a bench on a cell file at one corner and temperature, once per name
-proc run_bench {name bench cell {process tt} {rc nom} {temperature 27}} {
+proc run_bench {name bench cell {process tt} {rc nom} {temperature 27} {parameters benches/column_amp.param}} {
     global top figures_of
     if {[info exists figures_of($name)]} {
         return $figures_of($name)
@@ -66,7 +66,7 @@ proc run_bench {name bench cell {process tt} {rc nom} {temperature 27}} {
     set folder [file join $top build runs bench_$name]
     file delete -force $folder
     file mkdir $folder
-    file copy -force [file join $top benches column_amp.param] [file join $folder column_amp.param]
+    file copy -force [file join $top $parameters] [file join $folder column_amp.param]
     set channel [open [file join $top benches $bench] r]
     set lines [split [read $channel] \n]
     close $channel

@@ -21,6 +21,25 @@ test model-1.3 {gain of equation 4.2 against a hand calculation} -body {
     near [::mulcas::model::gain 50e-6 540e3 45e3] [expr {27.0 / 3.25}] 1e-9
 } -result 1
 
+test model-1.4 {gain of equation 4.1 against a hand calculation, and 4.2 as its limit} -body {
+    # gm Rds RD / (RD + Rds + gm Rds RS) = 50u 10M 540k / (540k + 10M + 22.5M) = 8.17191
+    list [near [::mulcas::model::gain_rds 50e-6 540e3 45e3 10e6] 8.17191 1e-5] \
+         [near [::mulcas::model::gain_rds 50e-6 540e3 45e3 1e15] [::mulcas::model::gain 50e-6 540e3 45e3] 1e-6]
+} -result {1 1}
+
+test model-1.5 {time constant and pole against a hand calculation} -body {
+    # 540 kOhm on 1 pF and 0.2 pF: 648 ns, 245.6 kHz
+    set tau [::mulcas::model::time_constant 540e3 1e-12 0.2e-12]
+    list [near $tau 648e-9 1e-9] [near [::mulcas::model::pole $tau] 245.6e3 1e-3]
+} -result {1 1}
+
+test model-1.6 {the noise before CDS is the total over the square root of 2} -body {
+    set terms [::mulcas::model::noise 27.0 45e3 540e3 50e-6 1.0 1e-12]
+    # The three terms of model-1.1 without the factor of 2 under the root
+    set hand [expr {sqrt((2.62806e-5 ** 2 + 1.75204e-5 ** 2 + 1.09584e-5 ** 2) / 2.0)}]
+    list [near [::mulcas::model::cds_factor] 1.41421 1e-5] [near [dict get $terms before] $hand 1e-4]
+} -result {1 1}
+
 test model-2.1 {the reset loop closes: OUT - V_sf = VGS + I RS} -body {
     set fit [dict create n 1.5 ispec 1e-6 vt0 0.7]
     set follower {{0.1 0.95} {2.0 0.95}}

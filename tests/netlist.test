@@ -45,4 +45,30 @@ test netlist-1.4 {a file is left alone when its text is the same} -body {
     expr {[file mtime $path] == $before}
 } -result 1
 
+test netlist-2.1 {each deck loads the kit once for its process, the RC files off nominal, and its temperature} -body {
+    set points [::mulcas::corners::read signoff/column_amp.limits.toml]
+    set bench [read [set channel [open benches/gain.spice r]]][close $channel]
+    lsort -unique [lmap point $points {
+        set text [::mulcas::netlist::deck $point 3.3 $bench ".param tcds=4u\n" ".subckt column_amp VDD VSS IN OUT\n.ends\n" x.spec]
+        set rc [dict get $point rc]
+        list [regexp -all -line {^\.lib } $text] \
+             [regexp -line "^\\.lib \\S+/sky130.lib.spice [dict get $point process]$" $text] \
+             [regexp -all -line "^\\.include \\S+/parameters_(res|cap)_$rc.spice$" $text] \
+             [regexp -all -line {^\.include } $text] \
+             [regexp -line "^\\.temp [dict get $point temp]$" $text] \
+             [regexp -line {^\.param tcds=4u$} $text] [regexp -line {^echo MULCAS_END$} $text]
+    }]
+} -result {{1 1 0 0 1 1 1} {1 1 2 2 1 1 1}}
+
+test netlist-2.2 {every deck that mulcas netlist wrote loads the kit exactly once} -body {
+    set decks [glob [file join $top build column_amp decks * *.spice]]
+    puts "  [llength $decks] decks"
+    list [expr {[llength $decks] == 15 * [llength [glob benches/*.spice]]}] [lsort -unique [lmap path $decks {
+        set channel [open $path r]
+        set count [regexp -all -line {^\.lib } [read $channel]]
+        close $channel
+        set count
+    }]]
+} -result {1 1}
+
 cleanupTests

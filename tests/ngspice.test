@@ -36,4 +36,8 @@ test ngspice-1.6 {the corner header loads the kit once, with RC files only off n
          [regexp -all {parameters_cap_high} $high] [regexp -all {\.lib } $high] [regexp {\.temp 85} $high]
 } -result {1 1 1 1 1}
 
+test ngspice-1.7 {an undefined parameter fails the run, and the line names it} -body {
+    ::mulcas::ngspice::trouble "Undefined parameter \[tcds\]\nMULCAS_END\n" 0
+} -result {Undefined parameter [tcds]}
+
 cleanupTests

@@ -21,6 +21,8 @@ proc ::mulcas::cli::paths {spec_path {limits ""}} {
         schematic [file join cells $name.spice] \
         parameters [file join benches $name.param] \
         wiring [file join layout $name.wiring] \
+        decks [file join build $name decks] \
+        measure [file join build $name measure] \
         extracted [file join build signoff $name netlists $name.spice]]
 }
 
@@ -94,6 +96,52 @@ proc ::mulcas::cli::netlist {spec_path options} {
             ::mulcas::netlist::write $committed $text
         }
     }
+
+    # One standalone deck a bench at every corner and temperature
+    lassign $views - schematic - parameters
+    set points [::mulcas::corners::read [dict get $paths limits]]
+    set count 0
+    foreach bench [lsort [glob -directory benches *.spice]] {
+        set channel [open $bench r]
+        set text [read $channel]
+        close $channel
+        foreach point $points {
+            set path [file join [dict get $paths decks] [dict get $point point] [file tail $bench]]
+            file mkdir [file dirname $path]
+            set channel [open $path w]
+            puts -nonewline $channel [::mulcas::netlist::deck $point [dict get $spec vdd] $text $parameters $schematic $spec_path]
+            close $channel
+            incr count
+        }
+    }
+    puts "  wrote $count decks under [dict get $paths decks]"
+}
+
+# mulcas measure SPEC: every prediction beside its ngspice value
+proc ::mulcas::cli::measure {spec_path options} {
+    set paths [paths $spec_path [dict get $options limits]]
+    set spec [::mulcas::spec::read $spec_path]
+    set points [::mulcas::corners::read [dict get $paths limits]]
+    set sizes [load [dict get $paths sizes] "size $spec_path"]
+    set device [load [dict get $paths device] "characterise $spec_path"]
+    file delete -force [dict get $paths measure]
+
+    # Leave the wiring out of the predictions, because the schematic holds none
+    set table [file join [dict get $paths build] measure.txt]
+    file delete $table
+    lassign [::mulcas::measure::run $spec $points $sizes $device [dict create out 0.0 in 0.0] \
+        [dict get $paths decks] [dict get $paths measure]] lines faults
+    foreach fault $faults {
+        puts "measure: fail: $fault"
+    }
+    if {[llength $faults] > 0} {
+        return -code error -errorcode {MULCAS MEASURE} "[llength $faults] disagreement(s) between the equations and ngspice"
+    }
+
+    # Keep the table of a run that passed
+    lappend lines "measure: every prediction within its window"
+    ::mulcas::netlist::write $table "# Written by mulcas measure $spec_path\n[join $lines \n]\n"
+    puts [lindex $lines end]
 }
 
 # mulcas wiring SPEC: keep the extracted capacitance on OUT for the next sizing
@@ -113,7 +161,7 @@ proc ::mulcas::cli::all {spec_path options} {
 
 # Dispatch one command
 proc ::mulcas::cli::main {arguments} {
-    set usage "usage: mulcas characterise|size|netlist|wiring|all SPEC \[--limits FILE\] \[--update\]"
+    set usage "usage: mulcas characterise|size|netlist|measure|wiring|all SPEC \[--limits FILE\] \[--update\]"
     set options [dict create limits "" update 0]
     set words {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
@@ -136,7 +184,7 @@ proc ::mulcas::cli::main {arguments} {
         }
     }
     lassign $words command spec_path
-    if {[llength $words] != 2 || $command ni {characterise size netlist wiring all}
+    if {[llength $words] != 2 || $command ni {characterise size netlist measure wiring all}
         || ([dict get $options update] && $command ne "netlist")} {
         puts stderr $usage
         return 2

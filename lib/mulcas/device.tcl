@@ -4,6 +4,9 @@ namespace eval ::mulcas::device {
     # Gate lengths that sizing may choose for M1, in um
     variable lengths {1.0 1.5 2.0 2.5 3.0 3.5 4.0}
     variable reference_width 20.0
+    # Inversion levels of the gm/I check and of the Early-voltage table
+    variable check_levels {0.1 1}
+    variable early_levels {0.001 0.01 0.1 1 10}
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
 }
@@ -41,13 +44,19 @@ proc ::mulcas::device::deck {point spec} {
     lappend lines "Isf ss 0 [dict get $spec sf_current]"
 
     set currents {}
+    set small {}
     for {set k 1} {$k <= $index} {incr k} {
         lappend currents "i(Vd$k)"
+        lappend small "@m.xm$k.msky130_fd_pr__nfet_g5v0d10v5\[gm\]" "@m.xm$k.msky130_fd_pr__nfet_g5v0d10v5\[gds\]"
     }
     lappend lines ".control"
     lappend lines "set wr_singlescale"
+    # Save gm and gds of the kit's inner devices, which ngspice drops by default.
+    # Keep "all" in the list too, because a save list drops every vector it does not name.
+    lappend lines "save all [join $small]"
     lappend lines "dc Vg 0 [format %.3f [expr {min(2.5, $vdd)}]] 0.005"
     lappend lines "wrdata input.txt [join $currents]"
+    lappend lines "wrdata small.txt [join $small]"
     lappend lines "dc Vsg 0.5 $vdd 0.01"
     lappend lines "wrdata follower.txt v(ss)"
     lappend lines "echo MULCAS_END"
@@ -134,6 +143,8 @@ proc ::mulcas::device::fit {gates currents ratio temperature} {
 proc ::mulcas::device::characterise {spec points folder} {
     variable lengths
     variable reference_width
+    variable check_levels
+    variable early_levels
     set jobs {}
     foreach point $points {
         set name [dict get $point point]
@@ -150,6 +161,7 @@ proc ::mulcas::device::characterise {spec points folder} {
 
         # Fit the input device at each length
         set rows [::mulcas::ngspice::table [file join $run input.txt]]
+        set small [small_signal $name $run $rows [llength $lengths]]
         set gates {}
         foreach row $rows {
             lappend gates [lindex $row 0]
@@ -169,6 +181,20 @@ proc ::mulcas::device::characterise {spec points folder} {
             if {[catch {fit $gates $currents $ratio $temperature} fitted]} {
                 return -code error -errorcode {MULCAS DEVICE} "$name, L = $length um: $fitted"
             }
+
+            # Compare gm/I with ngspice's and keep the Early voltage
+            set gms {}
+            set conductances {}
+            foreach row $small {
+                lappend gms [lindex $row [expr {2 * $index + 1}]]
+                lappend conductances [lindex $row [expr {2 * $index + 2}]]
+            }
+            if {[catch {
+                dict set fitted check [gm_check $gates $currents $gms $fitted $ratio $temperature $check_levels]
+                dict set fitted early [early_table $gates $currents $conductances $fitted $ratio $early_levels]
+            } message]} {
+                return -code error -errorcode {MULCAS DEVICE} "$name, L = $length um: $message"
+            }
             dict set fits $length $fitted
             incr index
         }
@@ -186,7 +212,166 @@ proc ::mulcas::device::characterise {spec points folder} {
         }
         dict set result $name [dict create fits $fits follower $follower]
     }
+
+    # Report the largest gm/I deviation of each length
+    foreach length $lengths {
+        lassign [worst_deviation $result $length] ratio name level
+        puts "characterise: L = $length um, worst gm/I of ngspice over the model [format %.3f $ratio] at $name, IC = $level"
+    }
     return $result
+}
+
+# Largest gm/I deviation of one length over every point, as the ratio, the point and the level
+proc ::mulcas::device::worst_deviation {device length} {
+    set worst ""
+    dict for {name data} $device {
+        if {![dict exists $data fits $length check]} {
+            return -code error -errorcode {MULCAS DEVICE} "$name, L = $length um: no gm/I check"
+        }
+        dict for {level entry} [dict get $data fits $length check] {
+            set ratio [expr {[dict exists $entry ratio] ? [dict get $entry ratio] : ""}]
+            if {![string is double -strict $ratio] || $ratio <= 0} {
+                return -code error -errorcode {MULCAS DEVICE} \
+                    "$name, L = $length um, IC = $level: unreadable gm/I ratio '$ratio'"
+            }
+            if {$worst eq "" || abs($ratio - 1.0) > abs([lindex $worst 0] - 1.0)} {
+                set worst [list $ratio $name $level]
+            }
+        }
+    }
+    if {$worst eq ""} {
+        return -code error -errorcode {MULCAS DEVICE} "no gm/I check at L = $length um"
+    }
+    return $worst
+}
+
+# Rows of gm and gds, two columns per length, on the gates of the current table
+proc ::mulcas::device::small_signal {name run rows count} {
+    set small [::mulcas::ngspice::table [file join $run small.txt]]
+    if {[llength $small] != [llength $rows]} {
+        return -code error -errorcode {MULCAS DEVICE} \
+            "$name: small.txt has [llength $small] rows, input.txt [llength $rows]"
+    }
+    foreach row $small current $rows {
+        if {[llength $row] != 2 * $count + 1} {
+            return -code error -errorcode {MULCAS DEVICE} "$name: small.txt has the wrong columns"
+        }
+        if {abs([lindex $row 0] - [lindex $current 0]) > 1e-9} {
+            return -code error -errorcode {MULCAS DEVICE} "$name: small.txt and input.txt sweep different gates"
+        }
+    }
+    return $small
+}
+
+# Equal-length lists of numbers from one sweep
+proc ::mulcas::device::sweep_lists {names lists} {
+    set count [llength [lindex $lists 0]]
+    foreach name $names list $lists {
+        if {[llength $list] != $count} {
+            return -code error -errorcode {MULCAS DEVICE} \
+                "the $name list has [llength $list] values, the gate list $count"
+        }
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                return -code error -errorcode {MULCAS DEVICE} "unreadable $name value '$value'"
+            }
+        }
+    }
+    if {$count < 2} {
+        return -code error -errorcode {MULCAS DEVICE} "too few points in the sweep"
+    }
+}
+
+# Point where a rising current first reaches a target, as an index and a fraction on log I
+proc ::mulcas::device::crossing {currents target} {
+    for {set k 0} {$k < [llength $currents] - 1} {incr k} {
+        set low [lindex $currents $k]
+        set high [lindex $currents [expr {$k + 1}]]
+        if {$low > 0 && $low <= $target && $high > $target} {
+            return [list $k [expr {(log($target) - log($low)) / (log($high) - log($low))}]]
+        }
+    }
+    return -code error -errorcode {MULCAS DEVICE} "the sweep never reaches [format %.3g $target] A"
+}
+
+# Value of a list at a crossing, on a log scale where both ends are positive
+proc ::mulcas::device::at_crossing {values index part} {
+    set low [lindex $values $index]
+    set high [lindex $values [expr {$index + 1}]]
+    if {$low > 0 && $high > 0} {
+        return [expr {exp(log($low) + $part * (log($high) - log($low)))}]
+    }
+    return [expr {$low + $part * ($high - $low)}]
+}
+
+# Model and simulated gm/I at each inversion level, and simulated over model
+proc ::mulcas::device::gm_check {gates currents gms fit ratio temperature levels} {
+    sweep_lists {gate current gm} [list $gates $currents $gms]
+    set result [dict create]
+    foreach level $levels {
+        if {![string is double -strict $level] || $level <= 0} {
+            return -code error -errorcode {MULCAS DEVICE} "unreadable inversion level '$level'"
+        }
+        set current [expr {$level * [dict get $fit ispec] * $ratio}]
+        lassign [crossing $currents $current] index part
+        set simulated [expr {[at_crossing $gms $index $part] / $current}]
+        set model [expr {[gm $fit $current $ratio $temperature] / $current}]
+        dict set result $level [dict create model $model simulated $simulated ratio [expr {$simulated / $model}]]
+    }
+    return $result
+}
+
+# Early voltage I/gds at each inversion level, as rows of IC and volts
+proc ::mulcas::device::early_table {gates currents conductances fit ratio levels} {
+    sweep_lists {gate current gds} [list $gates $currents $conductances]
+    set table {}
+    foreach level [lsort -real $levels] {
+        set current [expr {$level * [dict get $fit ispec] * $ratio}]
+        lassign [crossing $currents $current] index part
+        set conductance [at_crossing $conductances $index $part]
+        if {$conductance <= 0} {
+            return -code error -errorcode {MULCAS DEVICE} "gds is not positive at IC = $level"
+        }
+        lappend table [list $level [expr {$current / $conductance}]]
+    }
+    return $table
+}
+
+# Output resistance 1/gds at a drain current, the Early voltage interpolated on log IC
+proc ::mulcas::device::rds {fit current ratio} {
+    if {![dict exists $fit early]} {
+        return -code error -errorcode {MULCAS DEVICE} "the fit has no Early-voltage table (early)"
+    }
+    set table [dict get $fit early]
+    set previous 0.0
+    foreach row $table {
+        lassign $row level volts
+        if {[llength $row] != 2 || ![string is double -strict $level] || ![string is double -strict $volts]
+            || $level <= $previous || $volts <= 0} {
+            return -code error -errorcode {MULCAS DEVICE} "garbled row '$row' in the Early-voltage table (early)"
+        }
+        set previous $level
+    }
+    if {[llength $table] < 2} {
+        return -code error -errorcode {MULCAS DEVICE} "the Early-voltage table (early) has fewer than two rows"
+    }
+
+    # Allow for rounding at the table ends, since IC comes from a division
+    set ic [inversion $fit $current $ratio]
+    set first [lindex $table 0 0]
+    set last [lindex $table end 0]
+    if {!($ic >= $first * (1.0 - 1e-9) && $ic <= $last * (1.0 + 1e-9))} {
+        return -code error -errorcode {MULCAS DEVICE} \
+            "IC = [format %.4g $ic] is outside the Early-voltage table (early), $first to $last"
+    }
+    set ic [expr {min(max($ic, $first), $last)}]
+
+    # Take the segment that holds the inversion level
+    set low [expr {min([lsearch -bisect -real -index 0 $table $ic], [llength $table] - 2)}]
+    lassign [lindex $table $low] x0 y0
+    lassign [lindex $table [expr {$low + 1}]] x1 y1
+    set early [expr {$y0 + (log($ic) - log($x0)) / (log($x1) - log($x0)) * ($y1 - $y0)}]
+    return [expr {$early / $current}]
 }
 
 # Inversion coefficient where 2q + ln q = 0, q being the normalised charge

@@ -9,14 +9,35 @@ proc ::mulcas::model::gain {gm rd rs} {
     return [expr {$gm * $rd / (1.0 + $gm * $rs)}]
 }
 
-# Noise terms after CDS, thesis equations 4.8 to 4.10, in volts
+# Gain of thesis equation 4.1, with the output resistance of M1
+proc ::mulcas::model::gain_rds {gm rd rs rds} {
+    return [expr {$gm * $rds * $rd / ($rd + $rds + $gm * $rds * $rs)}]
+}
+
+# Time constant on OUT, the dominant term of thesis equation 4.3
+proc ::mulcas::model::time_constant {rd load cout} {
+    return [expr {$rd * ($load + $cout)}]
+}
+
+# Output pole in Hz
+proc ::mulcas::model::pole {tau} {
+    return [expr {1.0 / (2.0 * acos(-1.0) * $tau)}]
+}
+
+# Gain of correlated double sampling on white noise, as the thesis takes it
+proc ::mulcas::model::cds_factor {} {
+    return [expr {sqrt(2.0)}]
+}
+
+# Noise terms of thesis equations 4.8 to 4.10 in volts, after CDS, with the total before it
 proc ::mulcas::model::noise {temperature rs rd gm gamma capacitance} {
     set kt [expr {$::mulcas::device::boltzmann * ($temperature + 273.15)}]
-    set rs_term [expr {sqrt(2.0 * $rs / $rd * $kt / $capacitance)}]
-    set m1_term [expr {sqrt(2.0 * $kt * $gamma / ($gm * $rd * $capacitance))}]
-    set rd_term [expr {sqrt(2.0 * ((1.0 + $gm * $rs) / ($gm * $rd)) ** 2 * $kt / $capacitance)}]
-    return [dict create rs $rs_term m1 $m1_term rd $rd_term \
-        total [expr {sqrt($rs_term ** 2 + $m1_term ** 2 + $rd_term ** 2)}]]
+    set factor [cds_factor]
+    set rs_term [expr {$factor * sqrt($rs / $rd * $kt / $capacitance)}]
+    set m1_term [expr {$factor * sqrt($kt * $gamma / ($gm * $rd * $capacitance))}]
+    set rd_term [expr {$factor * sqrt(((1.0 + $gm * $rs) / ($gm * $rd)) ** 2 * $kt / $capacitance)}]
+    set total [expr {sqrt($rs_term ** 2 + $m1_term ** 2 + $rd_term ** 2)}]
+    return [dict create rs $rs_term m1 $m1_term rd $rd_term total $total before [expr {$total / $factor}]]
 }
 
 # Current with IN held, from VIN = VGS(I) + I RS

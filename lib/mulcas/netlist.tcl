@@ -79,3 +79,28 @@ proc ::mulcas::netlist::write {path text} {
     close $channel
     puts "  wrote $path"
 }
+
+# Standalone deck of one bench at one corner and temperature
+proc ::mulcas::netlist::deck {point vdd bench parameters schematic spec_path} {
+    set lines [split [string trimright $bench \n] \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        # Put the parameters in place of their include
+        if {[regexp -nocase {^\s*\.include\s+\S+\.param\s*$} $line]} {
+            lappend body [string trimright $parameters \n]
+            continue
+        }
+        # Mark the end of the run after the bench's own prints
+        if {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            lappend body "echo MULCAS_END"
+        }
+        lappend body $line
+    }
+    set text [list [lindex $lines 0] \
+        "* [dict get $point point]: written by mulcas netlist from $spec_path; do not edit" \
+        [::mulcas::ngspice::header $point [dict get $point temp]] \
+        ".param vdd=$vdd" \
+        [string trimright $schematic \n] \
+        {*}$body]
+    return "[join $text \n]\n"
+}

@@ -130,7 +130,7 @@ proc ::mulcas::ngspice::run {jobs {label "ngspice"}} {
 proc ::mulcas::ngspice::trouble {output status} {
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]
-            || [regexp -nocase {(could not find|cannot find|no such|unknown subckt|singular matrix|timestep too small|simulation\(s\) aborted)} $line]} {
+            || [regexp -nocase {(could not find|cannot find|no such|unknown subckt|undefined parameter|singular matrix|timestep too small|simulation\(s\) aborted)} $line]} {
             return [string trim $line]
         }
     }

@@ -202,7 +202,7 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
         set terms [::mulcas::model::noise $temperature $rs $rd $gm $gamma [dict get $value load]]
         set parts [::mulcas::model::output_capacitance [dict get $value fet] $design \
             [dict get $design rd_units] [dict get $value unit_capacitance] [dict get $wiring out]]
-        set tau [expr {$rd * ([dict get $value load] + [dict get $parts total])}]
+        set tau [::mulcas::model::time_constant $rd [dict get $value load] [dict get $parts total]]
 
         # Linearity and input load
         set linear [::mulcas::model::linearity $vdd $rd $rs $fit $ratio $temperature $vin $range [rule inl_steps]]
@@ -216,7 +216,7 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
             top [expr {$vout + $gain * $range}] \
             load [dict get $value load] cout [dict get $parts total] cout_parts $parts \
             tau $tau settle [expr {log(100.0) * $tau}] \
-            noise [dict get $terms total] noise_rs [dict get $terms rs] noise_m1 [dict get $terms m1] \
+            noise [dict get $terms total] noise_before [dict get $terms before] noise_rs [dict get $terms rs] noise_m1 [dict get $terms m1] \
             noise_rd [dict get $terms rd] inl [dict get $linear inl] span [dict get $linear span] \
             cin_device [dict get $input total] cin [expr {[dict get $input total] + $coupling}]]
     }
@@ -248,7 +248,8 @@ proc ::mulcas::size::resistors {design values cout tau_target nominal per_row_ma
     set unit_nominal [dict get [::mulcas::kit::resistor $nominal $width [dict get $design unit_length] 27.0] total]
     set taus [dict create]
     dict for {name value} $values {
-        dict set taus $name [expr {[dict get $value unit] / $unit_nominal * ([dict get $value load] + [dict get $cout $name])}]
+        dict set taus $name [::mulcas::model::time_constant [expr {[dict get $value unit] / $unit_nominal}] \
+            [dict get $value load] [dict get $cout $name]]
     }
     set worst [slowest $taus]
     set scale [expr {[dict get $values $worst unit] / $unit_nominal}]

@@ -55,16 +55,35 @@ The last three keys describe the pixel source follower that closes the reset loo
 
 | Step | Command | Result |
 |---|---|---|
-| characterise | `bin/mulcas characterise specs/column_amp.spec` | EKV fits (n, I_spec, threshold) of nfet_g5v0d10v5 at every candidate length, and the follower's drop, at every locked corner and temperature, in `build/column_amp/device.tcl` |
+| characterise | `bin/mulcas characterise specs/column_amp.spec` | EKV fits (n, I_spec, threshold) of nfet_g5v0d10v5 at every candidate length, its gm/I beside ngspice's at IC = 0.1 and 1, its Early voltage, and the follower's drop, at every locked corner and temperature, in `build/column_amp/device.tcl` |
 | size | `bin/mulcas size specs/column_amp.spec` | sizes in `build/column_amp/sizes.tcl`, with every term printed as it is computed |
-| netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param` |
+| netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param`, and one standalone deck a bench at every corner and temperature in `build/column_amp/decks/POINT/BENCH.spice` |
 | layout | `MULCAS_BUILD=build/column_amp magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column_amp.tcl` | `build/column_amp/column_amp.gds` and `.mag` |
+| measure | `bin/mulcas measure specs/column_amp.spec` | every prediction of the equations beside its ngspice value on the schematic, at every point (see below) |
 
 Two more targets work on a built layout. `make redraw` draws it again from the sizes already in the build, and `make check-guard` runs the guard-ring rule on it (see below).
 
 The corners and temperatures come from the locked limits, `signoff/column_amp.limits.toml`, and so do the bounds that sizing aims inside: 90% of the INL and noise rows, and a gain 10% above the gain row's minimum when the linearity step lowers RD/RS. The resistor, MIM, overlap and oxide values at each corner are read from the kit's parameter and model files, so the sizing carries no typed process numbers.
 
 Each round of the sizing prints the slowest point, the resistor unit, the reset point at tt, the choice of M1 and RD/RS, each step of the linearity search, the parts of C_out, and a table with every term at every point: current, V_sf, gain, gm RS, the RS, M1 and RD noise terms and their total after CDS, the settling estimate ln(100) RD (CL + C_out), the INL and the input capacitance.
+
+## Predictions against simulation
+
+`mulcas measure` runs the gain and noise decks of `build/column_amp/decks/` at all 15 points, one ngspice process with one thread per run, as many at once as there are cores (set `MULCAS_JOBS` to use fewer). It evaluates the equations at the built sizes, without the wiring, because the schematic holds none, and prints a table for each quantity with the predicted value, the simulated value and their ratio:
+
+| Quantity | Equation | Simulated as | Window |
+|---|---|---|---|
+| gain | thesis equation 4.1, with the output resistance of M1 from its Early voltage | `gain` of the gain bench | 25% |
+| pole | 1 / (2 pi RD (CL + C_out)) | `f3db_khz` | 25% |
+| current | reset loop and EKV law | `idd_reset_ua` | 25% |
+| load capacitance | CL + C_out of the time constant | `cout_pf` | 10% |
+| noise before CDS | thesis equations 4.8 to 4.10 without the CDS factor | `vn_out_uv` / `gain_1k` of the noise bench | 25% |
+| noise after CDS | thesis equations 4.8 to 4.10 | `vn_cds_uv` | 25% |
+| CDS factor | the square root of 2 | noise after CDS over noise before | 10% |
+
+It also checks that the bench reads the load from the specification's own text (`cload_spec_pf`) as the value MULCAS read. It exits with status 1 on any disagreement, a missing figure or an ngspice error. It judges no row of the specification, which is the task of `signoff`. In the CI run of this commit the largest disagreements were a gain ratio of 1.016 (ff_rc_high, 85 °C), noise after CDS 1.022 (ss_rc_low, 27 °C), the pole 0.942 (ss_rc_low, 85 °C), the load 1.042 (ss_rc_low, −40 °C) and the CDS factor 1.057 (ff_rc_high, −40 °C). The simulated CDS factor lies near 1.35 rather than 1.414, because the flicker noise of M1, which CDS suppresses, is part of the noise before CDS, and the model counts thermal noise only.
+
+The EKV fit takes n from the steepest weak-inversion slope. BSIM4 gives nfet_g5v0d10v5 a gm/I hump near IC = 0.06, so `mulcas characterise` finds the model's gm/I about 8.6% under ngspice's at IC = 0.1 and 7.4% under at IC = 1, against a 5% aim, and prints the worst ratio for each length. At M1's operating point, IC near 0.011, the model is about 2.6% over ngspice. Test `device-6.1` keeps this as a listed miss.
 
 ## Your own specification
 
@@ -147,8 +166,9 @@ The benches are plain ngspice decks with no `.lib` and no temperature of their o
 |---|---|
 | `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cin_pf` (capacitance on IN from its admittance at 1 kHz), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
 | `benches/inl.spice` | `inl_pct` (largest deviation from the line through both ends, in percent of the output span), `span_v` (the output span), `in_span_mv` (the input range swept) |
+| `benches/noise.spice` | `vn_cds_uv` (output noise weighted by the CDS transfer \|2 sin(pi f T_cds)\|², integrated from 1 Hz to 1 GHz, over `gain_1k`), `vn_sqrt2_uv` (the thesis form, the square root of 2 times the integrated output noise over the gain), `vn_out_uv` (the integrated output noise at OUT), `gain_1k`, `tcds_us` |
 
-Both benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset` and `cin_pf`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and the input capacitance must stay under 1 pF. It prints `hold_drift_mv`, the move of OUT when the loop opens, for your information only, because IN is held at the level that the bench has just measured.
+The benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. IN is held by an ideal source, also during `.noise`, because the kit gives a fully-on nfet_g5v0d10v5 switch negative thermal noise. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset` and `cin_pf`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and the input capacitance must stay under 1 pF. It prints `hold_drift_mv`, the move of OUT when the loop opens, for your information only, because IN is held at the level that the bench has just measured. The noise bench integrates in three bands: 200 points a decade up to 1/T_cds, a linear band of 8 points a CDS period over 400 periods, where the CDS weight swings, and 100 points a decade to 1 GHz with the weight at its mean of 2. Doubling every density moves `vn_cds_uv` by 0.003% on the schematic at tt, 27 °C. The bench stops with an error when the gain at 1 kHz is under 1e-3 or T_cds lies outside 100 ns to 1 ms.
 
 ## Tests
 
