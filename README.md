@@ -81,7 +81,7 @@ Each round of the sizing prints the slowest point, the resistor unit, the reset 
 | noise after CDS | thesis equations 4.8 to 4.10 | `vn_cds_uv` | 25% |
 | CDS factor | the square root of 2 | noise after CDS over noise before | 10% |
 
-It also checks that the bench reads the load from the specification's own text (`cload_spec_pf`) as the value MULCAS read. It exits with status 1 on any disagreement, a missing figure or an ngspice error. It judges no row of the specification, which is the task of `signoff`. In the CI run of this commit the largest disagreements were a gain ratio of 1.016 (ff_rc_high, 85 °C), noise after CDS 1.022 (ss_rc_low, 27 °C), the pole 0.942 (ss_rc_low, 85 °C), the load 1.042 (ss_rc_low, −40 °C) and the CDS factor 1.057 (ff_rc_high, −40 °C). The simulated CDS factor lies near 1.35 rather than 1.414, because the flicker noise of M1, which CDS suppresses, is part of the noise before CDS, and the model counts thermal noise only.
+It also checks that the bench reads the load from the specification's own text (`cload_spec_pf`) as the value MULCAS read. It exits with status 1 on any disagreement, a missing figure or an ngspice error. It judges no row of the specification, which is the task of `signoff`. In the `make` of the CI run of commit 43a8623 the largest disagreements were a gain ratio of 1.016 (ff_rc_high, 85 °C), noise after CDS 1.022 (ss_rc_low, 27 °C), the pole 0.942 (ss_rc_low, 85 °C), the load 1.042 (ss_rc_low, −40 °C) and the CDS factor 1.057 (ff_rc_high, −40 °C). The simulated CDS factor lies near 1.35 rather than 1.414, because the flicker noise of M1, which CDS suppresses, is part of the noise before CDS, and the model counts thermal noise only.
 
 The EKV fit takes n from the steepest weak-inversion slope. BSIM4 gives nfet_g5v0d10v5 a gm/I hump near IC = 0.06, so `mulcas characterise` finds the model's gm/I about 8.6% under ngspice's at IC = 0.1 and 7.4% under at IC = 1, against a 5% aim, and prints the worst ratio for each length. At M1's operating point, IC near 0.011, the model is about 2.6% over ngspice. Test `device-6.1` keeps this as a listed miss.
 
