@@ -47,13 +47,14 @@ reset
 * Gain at 1 kHz
 ac lin 1 1k 1k
 let gain_1k = vm(out)
-set gain_1k = "$&gain_1k"
 
-* Stop on a dead output, whose noise cannot be referred to IN
-if $gain_1k < 1e-3
-  echo "error: gain_1k of $gain_1k, OUT does not follow IN"
+* Stop on a dead or overflowed output, whose noise cannot be referred to IN.
+* The test is put the positive way round, because every comparison with NaN is false.
+if not (gain_1k >= 1e-3)
+  echo "error: gain_1k of $&gain_1k, OUT does not follow IN"
   quit 1
 end
+set gain_1k = "$&gain_1k"
 
 * Band edges. The fine band spans whole CDS periods, and the top band ends on 1 GHz.
 let fine_start = 1 / $tcds

@@ -17,6 +17,23 @@ test inl-1.2 {a straight stand-in gives no INL} -body {
     expr {[dict get $figures inl_pct] < 1e-3}
 } -result 1
 
+test inl-1.3 {the INL arithmetic gives the same figures when the sweep runs the other way} -body {
+    set channel [open [file join $top benches inl.spice] r]
+    set text [read $channel]
+    close $channel
+    set reversed [string map {{dc vsig 0 $low $step} {dc vsig $low 0 $&rise}} $text]
+    set reversed [string map {{set step = "$&step"} "set step = \"\$&step\"\nlet rise = -step"} $reversed]
+    if {$reversed eq $text} {
+        error "the sweep line of inl.spice was not found"
+    }
+    set forward [run_bench curved inl.spice tests/cases/mock_curved.spice]
+    set backward [run_bench curved_reversed [scratch inl_reversed.spice $reversed] tests/cases/mock_curved.spice]
+    puts [format "  inl_pct %.5f forward, %.5f reversed" [dict get $forward inl_pct] [dict get $backward inl_pct]]
+    list [near [dict get $backward inl_pct] [dict get $forward inl_pct] 1e-6] \
+         [near [dict get $backward span_v] [dict get $forward span_v] 1e-6] \
+         [near [dict get $backward in_span_mv] 60.0 1e-6]
+} -result {1 1 1}
+
 test inl-2.1 {inl_pct of the committed schematic against the sizing and the first-order formula, ss_rc_low at -40 C} -body {
     set sizes [::mulcas::cli::load [file join $top build column_amp sizes.tcl] "size specs/column_amp.spec"]
     set point [dict get $sizes points ss_rc_low_m40]

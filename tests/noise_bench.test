@@ -112,4 +112,10 @@ test noise-3.3 {a dead output gives no noise figure} -body {
          [regexp {vn_\w+_uv =} [run_log noise_dead]]
 } -result {1 1 0}
 
+test noise-3.4 {an output that overflows to NaN fails the run with the bench's own error} -body {
+    set message [failure {run_bench noise_overflow noise.spice tests/cases/mock_psrr_overflow.spice}]
+    puts "  overflowed output: [string trim [lindex [split $message \n] end]]"
+    regexp -nocase {error: gain_1k of -?nan, OUT does not follow IN} $message
+} -result 1
+
 cleanupTests

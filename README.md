@@ -166,9 +166,11 @@ The benches are plain ngspice decks with no `.lib` and no temperature of their o
 |---|---|
 | `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cin_pf` (capacitance on IN from its admittance at 1 kHz), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
 | `benches/inl.spice` | `inl_pct` (largest deviation from the line through both ends, in percent of the output span), `span_v` (the output span), `in_span_mv` (the input range swept) |
+| `benches/settle.spice` | `t_settle_us` (the slower edge), `t_rise_us` and `t_fall_us` (1% settling of OUT after an input step of ∓100 mV over `gain_1k`, counted from the middle of a 1 ns edge), `step_rise_mv`, `step_fall_mv` (the OUT steps seen), `window_us` |
+| `benches/psrr.spice` | `psrr_db` (gain from IN over gain from VDD at 1 kHz), `psrr_cds_db` (the same after the CDS pair, which passes a 1 kHz ripple scaled by \|2 sin(pi f T_cds)\|), `gain_in`, `gain_vdd`, `tcds_us` |
 | `benches/noise.spice` | `vn_cds_uv` (output noise weighted by the CDS transfer \|2 sin(pi f T_cds)\|², integrated from 1 Hz to 1 GHz, over `gain_1k`), `vn_sqrt2_uv` (the thesis form, the square root of 2 times the integrated output noise over the gain), `vn_out_uv` (the integrated output noise at OUT), `gain_1k`, `tcds_us` |
 
-The benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. IN is held by an ideal source, also during `.noise`, because the kit gives a fully-on nfet_g5v0d10v5 switch negative thermal noise. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset` and `cin_pf`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and the input capacitance must stay under 1 pF. It prints `hold_drift_mv`, the move of OUT when the loop opens, for your information only, because IN is held at the level that the bench has just measured. The noise bench integrates in three bands: 200 points a decade up to 1/T_cds, a linear band of 8 points a CDS period over 400 periods, where the CDS weight swings, and 100 points a decade to 1 GHz with the weight at its mean of 2. Doubling every density moves `vn_cds_uv` by 0.003% on the schematic at tt, 27 °C. The bench stops with an error when the gain at 1 kHz is under 1e-3 or T_cds lies outside 100 ns to 1 ms.
+The benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. IN is held by an ideal source, also during `.noise`, because the kit gives a fully-on nfet_g5v0d10v5 switch negative thermal noise. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset` and `cin_pf`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and the input capacitance must stay under 1 pF. It prints `hold_drift_mv`, the move of OUT when the loop opens, for your information only, because IN is held at the level that the bench has just measured. The noise bench integrates in three bands: 200 points a decade up to 1/T_cds, a linear band of 8 points a CDS period over 400 periods, where the CDS weight swings, and 100 points a decade to 1 GHz with the weight at its mean of 2. Doubling every density moves `vn_cds_uv` by 0.003% on the schematic at tt, 27 °C. The bench stops with an error when the gain at 1 kHz is under 1e-3 or T_cds lies outside 100 ns to 1 ms. The settle bench runs two transients of 20 us from the reset point, with a time step of 5 ns, and stops with an error when OUT moves by less than 1 mV, by less than 50 mV the right way, or is still outside 1% past half of the window. The psrr bench puts the ripple on the amplifier's VDD only, not on the pixel follower's supply, and stops when either gain is under 1e-9 or not a number.
 
 ## Tests
 
