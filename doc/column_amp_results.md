@@ -1,6 +1,6 @@
 # Column amplifier results
 
-These are the figures of the column amplifier as built from `specs/column_amp.spec`: M1 229.52/1 um in 8 fingers, RD 23 and RS 2 units of res_high_po_0p69 44.28 um long, and CL one cap_mim_m3_1 of 17.6 um by 28.02 um, in a cell 19.46 um wide. Every figure below comes from `signoff run signoff/column_amp.toml` in RUN, on the netlist that `signoff` extracted from the layout, at the 15 locked points (five corners at −40, 27 and 85 °C). You can reproduce them with `make` and then `signoff run signoff/column_amp.toml`, and read them in `build/signoff/column_amp/spec/table.md`.
+These are the figures of the column amplifier as built from `specs/column_amp.spec`: M1 229.52/1 um in 8 fingers, RD 23 and RS 2 units of res_high_po_0p69 44.28 um long, and CL one cap_mim_m3_1 of 17.6 um by 28.02 um, in a cell 19.46 um wide. Every figure below comes from `signoff run signoff/column_amp.toml` in the CI run of commit f3152e1 (`bash .ci/run` on a clean clone, which ended SIGNOFF PASS), on the netlist that `signoff` extracted from the layout, at the 15 locked points (five corners at −40, 27 and 85 °C). You can reproduce them with `make` and then `signoff run signoff/column_amp.toml`, and read them in `build/signoff/column_amp/spec/table.md`.
 
 ## Binding rows
 
