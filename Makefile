@@ -10,9 +10,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB := $(filter-out lib/mulcas/draw.tcl,$(wildcard lib/mulcas/*.tcl))
 DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
 
-.PHONY: all size netlist measure layout redraw check-guard update wiring test signoff clean
+.PHONY: all size netlist measure layout lef redraw check-guard update wiring test signoff datasheet check-views check-model clean
 
-all: netlist layout measure
+all: netlist layout lef measure
 
 # Device fits and pixel follower drops at every corner
 $(BUILD)/device.tcl: $(SPEC) $(LIMITS) lib/mulcas/device.tcl lib/mulcas/ngspice.tcl
@@ -36,14 +36,21 @@ $(BUILD)/measure.txt: $(BUILD)/sizes.tcl $(LIB) $(wildcard benches/*.spice)
 measure: $(BUILD)/measure.txt
 
 # Copy them over the committed views
-update: $(BUILD)/sizes.tcl
+update: $(BUILD)/sizes.tcl $(BUILD)/column_amp.lef
 	$(MULCAS) netlist $(SPEC) --limits $(LIMITS) --update
+	cp $(BUILD)/column_amp.lef lef/$(NAME).lef
 
 # Layout in Magic with the kit's generators, from the sizes of this build
 $(BUILD)/column_amp.gds: $(BUILD)/sizes.tcl layout/column_amp.tcl lib/mulcas/draw.tcl $(LIB)
 	$(DRAW)
 
 layout: $(BUILD)/column_amp.gds
+
+# Abstract view, pins on their labels and every other shape an obstruction
+$(BUILD)/column_amp.lef: $(BUILD)/column_amp.gds layout/lef.tcl
+	MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+
+lef: $(BUILD)/column_amp.lef
 
 # Draw again from the sizes already built
 redraw:
@@ -62,6 +69,18 @@ test: all
 
 signoff:
 	signoff run signoff/$(NAME).toml
+
+# Verilog-A model and datasheet from the last sign-off run, over the committed views
+datasheet:
+	$(MULCAS) views $(SPEC) --limits $(LIMITS) --update
+
+# Committed views against the last sign-off run
+check-views:
+	$(MULCAS) views $(SPEC) --limits $(LIMITS) --check
+
+# Committed model against the extracted netlist
+check-model:
+	$(MULCAS) model $(SPEC) --limits $(LIMITS)
 
 clean:
 	rm -rf build

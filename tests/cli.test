@@ -35,6 +35,18 @@ test cli-1.6 {--limits without a file, or --update on another step, returns 2} -
          [::mulcas::cli::main {size specs/column_amp.spec --update}]
 } -result {2 2}
 
+test cli-1.8 {--check on another step, or with --update, returns 2} -body {
+    list [::mulcas::cli::main {model specs/column_amp.spec --check}] \
+         [::mulcas::cli::main {views specs/column_amp.spec --check --update}] \
+         [::mulcas::cli::main {measure specs/column_amp.spec --update}]
+} -result {2 2 2}
+
+test cli-3.1 {the committed model, library and datasheet match the sign-off run} -body {
+    set status [catch {exec [file join $top bin mulcas] views specs/column_amp.spec --check 2>@1} output]
+    puts $output
+    list $status [llength [lsearch -all [split $output \n] {*matches the sign-off run}]]
+} -result {0 3}
+
 test cli-1.7 {--limits names the file whose corners are read, and a garbled one stops} -body {
     list [::mulcas::cli::main [list characterise specs/column_amp.spec --limits [file join $cases limits_garbled_temp.toml]]] \
          [::mulcas::cli::main [list size specs/column_amp.spec --limits [file join $cases no_such.toml]]]

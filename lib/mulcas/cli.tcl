@@ -23,7 +23,11 @@ proc ::mulcas::cli::paths {spec_path {limits ""}} {
         wiring [file join layout $name.wiring] \
         decks [file join build $name decks] \
         measure [file join build $name measure] \
-        extracted [file join build signoff $name netlists $name.spice]]
+        extracted [file join build signoff $name netlists $name.spice] \
+        values [file join build signoff $name spec values.csv] \
+        report [file join build signoff $name report.json] \
+        views [file join build $name views] \
+        model [file join models $name.va]]
 }
 
 # Save a dict with a generator line
@@ -144,6 +148,91 @@ proc ::mulcas::cli::measure {spec_path options} {
     puts [lindex $lines end]
 }
 
+# mulcas views SPEC: the Verilog-A model and the datasheet from the sign-off run, with --update over
+# the committed views, or with --check against them
+proc ::mulcas::cli::views {spec_path options} {
+    set paths [paths $spec_path [dict get $options limits]]
+    set name [dict get $paths name]
+    set spec [::mulcas::spec::read $spec_path]
+    set points [::mulcas::corners::read [dict get $paths limits]]
+    set sizes [load [dict get $paths sizes] "size $spec_path"]
+    set values [::mulcas::results::values [dict get $paths values]]
+    set folder [dict get $paths views]
+    set inputs [::mulcas::datasheet::inputs $name [dict get $paths limits]]
+    set datasheet [file join doc column_amp_datasheet.md]
+
+    # Compare the committed views with the sign-off run, and write nothing
+    if {[dict get $options check]} {
+        set differences [::mulcas::datasheet::check $inputs $datasheet]
+        set model [dict get $paths model]
+        set fits [::mulcas::vamodel::fits $values $sizes $spec $points]
+        lassign [::mulcas::vamodel::texts $fits [dict get $paths values]] model_text library_text
+        foreach {path text} [list $model $model_text [file rootname $model].lib $library_text] {
+            if {![file readable $path]} {
+                lappend differences [list $path "(no file)" ""]
+                continue
+            }
+            set channel [open $path r]
+            set committed [read $channel]
+            close $channel
+            if {$committed ne $text} {
+                puts "views: $path differs from the model of the sign-off run"
+                lappend differences [list $path committed regenerated]
+            } else {
+                puts "views: $path matches the sign-off run"
+            }
+        }
+        if {[llength $differences] > 0} {
+            return -code error -errorcode {MULCAS VIEWS} \
+                "[llength $differences] difference(s) between the committed views and the sign-off run: run make datasheet"
+        }
+        return
+    }
+
+    # Verilog-A model and its parameters at every point
+    set fits [::mulcas::vamodel::fits $values $sizes $spec $points]
+    set model [file join $folder [file tail [dict get $paths model]]]
+    ::mulcas::vamodel::write $model $fits [dict get $paths values]
+
+    # Datasheet and its pictures
+    ::mulcas::datasheet::views $inputs $spec_path $folder [file join $folder work]
+
+    # Copy them over the committed views
+    if {[dict get $options update]} {
+        file mkdir models doc
+        foreach built [list $model [file rootname $model].lib] {
+            file copy -force $built [file join models [file tail $built]]
+            puts "views: copied $built to models"
+        }
+        foreach built [glob [file join $folder column_amp_*.png] [file join $folder column_amp_datasheet.md]] {
+            file copy -force $built doc
+            puts "views: copied $built to doc"
+        }
+    }
+}
+
+# mulcas model SPEC: the committed Verilog-A model against the extracted netlist
+proc ::mulcas::cli::model {spec_path options} {
+    set paths [paths $spec_path [dict get $options limits]]
+    set spec [::mulcas::spec::read $spec_path]
+    set points [::mulcas::corners::read [dict get $paths limits]]
+    set model [dict get $paths model]
+    set osdi [file join [dict get $paths views] [file rootname [file tail $model]].osdi]
+    ::mulcas::vamodel::compile $model $osdi
+    set channel [open [dict get $paths parameters] r]
+    set parameters [read $channel]
+    close $channel
+    lassign [::mulcas::vamodel::run $spec $points [file rootname $model].lib $osdi [dict get $paths extracted] \
+        $parameters $spec_path [file join [dict get $paths views] runs]] lines faults
+    foreach fault $faults {
+        puts "views: fail: $fault"
+    }
+    if {[llength $faults] > 0} {
+        return -code error -errorcode {MULCAS VAMODEL} "[llength $faults] figure(s) of the model beyond the window"
+    }
+    puts "views: the model holds every figure within its window"
+}
+
 # mulcas wiring SPEC: keep the extracted capacitance on OUT for the next sizing
 proc ::mulcas::cli::wiring {spec_path options} {
     set paths [paths $spec_path [dict get $options limits]]
@@ -161,8 +250,8 @@ proc ::mulcas::cli::all {spec_path options} {
 
 # Dispatch one command
 proc ::mulcas::cli::main {arguments} {
-    set usage "usage: mulcas characterise|size|netlist|measure|wiring|all SPEC \[--limits FILE\] \[--update\]"
-    set options [dict create limits "" update 0]
+    set usage "usage: mulcas characterise|size|netlist|measure|views|model|wiring|all SPEC \[--limits FILE\] \[--update | --check\]"
+    set options [dict create limits "" update 0 check 0]
     set words {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
@@ -178,14 +267,18 @@ proc ::mulcas::cli::main {arguments} {
             --update {
                 dict set options update 1
             }
+            --check {
+                dict set options check 1
+            }
             default {
                 lappend words $word
             }
         }
     }
     lassign $words command spec_path
-    if {[llength $words] != 2 || $command ni {characterise size netlist measure wiring all}
-        || ([dict get $options update] && $command ne "netlist")} {
+    if {[llength $words] != 2 || $command ni {characterise size netlist measure views model wiring all}
+        || ([dict get $options update] && $command ni {netlist views})
+        || ([dict get $options check] && ($command ne "views" || [dict get $options update]))} {
         puts stderr $usage
         return 2
     }

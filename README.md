@@ -4,16 +4,19 @@ MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. 
 
 ## Set-up
 
-You need the SKY130 kit under `$PDK_ROOT` (`sky130A`), `tclsh` 8.6 with tcllib, `ngspice`, `magic`, `netgen` and `signoff` on your path, and `$PYTHON_EXE` set to a Python that has the klayout module. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+You need the SKY130 kit under `$PDK_ROOT` (`sky130A`), `tclsh` 8.6 with tcllib, `ngspice`, `magic`, `netgen`, `openvaf`, `gnuplot` and `signoff` on your path, and `$PYTHON_EXE` set to a Python that has the klayout module. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
-Two commands build and test everything:
+Three commands build, judge and test everything:
 
-    make          # size, write the netlists and draw the layout of specs/column_amp.spec
-    make test     # run the project's own tests
+    make                                  # size, write the netlists, draw the layout and LEF of specs/column_amp.spec
+    signoff run signoff/column_amp.toml   # judge the block on its extracted layout
+    make test                             # run the project's own tests
 
-Then you judge the block:
+Run `make test` after `signoff`, because the tests of the views read its results. Then regenerate or check the views that come from those results:
 
-    signoff run signoff/column_amp.toml
+    make datasheet      # the Verilog-A model and the datasheet, over the committed ones
+    make check-views    # the committed views against the last sign-off run
+    make check-model    # the committed model against the extracted netlist
 
 ## The circuit
 
@@ -171,6 +174,23 @@ The benches are plain ngspice decks with no `.lib` and no temperature of their o
 | `benches/noise.spice` | `vn_cds_uv` (output noise weighted by the CDS transfer \|2 sin(pi f T_cds)\|², integrated from 1 Hz to 1 GHz, over `gain_1k`), `vn_sqrt2_uv` (the thesis form, the square root of 2 times the integrated output noise over the gain), `vn_out_uv` (the integrated output noise at OUT), `gain_1k`, `tcds_us` |
 
 The benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. IN is held by an ideal source, also during `.noise`, because the kit gives a fully-on nfet_g5v0d10v5 switch negative thermal noise. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset` and `cin_pf`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and the input capacitance must stay under 1 pF. It prints `hold_drift_mv`, the move of OUT when the loop opens, for your information only, because IN is held at the level that the bench has just measured. The noise bench integrates in three bands: 200 points a decade up to 1/T_cds, a linear band of 8 points a CDS period over 400 periods, where the CDS weight swings, and 100 points a decade to 1 GHz with the weight at its mean of 2. Doubling every density moves `vn_cds_uv` by 0.003% on the schematic at tt, 27 °C. The bench stops with an error when the gain at 1 kHz is under 1e-3 or T_cds lies outside 100 ns to 1 ms. The settle bench runs two transients of 20 us from the reset point, with a time step of 5 ns, and stops with an error when OUT moves by less than 1 mV, by less than 50 mV the right way, or is still outside 1% past half of the window. The psrr bench puts the ripple on the amplifier's VDD only, not on the pixel follower's supply, and stops when either gain is under 1e-9 or not a number.
+
+## Views
+
+| View | Made by | Checked by |
+|---|---|---|
+| `cells/column_amp.spice` | `mulcas netlist`, copied by `make update` | LVS and `[[rebuilt]]` in `signoff` |
+| `lef/column_amp.lef` | `make lef` (Magic `lef write -pinonly` in `layout/lef.tcl`), copied by `make update` | the `lef` check and `[[rebuilt]]` in `signoff`, `lef.test` |
+| `models/column_amp.va` and `models/column_amp.lib` | `make datasheet` (`mulcas views`), from the last sign-off run | `make check-model`, `make check-views` |
+| `doc/column_amp_datasheet.md` and its four PNG files | `make datasheet`, from the last sign-off run | `make check-views` |
+
+The LEF holds VDD, VSS, IN and OUT as pins on the metal they are labelled on (metal 2, and metal 1 for VSS), with direction and use, and every other shape under OBS.
+
+The Verilog-A model is a behavioural view for system simulation. RD runs from VDD to OUT, and a drain current from OUT to an internal source node over RS follows the weak-inversion law I = i0 exp((V(IN) − V(S) − vgs0) / nut), anchored at the reset point. A capacitance and a white current noise sit on OUT. Its parameters at each locked point are in `models/column_amp.lib`, one `.lib` section a point. `mulcas views` takes them from the sign-off run's values: i0 is the reset current, rd the RD of the sizes, vin0 follows from the follower's drop, nut and rs are fitted so that the gain and the INL of the law equal the measured ones, cout comes from the 1% settling time, and the noise density is sized so that the output noise after CDS equals the noise row. OpenVAF compiles it, and ngspice loads it with `pre_osdi`. The model has no input capacitance, its supply coupling is exactly 1, and its noise is white, so it does not stand in for the cell in Cin, PSRR or flicker-noise studies.
+
+`make check-model` compiles the committed model and runs the gain, noise and INL benches on it and on the extracted netlist at tt, 27 °C, ss_rc_low, 85 °C and ff_rc_high, −40 °C. Each ratio of gain, −3 dB frequency, noise after CDS and INL must lie within 10%. In the run of the commit that added it, every ratio lay between 0.994 and 1.000. Gain, noise and INL are fitted to the same run, so only the −3 dB frequency is a prediction, and it is 0.5% low.
+
+The datasheet sets every row beside its limit, with the minimum, the typical figure at tt, 27 °C and the maximum over the 15 points, where the extremes fall, the margin and the status, and lists the unmet stretch rows with their reason from `signoff/pending`. It names the run by its command and verdict, and by the SHA-256 of the schematic and of the sizes it ran on. After a change that moves a figure, run `make`, then `signoff run signoff/column_amp.toml`, then `make datasheet`, and commit `models/` and `doc/`. CI runs `make check-views` after its own sign-off run, which regenerates the model, its library and the datasheet text and fails on any line that differs.
 
 ## Tests
 
