@@ -1,9 +1,10 @@
 # VSS guard ring rule
 
-import os
 import sys
 
 import klayout.db as db
+
+from gds_file import Unreadable, read
 
 # Layers of sky130A GDS
 LAYERS = {
@@ -29,10 +30,6 @@ GAP_REACH = 1.0
 PLACES_SHOWN = 4
 
 
-class Unreadable(Exception):
-    pass
-
-
 def say(text):
     print("guard ring: " + text, flush=True)
 
@@ -55,20 +52,6 @@ def places(boxes, dbu):
     if len(boxes) > PLACES_SHOWN:
         shown += " and %d more" % (len(boxes) - PLACES_SHOWN)
     return shown
-
-
-def read(path):
-    if not os.path.isfile(path):
-        raise Unreadable("no GDS at %s" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unreadable("cannot read %s: %s" % (path, str(error).splitlines()[0]))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Unreadable("%s has %d top cells, not one" % (path, len(tops)))
-    return layout, tops[0]
 
 
 def regions(layout, top):

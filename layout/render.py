@@ -3,8 +3,9 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+from gds_file import Unreadable, read
 
 # Picture size in pixels, tall because the cell is a narrow column
 WIDTH = 300
@@ -13,29 +14,16 @@ HEIGHT = 1000
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
 
-class Unreadable(Exception):
-    pass
-
-
 def say(text):
     print("render: " + text, flush=True)
 
 
 def check_gds(path):
-    if not os.path.isfile(path):
-        raise Unreadable("no GDS at %s" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unreadable("cannot read %s: %s" % (path, str(error).splitlines()[0]))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Unreadable("%s has %d top cells, not one" % (path, len(tops)))
-    box = tops[0].dbbox()
+    layout, top = read(path)
+    box = top.dbbox()
     if box.empty():
-        raise Unreadable("%s: cell %s is empty" % (path, tops[0].name))
-    return tops[0].name, box
+        raise Unreadable("%s: cell %s is empty" % (path, top.name))
+    return top.name, box
 
 
 def layer_properties():

@@ -188,7 +188,7 @@ The LEF holds VDD, VSS, IN and OUT as pins on the metal they are labelled on (me
 
 The Verilog-A model is a behavioural view for system simulation. RD runs from VDD to OUT, and a drain current from OUT to an internal source node over RS follows the weak-inversion law I = i0 exp((V(IN) − V(S) − vgs0) / nut), anchored at the reset point. A capacitance and a white current noise sit on OUT. Its parameters at each locked point are in `models/column_amp.lib`, one `.lib` section a point. `mulcas views` takes them from the sign-off run's values: i0 is the reset current, rd the RD of the sizes, vin0 follows from the follower's drop, nut and rs are fitted so that the gain and the INL of the law equal the measured ones, cout comes from the 1% settling time, and the noise density is sized so that the output noise after CDS equals the noise row. OpenVAF compiles it, and ngspice loads it with `pre_osdi`. The model has no input capacitance, its supply coupling is exactly 1, and its noise is white, so it does not stand in for the cell in Cin, PSRR or flicker-noise studies.
 
-`make check-model` compiles the committed model and runs the gain, noise and INL benches on it and on the extracted netlist at tt, 27 °C, ss_rc_low, 85 °C and ff_rc_high, −40 °C. Each ratio of gain, −3 dB frequency, noise after CDS and INL must lie within 10%. In the run of the commit that added it, every ratio lay between 0.994 and 1.000. Gain, noise and INL are fitted to the same run, so only the −3 dB frequency is a prediction, and it is 0.5% low.
+`make check-model` compiles the committed model and runs the gain, noise and INL benches on it and on the extracted netlist at tt, 27 °C, ss_rc_low, 85 °C and ff_rc_high, −40 °C. Each ratio of gain, −3 dB frequency, noise after CDS and INL must lie within 10%. In the CI run of commit a047b8d, every ratio lay between 0.994 and 1.000. Gain, noise and INL are fitted to the same run, so only the −3 dB frequency is a prediction, and it is 0.5% low.
 
 The datasheet sets every row beside its limit, with the minimum, the typical figure at tt, 27 °C and the maximum over the 15 points, where the extremes fall, the margin and the status, and lists the unmet stretch rows with their reason from `signoff/pending`. It names the run by its command and verdict, and by the SHA-256 of the schematic and of the sizes it ran on. After a change that moves a figure, run `make`, then `signoff run signoff/column_amp.toml`, then `make datasheet`, and commit `models/` and `doc/`. CI runs `make check-views` after its own sign-off run, which regenerates the model, its library and the datasheet text and fails on any line that differs.
 
