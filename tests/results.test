@@ -28,4 +28,8 @@ test results-2.1 {report.json reads, and a truncated or missing one fails} -body
          [failure {::mulcas::results::report [file join $cases no_such.json]}]
 } -match glob -result {OPEN gain {*report_truncated.json is not JSON*} {*no_such.json is missing: run signoff first}}
 
+test results-1.4 {finite numbers pass, and nan, inf and words do not} -body {
+    lmap value {8.0 -1e-12 nan -NAN inf Inf eight {}} {::mulcas::results::finite $value}
+} -result {1 1 0 0 0 0 0 0}
+
 cleanupTests

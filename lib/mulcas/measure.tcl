@@ -24,7 +24,7 @@ proc ::mulcas::measure::figure {figures point bench name} {
         return -code error -errorcode {MULCAS MEASURE} "$point: the $bench bench printed no $name"
     }
     set value [dict get $figures $point/$bench $name]
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+    if {![::mulcas::results::finite $value]} {
         return -code error -errorcode {MULCAS MEASURE} "$point: $bench $name is '$value', not a number"
     }
     return $value

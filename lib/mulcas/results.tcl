@@ -2,6 +2,11 @@
 
 namespace eval ::mulcas::results {}
 
+# Whether a text is a finite number, since Tcl reads nan and inf as doubles
+proc ::mulcas::results::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 # Point name of a corner and temperature, as the sizing names it
 proc ::mulcas::results::point {corner temperature} {
     return "${corner}_[string map {- m} $temperature]"
@@ -28,7 +33,7 @@ proc ::mulcas::results::values {path} {
             return -code error -errorcode {MULCAS RESULTS} "$path:$number: not five fields"
         }
         lassign $fields row where value unit netlist
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![finite $value]} {
             return -code error -errorcode {MULCAS RESULTS} "$path:$number: value '$value' is not a number"
         }
 

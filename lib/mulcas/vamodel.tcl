@@ -85,7 +85,7 @@ proc ::mulcas::vamodel::inputs {values sizes spec point} {
     set result [dict create]
     dict for {row unit} $rows {
         set value [::mulcas::results::figure $values $row $point]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![::mulcas::results::finite $value]} {
             return -code error -errorcode {MULCAS VAMODEL} "values.csv: $row at $point is '$value', not a number"
         }
         if {[dict exists $values $row unit] && [dict get $values $row unit] ne $unit} {
@@ -115,7 +115,7 @@ proc ::mulcas::vamodel::fit {point inputs} {
             return -code error -errorcode {MULCAS VAMODEL} "$point: no $key to fit"
         }
         set value [dict get $inputs $key]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![::mulcas::results::finite $value]} {
             return -code error -errorcode {MULCAS VAMODEL} "$point: $key is '$value', not a number"
         }
         if {$key ne "follower_drop" && $value <= 0} {
@@ -304,16 +304,20 @@ proc ::mulcas::vamodel::cell {osdi library point} {
 proc ::mulcas::vamodel::simulate {spec points cells parameters spec_path folder} {
     variable benches
     variable figures
+    set text [dict create]
+    foreach bench $benches {
+        set channel [open [file join benches $bench.spice] r]
+        dict set text $bench [read $channel]
+        close $channel
+    }
     set jobs {}
     foreach point $points {
         set name [dict get $point point]
         dict for {netlist texts} $cells {
             foreach bench $benches {
-                set channel [open [file join benches $bench.spice] r]
-                set text [read $channel]
-                close $channel
                 lappend jobs $name/$netlist/$bench [file join $folder $name $netlist $bench] \
-                    [::mulcas::netlist::deck $point [dict get $spec vdd] $text $parameters [dict get $texts $name] $spec_path]
+                    [::mulcas::netlist::deck $point [dict get $spec vdd] [dict get $text $bench] $parameters \
+                        [dict get $texts $name] $spec_path]
             }
         }
     }
@@ -354,7 +358,7 @@ proc ::mulcas::vamodel::compare {model extracted {window ""}} {
                     return -code error -errorcode {MULCAS VAMODEL} "$point: the $side netlist has no $figure"
                 }
                 set value [dict get $table $point $figure]
-                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                if {![::mulcas::results::finite $value]} {
                     return -code error -errorcode {MULCAS VAMODEL} "$point: $figure of the $side netlist is '$value', not a number"
                 }
                 lappend pair $value
