@@ -7,12 +7,24 @@ BUILD := build/$(NAME)
 MULCAS := bin/mulcas
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LIB := $(filter-out lib/mulcas/draw.tcl,$(wildcard lib/mulcas/*.tcl))
+LIB := $(filter-out lib/mulcas/draw.tcl lib/mulcas/datasheet.tcl lib/mulcas/vamodel.tcl,$(wildcard lib/mulcas/*.tcl))
 DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
 
-.PHONY: all size netlist measure layout lef redraw check-guard update wiring test signoff datasheet check-views check-model clean
+.PHONY: all tools build size netlist measure layout lef redraw check-guard signoff views update wiring test datasheet check-views check-model clean
 
-all: netlist layout lef measure
+# Size, draw and sign off the column amplifier, then write its views into build/
+ifeq ($(NAME),column_amp)
+all: tools build signoff views
+else
+all: tools build
+	@echo "make: $(BUILD) is built; signoff/column_amp.toml judges build/column_amp only"
+endif
+
+# Tools and the Debian packages the project uses
+tools:
+	@bin/check-tools
+
+build: netlist layout lef measure
 
 # Device fits and pixel follower drops at every corner
 $(BUILD)/device.tcl: $(SPEC) $(LIMITS) lib/mulcas/device.tcl lib/mulcas/ngspice.tcl
@@ -35,11 +47,6 @@ $(BUILD)/measure.txt: $(BUILD)/sizes.tcl $(LIB) $(wildcard benches/*.spice)
 
 measure: $(BUILD)/measure.txt
 
-# Copy them over the committed views
-update: $(BUILD)/sizes.tcl $(BUILD)/column_amp.lef
-	$(MULCAS) netlist $(SPEC) --limits $(LIMITS) --update
-	cp $(BUILD)/column_amp.lef lef/$(NAME).lef
-
 # Layout in Magic with the kit's generators, from the sizes of this build
 $(BUILD)/column_amp.gds: $(BUILD)/sizes.tcl layout/column_amp.tcl lib/mulcas/draw.tcl $(LIB)
 	$(DRAW)
@@ -60,17 +67,36 @@ redraw:
 check-guard:
 	$(PYTHON_EXE) layout/guard_ring.py $(BUILD)/column_amp.gds
 
+# Sign-off on the extracted layout; its results land in build/signoff/NAME/
+$(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/column_amp.gds $(BUILD)/column_amp.lef \
+		signoff/$(NAME).toml $(LIMITS) signoff/pending cells/$(NAME).spice benches/$(NAME).param \
+		lef/$(NAME).lef $(wildcard benches/*.spice tests/faults/*.patch)
+	rm -f $@
+	signoff run signoff/$(NAME).toml
+	touch $@
+
+signoff: $(BUILD)/signoff.done
+
+# Verilog-A model and datasheet of the sign-off run, into build/NAME/views/
+$(BUILD)/views/column_amp_datasheet.md: $(BUILD)/signoff.done lib/mulcas/datasheet.tcl lib/mulcas/vamodel.tcl layout/render.py
+	$(MULCAS) views $(SPEC) --limits $(LIMITS)
+
+views: $(BUILD)/views/column_amp_datasheet.md
+
+# Copy the built schematic, parameters and LEF over the committed ones
+update: $(BUILD)/sizes.tcl $(BUILD)/column_amp.lef
+	$(MULCAS) netlist $(SPEC) --limits $(LIMITS) --update
+	cp $(BUILD)/column_amp.lef lef/$(NAME).lef
+
 # Keep the extracted capacitance on OUT for the next sizing
 wiring:
 	$(MULCAS) wiring $(SPEC) --limits $(LIMITS)
 
-test: all
+# The project's own tests, on the build and sign-off run that make leaves
+test:
 	tclsh tests/all.tcl
 
-signoff:
-	signoff run signoff/$(NAME).toml
-
-# Verilog-A model and datasheet from the last sign-off run, over the committed views
+# Verilog-A model and datasheet of the last sign-off run, over the committed views
 datasheet:
 	$(MULCAS) views $(SPEC) --limits $(LIMITS) --update
 

@@ -8,8 +8,13 @@ lappend auto_path [file join $top lib]
 package require mulcas
 cd $top
 set cases [file join $top tests cases]
-file mkdir [file join $top build tests]
-configure -tmpdir [file join $top build tests]
+
+# Give each test file its own scratch and run folders, because the files run in parallel
+set suite [file rootname [file tail $::argv0]]
+set run_root [file join $top build runs $suite]
+file delete -force [file join $top build tests $suite] $run_root
+file mkdir [file join $top build tests $suite] $run_root
+configure -tmpdir [file join $top build tests $suite]
 
 # Write a text to a fresh file in the temporary folder
 proc scratch {name text} {
@@ -59,11 +64,11 @@ proc near {a b tolerance} {
 
 # Run a bench on a cell file at one corner and temperature, once per name
 proc run_bench {name bench cell {process tt} {rc nom} {temperature 27} {parameters benches/column_amp.param}} {
-    global top figures_of
+    global top figures_of run_root
     if {[info exists figures_of($name)]} {
         return $figures_of($name)
     }
-    set folder [file join $top build runs bench_$name]
+    set folder [file join $run_root bench_$name]
     file delete -force $folder
     file mkdir $folder
     file copy -force [file join $top $parameters] [file join $folder column_amp.param]
@@ -84,10 +89,18 @@ proc run_bench {name bench cell {process tt} {rc nom} {temperature 27} {paramete
 
 # Fresh folder for a drawn check: build/, cells/ and a DRC and LVS configuration
 proc drawn_folder {name} {
-    global top cases
-    set folder [file join $top build runs $name]
+    global top cases run_root
+    set folder [file join $run_root $name]
     file delete -force $folder
     file mkdir [file join $folder build] [file join $folder cells] [file join $folder signoff]
     file copy [file join $cases layout_variant.toml] [file join $folder signoff variant.toml]
     return $folder
+}
+
+# Figures of one bench at one point of the last sign-off run, on the extracted netlist
+proc signed {bench corner temperature} {
+    global top
+    set figures [::mulcas::results::bench [file join $top build signoff column_amp] $bench $corner $temperature]
+    puts "  sign-off run, $bench at $corner $temperature C: [join [lmap {name value} $figures {list $name=$value}] {, }]"
+    return $figures
 }

@@ -43,8 +43,8 @@ proc lines_of {text prefix} {
 
 # Folder on PATH holding one fake program
 proc fake_path {name script} {
-    global top
-    set folder [file join $top build runs datasheet_fake_$name]
+    global top run_root
+    set folder [file join $run_root datasheet_fake_$name]
     file delete -force $folder
     file mkdir $folder
     if {$script ne ""} {
@@ -238,7 +238,7 @@ test datasheet-4.2 {the check of a committed datasheet lists its differences, an
 } -match glob -result {{} 1 36 1 1 1 {*no_such.md is missing: run make datasheet} {*no_such.csv is missing: run signoff first}}
 
 test datasheet-5.1 {the layout picture fails on a missing or garbled GDS and without a Python} -body {
-    set folder [file join $top build runs datasheet]
+    set folder [file join $run_root datasheet]
     file mkdir $folder
     set garbled [scratch garbled.gds "not a GDS\n"]
     set saved $::env(PYTHON_EXE)
@@ -253,7 +253,7 @@ test datasheet-5.1 {the layout picture fails on a missing or garbled GDS and wit
 test datasheet-5.2 {a plot fails without gnuplot, on gnuplot's error and when no picture comes out} -body {
     set inputs [small]
     set row [row_named [dict get $inputs rows] gain]
-    set folder [file join $top build runs datasheet]
+    set folder [file join $run_root datasheet]
     set png [file join $folder gain.png]
     set plot {::mulcas::datasheet::sweep_plot [dict get $inputs values] $row [dict get $inputs points] $folder $png gain V/V}
     list [with_path [fake_path none ""] $plot] \
@@ -264,7 +264,7 @@ test datasheet-5.2 {a plot fails without gnuplot, on gnuplot's error and when no
 
 test datasheet-5.3 {the gain plot of the small run is a PNG, and a row at one place cannot be plotted} -body {
     set inputs [small]
-    set folder [file join $top build runs datasheet]
+    set folder [file join $run_root datasheet]
     set png [file join $folder gain.png]
     ::mulcas::datasheet::sweep_plot [dict get $inputs values] [row_named [dict get $inputs rows] gain] \
         [dict get $inputs points] $folder $png "Gain" "gain (V/V)"
@@ -279,7 +279,7 @@ test datasheet-5.3 {the gain plot of the small run is a PNG, and a row at one pl
 
 test datasheet-5.4 {the plot's range holds the figures and the limit, whichever lies higher or lower} -body {
     set points [::mulcas::corners::read $limits]
-    set folder [file join $top build runs datasheet]
+    set folder [file join $run_root datasheet]
     set result {}
     foreach {bound first last} {45 30 40 45 40 30 20 30 40 20 40 30} {
         set row [dict create name noise unit uVrms at {-40 27} stretch 0 max $bound]

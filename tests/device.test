@@ -241,7 +241,7 @@ test device-5.4 {a fit without the table, or with a garbled or falling one, fail
 # factor follows, so the fit is about 8.6% low at IC = 0.1 and 7.4% low at IC = 1. The result below
 # is that failing outcome, and the line MISS device-6.1 lists it in the summary.
 test device-6.1 {at L = 1.0 um the model's gm/I is within 5 % of ngspice's at IC = 0.1 and 1, tt 27 C} -body {
-    set folder [file join $top build runs ekv_typical]
+    set folder [file join $run_root ekv_typical]
     file delete -force $folder
     set spec [::mulcas::spec::read [file join $cases column_amp.spec]]
     set point [::mulcas::corners::typical [::mulcas::corners::read [file join $top signoff column_amp.limits.toml]]]

@@ -27,10 +27,10 @@ test gain-1.4 {the reset point holds when the loop opens} -body {
     expr {abs([dict get $figures hold_drift_mv]) < 0.01}
 } -result 1
 
-test gain-2.1 {cin_pf of the committed schematic within 10% of the sizing's prediction, ff_rc_high at -40 C} -body {
+test gain-2.1 {cin_pf of the extracted cell in the sign-off run within 10% of the sizing's prediction with wiring, ff_rc_high at -40 C} -body {
     set sizes [::mulcas::cli::load [file join $top build column_amp sizes.tcl] "size specs/column_amp.spec"]
-    set predicted [expr {1e12 * [dict get $sizes points ff_rc_high_m40 cin_device]}]
-    set figures [run_bench schematic_ff gain.spice cells/column_amp.spice ff high -40]
+    set predicted [expr {1e12 * [dict get $sizes points ff_rc_high_m40 cin]}]
+    set figures [signed gain ff_rc_high -40]
     puts [format "  cin_pf %.4f simulated, %.4f predicted" [dict get $figures cin_pf] $predicted]
     near [dict get $figures cin_pf] $predicted 0.10
 } -result 1

@@ -34,10 +34,10 @@ test inl-1.3 {the INL arithmetic gives the same figures when the sweep runs the 
          [near [dict get $backward in_span_mv] 60.0 1e-6]
 } -result {1 1 1}
 
-test inl-2.1 {inl_pct of the committed schematic against the sizing and the first-order formula, ss_rc_low at -40 C} -body {
+test inl-2.1 {inl_pct of the extracted cell in the sign-off run against the sizing and the first-order formula, ss_rc_low at -40 C} -body {
     set sizes [::mulcas::cli::load [file join $top build column_amp sizes.tcl] "size specs/column_amp.spec"]
     set point [dict get $sizes points ss_rc_low_m40]
-    set figures [run_bench schematic_ss inl.spice cells/column_amp.spice ss low -40]
+    set figures [signed inl ss_rc_low -40]
 
     # First order: G^2 dV / (8 (gm/I) V_RD^2), which reads low at the cold ss corners
     set hand [expr {100.0 * [dict get $point gain] ** 2 * 0.06 / (8.0 * [dict get $point gm] / [dict get $point current]

@@ -34,7 +34,7 @@ test kit-1.4 {unit resistor and MIM at ff, RC high, 85 C, against ngspice} -body
     append deck ".control\nop\nlet r = -1 / i(v1)\necho \"r = \$&r\"\n"
     append deck "ac lin 1 1meg 1meg\nlet c = imag(-i(v2)) / (2 * pi * 1e6)\necho \"c = \$&c\"\n"
     append deck "echo MULCAS_END\n.endc\n.end\n"
-    set figures [::mulcas::ngspice::run [list kit [file join $top build runs kit] $deck] kit]
+    set figures [::mulcas::ngspice::run [list kit [file join $run_root kit] $deck] kit]
     set context [::mulcas::kit::context ff high]
     list [near [dict get $figures kit r] [dict get [::mulcas::kit::resistor $context 0.69 20.0 85.0] total] 1e-4] \
          [near [dict get $figures kit c] [::mulcas::kit::mim $context 19.0 26.1] 1e-4]

@@ -122,14 +122,14 @@ test layout-1.[incr index] {every drawn case passes the guard-ring rule} -body {
 
 # Draw a case whose sizes are spoilt by one change
 proc spoilt {name key value} {
-    global top cases
+    global top cases run_root
     set sizes [case_sizes [file join $cases layout_one_rs.tcl]]
     if {$value eq "-"} {
         dict unset sizes $key
     } else {
         dict set sizes $key $value
     }
-    set folder [file join $top build runs layout_$name]
+    set folder [file join $run_root layout_$name]
     file delete -force $folder
     ::mulcas::cli::save [file join $folder sizes.tcl] $sizes "layout.test"
     lassign [generate $folder] status output
@@ -137,7 +137,7 @@ proc spoilt {name key value} {
 }
 
 test layout-2.1 {the generator fails without its sizes} -body {
-    set folder [file join $top build runs layout_missing]
+    set folder [file join $run_root layout_missing]
     file delete -force $folder
     file mkdir $folder
     lassign [generate $folder] status output

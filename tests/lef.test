@@ -26,8 +26,8 @@ proc write_lef {folder} {
 
 # Fresh copy of the built cells
 proc copied_build {name} {
-    global top
-    set folder [file join $top build runs lef_$name]
+    global top run_root
+    set folder [file join $run_root lef_$name]
     file delete -force $folder
     file mkdir $folder
     foreach path [glob [file join $top build column_amp *.mag]] {
@@ -62,7 +62,7 @@ test lef-1.2 {a cell without one of its labels fails} -body {
 } -result {1 1 {{lef: no label VSS in column_amp}} 0}
 
 test lef-1.3 {a build without the layout fails} -body {
-    set folder [file join $top build runs lef_empty]
+    set folder [file join $run_root lef_empty]
     file delete -force $folder
     file mkdir $folder
     lassign [write_lef $folder] status lines

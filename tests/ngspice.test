@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set runs [file join $top build runs ngspice]
+set runs [file join $run_root ngspice]
 
 test ngspice-1.1 {a clean run gives its figures} -body {
     set deck "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho \"vb = \$&v(b)\"\necho MULCAS_END\n.endc\n.end\n"

@@ -36,8 +36,8 @@ proc run_noise_with {name cell parameters} {
 
 # Text of a run's log
 proc run_log {name} {
-    global top
-    set channel [open [file join $top build runs bench_$name run.log] r]
+    global top run_root
+    set channel [open [file join $run_root bench_$name run.log] r]
     set text [read $channel]
     close $channel
     return $text
@@ -85,12 +85,12 @@ proc schematic_checks {label figures} {
          [expr {[dict get $figures vn_cds_uv] <= 1.02 * [dict get $figures vn_sqrt2_uv]}]
 }
 
-test noise-2.1 {the committed schematic at tt, nominal RC, 27 C} -body {
-    schematic_checks "schematic tt 27 C" [run_bench noise_schematic_tt noise.spice cells/column_amp.spice]
+test noise-2.1 {the extracted cell at tt, nominal RC, 27 C, from the sign-off run} -body {
+    schematic_checks "extracted tt 27 C" [signed noise tt 27]
 } -result {1 1 1}
 
-test noise-2.2 {the committed schematic at ss, high RC, 85 C} -body {
-    schematic_checks "schematic ss_rc_high 85 C" [run_bench noise_schematic_ss noise.spice cells/column_amp.spice ss high 85]
+test noise-2.2 {the extracted cell at ss, high RC, 85 C, from the sign-off run} -body {
+    schematic_checks "extracted ss_rc_high 85 C" [signed noise ss_rc_high 85]
 } -result {1 1 1}
 
 test noise-3.1 {parameters without tcds stop the run} -body {

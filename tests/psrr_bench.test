@@ -33,8 +33,8 @@ proc run_psrr_with {name cell parameters} {
 
 # Text of a run's log
 proc run_log {name} {
-    global top
-    set channel [open [file join $top build runs bench_$name run.log] r]
+    global top run_root
+    set channel [open [file join $run_root bench_$name run.log] r]
     set text [read $channel]
     close $channel
     return $text

@@ -25,8 +25,8 @@ proc stand_in {name case replacements} {
 
 # Text of a run's log
 proc run_log {name} {
-    global top
-    set channel [open [file join $top build runs bench_$name run.log] r]
+    global top run_root
+    set channel [open [file join $run_root bench_$name run.log] r]
     set text [read $channel]
     close $channel
     return $text
@@ -74,10 +74,9 @@ test settle-1.3 {t_settle_us is the falling edge when OUT falls more slowly} -bo
     asymmetric "slow fall" [run_bench settle_slow_fall settle.spice tests/cases/mock_settle_slow_fall.spice] t_fall_us t_rise_us
 } -result {1 1 1}
 
-test settle-2.1 {the committed schematic at ff, high RC, 85 C against the pole of the gain bench} -body {
-    set figures [run_bench settle_ff85 settle.spice cells/column_amp.spice ff high 85]
-    show "schematic ff_rc_high 85 C" $figures
-    set f3db_khz [dict get [run_bench gain_ff85 gain.spice cells/column_amp.spice ff high 85] f3db_khz]
+test settle-2.1 {the extracted cell at ff, high RC, 85 C against the pole of the gain bench, from the sign-off run} -body {
+    set figures [signed settle ff_rc_high 85]
+    set f3db_khz [dict get [signed gain ff_rc_high 85] f3db_khz]
     set hand [expr {1e3 * log(100.0) / (2 * acos(-1) * $f3db_khz)}]
     set difference [expr {100.0 * ([dict get $figures t_settle_us] - $hand) / $hand}]
     puts [format "  by hand from f3db_khz %.3f: %.4f us, simulated %+.2f%%" $f3db_khz $hand $difference]
@@ -85,9 +84,8 @@ test settle-2.1 {the committed schematic at ff, high RC, 85 C against the pole o
          [near [dict get $figures step_fall_mv] 100.0 0.03]
 } -result {1 1 1}
 
-test settle-2.2 {the committed schematic at ss, high RC, 85 C} -body {
-    set figures [run_bench settle_ss85 settle.spice cells/column_amp.spice ss high 85]
-    show "schematic ss_rc_high 85 C" $figures
+test settle-2.2 {the extracted cell at ss, high RC, 85 C, from the sign-off run} -body {
+    set figures [signed settle ss_rc_high 85]
     list [expr {[dict get $figures t_settle_us] > 0}] [near [dict get $figures step_rise_mv] 100.0 0.03] \
          [near [dict get $figures step_fall_mv] 100.0 0.03]
 } -result {1 1 1}

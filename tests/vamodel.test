@@ -150,7 +150,7 @@ test vamodel-4.5 {a figure that a run did not print fails by name} -body {
 test vamodel-5.1 {the written model and library name their source, and the library holds every point} -body {
     set values [::mulcas::results::values $fixture]
     set fits [::mulcas::vamodel::fits $values $sizes $spec [compared]]
-    set folder [file join $top build runs vamodel_write]
+    set folder [file join $run_root vamodel_write]
     file delete -force $folder
     set library [::mulcas::vamodel::write [file join $folder models column_amp.va] $fits $fixture]
     set texts {}
@@ -168,7 +168,7 @@ test vamodel-5.1 {the written model and library name their source, and the libra
 } -result {1 1 3 3 3 {{parameter real i0 = 3.20274e-06}}}
 
 test vamodel-5.2 {openvaf stops on a garbled model} -body {
-    set folder [file join $top build runs vamodel_garbled]
+    set folder [file join $run_root vamodel_garbled]
     file delete -force $folder
     file mkdir $folder
     set path [file join $folder column_amp.va]
@@ -179,7 +179,7 @@ test vamodel-5.2 {openvaf stops on a garbled model} -body {
 } -match glob -result {openvaf failed on *column_amp.va:*}
 
 test vamodel-5.3 {the comparison stops on a point that is not locked or a missing netlist} -body {
-    set folder [file join $top build runs vamodel_missing]
+    set folder [file join $run_root vamodel_missing]
     list [failure {::mulcas::vamodel::run $spec [lrange $locked 3 end] a.lib a.osdi a.spice {} specs/column_amp.spec $folder}] \
          [failure {::mulcas::vamodel::run $spec $locked [file join $cases vamodel_values.csv] [file join $cases vamodel_values.csv] \
              [file join $folder no_such.spice] {} specs/column_amp.spec $folder}]
@@ -188,7 +188,7 @@ test vamodel-5.3 {the comparison stops on a point that is not locked or a missin
 test vamodel-6.1 {the model in ngspice gives back the figures it was fitted to} -body {
     set values [::mulcas::results::values $fixture]
     set fits [::mulcas::vamodel::fits $values $sizes $spec [compared]]
-    set folder [file join $top build runs vamodel_fixture_model]
+    set folder [file join $run_root vamodel_fixture_model]
     file delete -force $folder
     set library [::mulcas::vamodel::write [file join $folder models column_amp.va] $fits $fixture]
     set osdi [file join $folder column_amp.osdi]
@@ -221,7 +221,7 @@ test vamodel-7.1 {the model against the extracted netlist of the sign-off run at
     set start [clock seconds]
     set values [::mulcas::results::values [file join $signoff spec values.csv]]
     set fits [::mulcas::vamodel::fits $values $sizes $spec $locked]
-    set folder [file join $top build runs vamodel_signoff]
+    set folder [file join $run_root vamodel_signoff]
     file delete -force $folder
     set model [file join $folder models column_amp.va]
     set library [::mulcas::vamodel::write $model $fits [file join $signoff spec values.csv]]

@@ -14,7 +14,9 @@ proc ::mulcas::ngspice::cores {} {
     if {[info exists ::env(MULCAS_JOBS)] && [string is integer -strict $::env(MULCAS_JOBS)]} {
         return [expr {max(1, $::env(MULCAS_JOBS))}]
     }
-    if {![catch {exec nproc} count] && [string is integer -strict $count]} {
+    # Count the cores this process may use. nproc alone would answer OMP_NUM_THREADS, which
+    # signoff and the test runner set to 1 for ngspice itself.
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] && [string is integer -strict $count]} {
         return $count
     }
     return 1
