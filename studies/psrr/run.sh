@@ -13,7 +13,7 @@ if ! git diff --quiet HEAD -- .; then
     echo "note: the worktree differs from that commit"
 fi
 
-# Figures of one variant at every point, from the values that signoff sim leaves
+# Tabulate one variant's figures at every point from what signoff sim leaves
 table() {
     local variant=$1 files=() bench
     for bench in psrr gain noise settle inl; do

@@ -65,7 +65,7 @@ The reason for each row comes from the open items of the project.
 
 | Row | Limit | Figure | Reason |
 |---|---|---|---|
-| psrr | at least 30 dB | 17.91 dB (ss_rc_low, 85 °C) to 18.69 dB (ff_rc_high, −40 °C) | RD couples VDD to OUT with a gain near 0.98, so PSRR is near 20 log10(G / 0.98), at most 19.7 dB inside the 9.5 V/V gain row for any sizing of this topology |
+| psrr | at least 30 dB | 17.91 dB (ss_rc_low, 85 °C) to 18.69 dB (ff_rc_high, −40 °C) | PSRR is gm RD / (1 + gm RS) = G (1 + RD / R_out), at most 19.7 dB inside the 9.5 V/V gain row at L = 1 um. Three attempts on the schematic fell short: the gain at the top of its row (18.66 dB, INL fails), an RC filter on RD's supply (17.91 dB, settling fails) and M1 at L = 0.5 um with RD/RS = 17 (20.24 dB at ss_rc_low 85 C, the best, every binding row met) |
 
 ## Pictures
 
