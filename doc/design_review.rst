@@ -18,7 +18,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The RD rule of the plan misses 1% settling in 4 us at the RC-high corners, because a unit of res_high_po rises 19% at ff_rc_high and 85 °C and CL 12%.
      - high
      - ``mulcas size`` computes the time constant at all 15 locked points from the kit's own parameter and model files (sheet, head, sw_polycd, tc1 and tc2 from 30 °C, MIM area and edge), picks the slowest, budgets C_out by name (overlap, drain junction, a third of RD's poly, wiring), and repeats until no size moves. The target is 3.6 us at the slowest point. The wiring term is the extracted capacitance on OUT, kept in ``layout/column_amp.wiring``.
-     - Tests ``size-1.1`` (slowest pick with unequal values in both orders), ``size-7.1`` (the slowest point is an RC-high one), ``kit-1.1`` to ``kit-1.4`` (kit values against a hand calculation and ngspice). In ``signoff run`` the gain bench gives f3db = 212.6 kHz at ff_rc_high, 85 °C, against a pole of 203.3 kHz from the sizing. The settle bench on the extracted netlist (CI run of commit f3152e1) gives 3.457 us at ff_rc_high, 85 °C and 3.358 us at ss_rc_high, 85 °C, against the 4 us row, so ff_rc_high at 85 °C is the slowest point, as the sizing found. Test ``settle-2.1`` holds the bench within 10% of ln(100) / (2 pi f3db) on the schematic at ff_rc_high, 85 °C (3.253 us against 3.243 us).
+     - Tests ``size-1.1`` (slowest pick with unequal values in both orders), ``size-7.1`` (the slowest point is an RC-high one), ``kit-1.1`` to ``kit-1.4`` (kit values against a hand calculation and ngspice). In ``signoff run`` the gain bench gives f3db = 212.6 kHz at ff_rc_high, 85 °C, against a pole of 203.3 kHz from the sizing. The settle bench on the extracted netlist (CI run of commit f3152e1) gives 3.457 us at ff_rc_high, 85 °C and 3.358 us at ss_rc_high, 85 °C, against the 4 us row, so ff_rc_high at 85 °C is the slowest point, as the sizing found. Test ``settle-2.1`` holds the settle bench within 10% of ln(100) / (2 pi f3db) from the gain bench, both read from the sign-off run on the extracted netlist at ff_rc_high, 85 °C (3.457 us against 3.447 us in the run of this session's ``make``).
    * - 2
      - The "CL taken in fF" fault, planted in the spec reader, feeds 1 fF to both the equations and the netlist, so every comparison agrees, and the sizing runs away.
      - high

@@ -118,6 +118,7 @@ foreach entry [lsort -real -decreasing -index 1 $times] {
     puts [format "  %-20s %7.1f s  %4d passed, %d failed" $name $seconds $pass $fail]
 }
 puts [format "tests: %.1f s in all" [expr {([clock milliseconds] - $began) / 1000.0}]]
+set missed [lsort -unique $missed]
 if {[llength $missed] > 0} {
     puts "listed misses (not counted as failures): [join $missed {, }]"
 }

@@ -164,7 +164,7 @@ proc schematic_case {label name process rc temperature} {
         $label $gain_vdd $psrr [dict get $figures gain_vdd] [dict get $figures psrr_db] [dict get $figures psrr_cds_db]]
     list [near [dict get $figures rd_chord_kohm] [expr {1e-3 * $rd}] 0.01] \
          [near [dict get $figures rs_chord_kohm] [expr {1e-3 * $rs}] 0.01] \
-         [expr {abs([dict get $figures psrr_db] - $psrr) < 0.5}] \
+         [expr {abs([dict get $figures psrr_db] - $psrr) < 0.01}] \
          [near [dict get $figures psrr_cds_db] [cds_by_hand [dict get $figures psrr_db] 4e-6] 1e-4]
 }
 

@@ -1,24 +1,6 @@
 # MULCAS
 
-MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. You give it a specification file, and it sizes a column-level open-loop degenerate common-source amplifier with the noise model of the reference thesis (Synchronous and Asynchronous Detection of Ultra-Low Light Levels Using CMOS-Compatible Semiconductor Technologies, chapter 4), writes its schematic and bench parameters, and draws its layout in Magic with the kit's own device generators. The amplifier is then judged by `signoff` on the extracted layout.
-
-## Set-up
-
-You need the SKY130 kit under `$PDK_ROOT` (`sky130A`), `tclsh` 8.6 with tcllib, `ngspice`, `magic`, `netgen`, `openvaf`, `gnuplot` and `signoff` on your path, and `$PYTHON_EXE` set to a Python that has the klayout module. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
-
-Three commands build, judge and test everything:
-
-    make                                  # size, write the netlists, draw the layout and LEF of specs/column_amp.spec
-    signoff run signoff/column_amp.toml   # judge the block on its extracted layout
-    make test                             # run the project's own tests
-
-Run `make test` after `signoff`, because the tests of the views read its results. Then regenerate or check the views that come from those results:
-
-    make datasheet      # the Verilog-A model and the datasheet, over the committed ones
-    make check-views    # the committed views against the last sign-off run
-    make check-model    # the committed model against the extracted netlist
-
-## The circuit
+MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. You give it a specification file, and it sizes a column-level open-loop degenerate common-source amplifier with the noise model of the reference thesis (Synchronous and Asynchronous Detection of Ultra-Low Light Levels Using CMOS-Compatible Semiconductor Technologies, chapter 4), writes its schematic and one ngspice deck a bench and corner, prints every prediction beside its ngspice value, draws the layout in Magic with the kit's own device generators, and writes the LEF, a Verilog-A model and a datasheet. The amplifier is judged by `signoff` on the netlist extracted from its layout.
 
 | Instance | Device | Between |
 |---|---|---|
@@ -34,6 +16,22 @@ Run `make test` after `signoff`, because the tests of the views read its results
 | IN | input | column line from the pixel source follower |
 | OUT | output | to the correlated double sampling stage |
 
+The figures of the signed-off cell, with its pins and a picture of its layout, are in the datasheet, `doc/column_amp_datasheet.md`. `doc/column_amp_results.md` gives the margins of each row and the study of the supply rejection.
+
+## Two commands
+
+From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA tools on your path, two commands take you to a signed-off amplifier:
+
+    make         # check the tools, size, draw and sign off specs/column_amp.spec, and write its views
+    make test    # the project's own tests, on what make left in build/
+
+`make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
+
+`signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+`make` then writes the Verilog-A model and the datasheet of that run into `build/column_amp/views/`, and `make test` checks that the committed ones equal them. `.ci/run` runs exactly these two commands and prints `signoff/pending`.
+
+On 8 cores `make` takes about MAKE8 and `make test` about TEST8. On 2 cores they take about MAKE2 and TEST2 (the CI runs of commit COMMIT, from a clean clone). `make` runs the sign-off again only when one of its inputs has changed.
 ## The specification file
 
 The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`). MULCAS reads it and never writes it. A key that is missing, unknown, given twice or garbled, a value without the suffix that its unit needs (`cload 1`), a value in two words (`cload 1 pF`) and a value out of range each stop the run with the file, line and key.
@@ -54,7 +52,43 @@ The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`).
 
 The last three keys describe the pixel source follower that closes the reset loop (an nfet_g5v0d10v5 with its bulk on VSS, sunk by the column bias). Its gate-source drop V_sf is not a sizing result: MULCAS simulates the follower at every corner and temperature, and solves the reset current from the loop OUT − V_sf = IN = V_GS + I·RS. The benches put the same follower in the loop.
 
-## What `make` does
+## Your own specification
+
+You can size any specification file. The build goes into `build/NAME/`, where NAME is the file's name without `.spec`. For example, the 2 pF case of the tests builds into `build/column_amp_2pf/`:
+
+    make SPEC=tests/cases/column_amp_2pf.spec
+
+For another specification, `make` checks the tools, sizes, writes the netlists and decks, draws the layout and LEF and runs `mulcas measure`, but does not sign the build off, because `signoff/column_amp.toml` names `build/column_amp/`. That is an open item in `signoff/pending`.
+
+Every step of `bin/mulcas` takes `--limits FILE`, and `make` takes `LIMITS=FILE`. Without it, the corners and rows come from the column amplifier's locked limits. The layout generator reads the sizes and the cell width of the build that `MULCAS_BUILD` names, so the drawing always follows the file you sized. The build holds `NAME.spice` and `NAME.param` beside the sizes, and the layout `column_amp.gds`, because the cell is called `column_amp` in every build.
+
+The specification gives the design inputs, and the limits file the rows that the specification has no key for. A key that is looser than its row stops the sizing with both named, because the tool never sizes for a target that `signoff` would fail:
+
+| Key | Row | Stops when |
+|---|---|---|
+| current_budget | current | the budget is above the row's maximum |
+| tcds, n_tau | settling | ln(100) × 0.9 × T_cds / n_tau, the settling that the sizing aims at with 10% kept for extraction, is above the row's maximum |
+| gain | gain | the target gain is outside the row |
+
+A load whose MIM would need a side above 30 um, the limit of the kit's cap_mim_m3_1 generator, is split into equal units stacked in one column, each as wide as the cell allows. The schematic holds one instance per unit (`XCL1`, `XCL2` and so on). A load that the cell cannot hold in 12 units stops the sizing.
+
+Some specifications have no solution with this topology. Settling caps RD at τ_max / (CL + C_out) at the slowest point, and the reset loop then fixes the current at every point at (VDD − V_sf − V_GS) / (RD + RS). When the largest of these currents is above `current_budget`, MULCAS stops, names the budget, the current the loop needs and the point where it is needed, and gives the smallest budget that sizes. For example, a 2 pF load with a 3 us CDS interval needs 9.51 uA at ff_rc_low, 85 °C, which is above the 8 uA current row, so no budget sizes it under the locked limits (`tests/cases/column_amp_3us.spec`, test `cli-2.1`).
+
+## After a change
+
+The committed views must equal what the build makes: `signoff` compares the schematic, the bench parameters and the LEF, and `make test` compares the model and the datasheet with the last sign-off run. After a change, take the steps of each line that applies, in this order, and commit the files it names.
+
+| Change | Run | Commit |
+|---|---|---|
+| a size moves (sizing code, specification, limits) | `make`, then `make update` | `cells/column_amp.spice`, `benches/column_amp.param`, `lef/column_amp.lef` |
+| the layout moves | `signoff run signoff/column_amp.toml --only pex`, then `make wiring` and `make update` | `layout/column_amp.wiring` and the three views above |
+| a figure of the sign-off run moves | `make`, then `make datasheet` | `models/column_amp.va`, `models/column_amp.lib`, `doc/column_amp_datasheet.md` and its PNG files |
+
+`make update` copies the built schematic, bench parameters and LEF over the committed ones. `make wiring` keeps the capacitance that extraction found on OUT and IN for the next sizing (see Wiring on OUT). `make datasheet` writes the model and the datasheet of the last sign-off run over the committed ones. Run `make` and `make test` again before you commit.
+
+## How MULCAS sizes
+
+`make` runs these steps, each only when its inputs have changed:
 
 | Step | Command | Result |
 |---|---|---|
@@ -63,6 +97,9 @@ The last three keys describe the pixel source follower that closes the reset loo
 | netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param`, and one standalone deck a bench at every corner and temperature in `build/column_amp/decks/POINT/BENCH.spice` |
 | layout | `MULCAS_BUILD=build/column_amp magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column_amp.tcl` | `build/column_amp/column_amp.gds` and `.mag` |
 | measure | `bin/mulcas measure specs/column_amp.spec` | every prediction of the equations beside its ngspice value on the schematic, at every point (see below) |
+| lef | `MULCAS_BUILD=build/column_amp magic ... layout/lef.tcl` | `build/column_amp/column_amp.lef` |
+| sign-off | `signoff run signoff/column_amp.toml` | `build/signoff/column_amp/` |
+| views | `bin/mulcas views specs/column_amp.spec` | the Verilog-A model, its library, the datasheet and its pictures in `build/column_amp/views/` |
 
 Two more targets work on a built layout. `make redraw` draws it again from the sizes already in the build, and `make check-guard` runs the guard-ring rule on it (see below).
 
@@ -70,7 +107,19 @@ The corners and temperatures come from the locked limits, `signoff/column_amp.li
 
 Each round of the sizing prints the slowest point, the resistor unit, the reset point at tt, the choice of M1 and RD/RS, each step of the linearity search, the parts of C_out, and a table with every term at every point: current, V_sf, gain, gm RS, the RS, M1 and RD noise terms and their total after CDS, the settling estimate ln(100) RD (CL + C_out), the INL and the input capacitance.
 
-## Predictions against simulation
+### Linearity
+
+A signal lowers IN, so the current falls and OUT rises from the reset level. The gain falls with the current, which bends the transfer curve most at the cold ss corners, where V_GS is highest and the drop across RD lowest. MULCAS computes the end-point INL at every point from the reset loop and the EKV law of M1, solved at 33 levels over the input range, and prints it with the other terms.
+
+When the worst point is above 90% of the INL row, the sizing first lowers RD/RS by one RD unit at a time, as long as the least gain stays 10% above the row's minimum and the noise stays under 90% of its row. With two RS units this gives half steps, and a half step leaves one spare place in the last row of the array, which is drawn as a dummy tied to the end dummy. When the ratio cannot move, the sizing raises W/L of M1: it first shortens L toward 1 um at the same width, then widens at 1 um in steps of 9%. Each step lowers V_GS, which raises the drop across RD through the reset loop. The step is taken afresh in every round, from the ratio that the target gain asks for and the base M1.
+
+The width is capped where the input capacitance of M1 reaches 1 pF, because the pixel follower must still drive the column line. The sizing counts the whole gate-drain capacitance (overlap and lightly doped overlap) times 1 + G, the bootstrapped gate-source part (overlaps and the weak-inversion channel) divided by 1 + gm RS, and the extracted IN–OUT wiring times 1 + G. When INL cannot be met under the cap in the last round, the sizing stops and names the cap, the best INL it found and where. An earlier round carries its best design forward.
+
+### Wiring on OUT
+
+Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/column_amp.wiring`, which `make wiring` writes from the last extracted netlist of `signoff`, and its IN part also enters the input capacitance. Without that file the estimate is 5 fF on OUT and none to IN. After a layout change, take the steps of After a change.
+
+### Predictions against simulation
 
 `mulcas measure` runs the gain and noise decks of `build/column_amp/decks/` at all 15 points, one ngspice process with one thread per run, as many at once as there are cores (set `MULCAS_JOBS` to use fewer). It evaluates the equations at the built sizes, without the wiring, because the schematic holds none, and prints a table for each quantity with the predicted value, the simulated value and their ratio:
 
@@ -88,39 +137,19 @@ It also checks that the bench reads the load from the specification's own text (
 
 The EKV fit takes n from the steepest weak-inversion slope. BSIM4 gives nfet_g5v0d10v5 a gm/I hump near IC = 0.06, so `mulcas characterise` finds the model's gm/I about 8.6% under ngspice's at IC = 0.1 and 7.4% under at IC = 1, against a 5% aim, and prints the worst ratio for each length. At M1's operating point, IC near 0.011, the model is about 2.6% over ngspice. Test `device-6.1` keeps this as a listed miss.
 
-## Your own specification
+## Benches
 
-You can size any specification file. The build goes into `build/NAME/`, where NAME is the file's name without `.spec`. For example, the 2 pF case of the tests builds into `build/column_amp_2pf/`:
+The benches are plain ngspice decks with no `.lib` and no temperature of their own. `signoff` supplies the corner.
 
-    make SPEC=tests/cases/column_amp_2pf.spec
+| Bench | Figures |
+|---|---|
+| `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cin_pf` (capacitance on IN from its admittance at 1 kHz), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
+| `benches/inl.spice` | `inl_pct` (largest deviation from the line through both ends, in percent of the output span), `span_v` (the output span), `in_span_mv` (the input range swept) |
+| `benches/settle.spice` | `t_settle_us` (the slower edge), `t_rise_us` and `t_fall_us` (1% settling of OUT after an input step of ∓100 mV over `gain_1k`, counted from the middle of a 1 ns edge), `step_rise_mv`, `step_fall_mv` (the OUT steps seen), `window_us` |
+| `benches/psrr.spice` | `psrr_db` (gain from IN over gain from VDD at 1 kHz), `psrr_cds_db` (the same after the CDS pair, which passes a 1 kHz ripple scaled by \|2 sin(pi f T_cds)\|), `gain_in`, `gain_vdd`, `tcds_us` |
+| `benches/noise.spice` | `vn_cds_uv` (output noise weighted by the CDS transfer \|2 sin(pi f T_cds)\|², integrated from 1 Hz to 1 GHz, over `gain_1k`), `vn_sqrt2_uv` (the thesis form, the square root of 2 times the integrated output noise over the gain), `vn_out_uv` (the integrated output noise at OUT), `gain_1k`, `tcds_us` |
 
-Every step of `bin/mulcas` takes `--limits FILE`, and `make` takes `LIMITS=FILE`. Without it, the corners and rows come from the column amplifier's locked limits. The layout generator reads the sizes and the cell width of the build that `MULCAS_BUILD` names, so the drawing always follows the file you sized. The build holds `NAME.spice` and `NAME.param` beside the sizes, and the layout `column_amp.gds`, because the cell is called `column_amp` in every build.
-
-The specification gives the design inputs, and the limits file the rows that the specification has no key for. A key that is looser than its row stops the sizing with both named, because the tool never sizes for a target that `signoff` would fail:
-
-| Key | Row | Stops when |
-|---|---|---|
-| current_budget | current | the budget is above the row's maximum |
-| tcds, n_tau | settling | ln(100) × 0.9 × T_cds / n_tau, the settling that the sizing aims at with 10% kept for extraction, is above the row's maximum |
-| gain | gain | the target gain is outside the row |
-
-A load whose MIM would need a side above 30 um, the limit of the kit's cap_mim_m3_1 generator, is split into equal units stacked in one column, each as wide as the cell allows. The schematic holds one instance per unit (`XCL1`, `XCL2` and so on). A load that the cell cannot hold in 12 units stops the sizing.
-
-Some specifications have no solution with this topology. Settling caps RD at τ_max / (CL + C_out) at the slowest point, and the reset loop then fixes the current at every point at (VDD − V_sf − V_GS) / (RD + RS). When the largest of these currents is above `current_budget`, MULCAS stops, names the budget, the current the loop needs and the point where it is needed, and gives the smallest budget that sizes. For example, a 2 pF load with a 3 us CDS interval needs 9.51 uA at ff_rc_low, 85 °C, which is above the 8 uA current row, so no budget sizes it under the locked limits (`tests/cases/column_amp_3us.spec`, test `cli-2.1`).
-
-## Linearity
-
-A signal lowers IN, so the current falls and OUT rises from the reset level. The gain falls with the current, which bends the transfer curve most at the cold ss corners, where V_GS is highest and the drop across RD lowest. MULCAS computes the end-point INL at every point from the reset loop and the EKV law of M1, solved at 33 levels over the input range, and prints it with the other terms.
-
-When the worst point is above 90% of the INL row, the sizing first lowers RD/RS by one RD unit at a time, as long as the least gain stays 10% above the row's minimum and the noise stays under 90% of its row. With two RS units this gives half steps, and a half step leaves one spare place in the last row of the array, which is drawn as a dummy tied to the end dummy. When the ratio cannot move, the sizing raises W/L of M1: it first shortens L toward 1 um at the same width, then widens at 1 um in steps of 9%. Each step lowers V_GS, which raises the drop across RD through the reset loop. The step is taken afresh in every round, from the ratio that the target gain asks for and the base M1.
-
-The width is capped where the input capacitance of M1 reaches 1 pF, because the pixel follower must still drive the column line. The sizing counts the whole gate-drain capacitance (overlap and lightly doped overlap) times 1 + G, the bootstrapped gate-source part (overlaps and the weak-inversion channel) divided by 1 + gm RS, and the extracted IN–OUT wiring times 1 + G. When INL cannot be met under the cap in the last round, the sizing stops and names the cap, the best INL it found and where. An earlier round carries its best design forward.
-
-The schematic `cells/column_amp.spice` and the bench parameters `benches/column_amp.param` are committed. After a change that moves a size, run `make update`, which copies the built views over them, and commit both. `signoff` compares the committed views with the built ones.
-
-## Wiring on OUT
-
-Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/column_amp.wiring`, which `make wiring` writes from the last extracted netlist of `signoff`, and its IN part also enters the input capacitance. Without that file the estimate is 5 fF on OUT and none to IN. After a layout change, run `signoff run signoff/column_amp.toml --only pex`, then `make wiring` and `make update`, and commit the three files.
+The benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. IN is held by an ideal source, also during `.noise`, because the kit gives a fully-on nfet_g5v0d10v5 switch negative thermal noise. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset` and `cin_pf`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and the input capacitance must stay under 1 pF. It prints `hold_drift_mv`, the move of OUT when the loop opens, for your information only, because IN is held at the level that the bench has just measured. The noise bench integrates in three bands: 200 points a decade up to 1/T_cds, a linear band of 8 points a CDS period over 400 periods, where the CDS weight swings, and 100 points a decade to 1 GHz with the weight at its mean of 2. Doubling every density moves `vn_cds_uv` by 0.003% on the schematic at tt, 27 °C. The bench stops with an error when the gain at 1 kHz is under 1e-3 or T_cds lies outside 100 ns to 1 ms. The settle bench runs two transients of 20 us from the reset point, with a time step of 5 ns, and stops with an error when OUT moves by less than 1 mV, by less than 50 mV the right way, or is still outside 1% past half of the window. The psrr bench puts the ripple on the amplifier's VDD only, not on the pixel follower's supply, and stops when either gain is under 1e-9 or not a number.
 
 ## The layout
 
@@ -161,28 +190,14 @@ Each layout fault of the specification is a patch in `tests/faults/` against `la
 
 In the CI run of commit 80b74ea all five were caught. The shortened RD gave a gain of 5.30 to 5.66 at the 15 points, against the row's 6.5 minimum. LVS found M1 at W = 57.38 um against 229.52 um, one res_high_po where the schematic has two, and a top-plate net of the MIM apart from OUT. The guard-ring rule printed "no closed p+ tap ring outside the deep n-well encloses the n-well ring".
 
-## Benches
-
-The benches are plain ngspice decks with no `.lib` and no temperature of their own. `signoff` supplies the corner.
-
-| Bench | Figures |
-|---|---|
-| `benches/gain.spice` | `gain` at 1 kHz, `f3db_khz`, `idd_ua` (larger of both ends of the input range), `cin_pf` (capacitance on IN from its admittance at 1 kHz), `cout_pf` (capacitance on OUT from its admittance with IN held), `cload_spec_pf` (the specification's own load text), and the reset point |
-| `benches/inl.spice` | `inl_pct` (largest deviation from the line through both ends, in percent of the output span), `span_v` (the output span), `in_span_mv` (the input range swept) |
-| `benches/settle.spice` | `t_settle_us` (the slower edge), `t_rise_us` and `t_fall_us` (1% settling of OUT after an input step of ∓100 mV over `gain_1k`, counted from the middle of a 1 ns edge), `step_rise_mv`, `step_fall_mv` (the OUT steps seen), `window_us` |
-| `benches/psrr.spice` | `psrr_db` (gain from IN over gain from VDD at 1 kHz), `psrr_cds_db` (the same after the CDS pair, which passes a 1 kHz ripple scaled by \|2 sin(pi f T_cds)\|), `gain_in`, `gain_vdd`, `tcds_us` |
-| `benches/noise.spice` | `vn_cds_uv` (output noise weighted by the CDS transfer \|2 sin(pi f T_cds)\|², integrated from 1 Hz to 1 GHz, over `gain_1k`), `vn_sqrt2_uv` (the thesis form, the square root of 2 times the integrated output noise over the gain), `vn_out_uv` (the integrated output noise at OUT), `gain_1k`, `tcds_us` |
-
-The benches close the reset loop through the pixel follower, find the reset point with `.op`, then hold IN at that level with the loop open for the analyses. IN is held by an ideal source, also during `.noise`, because the kit gives a fully-on nfet_g5v0d10v5 switch negative thermal noise. The INL bench lowers IN from the reset level by the specification's input range in 1 mV steps. The gain bench also prints `vsf_reset` and `cin_pf`, which two rows of the project's own configuration hold at every corner: the follower's drop must lie between 0.5 and 1.5 V, and the input capacitance must stay under 1 pF. It prints `hold_drift_mv`, the move of OUT when the loop opens, for your information only, because IN is held at the level that the bench has just measured. The noise bench integrates in three bands: 200 points a decade up to 1/T_cds, a linear band of 8 points a CDS period over 400 periods, where the CDS weight swings, and 100 points a decade to 1 GHz with the weight at its mean of 2. Doubling every density moves `vn_cds_uv` by 0.003% on the schematic at tt, 27 °C. The bench stops with an error when the gain at 1 kHz is under 1e-3 or T_cds lies outside 100 ns to 1 ms. The settle bench runs two transients of 20 us from the reset point, with a time step of 5 ns, and stops with an error when OUT moves by less than 1 mV, by less than 50 mV the right way, or is still outside 1% past half of the window. The psrr bench puts the ripple on the amplifier's VDD only, not on the pixel follower's supply, and stops when either gain is under 1e-9 or not a number.
-
 ## Views
 
 | View | Made by | Checked by |
 |---|---|---|
 | `cells/column_amp.spice` | `mulcas netlist`, copied by `make update` | LVS and `[[rebuilt]]` in `signoff` |
 | `lef/column_amp.lef` | `make lef` (Magic `lef write -pinonly` in `layout/lef.tcl`), copied by `make update` | the `lef` check and `[[rebuilt]]` in `signoff`, `lef.test` |
-| `models/column_amp.va` and `models/column_amp.lib` | `make datasheet` (`mulcas views`), from the last sign-off run | `make check-model`, `make check-views` |
-| `doc/column_amp_datasheet.md` and its four PNG files | `make datasheet`, from the last sign-off run | `make check-views` |
+| `models/column_amp.va` and `models/column_amp.lib` | `make datasheet` (`mulcas views`), from the last sign-off run | `make check-views` (test `cli-3.1`), `make check-model` (test `vamodel-7.1`) |
+| `doc/column_amp_datasheet.md` and its four PNG files | `make datasheet`, from the last sign-off run | `make check-views` (test `cli-3.1`) |
 
 The LEF holds VDD, VSS, IN and OUT as pins on the metal they are labelled on (metal 2, and metal 1 for VSS), with direction and use, and every other shape under OBS.
 
@@ -190,11 +205,13 @@ The Verilog-A model is a behavioural view for system simulation. RD runs from VD
 
 `make check-model` compiles the committed model and runs the gain, noise and INL benches on it and on the extracted netlist at tt, 27 °C, ss_rc_low, 85 °C and ff_rc_high, −40 °C. Each ratio of gain, −3 dB frequency, noise after CDS and INL must lie within 10%. In the CI run of commit a047b8d, every ratio lay between 0.994 and 1.000. Gain, noise and INL are fitted to the same run, so only the −3 dB frequency is a prediction, and it is 0.5% low.
 
-The datasheet sets every row beside its limit, with the minimum, the typical figure at tt, 27 °C and the maximum over the 15 points, where the extremes fall, the margin and the status, and lists the unmet stretch rows with their reason from `signoff/pending`. It names the run by its command and verdict, and by the SHA-256 of the schematic and of the sizes it ran on. After a change that moves a figure, run `make`, then `signoff run signoff/column_amp.toml`, then `make datasheet`, and commit `models/` and `doc/`. CI runs `make check-views` after its own sign-off run, which regenerates the model, its library and the datasheet text and fails on any line that differs.
+The datasheet sets every row beside its limit, with the minimum, the typical figure at tt, 27 °C and the maximum over the 15 points, where the extremes fall, the margin and the status, and lists the unmet stretch rows with their reason from `signoff/pending`. It names the run by its command and verdict, and by the SHA-256 of the schematic and of the sizes it ran on. `make` writes them from its own sign-off run into `build/column_amp/views/`. Test `cli-3.1` (`mulcas views --check`, as `make check-views` runs it) regenerates the model, its library and the datasheet text from the last sign-off run and fails on any line that differs from the committed files, and test `vamodel-7.1` runs that model against the extracted netlist as `make check-model` does.
 
 ## Tests
 
-`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file in its own `tclsh` and ends with `N passed, N failed`. Test inputs are in `tests/cases/`. The tests that run ngspice or `make` need the tools above, and the guard-ring tests need `$PYTHON_EXE`. Their small GDS files are not committed: `tests/cases/guard_ring_cases.py` writes them into `build/tests/guard_ring/` each time the tests run.
+`make test` runs `tests/all.tcl`. It runs the `tests/*.test` files in parallel, each in its own `tclsh`, as many at once as `MULCAS_JOBS` says or as there are cores, and every ngspice run on one thread. Each file keeps its scratch files in `build/tests/FILE/` and its runs in `build/runs/FILE/`. The runner prints each file's output when the file ends, then the time of each file, and ends with `N passed, N failed`. A listed miss (a line `MISS NAME`) is named at the end and not counted as a failure.
+
+The tests read the build and the sign-off run that `make` leaves, so run `make` first. A test that checks a figure of the cell reads it from the sign-off run's bench logs in `build/signoff/column_amp/spec/`, rather than simulating the cell again. The bench tests run their own stand-in cells, and each kind of figure that `signoff` does not judge is compared once with a hand calculation or a second simulation. Test inputs are in `tests/cases/`. The guard-ring tests need `$PYTHON_EXE`, and their small GDS files are not committed: `tests/cases/guard_ring_cases.py` writes them into `build/tests/guard_ring/` each time the tests run.
 
 ## Open items
 

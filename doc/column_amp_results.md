@@ -1,6 +1,6 @@
 # Column amplifier results
 
-These are the figures of the column amplifier as built from `specs/column_amp.spec`: M1 229.52/1 um in 8 fingers, RD 23 and RS 2 units of res_high_po_0p69 44.28 um long, and CL one cap_mim_m3_1 of 17.6 um by 28.02 um, in a cell 19.46 um wide. Every figure below, except those of the three attempts under Supply rejection, comes from `signoff run signoff/column_amp.toml` in the CI run of commit f3152e1 (`bash .ci/run` on a clean clone, which ended SIGNOFF PASS), on the netlist that `signoff` extracted from the layout, at the 15 locked points (five corners at −40, 27 and 85 °C). You can reproduce them with `make` and then `signoff run signoff/column_amp.toml`, and read them in `build/signoff/column_amp/spec/table.md`.
+These are the figures of the column amplifier as built from `specs/column_amp.spec`: M1 229.52/1 um in 8 fingers, RD 23 and RS 2 units of res_high_po_0p69 44.28 um long, and CL one cap_mim_m3_1 of 17.6 um by 28.02 um, in a cell 19.46 um wide. Every figure below, except those of the three attempts under Supply rejection, comes from `signoff run signoff/column_amp.toml` in the CI run of commit f3152e1 (`bash .ci/run` on a clean clone, which ended SIGNOFF PASS), on the netlist that `signoff` extracted from the layout, at the 15 locked points (five corners at −40, 27 and 85 °C). You can reproduce them with `make`, and read them in `build/signoff/column_amp/spec/table.md`.
 
 ## Binding rows
 
@@ -105,6 +105,6 @@ Design 3 gives 20.24 dB (ss_rc_low, 85 °C) to 21.31 dB (ff_rc_high, −40 °C),
 
 ### Design kept
 
-The committed design stays. No attempt reaches 30 dB, and the best, design 3, is 9.8 dB short of it.
+The committed design stays. No attempt reaches 30 dB, and the best, design 3, is 9.8 dB short of it. Design 3 is not taken, because its M1 is shorter than the 1 um that the sizing keeps for matching and flicker noise and its ratio is beyond what the array draws, for 2.3 dB that still leave the row unmet. Design 1a meets every row on the schematic, but it gains 0.26 dB for an INL margin of 4.4%, under the 10% that the sizing keeps for extraction, so it is not taken either.
 
 The CDS pair recovers most of the rejection for slow supply ripple. A ripple at 1 kHz changes little between the two samples 4 us apart, so it reaches the CDS output scaled by |2 sin(pi f T_cds)| = 0.025, while the signal passes whole. In the sign-off run above, the bench's `psrr_cds_db` is 49.9 dB (ss_rc_low, 85 °C) to 50.7 dB (ff_rc_high, −40 °C). The row stays in `signoff/pending` as unmet with its best figure and the three attempts.
