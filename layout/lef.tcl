@@ -27,6 +27,28 @@ if {[catch {
         port use $use
     }
 
+    # Cover the whole GDS, because layers made on output (hvi) reach past the cell's own box
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set: name a Python that has the klayout module"
+    }
+    set gds [file join $build column_amp.gds]
+    if {[catch {exec $::env(PYTHON_EXE) [file join $root layout gds_box.py] $gds 2>@1} output]} {
+        error "no box of $gds: [lindex [split [string trim $output] \n] 0]"
+    }
+    set number {-?[0-9]+\.[0-9]+}
+    if {![regexp "^gds box: column_amp ($number) ($number) ($number) ($number) um\$" [string trim $output] -> gx0 gy0 gx1 gy1]} {
+        error "no box of column_amp in $gds: $output"
+    }
+    select top cell
+    set scale [cif scale out]
+    set own [lmap value [box values] {expr {$value * $scale}}]
+    select clear
+    lassign $own x0 y0 x1 y1
+    set outer [list [expr {min($x0, $gx0)}] [expr {min($y0, $gy0)}] [expr {max($x1, $gx1)}] [expr {max($y1, $gy1)}]]
+    property FIXED_BBOX [join [lmap value $outer {format %.3fum $value}]]
+    puts [format "lef: abstract %.3f %.3f to %.3f %.3f um, the cell's box %.3f %.3f to %.3f %.3f um, the GDS box %.3f %.3f to %.3f %.3f um" \
+        {*}$outer {*}$own $gx0 $gy0 $gx1 $gy1]
+
     # Pins on their labels, every other shape as an obstruction
     file delete -force column_amp.lef
     lef write column_amp.lef -pinonly
@@ -35,6 +57,8 @@ if {[catch {
     close $channel
     set channel [open column_amp.lef w]
     puts $channel "# Written by make lef (Magic lef write -pinonly, layout/lef.tcl) from column_amp.mag; do not edit"
+    puts $channel [format "# SIZE covers %.3f %.3f to %.3f %.3f um, the cell with the layers that GDS output adds past its own box (hvi)" \
+        {*}$outer]
     puts -nonewline $channel $text
     close $channel
     puts "lef: wrote [file join $build column_amp.lef]"

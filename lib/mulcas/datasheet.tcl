@@ -12,12 +12,39 @@ namespace eval ::mulcas::datasheet {
     # Largest disagreement between the spectrum run and the sign-off noise at tt, 27 C
     variable noise_match 0.01
 
-    # Extra analysis that the spectrum picture is drawn from
+    # Extra analysis that the spectrum picture is drawn from, with the frequency in the first column only
     variable spectrum_lines {
 noise v(out) vsig dec 20 1 1g
 setplot previous
-wrdata spectrum.txt onoise_spectrum
+set wr_singlescale
+wrdata spectrum.txt onoise_spectrum inoise_spectrum
     }
+
+    # Bench figures of the characteristics table: bench, figure, unit, name and what it is
+    variable characteristics {
+        gain  f3db_khz      kHz "\u22123 dB bandwidth"
+            "frequency at which the gain from IN to OUT has fallen 3 dB below its value at 1 kHz"
+        gain  cload_spec_pf pF  "CL, as specified"
+            "load that the specification gives, as the benches read it"
+        gain  cout_pf       pF  "Capacitance on OUT"
+            "CL with the capacitance that M1, RD and the wiring add, from the admittance of OUT with IN held"
+        noise tcds_us       us  "CDS interval T_cds"
+            "time between the reset sample and the signal sample of the CDS stage"
+        gain  vin_reset     V   "IN at reset"
+            "DC level of the column line where the pixel follower's loop settles at reset"
+        gain  vout_reset    V   "OUT at reset"
+            "DC level of OUT at the same point"
+    }
+
+    # Largest difference in um between the LEF abstract and the layout of the sign-off run
+    variable lef_match 0.0005
+
+    # Line of the datasheet that names the commit, which a check leaves out
+    variable commit_pattern {^The views were made from commit `[0-9a-f]{40}`(\.|, with uncommitted changes in [0-9]+ files?: .+\.)$}
+    variable commit_stand_in "The views were made from commit (left out of the comparison)."
+
+    # Paths whose changes do not count as changed inputs, because the views write them
+    variable outputs {doc/ models/}
 
     variable png_signature "\x89PNG\r\n\x1a\n"
 }
@@ -168,7 +195,13 @@ proc ::mulcas::datasheet::summary {values row points} {
         set kind single
     }
 
-    # Find the least and the greatest, the first point on a tie
+    lassign [extremes $figures] least greatest
+    return [dict create kind $kind figures $figures typical [list [dict get $figures $typical] $typical] \
+        least $least greatest $greatest]
+}
+
+# Least and greatest of place-value pairs, each as value and place, the first place on a tie
+proc ::mulcas::datasheet::extremes {figures} {
     set least {}
     set greatest {}
     foreach {place value} $figures {
@@ -179,8 +212,7 @@ proc ::mulcas::datasheet::summary {values row points} {
             set greatest [list $value $place]
         }
     }
-    return [dict create kind $kind figures $figures typical [list [dict get $figures $typical] $typical] \
-        least $least greatest $greatest]
+    return [list $least $greatest]
 }
 
 # Share of the limit by which a figure clears it, negative when it does not
@@ -284,10 +316,15 @@ proc ::mulcas::datasheet::margins {row judged} {
     return [join $parts ", "]
 }
 
-# Figure of a row with its place
+# Figure of a row with its unit
+proc ::mulcas::datasheet::figure {value row} {
+    return [string trim "[fixed $value [decimals $row]] [unit $row]"]
+}
+
+# Figure of a row with its unit and place
 proc ::mulcas::datasheet::at {pair row points} {
     lassign $pair value name
-    return "[fixed $value [decimals $row]] ([place $name $points])"
+    return "[figure $value $row] ([place $name $points])"
 }
 
 # Figures of a row from least to greatest, with units
@@ -305,13 +342,11 @@ proc ::mulcas::datasheet::span {row summary points} {
 
 # One line of the specification table
 proc ::mulcas::datasheet::line {row summary judged points} {
-    set digits [decimals $row]
     if {[dict get $summary kind] eq "single"} {
-        lassign [dict get $summary typical] value name
-        set cells [list "" "[fixed $value $digits] ([place $name $points])" ""]
+        set cells [list "" [at [dict get $summary typical] $row $points] ""]
     } else {
         set cells [list [at [dict get $summary least] $row $points] \
-            [fixed [lindex [dict get $summary typical] 0] $digits] \
+            [figure [lindex [dict get $summary typical] 0] $row] \
             [at [dict get $summary greatest] $row $points]]
     }
     return "| [dict get $row name] | [limit $row] | [join $cells { | }] | [margins $row $judged] | [dict get $judged status] |"
@@ -352,6 +387,20 @@ proc ::mulcas::datasheet::need {data what args} {
     return [dict get $data {*}$args]
 }
 
+# Width, height and area of the layout, from the sign-off run
+proc ::mulcas::datasheet::drawn {values} {
+    foreach name {width area} {
+        if {![dict exists $values $name points] || [dict size [dict get $values $name points]] != 1} {
+            return -code error -errorcode {MULCAS DATASHEET} "values.csv has no single figure for row $name"
+        }
+        set drawn($name) [lindex [dict get $values $name points] 1]
+    }
+    if {$drawn(width) <= 0} {
+        return -code error -errorcode {MULCAS DATASHEET} "values.csv gives a width of $drawn(width) um"
+    }
+    return [list width $drawn(width) height [expr {$drawn(area) / $drawn(width)}] area $drawn(area)]
+}
+
 # Sizes table
 proc ::mulcas::datasheet::sizes_table {sizes values} {
     foreach key {width length fingers finger} {
@@ -367,17 +416,8 @@ proc ::mulcas::datasheet::sizes_table {sizes values} {
     set rs [need $sizes sizes rs_units]
     set pitch [need $sizes sizes cell_width]
 
-    # Take the drawn width and area from the sign-off run
-    foreach name {width area} {
-        if {![dict exists $values $name points] || [dict size [dict get $values $name points]] != 1} {
-            return -code error -errorcode {MULCAS DATASHEET} "values.csv has no single figure for row $name"
-        }
-        set drawn($name) [lindex [dict get $values $name points] 1]
-    }
-    if {$drawn(width) <= 0} {
-        return -code error -errorcode {MULCAS DATASHEET} "values.csv gives a width of $drawn(width) um"
-    }
-    set height [expr {$drawn(area) / $drawn(width)}]
+    array set drawn [drawn $values]
+    set height $drawn(height)
 
     set unit_size [format "%.2f \u00d7 %.2f um" $unit(width) $unit(length)]
     set lines [list \
@@ -396,30 +436,403 @@ proc ::mulcas::datasheet::sizes_table {sizes values} {
     return [join $lines \n]
 }
 
-# Markdown text of the datasheet; the hashes are those of the schematic and the sizes, in that order
-proc ::mulcas::datasheet::text {values report rows points sizes pending hashes} {
-    variable command
-    if {[dict size $hashes] != 2} {
-        return -code error -errorcode {MULCAS DATASHEET} "the SHA-256 of the schematic and of the sizes are needed, [dict size $hashes] given"
-    }
-    lassign [dict keys $hashes] schematic sizes_path
-    set verdict [dict get $report verdict]
+# Figures that one bench printed at every point of the sign-off run, by figure and point
+proc ::mulcas::datasheet::bench_figures {folder bench names points} {
+    set result [dict create]
+    foreach point $points {
+        set where [place [dict get $point point] $points]
+        set log [file join $folder $bench "[dict get $point name]_temp_[dict get $point temp]" run.log]
+        if {![file readable $log]} {
+            return -code error -errorcode {MULCAS DATASHEET} "$log is missing: the sign-off run has no $bench bench at $where"
+        }
+        set channel [open $log r]
+        set lines [split [read $channel] \n]
+        close $channel
 
-    # Stop when the committed schematic is not the one that was signed off
-    if {[dict exists $report inputs $schematic]
-        && [dict get $report inputs $schematic] ne [dict get $hashes $schematic]} {
-        return -code error -errorcode {MULCAS DATASHEET} \
-            "$schematic has changed since the sign-off run: SHA-256 [dict get $hashes $schematic], the run saw [dict get $report inputs $schematic]"
+        # Keep the last print of every name
+        set printed [dict create]
+        foreach line $lines {
+            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+                dict set printed $name $value
+            }
+        }
+        foreach name $names {
+            if {![dict exists $printed $name]} {
+                return -code error -errorcode {MULCAS DATASHEET} "the $bench bench printed no $name at $where ($log)"
+            }
+            set value [dict get $printed $name]
+            if {![::mulcas::results::finite $value]} {
+                return -code error -errorcode {MULCAS DATASHEET} "the $bench bench printed $name = $value at $where ($log)"
+            }
+            dict set result $name [dict get $point point] $value
+        }
     }
+    return $result
+}
 
-    # Judge every row and check it against the report
-    set reported [reported $report]
+# Figures of the characteristics table from the bench logs of the sign-off run, by bench, figure and point
+proc ::mulcas::datasheet::characteristic_figures {folder points} {
+    variable characteristics
+    set names [dict create]
+    foreach {bench figure unit name about} $characteristics {
+        dict lappend names $bench $figure
+    }
+    set result [dict create]
+    dict for {bench figures} $names {
+        dict set result $bench [bench_figures $folder $bench $figures $points]
+    }
+    return $result
+}
+
+# Decimals for four significant digits of the largest of some values
+proc ::mulcas::datasheet::significant {values} {
+    set size 0.0
+    foreach value $values {
+        set size [expr {max($size, abs($value))}]
+    }
+    if {$size == 0} {
+        return 3
+    }
+    return [expr {max(0, 3 - int(floor(log10($size))))}]
+}
+
+# Number with an SI prefix and a unit
+proc ::mulcas::datasheet::engineering {value unit} {
+    set prefixes {9 G 6 M 3 k 0 "" -3 m -6 u -9 n -12 p -15 f}
+    set power 0
+    if {$value != 0} {
+        set power [expr {max(-15, min(9, 3 * int(floor(log10(abs($value)) / 3.0))))}]
+    }
+    set mantissa [format %.4g [expr {$value / pow(10, $power)}]]
+    return [string map [list - \u2212] "$mantissa [dict get $prefixes $power]$unit"]
+}
+
+# One line of the characteristics table
+proc ::mulcas::datasheet::characteristic {entry figures points} {
+    lassign $entry bench figure unit name about
+    set values [dict get $figures $bench $figure]
+    lassign [extremes $values] least greatest
+    set typical [dict get [::mulcas::corners::typical $points] point]
+    if {![dict exists $values $typical]} {
+        return -code error -errorcode {MULCAS DATASHEET} "the $bench bench gives no $figure at $typical"
+    }
+    set digits [significant [dict values $values]]
+    set cells {}
+    foreach pair [list $least $greatest] {
+        lassign $pair value where
+        set where [expr {[lindex $least 0] == [lindex $greatest 0] ? "every point" : [place $where $points]}]
+        lappend cells "[fixed $value $digits] $unit ($where)"
+    }
+    return "| $name | [lindex $cells 0] | [fixed [dict get $values $typical] $digits] $unit | [lindex $cells 1] | $about (`$bench.$figure`) |"
+}
+
+# Frequency band that the noise bench integrates over, from the literal edges of its noise analyses
+proc ::mulcas::datasheet::band {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string first {sin(pi * frequency * $tcds)} $text] < 0} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path has no CDS weight sin(pi * frequency * \$tcds)"
+    }
+    set edges {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*noise\s+v\(out\)\s+\S+\s+(?:dec|oct|lin)\s+\S+\s+(\S+)\s+(\S+)\s*$} $line -> start stop]} {
+            continue
+        }
+        foreach edge [list $start $stop] {
+            if {![catch {::mulcas::spec::number $edge} parsed]} {
+                lappend edges [lindex $parsed 0]
+            }
+        }
+    }
+    if {[llength $edges] < 2} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path has no noise analysis with a band edge written as a number"
+    }
+    set edges [lsort -real $edges]
+    return [list [lindex $edges 0] [lindex $edges end]]
+}
+
+# Lines of the characteristics table
+proc ::mulcas::datasheet::characteristics_table {figures band points} {
+    variable characteristics
+    set lines [list \
+        "| Characteristic | Minimum | Typical | Maximum | Measured as |" \
+        "|---|---|---|---|---|"]
+    foreach {bench figure unit name about} $characteristics {
+        lappend lines [characteristic [list $bench $figure $unit $name $about] $figures $points]
+    }
+    lassign $band low high
+    lappend lines "| Noise band |  | [engineering $low Hz] to [engineering $high Hz] |  |\
+        band over which the noise bench integrates the output noise, weighted by \\|2 sin(\u03c0 f T_cds)\\|\u00b2 (`benches/noise.spice`) |"
+    return $lines
+}
+
+# Numbers of a LEF statement, or an error naming the line
+proc ::mulcas::datasheet::lef_numbers {path number words count} {
+    if {[llength $words] != $count} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path:$number: expected $count numbers, found '[join $words]'"
+    }
+    foreach word $words {
+        if {![::mulcas::results::finite $word]} {
+            return -code error -errorcode {MULCAS DATASHEET} "$path:$number: '$word' is not a number"
+        }
+    }
+    return $words
+}
+
+# Macro of a LEF file: name, origin, size and every pin with its direction, use and rectangles
+proc ::mulcas::datasheet::lef_read {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set macro [dict create origin {0 0} pins {}]
+    set state outside
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {[^\s;]+} [regsub {#.*$} $line {}]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        set rest [lrange $words 1 end]
+        switch -- $state/[lindex $words 0] {
+            outside/MACRO {
+                if {[dict exists $macro name]} {
+                    return -code error -errorcode {MULCAS DATASHEET} "$path:$number: a second MACRO"
+                }
+                dict set macro name [lindex $rest 0]
+                set state macro
+            }
+            macro/ORIGIN {dict set macro origin [lef_numbers $path $number $rest 2]}
+            macro/SIZE {
+                if {[lindex $rest 1] ne "BY"} {
+                    return -code error -errorcode {MULCAS DATASHEET} "$path:$number: SIZE is not W BY H"
+                }
+                dict set macro size [lef_numbers $path $number [lreplace $rest 1 1] 2]
+            }
+            macro/PIN {
+                set pin [lindex $rest 0]
+                dict set macro pins $pin [dict create line $number shapes {}]
+                set state pin
+            }
+            macro/OBS {set state obs}
+            obs/END {set state macro}
+            pin/DIRECTION {dict set macro pins $pin direction [lindex $rest 0]}
+            pin/USE {dict set macro pins $pin use [lindex $rest 0]}
+            pin/PORT {
+                set layer ""
+                set state port
+            }
+            port/LAYER {set layer [lindex $rest 0]}
+            port/RECT {
+                if {$layer eq ""} {
+                    return -code error -errorcode {MULCAS DATASHEET} "$path:$number: RECT before any LAYER"
+                }
+                set shapes [dict get $macro pins $pin shapes]
+                lappend shapes [list $layer {*}[lef_numbers $path $number $rest 4]]
+                dict set macro pins $pin shapes $shapes
+            }
+            port/END {set state pin}
+            pin/END {set state macro}
+            macro/END {set state outside}
+        }
+    }
+    return [lef_finish $path $macro $state]
+}
+
+# Check that a LEF macro was read whole
+proc ::mulcas::datasheet::lef_finish {path macro state} {
+    if {![dict exists $macro name]} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path has no MACRO"
+    }
+    if {$state ne "outside"} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path ends before MACRO [dict get $macro name] is closed"
+    }
+    if {![dict exists $macro size]} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path: MACRO [dict get $macro name] has no SIZE"
+    }
+    if {[dict size [dict get $macro pins]] == 0} {
+        return -code error -errorcode {MULCAS DATASHEET} "$path: MACRO [dict get $macro name] has no PIN"
+    }
+    dict for {pin body} [dict get $macro pins] {
+        foreach key {direction use} {
+            if {![dict exists $body $key]} {
+                return -code error -errorcode {MULCAS DATASHEET} "$path:[dict get $body line]: PIN $pin has no [string toupper $key]"
+            }
+        }
+        if {[llength [dict get $body shapes]] == 0} {
+            return -code error -errorcode {MULCAS DATASHEET} "$path:[dict get $body line]: PIN $pin has no RECT"
+        }
+    }
+    return $macro
+}
+
+# Check that the LEF abstract is the size of the layout of the sign-off run
+proc ::mulcas::datasheet::lef_check {macro values} {
+    variable lef_match
+    array set layout [drawn $values]
+    lassign [dict get $macro size] width height
+    if {abs($width - $layout(width)) > $lef_match || abs($height - $layout(height)) > $lef_match} {
+        return -code error -errorcode {MULCAS DATASHEET} [format \
+            "the LEF abstract is %.3f x %.3f um, the layout of the sign-off run %.3f x %.3f um: run make lef and make update" \
+            $width $height $layout(width) $layout(height)]
+    }
+}
+
+# Point in um as text
+proc ::mulcas::datasheet::point {x y} {
+    return "[fixed $x 3], [fixed $y 3]"
+}
+
+# Pin section from the LEF abstract
+proc ::mulcas::datasheet::pins_section {macro path} {
+    lassign [dict get $macro size] width height
+    lassign [dict get $macro origin] x y
+    set lines [list \
+        "## Pins" \
+        "" \
+        "The abstract `$path` of MACRO [dict get $macro name] is [fixed $width 3] \u00d7 [fixed $height 3] um,\
+            the bounding box of the GDS. Its rectangles are in the cell's own coordinates, in which the lower-left corner\
+            of the abstract lies at ([point [expr {-$x}] [expr {-$y}]]) um. A placer puts that corner on the placement point.\
+            Every other shape of the cell is an obstruction in the abstract." \
+        "" \
+        "| Pin | Direction | Use | Layer | Rectangle (um) |" \
+        "|---|---|---|---|---|"]
+    dict for {pin body} [dict get $macro pins] {
+        foreach shape [dict get $body shapes] {
+            lassign $shape layer x0 y0 x1 y1
+            lappend lines "| $pin | [dict get $body direction] | [dict get $body use] | $layer | ([point $x0 $y0]) to ([point $x1 $y1]) |"
+        }
+    }
+    return $lines
+}
+
+# Corners of the limits with their supply and the temperatures of the points
+proc ::mulcas::datasheet::corner_list {path points} {
+    set result {}
+    foreach table [::mulcas::corners::tables $path] {
+        lassign $table kind current
+        if {$kind ne "corner"} {
+            continue
+        }
+        set corner [::mulcas::corners::finish $path $current]
+        if {![dict exists $current vdd]} {
+            return -code error -errorcode {MULCAS DATASHEET} "$path:[dict get $current line]: corner [dict get $corner name] has no vdd"
+        }
+        set temperatures {}
+        foreach point $points {
+            if {[dict get $point name] eq [dict get $corner name]} {
+                lappend temperatures [dict get $point temp]
+            }
+        }
+        if {[llength $temperatures] == 0} {
+            return -code error -errorcode {MULCAS DATASHEET} "corner [dict get $corner name] has no point"
+        }
+        lappend result [dict merge $corner [dict create vdd [dict get $current vdd] temperatures $temperatures]]
+    }
+    return $result
+}
+
+# Lines of the corner table
+proc ::mulcas::datasheet::corner_table {corners} {
+    set lines [list \
+        "| Corner | Transistors | Resistors and MIM | VDD | Temperatures |" \
+        "|---|---|---|---|---|"]
+    foreach corner $corners {
+        set temperatures [lmap value [dict get $corner temperatures] {string map [list - \u2212] $value}]
+        if {[llength $temperatures] > 1} {
+            set temperatures [list [join [lrange $temperatures 0 end-1] ", "] [lindex $temperatures end]]
+        }
+        set rc [dict get {nom nominal high high low low} [dict get $corner rc]]
+        lappend lines "| [dict get $corner name] | [dict get $corner process] | $rc | [dict get $corner vdd] V |\
+            [join $temperatures { and }] \u00b0C |"
+    }
+    return $lines
+}
+
+# Commit of a work tree and its changed files, those that the views write left out
+proc ::mulcas::datasheet::revision {folder} {
+    if {[catch {exec git -C $folder rev-parse --verify HEAD} commit]} {
+        return -code error -errorcode {MULCAS DATASHEET} "cannot name the commit of $folder: [lindex [split $commit \n] 0]"
+    }
+    if {![regexp {^[0-9a-f]{40}$} $commit]} {
+        return -code error -errorcode {MULCAS DATASHEET} "git gives '$commit' as the commit of $folder"
+    }
+    if {[catch {exec git -C $folder status --porcelain} status]} {
+        return -code error -errorcode {MULCAS DATASHEET} "cannot list the changes of $folder: [lindex [split $status \n] 0]"
+    }
+    return [dict create commit $commit changed [changes $status]]
+}
+
+# Paths of git status --porcelain, those that the views write left out
+proc ::mulcas::datasheet::changes {status} {
+    variable outputs
+    set paths {}
+    foreach line [split $status \n] {
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^[ MADRCU?!]{2} (.+)$} $line -> path]} {
+            return -code error -errorcode {MULCAS DATASHEET} "git status gives '$line'"
+        }
+        regexp {^.* -> (.+)$} $path -> path
+        set written 0
+        foreach prefix $outputs {
+            if {[string first $prefix $path] == 0} {
+                set written 1
+            }
+        }
+        if {!$written} {
+            lappend paths $path
+        }
+    }
+    return [lsort $paths]
+}
+
+# Line that names the commit of the views
+proc ::mulcas::datasheet::commit_line {revision} {
+    set line "The views were made from commit `[dict get $revision commit]`"
+    set changed [dict get $revision changed]
+    if {[llength $changed] == 0} {
+        return "$line."
+    }
+    set files [expr {[llength $changed] == 1 ? "file" : "files"}]
+    return "$line, with uncommitted changes in [llength $changed] $files: [join [lmap path $changed {string cat ` $path `}] {, }]."
+}
+
+# Text with its commit line replaced by a stand-in, and the line that was replaced
+proc ::mulcas::datasheet::without_commit {text} {
+    variable commit_pattern
+    variable commit_stand_in
+    set lines {}
+    set found ""
+    foreach line [split $text \n] {
+        if {[regexp $commit_pattern $line]} {
+            set found $line
+            set line $commit_stand_in
+        }
+        lappend lines $line
+    }
+    return [list [join $lines \n] $found]
+}
+
+# Judge every row, check it against the report, and give the lines of the row tables
+proc ::mulcas::datasheet::judged_rows {data} {
+    set points [dict get $data points]
+    set pending [dict get $data pending]
+    set reported [reported [dict get $data report]]
     set table {}
     set about {}
     set unmet {}
-    foreach row $rows {
+    foreach row [dict get $data rows] {
         set name [dict get $row name]
-        set summary [summary $values $row $points]
+        set summary [summary [dict get $data values] $row $points]
         set judged [judge $row $summary]
         if {[dict exists $reported $name]
             && [dict get $reported $name] ne [expr {[dict get $judged met] ? "met" : "unmet"}]} {
@@ -440,17 +853,35 @@ proc ::mulcas::datasheet::text {values report rows points sizes pending hashes} 
             lappend unmet "| $name | [limit $row] | [span $row $summary $points] | [reason $name [dict get $pending $name]] |"
         }
     }
+    return [list $table $about $unmet]
+}
 
-    set typical [place [dict get [::mulcas::corners::typical $points] point] $points]
-    set count [llength $points]
-    set lines [list \
+# Opening of the datasheet: the run, the commit, the design and its ports. The first hash is the schematic's.
+proc ::mulcas::datasheet::introduction {data} {
+    variable command
+    set hashes [dict get $data hashes]
+    if {[dict size $hashes] == 0} {
+        return -code error -errorcode {MULCAS DATASHEET} "the SHA-256 of the schematic is needed, none given"
+    }
+    set schematic [lindex [dict keys $hashes] 0]
+    set report [dict get $data report]
+
+    # Stop when the committed schematic or bench is not the one that was signed off
+    dict for {path hash} $hashes {
+        if {[dict exists $report inputs $path] && [dict get $report inputs $path] ne $hash} {
+            return -code error -errorcode {MULCAS DATASHEET} \
+                "$path has changed since the sign-off run: SHA-256 $hash, the run saw [dict get $report inputs $path]"
+        }
+    }
+    return [list \
         "<!-- Generated by mulcas views from the sign-off run. Regenerate it with make datasheet rather than edit it. -->" \
         "" \
         "# Column amplifier datasheet" \
         "" \
-        "The figures and pictures come from `$command`, whose verdict was $verdict.\
-            It ran on the committed schematic `$schematic` with SHA-256 `[dict get $hashes $schematic]`\
-            and on the sizes `$sizes_path` with SHA-256 `[dict get $hashes $sizes_path]`." \
+        "The figures and pictures come from `$command`, whose verdict was [dict get $report verdict].\
+            It ran on the committed schematic `$schematic` with SHA-256 `[dict get $hashes $schematic]`." \
+        "" \
+        [commit_line [dict get $data revision]] \
         "" \
         "The column amplifier is an open-loop degenerate common-source stage for the column-level readout of an image sensor.\
             You place one at the foot of every pixel column, where it takes the column line on IN and drives the correlated\
@@ -470,15 +901,24 @@ proc ::mulcas::datasheet::text {values report rows points sizes pending hashes} 
         "| VSS | ground | substrate, guard ring, RS and CL return |" \
         "| IN | input | column line from the pixel source follower |" \
         "| OUT | output | to the correlated double sampling stage |" \
+        ""]
+}
+
+# Corners, the rows with their limits, and the characteristics
+proc ::mulcas::datasheet::figures_section {data table about} {
+    set points [dict get $data points]
+    set typical [place [dict get [::mulcas::corners::typical $points] point] $points]
+    return [list \
+        "## Corners" \
         "" \
-        "## Sizes" \
+        "Every row is measured at each corner of the locked limits, at each temperature of the row.\
+            The resistor and MIM corners move together." \
         "" \
-        [sizes_table $sizes $values] \
+        {*}[corner_table [dict get $data corners]] \
         "" \
         "## Specification" \
         "" \
-        "Each row is measured on the netlist extracted from the layout, at the $count points of the locked limits\
-            (every process corner at each temperature of the row).\
+        "Each row is measured on the netlist extracted from the layout, at the [llength $points] points of the corners above.\
             The typical figure is the one at $typical, and a row measured at one place only gives that figure as typical. The margin is the distance from the worst figure to its limit,\
             as a share of the limit, and a negative margin means that the row is not met.\
             For a row with both bounds, the margin over the minimum comes first." \
@@ -491,8 +931,21 @@ proc ::mulcas::datasheet::text {values report rows points sizes pending hashes} 
         "|---|---|" \
         {*}$about \
         "" \
-        "## Rows not met" \
+        "## Characteristics" \
+        "" \
+        "These figures carry no limit. The gain and noise benches of the same sign-off run print them at the\
+            [llength $points] points, on the extracted netlist, and the typical figure is the one at $typical." \
+        "" \
+        {*}[characteristics_table [dict get $data figures] [dict get $data band] $points] \
         ""]
+}
+
+# Rows not met and the pictures
+proc ::mulcas::datasheet::closing {data unmet} {
+    set points [dict get $data points]
+    set typical [place [dict get [::mulcas::corners::typical $points] point] $points]
+    set count [llength $points]
+    set lines [list "## Rows not met" ""]
     if {[llength $unmet] == 0} {
         lappend lines "Every row is met."
     } else {
@@ -507,7 +960,9 @@ proc ::mulcas::datasheet::text {values report rows points sizes pending hashes} 
         "" \
         "## Pictures" \
         "" \
-        "The layout of the cell, with M1 in its isolated p-well at the bottom, the resistor array above it and CL on metal 3 and 4:" \
+        "The layout of the cell from the GDS of the sign-off run, with a scale bar in um and the pins named.\
+            M1 sits in its isolated p-well inside the guard ring at the bottom, the resistor array lies above it,\
+            and CL on metal 3 and 4 lies over the array:" \
         "" \
         "!\[Layout of column_amp\](column_amp_layout.png)" \
         "" \
@@ -519,9 +974,24 @@ proc ::mulcas::datasheet::text {values report rows points sizes pending hashes} 
         "" \
         "!\[Noise after CDS at every point\](column_amp_noise.png)" \
         "" \
-        "The noise density at OUT at $typical on the extracted netlist, with IN held at its reset level:" \
+        "The noise density referred to IN at $typical on the extracted netlist, with IN held at its reset level.\
+            It is the density at OUT over the gain from IN at each frequency.\
+            The shaded band is the first lobe of the CDS weight \\|2 sin(\u03c0 f T_cds)\\|\u00b2, up to 1/T_cds,\
+            and the dashed line marks the \u22123 dB frequency at the same point:" \
         "" \
-        "!\[Output noise spectrum\](column_amp_noise_spectrum.png)"
+        "!\[Noise density referred to IN\](column_amp_noise_spectrum.png)"
+    return $lines
+}
+
+# Markdown text of the datasheet from the parsed inputs of the sign-off run
+proc ::mulcas::datasheet::text {data} {
+    set lines [introduction $data]
+    lef_check [dict get $data lef] [dict get $data values]
+    lappend lines {*}[pins_section [dict get $data lef] [dict get $data lef_path]] ""
+    lappend lines "## Sizes" "" [sizes_table [dict get $data sizes] [dict get $data values]] ""
+    lassign [judged_rows $data] table about unmet
+    lappend lines {*}[figures_section $data $table $about]
+    lappend lines {*}[closing $data $unmet]
     return "[join $lines \n]\n"
 }
 
@@ -662,15 +1132,24 @@ proc ::mulcas::datasheet::sweep_plot {values row points folder png title label} 
     gnuplot $script $png
 }
 
-# Layout picture with KLayout
-proc ::mulcas::datasheet::layout_plot {gds png} {
+# Layout picture with KLayout, its parts found through the resistor array's plan of the sizes
+proc ::mulcas::datasheet::layout_plot {gds sizes png work} {
     variable home
     if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
         return -code error -errorcode {MULCAS DATASHEET} "PYTHON_EXE is not set: name a Python that has the klayout module"
     }
     file delete $png
+
+    # Write the role of every place of the array
+    set plan [file join $work array_plan.txt]
+    set lines {}
+    foreach unit [dict get [::mulcas::array::plan $sizes] units] {
+        lappend lines "[dict get $unit role] [dict get $unit row] [dict get $unit column]"
+    }
+    save $plan "[join $lines \n]\n"
+
     set script [file join $home layout render.py]
-    set status [catch {exec $::env(PYTHON_EXE) $script $gds $png 2>@1} output]
+    set status [catch {exec $::env(PYTHON_EXE) $script $gds $png $plan 2>@1} output]
     set output [regsub {\n?child process exited abnormally$} $output {}]
     foreach line [split [string trim $output] \n] {
         puts "  $line"
@@ -681,8 +1160,8 @@ proc ::mulcas::datasheet::layout_plot {gds png} {
     check_png $png "layout/render.py"
 }
 
-# Output noise density at the typical point on the extracted netlist, and its picture
-proc ::mulcas::datasheet::spectrum_plot {values points netlist spec_path parameters folder png} {
+# Noise density at the typical point on the extracted netlist, as frequency, density referred to IN and at OUT
+proc ::mulcas::datasheet::spectrum_run {values points netlist spec_path parameters folder} {
     variable home
     variable spectrum_lines
     variable noise_match
@@ -728,36 +1207,63 @@ proc ::mulcas::datasheet::spectrum_plot {values points netlist spec_path paramet
             "the spectrum run gives [dict get $figures vn_cds_uv] uV at $point, the sign-off run $signed uV"
     }
 
-    # Keep the frequency and the density of every row
+    # Keep the frequency and both densities of every row
     set data [file join $folder spectrum.dat]
-    set rows {}
-    foreach row [::mulcas::ngspice::table [file join $run spectrum.txt]] {
-        if {[llength $row] < 2} {
-            return -code error -errorcode {MULCAS DATASHEET} "spectrum.txt has a row of [llength $row] value(s)"
-        }
-        lassign $row frequency density
-        if {$frequency <= 0 || $density <= 0} {
-            return -code error -errorcode {MULCAS DATASHEET} "spectrum.txt has $density V/sqrt(Hz) at $frequency Hz"
-        }
-        lappend rows "$frequency $density"
-    }
+    set rows [spectrum_rows [file join $run spectrum.txt]]
     save $data "[join $rows \n]\n"
     puts "  [llength $rows] frequencies from [lindex $rows 0 0] Hz to [lindex $rows end 0] Hz"
+    return $data
+}
 
+# Rows of frequency, density referred to IN and density at OUT, from the spectrum run's table
+proc ::mulcas::datasheet::spectrum_rows {path} {
+    set rows {}
+    foreach row [::mulcas::ngspice::table $path] {
+        if {[llength $row] != 3} {
+            return -code error -errorcode {MULCAS DATASHEET} "[file tail $path] has a row of [llength $row] value(s), not 3"
+        }
+        lassign $row frequency output input
+        if {$frequency <= 0 || $output <= 0 || $input <= 0} {
+            return -code error -errorcode {MULCAS DATASHEET} \
+                "[file tail $path] has $output V/sqrt(Hz) at OUT and $input V/sqrt(Hz) at IN at $frequency Hz"
+        }
+        lappend rows [list $frequency $input $output]
+    }
+    return $rows
+}
+
+# Picture of the noise density referred to IN, with the CDS band and the pole of the typical point
+proc ::mulcas::datasheet::spectrum_plot {values points netlist spec_path parameters folder png figures} {
+    set point [dict get [::mulcas::corners::typical $points] point]
+    foreach {bench figure} {noise tcds_us gain f3db_khz} {
+        if {![dict exists $figures $bench $figure $point]} {
+            return -code error -errorcode {MULCAS DATASHEET} "the $bench bench gives no $figure at $point"
+        }
+    }
+    set data [spectrum_run $values $points $netlist $spec_path $parameters $folder]
+    set lobe [expr {1e6 / [dict get $figures noise tcds_us $point]}]
+    set pole [expr {1e3 * [dict get $figures gain f3db_khz $point]}]
     set script [file join $folder spectrum.gp]
     save $script [join [list \
-        "set terminal pngcairo size 640,360 font \"sans,9\"" \
+        "set terminal pngcairo size 640,400 font \"sans,9\"" \
         "set encoding utf8" \
         "set output [quoted $png]" \
         "set termoption noenhanced" \
-        "set title [quoted "Output noise density at [place $point $points], extracted netlist"]" \
+        "set title [quoted "Noise density referred to IN at [place $point $points], extracted netlist"]" \
         "set xlabel \"frequency (Hz)\"" \
-        "set ylabel \"noise density at OUT (V/sqrt(Hz))\"" \
+        "set ylabel \"noise density referred to IN (V/\u221aHz)\"" \
         "set logscale xy" \
-        "set format x \"1e%T\"" \
-        "set format y \"1e%T\"" \
+        "set format x \"%.0s%c\"" \
+        "set format y \"%.0s%c\"" \
         "set grid xtics ytics" \
         "set key off" \
+        "set object 1 rect from graph 0, graph 0 to first [format %.6g $lobe], graph 1 behind\
+            fillcolor rgb \"#dce7f5\" fillstyle solid 1.0 noborder" \
+        "set label 1 [quoted "CDS band, first lobe up to 1/T_cds = [engineering $lobe Hz]"] at graph 0.03, graph 0.06" \
+        "set arrow 1 from first [format %.6g $pole], graph 0 to first [format %.6g $pole], graph 1 nohead\
+            dashtype 2 linewidth 2 linecolor rgb \"#c03030\"" \
+        "set label 2 [quoted "\u22123 dB at [engineering $pole Hz]"] at first [format %.6g [expr {1.3 * $pole}]], graph 0.92\
+            textcolor rgb \"#c03030\"" \
         "plot [quoted $data] using 1:2 with lines linewidth 2 linecolor rgb \"#2050a0\"" \
         ""] \n]
     gnuplot $script $png
@@ -772,35 +1278,51 @@ proc ::mulcas::datasheet::inputs {name limits} {
         pending [file join signoff pending] \
         report [file join $results report.json] \
         values [file join $results spec values.csv] \
+        runs [file join $results spec] \
         extracted [file join $results netlists $name.spice] \
         schematic [file join cells $name.spice] \
+        lef [file join lef $name.lef] \
+        noise_bench [file join benches noise.spice] \
         sizes [file join build $name sizes.tcl] \
         parameters [file join benches $name.param] \
         gds [file join build $name column_amp.gds]]
 }
 
+# Parsed inputs of the datasheet
+proc ::mulcas::datasheet::gather {inputs} {
+    variable home
+    set points [::mulcas::corners::read [dict get $inputs limits]]
+    return [dict create \
+        values [::mulcas::results::values [dict get $inputs values]] \
+        report [::mulcas::results::report [dict get $inputs report]] \
+        rows [rows [dict get $inputs limits] [dict get $inputs configuration]] \
+        points $points \
+        corners [corner_list [dict get $inputs limits] $points] \
+        sizes [::mulcas::cli::load [dict get $inputs sizes] "size"] \
+        pending [pending [dict get $inputs pending]] \
+        hashes [hashes [list [dict get $inputs schematic] [dict get $inputs noise_bench]]] \
+        revision [revision $home] \
+        lef [lef_read [dict get $inputs lef]] \
+        lef_path [dict get $inputs lef] \
+        figures [characteristic_figures [dict get $inputs runs] $points] \
+        band [band [dict get $inputs noise_bench]]]
+}
+
 # Datasheet text of the sign-off run, from the inputs
 proc ::mulcas::datasheet::regenerate {inputs} {
-    set values [::mulcas::results::values [dict get $inputs values]]
-    set report [::mulcas::results::report [dict get $inputs report]]
-    set rows [rows [dict get $inputs limits] [dict get $inputs configuration]]
-    set points [::mulcas::corners::read [dict get $inputs limits]]
-    set sizes [::mulcas::cli::load [dict get $inputs sizes] "size"]
-    set pending [pending [dict get $inputs pending]]
-    set hashes [hashes [list [dict get $inputs schematic] [dict get $inputs sizes]]]
-    return [text $values $report $rows $points $sizes $pending $hashes]
+    return [text [gather $inputs]]
 }
 
 # Datasheet and its four pictures into a folder, with the work files in another
 proc ::mulcas::datasheet::views {inputs spec_path output work} {
-    set text [regenerate $inputs]
-    set values [::mulcas::results::values [dict get $inputs values]]
-    set rows [rows [dict get $inputs limits] [dict get $inputs configuration]]
-    set points [::mulcas::corners::read [dict get $inputs limits]]
+    set data [gather $inputs]
+    set text [text $data]
+    set values [dict get $data values]
+    set points [dict get $data points]
     file mkdir $output $work
 
     puts "views: layout picture"
-    layout_plot [dict get $inputs gds] [file join $output column_amp_layout.png]
+    layout_plot [dict get $inputs gds] [dict get $data sizes] [file join $output column_amp_layout.png] $work
 
     # Draw the gain and noise rows at every point
     foreach {name title label} {
@@ -808,7 +1330,7 @@ proc ::mulcas::datasheet::views {inputs spec_path output work} {
         noise "Noise after CDS at every corner and temperature" "noise referred to IN (uVrms)"
     } {
         puts "views: $name plot"
-        set found [lsearch -inline -exact -index 1 [lmap row $rows {list $row [dict get $row name]}] $name]
+        set found [lsearch -inline -exact -index 1 [lmap row [dict get $data rows] {list $row [dict get $row name]}] $name]
         if {$found eq ""} {
             return -code error -errorcode {MULCAS DATASHEET} "the limits have no row $name"
         }
@@ -817,7 +1339,7 @@ proc ::mulcas::datasheet::views {inputs spec_path output work} {
 
     puts "views: noise spectrum"
     spectrum_plot $values $points [dict get $inputs extracted] $spec_path [dict get $inputs parameters] \
-        $work [file join $output column_amp_noise_spectrum.png]
+        $work [file join $output column_amp_noise_spectrum.png] [dict get $data figures]
 
     set path [file join $output column_amp_datasheet.md]
     save $path $text
@@ -827,7 +1349,8 @@ proc ::mulcas::datasheet::views {inputs spec_path output work} {
     return $path
 }
 
-# Differences between a committed datasheet and the one regenerated from the inputs
+# Differences between a committed datasheet and the one regenerated from the inputs.
+# The line that names the commit is left out, because no commit can name itself.
 proc ::mulcas::datasheet::check {inputs committed} {
     if {![file readable $committed]} {
         return -code error -errorcode {MULCAS DATASHEET} "$committed is missing: run make datasheet"
@@ -836,7 +1359,13 @@ proc ::mulcas::datasheet::check {inputs committed} {
     fconfigure $channel -encoding utf-8
     set old [read $channel]
     close $channel
-    set differences [compare $old [regenerate $inputs]]
+    lassign [without_commit $old] old old_line
+    lassign [without_commit [regenerate $inputs]] new new_line
+    puts "datasheet: the line that names the commit is left out of the comparison"
+    puts "  committed:   [expr {$old_line eq "" ? "(no such line)" : $old_line}]"
+    puts "  regenerated: $new_line"
+
+    set differences [compare $old $new]
     foreach difference $differences {
         lassign $difference number one other
         puts "datasheet: line $number differs"
