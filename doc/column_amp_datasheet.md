@@ -2,7 +2,9 @@
 
 # Column amplifier datasheet
 
-The figures and pictures come from `signoff run signoff/column_amp.toml`, whose verdict was PASS. It ran on the committed schematic `cells/column_amp.spice` with SHA-256 `514b78b4df84d089e99c7a86c6b86e72cfe940e3405d12f54163746d8ccf2a88` and on the sizes `build/column_amp/sizes.tcl` with SHA-256 `dcacd47bcd69186bb9297d80f933a8a90b123b71546fa0f7951e615a60fa27e6`.
+The figures and pictures come from `signoff run signoff/column_amp.toml`, whose verdict was PASS. It ran on the committed schematic `cells/column_amp.spice` with SHA-256 `514b78b4df84d089e99c7a86c6b86e72cfe940e3405d12f54163746d8ccf2a88`.
+
+The views were made from commit `8b1fc0d8277661c39fa55ba81f41a665581faa0c`.
 
 The column amplifier is an open-loop degenerate common-source stage for the column-level readout of an image sensor. You place one at the foot of every pixel column, where it takes the column line on IN and drives the correlated double sampling (CDS) stage from OUT. It is built on SKY130 and runs from 3.3 V.
 
@@ -17,6 +19,17 @@ M1 is an nfet_g5v0d10v5 in a p-well isolated by deep n-well, with its bulk on it
 | IN | input | column line from the pixel source follower |
 | OUT | output | to the correlated double sampling stage |
 
+## Pins
+
+The abstract `lef/column_amp.lef` of MACRO column_amp is 19.460 × 142.765 um, the bounding box of the GDS. Its rectangles are in the cell's own coordinates, in which the lower-left corner of the abstract lies at (0.290, −0.185) um. A placer puts that corner on the placement point. Every other shape of the cell is an obstruction in the abstract.
+
+| Pin | Direction | Use | Layer | Rectangle (um) |
+|---|---|---|---|---|
+| IN | INPUT | SIGNAL | met2 | (9.800, 0.000) to (10.200, 0.400) |
+| OUT | OUTPUT | SIGNAL | met2 | (2.780, 40.900) to (3.180, 41.300) |
+| VDD | INOUT | POWER | met2 | (1.610, 40.900) to (2.010, 41.300) |
+| VSS | INOUT | GROUND | met1 | (18.725, 18.650) to (19.325, 19.050) |
+
 ## Sizes
 
 | Part | Device | Size |
@@ -27,23 +40,35 @@ M1 is an nfet_g5v0d10v5 in a p-well isolated by deep n-well, with its bulk on it
 | CL | sky130_fd_pr__cap_mim_m3_1 | 1 unit of 17.60 × 28.02 um |
 | Cell | column_amp | 19.46 × 142.765 um, 2778 um², in a column pitch of 20.00 um |
 
+## Corners
+
+Every row is measured at each corner of the locked limits, at each temperature of the row. The resistor and MIM corners move together.
+
+| Corner | Transistors | Resistors and MIM | VDD | Temperatures |
+|---|---|---|---|---|
+| tt | tt | nominal | 3.3 V | −40, 27 and 85 °C |
+| ss_rc_high | ss | high | 3.3 V | −40, 27 and 85 °C |
+| ss_rc_low | ss | low | 3.3 V | −40, 27 and 85 °C |
+| ff_rc_high | ff | high | 3.3 V | −40, 27 and 85 °C |
+| ff_rc_low | ff | low | 3.3 V | −40, 27 and 85 °C |
+
 ## Specification
 
-Each row is measured on the netlist extracted from the layout, at the 15 points of the locked limits (every process corner at each temperature of the row). The typical figure is the one at tt, 27 °C, and a row measured at one place only gives that figure as typical. The margin is the distance from the worst figure to its limit, as a share of the limit, and a negative margin means that the row is not met. For a row with both bounds, the margin over the minimum comes first.
+Each row is measured on the netlist extracted from the layout, at the 15 points of the corners above. The typical figure is the one at tt, 27 °C, and a row measured at one place only gives that figure as typical. The margin is the distance from the worst figure to its limit, as a share of the limit, and a negative margin means that the row is not met. For a row with both bounds, the margin over the minimum comes first.
 
 | Row | Limit | Minimum | Typical | Maximum | Margin | Status |
 |---|---|---|---|---|---|---|
-| gain | 6.5 to 9.5 V/V | 7.695 (ss_rc_low, 85 °C) | 8.007 | 8.419 (ff_rc_high, −40 °C) | 18.4%, 11.4% | met |
-| noise | at most 45 uVrms | 25.98 (ff_rc_high, −40 °C) | 31.88 | 37.60 (ss_rc_low, 85 °C) | 16.5% | met |
-| current | at most 8 uA | 2.400 (ss_rc_high, −40 °C) | 3.203 | 4.171 (ff_rc_low, 85 °C) | 47.9% | met |
-| settling | at most 4 us | 1.913 (ss_rc_low, −40 °C) | 2.614 | 3.457 (ff_rc_high, 85 °C) | 13.6% | met |
-| inl | at most 2 % of output span | 1.082 (ff_rc_high, 85 °C) | 1.361 | 1.803 (ss_rc_low, −40 °C) | 9.9% | met |
-| area | at most 10000 um² |  | 2778 (the bounding box of column_amp) |  | 72.2% | met |
-| input_capacitance | at most 1.0 pF | 0.831 (ss_rc_high, 85 °C) | 0.874 | 0.923 (ff_rc_low, −40 °C) | 7.7% | met |
-| follower_drop | 0.5 to 1.5 V | 0.758 (ff_rc_high, 85 °C) | 0.926 | 1.105 (ss_rc_low, −40 °C) | 51.6%, 26.3% | met |
-| mismatch | at most 0.005 sigma over mean |  | 0.002836 (tt, sigma/mean of 30 samples) |  | 43.3% | stretch, met |
-| psrr | at least 30 dB | 17.91 (ss_rc_low, 85 °C) | 18.25 | 18.69 (ff_rc_high, −40 °C) | −40.3% | stretch, unmet |
-| width | at most 20 um |  | 19.46 (the bounding box of column_amp) |  | 2.7% | stretch, met |
+| gain | 6.5 to 9.5 V/V | 7.695 V/V (ss_rc_low, 85 °C) | 8.007 V/V | 8.419 V/V (ff_rc_high, −40 °C) | 18.4%, 11.4% | met |
+| noise | at most 45 uVrms | 25.98 uVrms (ff_rc_high, −40 °C) | 31.88 uVrms | 37.60 uVrms (ss_rc_low, 85 °C) | 16.5% | met |
+| current | at most 8 uA | 2.400 uA (ss_rc_high, −40 °C) | 3.203 uA | 4.171 uA (ff_rc_low, 85 °C) | 47.9% | met |
+| settling | at most 4 us | 1.913 us (ss_rc_low, −40 °C) | 2.614 us | 3.457 us (ff_rc_high, 85 °C) | 13.6% | met |
+| inl | at most 2 % of output span | 1.082 % of output span (ff_rc_high, 85 °C) | 1.361 % of output span | 1.803 % of output span (ss_rc_low, −40 °C) | 9.9% | met |
+| area | at most 10000 um² |  | 2778 um² (the bounding box of column_amp) |  | 72.2% | met |
+| input_capacitance | at most 1.0 pF | 0.831 pF (ss_rc_high, 85 °C) | 0.874 pF | 0.923 pF (ff_rc_low, −40 °C) | 7.7% | met |
+| follower_drop | 0.5 to 1.5 V | 0.758 V (ff_rc_high, 85 °C) | 0.926 V | 1.105 V (ss_rc_low, −40 °C) | 51.6%, 26.3% | met |
+| mismatch | at most 0.005 sigma over mean |  | 0.002836 sigma over mean (tt, sigma/mean of 30 samples) |  | 43.3% | stretch, met |
+| psrr | at least 30 dB | 17.91 dB (ss_rc_low, 85 °C) | 18.25 dB | 18.69 dB (ff_rc_high, −40 °C) | −40.3% | stretch, unmet |
+| width | at most 20 um |  | 19.46 um (the bounding box of column_amp) |  | 2.7% | stretch, met |
 
 | Row | Measured as |
 |---|---|
@@ -59,6 +84,20 @@ Each row is measured on the netlist extracted from the layout, at the 15 points 
 | psrr | gain from IN over gain from VDD, at 1 kHz |
 | width | cell width across the column pitch |
 
+## Characteristics
+
+These figures carry no limit. The gain and noise benches of the same sign-off run print them at the 15 points, on the extracted netlist, and the typical figure is the one at tt, 27 °C.
+
+| Characteristic | Minimum | Typical | Maximum | Measured as |
+|---|---|---|---|---|
+| −3 dB bandwidth | 212.6 kHz (ff_rc_high, 85 °C) | 281.3 kHz | 384.6 kHz (ss_rc_low, −40 °C) | frequency at which the gain from IN to OUT has fallen 3 dB below its value at 1 kHz (`gain.f3db_khz`) |
+| CL, as specified | 1.000 pF (every point) | 1.000 pF | 1.000 pF (every point) | load that the specification gives, as the benches read it (`gain.cload_spec_pf`) |
+| Capacitance on OUT | 1.048 pF (ss_rc_low, −40 °C) | 1.173 pF | 1.305 pF (ff_rc_high, 85 °C) | CL with the capacitance that M1, RD and the wiring add, from the admittance of OUT with IN held (`gain.cout_pf`) |
+| CDS interval T_cds | 4.000 us (every point) | 4.000 us | 4.000 us (every point) | time between the reset sample and the signal sample of the CDS stage (`noise.tcds_us`) |
+| IN at reset | 0.6863 V (ff_rc_high, 85 °C) | 0.7987 V | 0.9226 V (ss_rc_low, −40 °C) | DC level of the column line where the pixel follower's loop settles at reset (`gain.vin_reset`) |
+| OUT at reset | 1.444 V (ff_rc_high, 85 °C) | 1.725 V | 2.027 V (ss_rc_low, −40 °C) | DC level of OUT at the same point (`gain.vout_reset`) |
+| Noise band |  | 1 Hz to 1 GHz |  | band over which the noise bench integrates the output noise, weighted by \|2 sin(π f T_cds)\|² (`benches/noise.spice`) |
+
 ## Rows not met
 
 The reason for each row comes from the open items of the project.
@@ -69,7 +108,7 @@ The reason for each row comes from the open items of the project.
 
 ## Pictures
 
-The layout of the cell, with M1 in its isolated p-well at the bottom, the resistor array above it and CL on metal 3 and 4:
+The layout of the cell from the GDS of the sign-off run, with a scale bar in um and the pins named. M1 sits in its isolated p-well inside the guard ring at the bottom, the resistor array lies above it, and CL on metal 3 and 4 lies over the array:
 
 ![Layout of column_amp](column_amp_layout.png)
 
@@ -81,6 +120,6 @@ The noise after CDS at the 15 points, referred to IN, with the limit of the nois
 
 ![Noise after CDS at every point](column_amp_noise.png)
 
-The noise density at OUT at tt, 27 °C on the extracted netlist, with IN held at its reset level:
+The noise density referred to IN at tt, 27 °C on the extracted netlist, with IN held at its reset level. It is the density at OUT over the gain from IN at each frequency. The shaded band is the first lobe of the CDS weight \|2 sin(π f T_cds)\|², up to 1/T_cds, and the dashed line marks the −3 dB frequency at the same point:
 
-![Output noise spectrum](column_amp_noise_spectrum.png)
+![Noise density referred to IN](column_amp_noise_spectrum.png)
