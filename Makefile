@@ -6,6 +6,7 @@ NAME := $(basename $(notdir $(SPEC)))
 BUILD := build/$(NAME)
 MULCAS := bin/mulcas
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB := $(filter-out lib/mulcas/draw.tcl lib/mulcas/datasheet.tcl lib/mulcas/vamodel.tcl,$(wildcard lib/mulcas/*.tcl))
 DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
@@ -54,7 +55,7 @@ $(BUILD)/column_amp.gds: $(BUILD)/sizes.tcl layout/column_amp.tcl lib/mulcas/dra
 layout: $(BUILD)/column_amp.gds
 
 # Abstract view, pins on their labels and every other shape an obstruction
-$(BUILD)/column_amp.lef: $(BUILD)/column_amp.gds layout/lef.tcl
+$(BUILD)/column_amp.lef: $(BUILD)/column_amp.gds layout/lef.tcl layout/gds_box.py layout/gds_file.py
 	MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 
 lef: $(BUILD)/column_amp.lef
@@ -78,7 +79,7 @@ $(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/column_amp.gds $(BUILD)/col
 signoff: $(BUILD)/signoff.done
 
 # Verilog-A model and datasheet of the sign-off run, into build/NAME/views/
-$(BUILD)/views/column_amp_datasheet.md: $(BUILD)/signoff.done lib/mulcas/datasheet.tcl lib/mulcas/vamodel.tcl layout/render.py
+$(BUILD)/views/column_amp_datasheet.md: $(BUILD)/signoff.done lib/mulcas/datasheet.tcl lib/mulcas/vamodel.tcl layout/render.py layout/gds_file.py lef/$(NAME).lef
 	$(MULCAS) views $(SPEC) --limits $(LIMITS)
 
 views: $(BUILD)/views/column_amp_datasheet.md

@@ -358,7 +358,7 @@ proc gds_without {label path} {
 }
 
 test datasheet-5.5 {the layout picture names every part of the built cell, and a plan that does not fit it fails} -body {
-    set folder [file join $top build runs datasheet_render]
+    set folder [file join $run_root datasheet_render]
     file delete -force $folder
     file mkdir $folder
     set gds [file join $top build column_amp column_amp.gds]
@@ -394,8 +394,8 @@ test datasheet-5.6 {the spectrum table needs three positive columns, and the pic
 
 # Copy of the small run's bench logs with one log replaced, or left out when the text is empty
 proc runs_with {bench folder text} {
-    global top cases
-    set runs [file join $top build runs datasheet_logs]
+    global top cases run_root
+    set runs [file join $run_root datasheet_logs]
     file delete -force $runs
     file copy [file join $cases datasheet_runs] $runs
     set log [file join $runs $bench $folder run.log]
@@ -530,7 +530,7 @@ proc git_in {folder args} {
 }
 
 test datasheet-10.1 {the revision names the commit and the changed files outside doc and models, and fails outside git} -body {
-    set folder [file join $top build runs datasheet_git]
+    set folder [file join $run_root datasheet_git]
     file delete -force $folder
     file mkdir [file join $folder doc]
     foreach name {a.txt c.txt doc/datasheet.md} {

@@ -199,13 +199,13 @@ In the CI run of commit 80b74ea all five were caught. The shortened RD gave a ga
 | `models/column_amp.va` and `models/column_amp.lib` | `make datasheet` (`mulcas views`), from the last sign-off run | `make check-views` (test `cli-3.1`), `make check-model` (test `vamodel-7.1`) |
 | `doc/column_amp_datasheet.md` and its four PNG files | `make datasheet`, from the last sign-off run | `make check-views` (test `cli-3.1`) |
 
-The LEF holds VDD, VSS, IN and OUT as pins on the metal they are labelled on (metal 2, and metal 1 for VSS), with direction and use, and every other shape under OBS.
+The LEF holds VDD, VSS, IN and OUT as pins on the metal they are labelled on (metal 2, and metal 1 for VSS), with direction and use, and every other shape under OBS. Its SIZE is the bounding box of the GDS, 19.460 by 142.765 um, because the hvi layer that GDS output adds reaches 0.185 um below the cell's own box in Magic. `layout/lef.tcl` reads that box with `layout/gds_box.py` (so `make lef` needs `$PYTHON_EXE`) and sets Magic's `FIXED_BBOX` to it before `lef write`, and a comment line of the LEF header names the box.
 
 The Verilog-A model is a behavioural view for system simulation. RD runs from VDD to OUT, and a drain current from OUT to an internal source node over RS follows the weak-inversion law I = i0 exp((V(IN) − V(S) − vgs0) / nut), anchored at the reset point. A capacitance and a white current noise sit on OUT. Its parameters at each locked point are in `models/column_amp.lib`, one `.lib` section a point. `mulcas views` takes them from the sign-off run's values: i0 is the reset current, rd the RD of the sizes, vin0 follows from the follower's drop, nut and rs are fitted so that the gain and the INL of the law equal the measured ones, cout comes from the 1% settling time, and the noise density is sized so that the output noise after CDS equals the noise row. OpenVAF compiles it, and ngspice loads it with `pre_osdi`. The model has no input capacitance, its supply coupling is exactly 1, and its noise is white, so it does not stand in for the cell in Cin, PSRR or flicker-noise studies.
 
 `make check-model` compiles the committed model and runs the gain, noise and INL benches on it and on the extracted netlist at tt, 27 °C, ss_rc_low, 85 °C and ff_rc_high, −40 °C. Each ratio of gain, −3 dB frequency, noise after CDS and INL must lie within 10%. In the CI run of commit a047b8d, every ratio lay between 0.994 and 1.000. Gain, noise and INL are fitted to the same run, so only the −3 dB frequency is a prediction, and it is 0.5% low.
 
-The datasheet sets every row beside its limit, with the minimum, the typical figure at tt, 27 °C and the maximum over the 15 points, where the extremes fall, the margin and the status, and lists the unmet stretch rows with their reason from `signoff/pending`. It names the run by its command and verdict, and by the SHA-256 of the schematic and of the sizes it ran on. `make` writes them from its own sign-off run into `build/column_amp/views/`. Test `cli-3.1` (`mulcas views --check`, as `make check-views` runs it) regenerates the model, its library and the datasheet text from the last sign-off run and fails on any line that differs from the committed files, and test `vamodel-7.1` runs that model against the extracted netlist as `make check-model` does.
+The datasheet is written for the designer who places the cell. It gives the ports, the pins with their layer and rectangle from the LEF, the sizes, the corners with their supply and temperatures, and every row beside its limit, with the minimum, the typical figure at tt, 27 °C and the maximum over the 15 points with their units, where the extremes fall, the margin and the status. A table of characteristics gives the −3 dB bandwidth, the load as specified and the capacitance on OUT, T_cds, the levels of IN and OUT at reset, and the noise band, read from the bench logs of the same sign-off run. It lists the unmet stretch rows with their reason from `signoff/pending`. Its pictures are the layout with a scale bar and M1, RD, RS, CL, the dummies, the guard ring and the pins labelled, the gain and the noise at every point, and the noise density at tt, 27 °C referred to IN (the output density over the gain at each frequency), with the first lobe of the CDS weight up to 1/T_cds and the −3 dB frequency marked. It names the run by its command and verdict, the SHA-256 of the schematic and of the noise bench that the run saw, and the commit that the views were made from. `make` writes them from its own sign-off run into `build/column_amp/views/`. Test `cli-3.1` (`mulcas views --check`, as `make check-views` runs it) regenerates the model, its library and the datasheet text from the last sign-off run and fails on any line that differs from the committed files, except the line that names the commit, which is always that of an earlier commit and which the check prints as left out, and test `vamodel-7.1` runs that model against the extracted netlist as `make check-model` does.
 
 ## Tests
 
