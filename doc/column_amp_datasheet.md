@@ -4,7 +4,7 @@
 
 The figures and pictures come from `signoff run signoff/column_amp.toml`, whose verdict was PASS. It ran on the committed schematic `cells/column_amp.spice` with SHA-256 `514b78b4df84d089e99c7a86c6b86e72cfe940e3405d12f54163746d8ccf2a88`.
 
-The views were made from commit `8b1fc0d8277661c39fa55ba81f41a665581faa0c`.
+The views were made from commit `02fd3361ba5dd055449a723ffffac86909f184ab`.
 
 The column amplifier is an open-loop degenerate common-source stage for the column-level readout of an image sensor. You place one at the foot of every pixel column, where it takes the column line on IN and drives the correlated double sampling (CDS) stage from OUT. It is built on SKY130 and runs from 3.3 V.
 
@@ -104,7 +104,7 @@ The reason for each row comes from the open items of the project.
 
 | Row | Limit | Figure | Reason |
 |---|---|---|---|
-| psrr | at least 30 dB | 17.91 dB (ss_rc_low, 85 °C) to 18.69 dB (ff_rc_high, −40 °C) | PSRR is gm RD / (1 + gm RS) = G (1 + RD / R_out), at most 19.7 dB inside the 9.5 V/V gain row at L = 1 um. Three attempts on the schematic fell short: the gain at the top of its row (18.66 dB, INL fails), an RC filter on RD's supply (17.91 dB, settling fails) and M1 at L = 0.5 um with RD/RS = 17 (20.24 dB at ss_rc_low 85 C, the best, every binding row met) |
+| psrr | at least 30 dB | 17.91 dB (ss_rc_low, 85 °C) to 18.69 dB (ff_rc_high, −40 °C) | PSRR is gm RD / (1 + gm RS) = G (1 + RD / R_out), at most 19.7 dB inside the 9.5 V/V gain row at L = 1 um. Three attempts on the schematic fell short: the gain at the top of its row (18.66 dB, INL fails), an RC filter on RD's supply (17.91 dB, settling fails) and M1 at L = 0.5 um with RD/RS = 17 (20.24 dB at ss_rc_low 85 C, the best, which meets every binding row on the schematic but lies under the 1 um length that the sizing keeps and beyond the 12:1 ratio that the array holds, so the committed design is kept) |
 
 ## Pictures
 
