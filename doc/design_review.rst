@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout, and findings P2 to P4 against the signed-off column amplifier, in its review of CI time, hand-over and supply rejection. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74ea, with ``PDK`` unset and an empty ``HOME``: the sizes from its ``make``, the figures of tests from its ``make test``, and the rows from its ``signoff run signoff/column_amp.toml`` on the extracted layout. A row that quotes another source names it.
 
@@ -18,7 +18,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The RD rule of the plan misses 1% settling in 4 us at the RC-high corners, because a unit of res_high_po rises 19% at ff_rc_high and 85 °C and CL 12%.
      - high
      - ``mulcas size`` computes the time constant at all 15 locked points from the kit's own parameter and model files (sheet, head, sw_polycd, tc1 and tc2 from 30 °C, MIM area and edge), picks the slowest, budgets C_out by name (overlap, drain junction, a third of RD's poly, wiring), and repeats until no size moves. The target is 3.6 us at the slowest point. The wiring term is the extracted capacitance on OUT, kept in ``layout/column_amp.wiring``.
-     - Tests ``size-1.1`` (slowest pick with unequal values in both orders), ``size-7.1`` (the slowest point is an RC-high one), ``kit-1.1`` to ``kit-1.4`` (kit values against a hand calculation and ngspice). In ``signoff run`` the gain bench gives f3db = 212.6 kHz at ff_rc_high, 85 °C, against a pole of 203.3 kHz from the sizing. The settle bench on the extracted netlist (CI run of commit f3152e1) gives 3.457 us at ff_rc_high, 85 °C and 3.358 us at ss_rc_high, 85 °C, against the 4 us row, so ff_rc_high at 85 °C is the slowest point, as the sizing found. Test ``settle-2.1`` holds the settle bench within 10% of ln(100) / (2 pi f3db) from the gain bench, both read from the sign-off run on the extracted netlist at ff_rc_high, 85 °C (3.457 us against 3.447 us in the run of this session's ``make``).
+     - Tests ``size-1.1`` (slowest pick with unequal values in both orders), ``size-7.1`` (the slowest point is an RC-high one), ``kit-1.1`` to ``kit-1.4`` (kit values against a hand calculation and ngspice). In ``signoff run`` the gain bench gives f3db = 212.6 kHz at ff_rc_high, 85 °C, against a pole of 203.3 kHz from the sizing. The settle bench on the extracted netlist (CI run of commit f3152e1) gives 3.457 us at ff_rc_high, 85 °C and 3.358 us at ss_rc_high, 85 °C, against the 4 us row, so ff_rc_high at 85 °C is the slowest point, as the sizing found. Test ``settle-2.1`` holds the settle bench within 10% of ln(100) / (2 pi f3db) from the gain bench, both read from the sign-off run on the extracted netlist at ff_rc_high, 85 °C (3.457 us against 3.447 us in the CI run of commit 70aabd7).
    * - 2
      - The "CL taken in fF" fault, planted in the spec reader, feeds 1 fF to both the equations and the netlist, so every comparison agrees, and the sizing runs away.
      - high
@@ -79,3 +79,18 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - high
      - V_sf is no longer an output. The specification names the pixel follower (``sf_width``, ``sf_length``, ``sf_current``), MULCAS simulates it at every corner and temperature and solves the reset current from the loop OUT − V_sf = V_GS + I·RS, and the gain bench closes the same loop through the same follower before it holds IN.
      - Tests ``model-2.1`` (the loop closes within 1 uV), ``model-2.2`` (a larger drop gives less current), ``model-2.3`` (a loop without a solution fails). The row ``follower_drop`` of ``signoff/column_amp.toml`` keeps V_sf of the simulated follower between 0.5 and 1.5 V at all 15 points. An earlier row on the move of OUT when IN is held was removed, because IN is held at the level that the bench has just measured, so OUT could move only by print rounding. In ``signoff run`` the gain bench found V_sf = 0.926 V and 3.20 uA at tt, 27 °C on the extracted netlist, against 0.924 V and 3.24 uA from the sizing. ``follower_drop`` is met from 0.758 V (ff_rc_high, 85 °C) to 1.105 V (ss_rc_low, −40 °C).
+   * - P2
+     - CI took 23 min 33 s on 8 cores and 29 min 39 s on 2, nearly all of it one process at a time. The test files ran one after another, ``make test`` rebuilt everything first, tests simulated the cell again for figures that the sign-off run already has, and inside ``signoff``'s fault check each ``mulcas measure`` ran its 30 decks one at a time, because ``nproc`` answers ``OMP_NUM_THREADS``, which ``signoff`` sets to 1.
+     - medium
+     - ``tests/all.tcl`` runs the test files in parallel (``MULCAS_JOBS``, else the cores), each in its own scratch and run folder, and prints each file's time. The ngspice runner counts cores with ``OMP_NUM_THREADS`` unset, while each ngspice run keeps one thread. ``make`` builds, signs off and writes the views, and ``make test`` only tests. Tests ``settle-2.1``, ``settle-2.2``, ``noise-2.1``, ``noise-2.2``, ``inl-2.1`` and ``gain-2.1`` read their figures from the sign-off run's bench logs (``mulcas::results::bench``), and ``make-1.1`` takes the device fits of the default build when the supply and follower keys agree.
+     - ``bash .ci/run`` on clean clones of commit 70aabd7 with ``PDK`` unset and an empty ``HOME``: 4 min 42 s on 8 cores and 13 min 47 s on 2 cores (``taskset -c 0,1``), 362 passed, 0 failed, SIGNOFF PASS. The fault check of ``signoff`` took 79 s on 8 cores, against 369 s before the core count was mended. The test files took 2 min 6 s on 8 cores, the longest ``settle_bench.test`` (129 s) and ``psrr_bench.test`` (128 s), whose decks are stand-ins that each load the kit's models.
+   * - P3
+     - The PSRR stretch row (30 dB) stood unmet at 17.91 dB with an analysis alone, which allows no release.
+     - low
+     - Three attempts within the topology were sized and simulated at all 15 points on the schematic: the gain at the top of its row, an RC filter on RD's supply inside the area and current rows, and M1 at L = 0.5 um with RD/RS = 17. The analysis was corrected: PSRR is G (1 + RD / R_out), so it rises only where a lower R_out lets the gain row hold a larger gm RD. The committed design is kept, for the reasons given in the column amplifier results, Supply rejection.
+     - ``studies/psrr/run.sh`` at commit 54ecdcc (``signoff sim`` of every bench on each schematic). Worst PSRR 18.17 dB (gain at RD/RS = 12), 18.66 dB (RD/RS = 13, INL fails), 17.91 dB (RC filter, settling fails) and 20.24 dB (L = 0.5 um, RD/RS = 17), all at ss_rc_low, 85 °C. The row stands in ``signoff/pending`` with the three attempts.
+   * - P4
+     - A designer could not place the cell from its datasheet: no pins, no bandwidth, load, T_cds, noise band or reset levels, no corner list, no units in the figure columns, a layout picture without labels or scale, and a cell height of 142.765 um against 142.58 um in the LEF, because the hvi layer reaches 0.185 um below the cell's box in Magic. The datasheet named the run by the SHA-256 of an uncommitted build file.
+     - medium
+     - The datasheet reads the pins from the LEF, the corners from the locked limits and the characteristics from the sign-off run's bench logs, and stops on a missing or non-numeric figure. It names the commit of the views, which ``mulcas views --check`` leaves out of its comparison and says so. ``layout/lef.tcl`` sets ``FIXED_BBOX`` to the GDS box, so SIZE is 19.460 by 142.765 um. The layout picture labels M1, RD, RS, CL, the dummies, the guard ring and the pins over a 10 um scale bar, and the noise density is referred to IN with the CDS band marked.
+     - Tests ``datasheet-*`` (bench-log figures missing or garbled, least and greatest in both orders, the LEF reader on garbled forms, the size match just inside and past 0.0005 um, the commit line, the labelled picture against a wrong plan) and ``lef-1.1``, ``lef-1.5`` to ``lef-1.7`` (SIZE equal to the GDS box, each side in both orders, a missing or garbled GDS and no Python). ``signoff run`` passes ``lef`` and ``rebuilt`` with the new LEF.

@@ -31,7 +31,7 @@ From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA 
 
 `make` then writes the Verilog-A model and the datasheet of that run into `build/column_amp/views/`, and `make test` checks that the committed ones equal them. `.ci/run` runs exactly these two commands and prints `signoff/pending`.
 
-On 8 cores `make` takes about MAKE8 and `make test` about TEST8. On 2 cores they take about MAKE2 and TEST2 (the CI runs of commit COMMIT, from a clean clone). `make` runs the sign-off again only when one of its inputs has changed.
+From a clean clone, `make` took 2 min 33 s and `make test` 2 min 6 s on 8 cores, and 8 min 17 s and 5 min 30 s on 2 cores (`taskset -c 0,1`), in the CI runs of commit 70aabd7. `make` runs the sign-off again only when one of its inputs has changed.
 ## The specification file
 
 The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`). MULCAS reads it and never writes it. A key that is missing, unknown, given twice or garbled, a value without the suffix that its unit needs (`cload 1`), a value in two words (`cload 1 pF`) and a value out of range each stop the run with the file, line and key.
