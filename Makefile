@@ -17,8 +17,7 @@ DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/
 ifeq ($(NAME),column_amp)
 all: tools build signoff views
 else
-all: tools build
-	@echo "make: $(BUILD) is built; signoff/column_amp.toml judges build/column_amp only"
+all: tools build signoff
 endif
 
 # Tools and the Debian packages the project uses
@@ -68,13 +67,32 @@ redraw:
 check-guard:
 	$(PYTHON_EXE) layout/guard_ring.py $(BUILD)/column_amp.gds
 
-# Sign-off on the extracted layout; its results land in build/signoff/NAME/
-$(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/column_amp.gds $(BUILD)/column_amp.lef \
-		signoff/$(NAME).toml $(LIMITS) signoff/pending cells/$(NAME).spice benches/$(NAME).param \
-		lef/$(NAME).lef $(wildcard benches/*.spice tests/faults/*.patch)
-	rm -f $@
-	signoff run signoff/$(NAME).toml
+# Views of this build that the sign-off reads, named in build/NAME/signoff.toml
+$(BUILD)/signoff.toml: $(BUILD)/sizes.tcl
+	$(MULCAS) netlist $(SPEC) --limits $(LIMITS)
 	touch $@
+
+# Sign-off on the extracted layout; its results land in build/signoff/NAME/
+ifeq ($(NAME),column_amp)
+SIGNOFF := signoff run signoff/column_amp.toml
+REBUILT :=
+else
+SIGNOFF := signoff run signoff/column_amp.toml -D build=$(NAME)
+REBUILT := build/column_amp/column_amp.spice build/column_amp/column_amp.param build/column_amp/column_amp.lef
+endif
+
+$(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/column_amp.gds $(BUILD)/column_amp.lef $(BUILD)/signoff.toml \
+		signoff/column_amp.toml $(LIMITS) signoff/pending cells/column_amp.spice benches/column_amp.param \
+		lef/column_amp.lef $(wildcard benches/*.spice tests/faults/*.patch) $(REBUILT)
+	rm -f $@
+	$(SIGNOFF)
+	touch $@
+
+# Every run compares the committed views with the default build, so another build needs it too
+ifneq ($(REBUILT),)
+$(REBUILT) &:
+	$(MAKE) SPEC=specs/column_amp.spec netlist lef
+endif
 
 signoff: $(BUILD)/signoff.done
 

@@ -48,4 +48,48 @@ test make-1.3 {the drawn 2 pF layout passes the guard-ring rule through make che
     list $status [lindex [split [string trim $output] \n] end]
 } -result {0 {guard ring: PASS}}
 
+
+# Sign-off configuration on another build
+test make-2.1 {mulcas netlist leaves the 2 pF build its settings for signoff, and copies of the benches beside its own parameters} -body {
+    set build [file join $top build column_amp_2pf]
+    set channel [open [file join $build signoff.toml] r]
+    set settings [read $channel]
+    close $channel
+    puts "make: [file join $build signoff.toml]:\n$settings"
+    set same {}
+    foreach {copy original} [list benches/column_amp.param column_amp_2pf.param \
+            benches/gain.spice ../../benches/gain.spice benches/noise.spice ../../benches/noise.spice] {
+        lappend same [string equal [::sha2::sha256 -hex -file [file join $build $copy]] \
+            [::sha2::sha256 -hex -file [file join $build $original]]]
+    }
+    list [regexp -line {^spec = "tests/cases/column_amp_2pf.spec"$} $settings] \
+         [regexp -line {^schematic = "build/column_amp_2pf/column_amp_2pf.spice"$} $settings] $same
+} -result {1 1 {1 1 1}}
+
+test make-2.2 {signoff/column_amp.toml with -D build=column_amp_2pf judges the 2 pF layout against its own schematic} -body {
+    set folder [file join $run_root signoff_2pf]
+    catch {exec signoff run signoff/column_amp.toml -D build=column_amp_2pf --only drc,lvs --out $folder 2>@1} output
+    puts $output
+    set report [::mulcas::results::report [file join $folder report.json]]
+    list [lindex [split [string trim $output] \n] end] [lsort [dict keys [dict get $report inputs]]]
+} -match glob -result {{SIGNOFF PARTIAL column_amp_2pf (not signed off): 2 passed;*} {build/column_amp_2pf/column_amp.gds build/column_amp_2pf/column_amp_2pf.spice}}
+
+test make-2.3 {a build that does not exist stops the sign-off with its missing settings} -body {
+    catch {exec signoff run signoff/column_amp.toml -D build=column_amp_none --only drc,lvs \
+        --out [file join $run_root signoff_none] 2>@1} output options
+    puts $output
+    list [lrange [dict get $options -errorcode] 0 0] [lindex [dict get $options -errorcode] 2] \
+         [lsearch -inline [split $output \n] {SIGNOFF *}]
+} -match glob -result {CHILDSTATUS 2 {SIGNOFF ERROR: build/column_amp_none/signoff.toml: *No such file*}}
+
+test make-2.4 {make signs the default build off with the configuration alone, and another with -D build} -body {
+    set commands {}
+    foreach {spec measured} [list specs/column_amp.spec build/column_amp/measure.txt $second build/column_amp_2pf/measure.txt] {
+        catch {exec make -n -C $top SPEC=$spec -W $measured signoff 2>@1} output
+        lappend commands [lsearch -all -inline [split $output \n] {signoff run *}]
+    }
+    puts "make: [join $commands { / }]"
+    set commands
+} -result {{{signoff run signoff/column_amp.toml}} {{signoff run signoff/column_amp.toml -D build=column_amp_2pf}}}
+
 cleanupTests

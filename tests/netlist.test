@@ -71,4 +71,22 @@ test netlist-2.2 {every deck that mulcas netlist wrote loads the kit exactly onc
     }]]
 } -result {1 1}
 
+
+test netlist-3.1 {the default build is judged on the committed views, another on those of its own folder} -body {
+    set lines [list]
+    foreach {name spec} {column_amp specs/column_amp.spec column_amp_2pf tests/cases/column_amp_2pf.spec} {
+        set text [::mulcas::netlist::settings $name $spec]
+        puts "  $name: [join [lrange [split [string trim $text] \n] 2 end] {, }]"
+        lappend lines [lrange [split [string trim $text] \n] 1 end]
+    }
+    set lines
+} -result {{{[vars]} {spec = "specs/column_amp.spec"} {schematic = "cells/column_amp.spice"} {lef = "lef/column_amp.lef"} {benches = "benches"}} {{[vars]} {spec = "tests/cases/column_amp_2pf.spec"} {schematic = "build/column_amp_2pf/column_amp_2pf.spice"} {lef = "build/column_amp_2pf/column_amp.lef"} {benches = "build/column_amp_2pf/benches"}}}
+
+test netlist-3.2 {a build name or specification path that signoff cannot take fails} -body {
+    list [failure {::mulcas::netlist::settings "two words" specs/column_amp.spec}] \
+         [failure {::mulcas::netlist::settings column_amp "my specs/column_amp.spec"}] \
+         [failure {::mulcas::netlist::settings column_amp {specs/"column_amp".spec}}] \
+         [failure {::mulcas::netlist::settings column_amp ""}]
+} -match glob -result {{build name 'two words' holds a character that signoff refuses*} {specification path 'my specs/column_amp.spec' holds a character*} {specification path 'specs/"column_amp".spec' holds a character*} {specification path '' holds a character*}}
+
 cleanupTests

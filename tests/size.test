@@ -200,6 +200,48 @@ test size-5.5 {INL out of reach under the input capacitance cap returns the best
     list [expr {[lindex [::mulcas::size::extreme $table inl] 1] < $worst}] $unmet
 } -match glob -result {1 {INL cannot reach * with the input capacitance of M1 under its 1 pF cap: best *}}
 
+# Wiring from IN to OUT that puts the base design's worst input capacitance at a chosen value
+proc coupling_for {target} {
+    global spec base wiring few device_file
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set values [::mulcas::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
+    set low 0.0
+    set high 1e-12
+    for {set count 0} {$count < 40} {incr count} {
+        set middle [expr {($low + $high) / 2.0}]
+        set table [::mulcas::size::evaluate $spec $device $base $values [dict replace $wiring in $middle]]
+        if {[lindex [::mulcas::size::extreme $table cin] 1] > $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+test size-5.6 {a ratio just over the input capacitance cap gives way to the next lower ratio at the same shape} -body {
+    global spec base wiring few device_file
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set values [::mulcas::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
+    set worst [base_inl]
+    set coupled [dict replace $wiring in [coupling_for 1.001e-12]]
+    set lower [dict merge $base {rd_units 22 per_row 11}]
+    set cin_base [lindex [::mulcas::size::extreme [::mulcas::size::evaluate $spec $device $base $values $coupled] cin] 1]
+    set lower_table [::mulcas::size::evaluate $spec $device $lower $values $coupled]
+    set cin_lower [lindex [::mulcas::size::extreme $lower_table cin] 1]
+    set gain_lower [lindex [::mulcas::size::extreme $lower_table gain least] 1]
+    puts "  input capacitance at RD/RS = 11.5 is [format %.4f [expr {$cin_base * 1e12}]] pF, at 11 [format %.4f [expr {$cin_lower * 1e12}]] pF"
+
+    # Room in the gain lets the ratio fall, a gain floor just above the lower ratio's does not
+    set free [dict replace $aims inl [expr {$worst * 0.95}] noise 1.0 gain_low 0.0]
+    set floored [dict replace $free gain_low [expr {$gain_lower * 1.001}]]
+    lassign [::mulcas::size::linearity_step $spec $device $base $values $coupled $free 20.0] moved
+    lassign [::mulcas::size::linearity_step $spec $device $base $values $coupled $floored 20.0] held
+    list [expr {$cin_base > 1e-12}] [expr {$cin_lower <= 1e-12}] \
+         [dict get $moved rd_units] [dict get $moved width] [dict get $moved length] \
+         [expr {[dict get $held length] < 4.0 || [dict get $held rd_units] == 23}]
+} -result {1 1 22 125.52 4.0 1}
+
 test size-6.2 {a budget just above the current row stops naming both, one on the row passes} -body {
     set limits [file join $top signoff column_amp.limits.toml]
     set rows [::mulcas::corners::rows $limits]

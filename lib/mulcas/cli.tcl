@@ -22,8 +22,10 @@ proc ::mulcas::cli::paths {spec_path {limits ""}} {
         parameters [file join benches $name.param] \
         wiring [file join layout $name.wiring] \
         decks [file join build $name decks] \
+        settings [file join build $name signoff.toml] \
+        benches [file join build $name benches] \
         measure [file join build $name measure] \
-        extracted [file join build signoff $name netlists $name.spice] \
+        extracted [file join build signoff $name netlists column_amp.spice] \
         values [file join build signoff $name spec values.csv] \
         report [file join build signoff $name report.json] \
         views [file join build $name views] \
@@ -90,6 +92,7 @@ proc ::mulcas::cli::netlist {spec_path options} {
     set paths [paths $spec_path [dict get $options limits]]
     set spec [::mulcas::spec::read $spec_path]
     set sizes [load [dict get $paths sizes] "size $spec_path"]
+    set settings [::mulcas::netlist::settings [dict get $paths name] $spec_path]
     set views [list \
         [dict get $paths schematic] [::mulcas::netlist::schematic $sizes $spec_path] \
         [dict get $paths parameters] [::mulcas::netlist::parameters $sizes $spec $spec_path]]
@@ -119,6 +122,23 @@ proc ::mulcas::cli::netlist {spec_path options} {
         }
     }
     puts "  wrote $count decks under [dict get $paths decks]"
+
+    # Settings and bench copies for signoff run signoff/column_amp.toml -D build=NAME
+    ::mulcas::netlist::write [dict get $paths settings] $settings
+    if {[dict get $paths name] ne "column_amp"} {
+        bench_copies [dict get $paths benches] $parameters
+    }
+}
+
+# Copy the benches into a build of its own, beside its parameters under the name that they include
+proc ::mulcas::cli::bench_copies {folder parameters} {
+    foreach bench [lsort [glob -directory benches *.spice]] {
+        set channel [open $bench r]
+        set text [read $channel]
+        close $channel
+        ::mulcas::netlist::write [file join $folder [file tail $bench]] $text
+    }
+    ::mulcas::netlist::write [file join $folder column_amp.param] $parameters
 }
 
 # mulcas measure SPEC: every prediction beside its ngspice value

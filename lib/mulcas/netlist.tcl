@@ -62,6 +62,30 @@ proc ::mulcas::netlist::parameters {sizes spec spec_path} {
     return "[join $lines \n]\n"
 }
 
+# Views that signoff/column_amp.toml judges in a build, as its [vars]. Only build/column_amp is judged on the
+# committed views, because every bench includes benches/column_amp.param. Any other build is judged on its own.
+proc ::mulcas::netlist::settings {name spec_path} {
+    if {![regexp {^\w[\w.+-]*$} $name]} {
+        return -code error -errorcode {MULCAS NETLIST} \
+            "build name '$name' holds a character that signoff refuses in a run's name (letters, digits and _ . + - only)"
+    }
+    if {![regexp {^[\w./+-]+$} $spec_path]} {
+        return -code error -errorcode {MULCAS NETLIST} \
+            "specification path '$spec_path' holds a character that the fault commands of signoff cannot take (letters, digits and _ . / + - only)"
+    }
+    set build [file join build $name]
+    if {$name eq "column_amp"} {
+        set views [dict create schematic cells/$name.spice lef lef/$name.lef benches benches]
+    } else {
+        set views [dict create schematic $build/$name.spice lef $build/column_amp.lef benches $build/benches]
+    }
+    set lines [list "# Written by mulcas netlist from $spec_path; do not edit" {[vars]} "spec = \"$spec_path\""]
+    dict for {key path} $views {
+        lappend lines "$key = \"$path\""
+    }
+    return "[join $lines \n]\n"
+}
+
 # Write a file only when its text changes
 proc ::mulcas::netlist::write {path text} {
     if {[file exists $path]} {

@@ -379,12 +379,16 @@ proc ::mulcas::size::linearity_step {spec device design values wiring targets ce
             lassign [extreme $table gain least] gain_point gain
             lassign [extreme $table noise] noise_point noise
 
-            # Gain, noise and cap limits
+            # Gain, noise and cap limits. Over the cap, try the next lower ratio, because a lower gain
+            # also lowers the Miller part of the input capacitance.
             if {$cin > [rule cin_max]} {
                 say "%s: input capacitance %.3f pF at %s is above the %.3g pF cap" $label \
                     [expr {$cin * 1e12}] $cin_point [expr {[rule cin_max] * 1e12}]
                 set capped 1
-                break
+                if {$rd_units < $start && $gain < [dict get $targets gain_low]} {
+                    break
+                }
+                continue
             }
             if {$rd_units < $start && $gain < [dict get $targets gain_low]} {
                 say "%s: gain %.3f at %s is under %.3f" $label $gain $gain_point [dict get $targets gain_low]

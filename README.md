@@ -27,9 +27,9 @@ From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA 
 
 `make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
 
-`signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+`signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. `make` runs it as `signoff run signoff/column_amp.toml`. It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The same configuration signs off the build of any other specification (see Your own specification).
 
-`make` then writes the Verilog-A model and the datasheet of that run into `build/column_amp/views/`, and `make test` checks that the committed ones equal them. `.ci/run` runs exactly these two commands and prints `signoff/pending`.
+`make` then writes the Verilog-A model and the datasheet of that run into `build/column_amp/views/`, and `make test` checks that the committed ones equal them. `.ci/run` runs these two commands, and between them `make SPEC=tests/cases/column_amp_2pf.spec`, which builds and signs off the 2 pF case of the tests. It counts each of the two builds as one test that passed or failed, and prints `signoff/pending`.
 
 On 8 cores `make` takes about MAKE8 and `make test` about TEST8. On 2 cores they take about MAKE2 and TEST2 (the CI runs of commit COMMIT, from a clean clone). `make` runs the sign-off again only when one of its inputs has changed.
 ## The specification file
@@ -58,7 +58,21 @@ You can size any specification file. The build goes into `build/NAME/`, where NA
 
     make SPEC=tests/cases/column_amp_2pf.spec
 
-For another specification, `make` checks the tools, sizes, writes the netlists and decks, draws the layout and LEF and runs `mulcas measure`, but does not sign the build off, because `signoff/column_amp.toml` names `build/column_amp/`. That is an open item in `signoff/pending`.
+For another specification, `make` checks the tools, sizes, writes the netlists and decks, draws the layout and LEF, runs `mulcas measure` and signs the build off with `signoff run signoff/column_amp.toml -D build=NAME`. The results land in `build/signoff/NAME/`, beside those of the default build in `build/signoff/column_amp/`, which stay as they were. `make signoff SPEC=FILE` runs the sign-off alone, and only when one of its inputs has changed. The Verilog-A model and the datasheet are written for `specs/column_amp.spec` only.
+
+The entry `build` of the configuration's `[vars]` names the build that a run judges, `column_amp` unless `-D` gives another. The configuration includes `build/NAME/signoff.toml`, which `mulcas netlist` writes, and which names the specification and the views of that build:
+
+| Judged | `build/column_amp/` | Another build `build/NAME/` |
+|---|---|---|
+| layout for DRC, LVS and extraction | `build/column_amp/column_amp.gds` | `build/NAME/column_amp.gds` |
+| schematic for LVS | `cells/column_amp.spice` | `build/NAME/NAME.spice` |
+| LEF | `lef/column_amp.lef` | `build/NAME/column_amp.lef` |
+| benches | `benches/*.spice`, with `benches/column_amp.param` | copies in `build/NAME/benches/`, with the build's own parameters as `column_amp.param` |
+| layout faults | `make redraw SPEC=specs/column_amp.spec` | `make redraw SPEC=FILE` |
+| equation faults | `bin/mulcas measure specs/column_amp.spec` | `bin/mulcas measure FILE` |
+| results | `build/signoff/column_amp/` | `build/signoff/NAME/` |
+
+The benches are copied because `signoff` reads the `.include column_amp.param` of a deck from the deck's own folder. Every run also compares the committed views with the default build (`[[rebuilt]]`), so `make SPEC=FILE` builds the schematic, parameters and LEF of `specs/column_amp.spec` first when they are missing. A name that has no build stops the run with `SIGNOFF ERROR`, naming the missing `build/NAME/signoff.toml`. The open items in `signoff/pending` apply to every build, because a row under the configuration's file name, `column_amp`, covers the run of any build.
 
 Every step of `bin/mulcas` takes `--limits FILE`, and `make` takes `LIMITS=FILE`. Without it, the corners and rows come from the column amplifier's locked limits. The layout generator reads the sizes and the cell width of the build that `MULCAS_BUILD` names, so the drawing always follows the file you sized. The build holds `NAME.spice` and `NAME.param` beside the sizes, and the layout `column_amp.gds`, because the cell is called `column_amp` in every build.
 
@@ -94,11 +108,11 @@ The committed views must equal what the build makes: `signoff` compares the sche
 |---|---|---|
 | characterise | `bin/mulcas characterise specs/column_amp.spec` | EKV fits (n, I_spec, threshold) of nfet_g5v0d10v5 at every candidate length, its gm/I beside ngspice's at IC = 0.1 and 1, its Early voltage, and the follower's drop, at every locked corner and temperature, in `build/column_amp/device.tcl` |
 | size | `bin/mulcas size specs/column_amp.spec` | sizes in `build/column_amp/sizes.tcl`, with every term printed as it is computed |
-| netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param`, and one standalone deck a bench at every corner and temperature in `build/column_amp/decks/POINT/BENCH.spice` |
+| netlist | `bin/mulcas netlist specs/column_amp.spec` | `build/column_amp/column_amp.spice` and `column_amp.param`, one standalone deck a bench at every corner and temperature in `build/column_amp/decks/POINT/BENCH.spice`, and the views that the sign-off reads in `build/column_amp/signoff.toml` (for another build, also the bench copies in `build/NAME/benches/`) |
 | layout | `MULCAS_BUILD=build/column_amp magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column_amp.tcl` | `build/column_amp/column_amp.gds` and `.mag` |
 | measure | `bin/mulcas measure specs/column_amp.spec` | every prediction of the equations beside its ngspice value on the schematic, at every point (see below) |
 | lef | `MULCAS_BUILD=build/column_amp magic ... layout/lef.tcl` | `build/column_amp/column_amp.lef` |
-| sign-off | `signoff run signoff/column_amp.toml` | `build/signoff/column_amp/` |
+| sign-off | `signoff run signoff/column_amp.toml`, and for another build `signoff run signoff/column_amp.toml -D build=NAME` | `build/signoff/column_amp/`, and for another build `build/signoff/NAME/` |
 | views | `bin/mulcas views specs/column_amp.spec` | the Verilog-A model, its library, the datasheet and its pictures in `build/column_amp/views/` |
 
 Two more targets work on a built layout. `make redraw` draws it again from the sizes already in the build, and `make check-guard` runs the guard-ring rule on it (see below).
@@ -113,11 +127,11 @@ A signal lowers IN, so the current falls and OUT rises from the reset level. The
 
 When the worst point is above 90% of the INL row, the sizing first lowers RD/RS by one RD unit at a time, as long as the least gain stays 10% above the row's minimum and the noise stays under 90% of its row. With two RS units this gives half steps, and a half step leaves one spare place in the last row of the array, which is drawn as a dummy tied to the end dummy. When the ratio cannot move, the sizing raises W/L of M1: it first shortens L toward 1 um at the same width, then widens at 1 um in steps of 9%. Each step lowers V_GS, which raises the drop across RD through the reset loop. The step is taken afresh in every round, from the ratio that the target gain asks for and the base M1.
 
-The width is capped where the input capacitance of M1 reaches 1 pF, because the pixel follower must still drive the column line. The sizing counts the whole gate-drain capacitance (overlap and lightly doped overlap) times 1 + G, the bootstrapped gate-source part (overlaps and the weak-inversion channel) divided by 1 + gm RS, and the extracted IN–OUT wiring times 1 + G. When INL cannot be met under the cap in the last round, the sizing stops and names the cap, the best INL it found and where. An earlier round carries its best design forward.
+The width is capped where the input capacitance of M1 reaches 1 pF, because the pixel follower must still drive the column line. The sizing counts the whole gate-drain capacitance (overlap and lightly doped overlap) times 1 + G, the bootstrapped gate-source part (overlaps and the weak-inversion channel) divided by 1 + gm RS, and the extracted IN–OUT wiring times 1 + G. A ratio whose input capacitance is over the cap gives way to the next lower ratio of the same shape, as long as the gain and noise aims above still hold, because a lower gain also lowers the Miller part. When INL cannot be met under the cap in the last round, the sizing stops and names the cap, the best INL it found and where. An earlier round carries its best design forward.
 
 ### Wiring on OUT
 
-Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/column_amp.wiring`, which `make wiring` writes from the last extracted netlist of `signoff`, and its IN part also enters the input capacitance. Without that file the estimate is 5 fF on OUT and none to IN. After a layout change, take the steps of After a change.
+Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/NAME.wiring` (`layout/column_amp.wiring` for the column amplifier), which `make wiring` writes from the last extracted netlist of `signoff`, and its IN part also enters the input capacitance. Without that file the estimate is 5 fF on OUT and none to IN, so the first sign-off of a new specification can find the input capacitance over its row. Run `make wiring SPEC=FILE` after that run, then `make SPEC=FILE` again, and commit `layout/NAME.wiring`. The 2 pF case of the tests keeps `layout/column_amp_2pf.wiring` for this reason. After a layout change, take the steps of After a change.
 
 ### Predictions against simulation
 
@@ -178,14 +192,14 @@ It stops when the resistor bodies differ in size or when a row lacks a dummy at 
 
 ### Layout faults
 
-Each layout fault of the specification is a patch in `tests/faults/` against `layout/column_amp.tcl`. `signoff run` applies it to a copy of the project, draws the layout again with `make redraw`, and the check in the last column must then fail.
+Each layout fault of the specification is a patch in `tests/faults/` against `layout/column_amp.tcl`. `signoff run` applies it to a copy of the project, draws the layout of the judged build again with `make redraw SPEC=FILE`, and the check in the last column must then fail.
 
 | Fault | The patch | Must fail |
 |---|---|---|
 | rd_shortened | draws RD with 60% of its units (14 of 23), split evenly over the rows | `spec:gain` |
 | rs_shorted | adds a metal 1 strap up the RS column from its S end to the VSS rail | `lvs` |
 | mim_opened | leaves out via 3 and the metal 4 drop to the MIM top plate | `lvs` |
-| m1_quartered | draws M1 with a quarter of its fingers | `lvs` |
+| m1_quartered | draws M1 with a quarter of its fingers, and at least one | `lvs` |
 | guard_removed | leaves out the guard ring's tap, li, metal 1 and contacts | `make check-guard` |
 
 In the CI run of commit 80b74ea all five were caught. The shortened RD gave a gain of 5.30 to 5.66 at the 15 points, against the row's 6.5 minimum. LVS found M1 at W = 57.38 um against 229.52 um, one res_high_po where the schematic has two, and a top-plate net of the MIM apart from OUT. The guard-ring rule printed "no closed p+ tap ring outside the deep n-well encloses the n-well ring".
