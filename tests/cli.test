@@ -59,7 +59,7 @@ test cli-2.1 {a specification the budget cannot size stops naming current_budget
     file copy -force [file join $top build column_amp device.tcl] [file join $top build column_amp_3us device.tcl]
     set status [catch {exec [info nameofexecutable] [file join $top bin mulcas] size $spec 2>@1} output]
     puts [join [lrange [split $output \n] end-4 end] \n]
-    list $status [regexp {mulcas size: current_budget 8u \(8e-06 A\) is below the [0-9.e-]+ A that the reset loop needs at ff_rc_low_85\.} $output] \
+    list $status [regexp {mulcas size: row current: predicted 9\.\d+ uA at ff_rc_low_85 is over its maximum of 8 uA[^\n]*\ncurrent_budget 8u \(8e-06 A\) is below the [0-9.e-]+ A that the reset loop needs at ff_rc_low_85\.} $output] \
          [regexp {Settling caps RD at tau_max / \(CL \+ C_out\)} $output] \
          [regexp {smallest budget that sizes is the largest of these currents over all points: current_budget [0-9.]+u\. That is above the current row's 8 uA} $output] \
          [file exists [file join $top build column_amp_3us sizes.tcl]]
@@ -71,5 +71,27 @@ test cli-2.2 {every round prints the noise terms, the settling estimate and the 
     set lines [regexp -all -line {^  (tt|ss_rc_high|ss_rc_low|ff_rc_high|ff_rc_low)_(m40|27|85)( +-?[0-9.]+){11}$} $output]
     list [expr {$rounds > 1}] [expr {$headers == $rounds}] [expr {$lines == 15 * $rounds}]
 } -result {1 1 1}
+
+test cli-2.3 {a design that misses a row exits 1 and leaves the build folder as it was} -body {
+    set spec [file join $cases column_amp_gain6p6.spec]
+    set folder [file join $top build column_amp_gain6p6]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $top build column_amp device.tcl] [file join $folder device.tcl]
+    set before [lsort [glob -tails -directory $folder *]]
+    set status [catch {exec [info nameofexecutable] [file join $top bin mulcas] size $spec 2>@1} output]
+    puts [join [lrange [split $output \n] end-3 end] \n]
+    list $status [regexp {mulcas size: row gain: predicted [0-9.]+ V/V at ss_rc_low_85 is under its minimum of 6\.5 V/V} $output] \
+         [expr {[lsort [glob -tails -directory $folder *]] eq $before}]
+} -result {1 1 1}
+
+test cli-2.4 {a specification that conflicts with the limits stops before characterise simulates} -body {
+    set spec [file join $cases column_amp_gain6.spec]
+    file delete -force [file join $top build column_amp_gain6]
+    set status [catch {exec [info nameofexecutable] [file join $top bin mulcas] characterise $spec 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output "" output
+    puts $output
+    list $status $output [file exists [file join $top build column_amp_gain6]]
+} -match glob -result {1 {mulcas characterise: gain 6 is outside the gain row of * (6.5 to 9.5 V/V)} 0}
 
 cleanupTests

@@ -259,5 +259,110 @@ test size-7.3 {a column too narrow for M1 stops} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
     failure {::mulcas::size::run [dict replace $spec cell_width 9e-6] $points $device $aims}
 } -match glob -result {*outside its bound*}
+# Rows that the predictions must hold
+set row_limits [dict create gain_min 6.5 gain_max 9.5 noise_max 45 current_max 8 settling_max 4 inl_max 2 \
+    input_capacitance_max 1.0]
+set inside [dict create gain 8.0 noise 40e-6 current 4e-6 settle 3.5e-6 inl 1.5 cin 0.9e-12]
+
+# Names of the rows a table misses, with the side and the point of each
+proc missed {table} {
+    global row_limits
+    lmap miss [::mulcas::size::misses $table $row_limits] {
+        list [dict get $miss row] [dict get $miss side] [dict get $miss point]
+    }
+}
+
+test size-8.1 {each predicted row just inside its limit holds, and just past it is missed} -body {
+    global inside
+    set results {}
+    foreach {key in out} {
+        gain 6.5001 6.4999   gain 9.4999 9.5001   noise 44.999e-6 45.001e-6   current 7.999e-6 8.001e-6
+        settle 3.999e-6 4.001e-6   inl 1.999 2.001   cin 0.9999e-12 1.0001e-12
+    } {
+        lappend results [missed [dict create tt_27 $inside ss_85 [dict replace $inside $key $in]]] \
+            [missed [dict create tt_27 $inside ss_85 [dict replace $inside $key $out]]]
+    }
+    set results
+} -result {{} {{gain min ss_85}} {} {{gain max ss_85}} {} {{noise max ss_85}} {} {{current max ss_85}} {} {{settling max ss_85}} {} {{inl max ss_85}} {} {{input_capacitance max ss_85}}}
+
+test size-8.2 {two rows missed at different points are both named, whichever point comes first} -body {
+    global inside
+    set noisy [dict replace $inside noise 46e-6]
+    set bent [dict replace $inside inl 2.2]
+    set worse [dict replace $inside inl 2.4 noise 45.5e-6]
+    list [missed [dict create ss_85 $noisy ss_m40 $bent tt_27 $worse]] \
+         [missed [dict create tt_27 $worse ss_m40 $bent ss_85 $noisy]]
+} -result {{{noise max ss_85} {inl max tt_27}} {{noise max ss_85} {inl max tt_27}}}
+
+test size-8.3 {a missed row reads with its point, figure, limit and count} -body {
+    global inside row_limits
+    set table [dict create tt_27 [dict replace $inside gain 6.4] ss_85 [dict replace $inside gain 6.291]]
+    ::mulcas::size::describe [lindex [::mulcas::size::misses $table $row_limits] 0]
+} -result {row gain: predicted 6.291 V/V at ss_85 is under its minimum of 6.5 V/V (2 of 2 points outside)}
+
+test size-8.4 {a table without a figure fails} -body {
+    global inside row_limits
+    failure {::mulcas::size::misses [dict create tt_27 [dict remove $inside settle]] $row_limits}
+} -result {tt_27 has no figure 'settle'}
+
+# One design of a cycle, with every figure that the checks read
+proc cycle_round {round noise} {
+    global inside
+    set design [dict create rd_units 23 rs_units 2 rows 2 per_row 12 unit_length 44.28 width 229.52 length 1.0 \
+        fingers 8 finger 28.69]
+    set figures [dict merge $inside [dict create noise $noise rd 492e3 load 1e-12 cout 0.2e-12 vds 1.5 \
+        saturation 0.1 top 2.5 vsf 0.9 vin 0.8 vout 1.7 gm 30e-6 rs 43e3 span 0.5]]
+    return [dict create design $design table [dict create tt_27 $figures] worst tt_27 unmet "" round $round]
+}
+
+test size-8.5 {of a cycle of two designs the one that holds every row is kept, in either order} -body {
+    global aims
+    set context [dict create spec [dict create vdd 3.3 current_budget 8e-6 text {current_budget 8u}] \
+        targets $aims tau_target 0.78e-6 mim {width 17.6 length 28.02 units 1} cell_width 20.0 \
+        nominal [::mulcas::kit::context tt nom] typical tt_27]
+    set holds [cycle_round 5 40e-6]
+    set noisy [cycle_round 6 47e-6]
+    list [dict get [::mulcas::size::choose $context [list $noisy $holds]] kept] \
+         [dict get [::mulcas::size::choose $context [list $holds $noisy]] kept]
+} -result {5 5}
+
+test size-8.6 {a cycle in which no design holds every row names both designs} -body {
+    global aims
+    set context [dict create spec [dict create vdd 3.3 current_budget 8e-6 text {current_budget 8u}] \
+        targets $aims tau_target 0.78e-6 mim {width 17.6 length 28.02 units 1} cell_width 20.0 \
+        nominal [::mulcas::kit::context tt nom] typical tt_27]
+    set outcome [::mulcas::size::choose $context [list [cycle_round 5 46e-6] [cycle_round 6 47e-6]]]
+    join [dict get $outcome causes] \n
+} -result {the rounds cycle between 2 designs, and none holds every row
+RD 23 / RS 2 units of 44.28 um, M1 229.52/1.00 um (round 5):
+  row noise: predicted 46 uV at tt_27 is over its maximum of 45 uV (1 of 1 points outside)
+RD 23 / RS 2 units of 44.28 um, M1 229.52/1.00 um (round 6):
+  row noise: predicted 47 uV at tt_27 is over its maximum of 45 uV (1 of 1 points outside)}
+
+test size-9.1 {a target gain whose low corner misses the gain row stops, naming the row and the gain that holds it} -body {
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set message [failure {::mulcas::size::run [dict replace $spec gain 6.6] $points $device $aims}]
+    puts $message
+    list [regexp {^row gain: predicted 6\.\d+ V/V at ss_rc_low_85 is under its minimum of 6\.5 V/V} $message] \
+         [regexp {row gain: the smallest target gain whose low corner stays inside the gain row is gain 6\.\d+} $message]
+} -result {1 1}
+
+test size-9.2 {a load whose noise misses its row stops on a cycle or a design, naming the noise and the load that holds it} -body {
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set message [failure {::mulcas::size::run [dict replace $spec cload 500e-15] $points $device $aims}]
+    puts $message
+    list [regexp {row noise: predicted [0-9.]+ uV at \S+ is over its maximum of 45 uV} $message] \
+         [regexp {row noise: the smallest load whose noise meets its row is cload \d+f} $message]
+} -result {1 1}
+
+test size-9.3 {a budget under the loop's current and an INL out of reach are named together} -body {
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set message [failure {::mulcas::size::run [dict replace $spec input_range 120e-3 current_budget 3e-6 \
+        text [dict replace [dict get $spec text] current_budget 3u]] $points $device $aims}]
+    puts $message
+    list [regexp {row inl: predicted} $message] [regexp {INL cannot reach} $message] \
+         [regexp {current_budget 3u \(3e-06 A\) is below the} $message] \
+         [regexp {row inl: the largest input range whose INL meets its row is input_range \d+m} $message]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -59,6 +59,9 @@ proc ::mulcas::cli::characterise {spec_path options} {
     set paths [paths $spec_path [dict get $options limits]]
     set spec [::mulcas::spec::read $spec_path]
     set points [::mulcas::corners::read [dict get $paths limits]]
+
+    # Stop on a conflict with the limits before any simulation
+    ::mulcas::size::conflicts $spec [dict get $paths limits] [::mulcas::corners::rows [dict get $paths limits]]
     set device [::mulcas::device::characterise $spec $points [dict get $paths build]]
     save [dict get $paths device] $device "mulcas characterise $spec_path"
     puts "characterise: wrote [dict get $paths device]"

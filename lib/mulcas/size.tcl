@@ -32,7 +32,11 @@ namespace eval ::mulcas::size {
         gain_margin       0.1
         widen_step        1.09
         inl_steps         32
+        probes            12
     }
+
+    # Quiet while a changed specification is tried for the stop message
+    variable quiet 0
 }
 
 # One kit fact
@@ -141,8 +145,12 @@ proc ::mulcas::size::targets {path rows} {
     set noise [::mulcas::corners::bound $path $rows noise max uVrms]
     set low [::mulcas::corners::bound $path $rows gain min V/V]
     set current [::mulcas::corners::bound $path $rows current max uA]
+    set high [::mulcas::corners::bound $path $rows gain max V/V]
+    set settling [::mulcas::corners::bound $path $rows settling max us]
+    set limits [dict create gain_min $low gain_max $high noise_max $noise current_max $current \
+        settling_max $settling inl_max $inl input_capacitance_max [expr {[rule cin_max] * 1e12}]]
     return [dict create inl [expr {$share * $inl}] noise [expr {$share * $noise * 1e-6}] \
-        gain_low [expr {(1.0 + [rule gain_margin]) * $low}] current [expr {$current * 1e-6}]]
+        gain_low [expr {(1.0 + [rule gain_margin]) * $low}] current [expr {$current * 1e-6}] rows $limits]
 }
 
 # M1 in an even number of fingers
@@ -225,21 +233,31 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
 
 # Operating checks at every point
 proc ::mulcas::size::check_points {spec table} {
-    set vdd [dict get $spec vdd]
     dict for {name row} $table {
         if {[dict get $row cin] > [rule cin_max]} {
             return -code error -errorcode {MULCAS SIZE} [format "%s: input capacitance %.3f pF is above the %.3g pF cap" \
                 $name [expr {[dict get $row cin] * 1e12}] [expr {[rule cin_max] * 1e12}]]
         }
+    }
+    set faults [operating $spec $table]
+    if {[llength $faults] > 0} {
+        return -code error -errorcode {MULCAS SIZE} [lindex $faults 0]
+    }
+}
+
+# Headroom of M1 and OUT at every point, as a list of faults
+proc ::mulcas::size::operating {spec table} {
+    set vdd [dict get $spec vdd]
+    set faults {}
+    dict for {name row} $table {
         if {[dict get $row vds] < [dict get $row saturation] + [rule headroom]} {
-            return -code error -errorcode {MULCAS SIZE} \
-                "$name: M1 leaves saturation at reset (VDS [format %.3f [dict get $row vds]] V)"
+            lappend faults "$name: M1 leaves saturation at reset (VDS [format %.3f [dict get $row vds]] V)"
         }
         if {[dict get $row top] > $vdd - [rule ceiling]} {
-            return -code error -errorcode {MULCAS SIZE} \
-                "$name: OUT reaches [format %.3f [dict get $row top]] V at the end of the input range"
+            lappend faults "$name: OUT reaches [format %.3f [dict get $row top]] V at the end of the input range"
         }
     }
+    return $faults
 }
 
 # RD in whole units for the slowest point
@@ -420,9 +438,17 @@ proc ::mulcas::size::linearity_step {spec device design values wiring targets ce
         $reason [dict get $best inl] [dict get $best point] [dict get $best label]]]
 }
 
+# Print a line, unless a trial sizing runs
+proc ::mulcas::size::print {text} {
+    variable quiet
+    if {!$quiet} {
+        puts $text
+    }
+}
+
 # Print one computed term
 proc ::mulcas::size::say {text args} {
-    puts "  [format $text {*}$args]"
+    print "  [format $text {*}$args]"
 }
 
 # Sizes that no round moved
@@ -555,15 +581,28 @@ proc ::mulcas::size::sizing_round {context design cout held} {
     return [list $design $table $worst [dict get $shape length] $unmet]
 }
 
-# The whole sizing procedure
+# The whole sizing procedure: the sizes, or a stop that names every cause
 proc ::mulcas::size::run {spec points device targets {extracted ""}} {
+    set outcome [attempt $spec $points $device $targets $extracted]
+    if {[llength [dict get $outcome causes]] == 0} {
+        return [dict get $outcome sizes]
+    }
+    set lines [dict get $outcome causes]
+    foreach line [remedies $spec $points $device $targets $extracted [dict get $outcome misses]] {
+        lappend lines $line
+    }
+    return -code error -errorcode {MULCAS SIZE} [join $lines \n]
+}
+
+# Rounds until no size moves, then every row checked on the design kept
+proc ::mulcas::size::attempt {spec points device targets extracted} {
     set nominal [::mulcas::kit::context tt nom]
     set cell_width [expr {[dict get $spec cell_width] * 1e6}]
 
     # Resistor columns in the cell
     set columns [::mulcas::floorplan::columns $cell_width]
     set per_row_max [expr {$columns - [rule columns_spare]}]
-    puts "sizing: $columns resistor columns fit [format %.1f $cell_width] um, so at most $per_row_max RD units per row"
+    print "sizing: $columns resistor columns fit [format %.1f $cell_width] um, so at most $per_row_max RD units per row"
 
     # Load, sized once at the typical corner
     set mim [mim_size $nominal [dict get $spec cload] $cell_width]
@@ -582,32 +621,256 @@ proc ::mulcas::size::run {spec points device targets {extracted ""}} {
         typical [dict get [::mulcas::corners::typical $points] point] \
         cell_width $cell_width per_row_max $per_row_max]
 
-    # Rounds until no size moves
+    # Rounds until no size moves, or until a design comes back
     set design [first_design $spec]
     set cout [dict create]
     foreach point $points {
         dict set cout [dict get $point point] [dict get $context wiring out]
     }
     set held ""
+    set rounds {}
+    set cycle ""
     for {set count 1} {$count <= [rule rounds]} {incr count} {
-        puts "round $count"
+        print "round $count"
         set previous $design
-        lassign [sizing_round $context $design $cout $held] design table worst held unmet
+        if {[catch {sizing_round $context $design $cout $held} result options]} {
+            return [bounded $result $options]
+        }
+        lassign $result design table worst held unmet
         set cout [dict map {name row} $table {dict get $row cout}]
+        set earlier [lsearch -exact [lmap round $rounds {settled [dict get $round design] $design}] 1]
+        lappend rounds [dict create design $design table $table worst $worst unmet $unmet round $count]
         if {[settled $previous $design]} {
+            set cycle [list [lindex $rounds end]]
+            break
+        }
+        if {$earlier >= 0} {
+            set cycle [lrange $rounds [expr {$earlier + 1}] end]
+            print "round $count: the sizes of round [dict get [lindex $rounds $earlier] round] came back, a cycle of [llength $cycle] designs"
             break
         }
     }
-    if {$count > [rule rounds]} {
-        return -code error -errorcode {MULCAS SIZE} "sizing did not settle in [rule rounds] rounds"
+    if {$cycle eq ""} {
+        return [dict create causes [list "the sizing did not settle in [rule rounds] rounds"] misses {}]
     }
-    if {$unmet ne ""} {
-        return -code error -errorcode {MULCAS SIZE} $unmet
+    return [choose $context $cycle]
+}
+
+# A round stopped by a bound: the cause, and a remedy where the gain decides it
+proc ::mulcas::size::bounded {message options} {
+    if {[lindex [dict get $options -errorcode] 1] ne "BOUND"} {
+        return -options $options $message
     }
-    check_points $spec $table
-    check_budget $spec $targets $table $worst $tau_target
-    ::mulcas::array::plan $design
-    return [record $context $design $table $worst]
+    set misses {}
+    if {[regexp {^RD units per row = (\d+) units is outside its bound \(1 to (\d+) units\)} $message -> wanted most]} {
+        lappend misses [dict create row rd_per_row side max figure $wanted limit $most]
+    }
+    return [dict create causes [list "the array of the cell: $message"] misses $misses]
+}
+
+# The first design of a cycle that holds every row, or every cause of each
+proc ::mulcas::size::choose {context cycle} {
+    set judged {}
+    foreach round $cycle {
+        set causes [judge $context $round]
+        if {[llength [dict get $causes lines]] == 0} {
+            if {[llength $cycle] > 1} {
+                print "kept: [label [dict get $round design]], round [dict get $round round], which holds every row"
+            }
+            return [dict create causes {} misses {} kept [dict get $round round] \
+                sizes [record $context [dict get $round design] [dict get $round table] [dict get $round worst]]]
+        }
+        lappend judged [list $round $causes]
+    }
+    if {[llength $judged] == 1} {
+        lassign [lindex $judged 0] round causes
+        return [dict create causes [dict get $causes lines] misses [dict get $causes misses]]
+    }
+
+    # Name every design of the cycle with what it misses
+    set lines [list "the rounds cycle between [llength $judged] designs, and none holds every row"]
+    foreach entry $judged {
+        lassign $entry round causes
+        lappend lines "[label [dict get $round design]] (round [dict get $round round]):"
+        foreach line [dict get $causes lines] {
+            lappend lines "  $line"
+        }
+    }
+    lassign [lindex $judged end] round causes
+    return [dict create causes $lines misses [dict get $causes misses]]
+}
+
+# Every cause that keeps one design from being written
+proc ::mulcas::size::judge {context round} {
+    dict with context {}
+    set table [dict get $round table]
+    set lines {}
+    set misses [misses $table [dict get $targets rows]]
+    foreach miss $misses {
+        lappend lines [describe $miss]
+    }
+    if {[dict get $round unmet] ne ""} {
+        lappend lines [dict get $round unmet]
+    }
+    lappend lines {*}[operating $spec $table]
+    if {[catch {check_budget $spec $targets $table [dict get $round worst] $tau_target} message]} {
+        lappend lines $message
+    }
+    if {[catch {::mulcas::array::plan [dict get $round design]} message]} {
+        lappend lines $message
+    }
+    return [dict create lines $lines misses $misses]
+}
+
+# Short name of a design
+proc ::mulcas::size::label {design} {
+    return [format "RD %d / RS %d units of %.2f um, M1 %.2f/%.2f um" [dict get $design rd_units] \
+        [dict get $design rs_units] [dict get $design unit_length] [dict get $design width] [dict get $design length]]
+}
+
+# Rows that the predicted figures miss, each at its worst point
+proc ::mulcas::size::misses {table limits} {
+    set found {}
+    foreach {row key side scale unit} {
+        gain              gain    min 1.0  V/V
+        gain              gain    max 1.0  V/V
+        noise             noise   max 1e6  uV
+        current           current max 1e6  uA
+        settling          settle  max 1e6  us
+        inl               inl     max 1.0  %
+        input_capacitance cin     max 1e12 pF
+    } {
+        set limit [dict get $limits ${row}_$side]
+        lassign [extreme $table $key [expr {$side eq "min" ? "least" : "greatest"}]] point value
+        set outside 0
+        dict for {name figures} $table {
+            set figure [expr {[dict get $figures $key] * $scale}]
+            if {($side eq "min" && $figure < $limit) || ($side eq "max" && $figure > $limit)} {
+                incr outside
+            }
+        }
+        if {$outside > 0} {
+            lappend found [dict create row $row side $side point $point figure [expr {$value * $scale}] \
+                limit $limit unit $unit outside $outside points [dict size $table]]
+        }
+    }
+    return $found
+}
+
+# One missed row in words
+proc ::mulcas::size::describe {miss} {
+    dict with miss {}
+    set sense [expr {$side eq "min" ? "under" : "over"}]
+    return [format "row %s: predicted %.4g %s at %s is %s its %s of %g %s (%d of %d points outside)" \
+        $row $figure $unit $point $sense [expr {$side eq "min" ? "minimum" : "maximum"}] $limit $unit $outside $points]
+}
+
+# The value of the one spec key that would hold each missed row, found by trial sizings
+proc ::mulcas::size::remedies {spec points device targets extracted misses} {
+    set lines {}
+    foreach miss $misses {
+        set row [dict get $miss row]
+        set side [dict get $miss side]
+        switch -- $row,$side {
+            gain,min {
+                set start [expr {ceil(20.0 * [dict get $spec gain] * [dict get $miss limit] / [dict get $miss figure]) / 20.0}]
+                lappend lines [search $spec $points $device $targets $extracted gain $row $side \
+                    [lmap step [steps] {expr {$start + 0.05 * $step}}] "the smallest target gain whose low corner stays inside the gain row"]
+            }
+            gain,max {
+                set start [expr {floor(20.0 * [dict get $spec gain] * [dict get $miss limit] / [dict get $miss figure]) / 20.0}]
+                lappend lines [search $spec $points $device $targets $extracted gain $row $side \
+                    [lmap step [steps] {expr {$start - 0.05 * $step}}] "the largest target gain whose high corner stays inside the gain row"]
+            }
+            noise,max {
+                set start [expr {[dict get $spec cload] * ([dict get $miss figure] / [dict get $miss limit]) ** 2}]
+                set start [expr {ceil($start * 1e14) / 1e14}]
+                lappend lines [search $spec $points $device $targets $extracted cload $row $side \
+                    [lmap step [steps] {expr {$start * 1.05 ** $step}}] "the smallest load whose noise meets its row"]
+            }
+            inl,max {
+                set start [expr {floor([dict get $spec input_range] * [dict get $miss limit] / [dict get $miss figure] * 1e3) / 1e3}]
+                lappend lines [search $spec $points $device $targets $extracted input_range $row $side \
+                    [lmap step [steps] {expr {$start - 2e-3 * $step}}] "the largest input range whose INL meets its row"]
+            }
+            rd_per_row,max {
+                set start [expr {floor(20.0 * [dict get $spec gain] * [dict get $miss limit] / [dict get $miss figure]) / 20.0}]
+                lappend lines [search $spec $points $device $targets $extracted gain $row $side \
+                    [lmap step [steps] {expr {$start - 0.05 * $step}}] "the largest target gain whose RD units fit the rows of the cell"]
+            }
+            current,max {
+                lappend lines "row current: current_budget decides it, and the budget line above gives the smallest budget that sizes"
+            }
+            default {
+                lappend lines "row $row: no one key of the specification decides it"
+            }
+        }
+    }
+    return $lines
+}
+
+# Trial steps, by count
+proc ::mulcas::size::steps {} {
+    set result {}
+    for {set step 0} {$step < [rule probes]} {incr step} {
+        lappend result $step
+    }
+    return $result
+}
+
+# First value of a key, in the order given, at which a trial sizing holds one row
+proc ::mulcas::size::search {spec points device targets extracted key row side values what} {
+    variable quiet
+    foreach value $values {
+        if {$value <= 0} {
+            break
+        }
+        set trial [dict replace $spec $key $value]
+        set saved $quiet
+        set quiet 1
+        set status [catch {attempt $trial $points $device $targets $extracted} outcome]
+        set quiet $saved
+        if {$status != 0} {
+            continue
+        }
+        set held 1
+        foreach miss [dict get $outcome misses] {
+            if {[dict get $miss row] eq $row && [dict get $miss side] eq $side} {
+                set held 0
+            }
+        }
+        if {!$held} {
+            continue
+        }
+        set others [lmap miss [dict get $outcome misses] {dict get $miss row}]
+        set extra [expr {[llength [dict get $outcome causes]] - [llength $others]}]
+        if {[llength [dict get $outcome causes]] == 0} {
+            set rest "and the design then holds every row"
+        } else {
+            if {$extra > 0} {
+                lappend others "$extra other cause(s)"
+            }
+            set rest "though the design then misses [join $others {, }]"
+        }
+        return [format "row %s: %s is %s %s, %s" $row $what $key [number $key $value] $rest]
+    }
+    return [format "row %s: %s was not found in %d trial sizings of %s (last tried %s)" $row $what \
+        [llength $values] $key [number $key [lindex $values end]]]
+}
+
+# A key's value as the specification would write it
+proc ::mulcas::size::number {key value} {
+    switch -- $key {
+        cload {
+            return [format %gf [expr {round($value * 1e15)}]]
+        }
+        input_range {
+            return [format %gm [expr {round($value * 1e4) / 10.0}]]
+        }
+        default {
+            return [format %g [expr {round($value * 100.0) / 100.0}]]
+        }
+    }
 }
 
 # Sizes for the record
@@ -639,11 +902,11 @@ proc ::mulcas::size::record {context design table worst} {
 
 # Every computed term at every point
 proc ::mulcas::size::report {table} {
-    puts "  terms at every point (noise after CDS in the thesis form, settling as ln 100 RD (CL + C_out))"
-    puts [format "  %-16s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s" \
+    print "  terms at every point (noise after CDS in the thesis form, settling as ln 100 RD (CL + C_out))"
+    print [format "  %-16s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s" \
         point I_uA V_sf gain gmRS RS_uV M1_uV RD_uV all_uV set_us inl_% cin_pF]
     dict for {name row} $table {
-        puts [format "  %-16s %6.3f %6.3f %6.3f %5.2f %6.2f %6.2f %6.2f %6.2f %6.3f %6.2f %6.3f" $name \
+        print [format "  %-16s %6.3f %6.3f %6.3f %5.2f %6.2f %6.2f %6.2f %6.2f %6.3f %6.2f %6.3f" $name \
             [expr {[dict get $row current] * 1e6}] [dict get $row vsf] [dict get $row gain] \
             [expr {[dict get $row gm] * [dict get $row rs]}] \
             [expr {[dict get $row noise_rs] * 1e6}] [expr {[dict get $row noise_m1] * 1e6}] \

@@ -1,0 +1,104 @@
+# Sizing sweep over specification files
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set sweep [file join $cases sweep]
+set limits [file join $top signoff column_amp.limits.toml]
+set row_limits [dict get [::mulcas::size::targets $limits [::mulcas::corners::rows $limits]] rows]
+
+# Outcome of each file: sizes, or the words that its stop must hold
+set expected {
+    column_amp_budget_3ua            {stop {current_budget 3u (3e-06 A) is below the}}
+    column_amp_budget_5ua            sizes
+    column_amp_gain_6p6              {stop {row gain: predicted} {row gain: the smallest target gain}}
+    column_amp_gain_7                sizes
+    column_amp_gain_9p4              {stop {RD units per row = 13} {the largest target gain whose RD units fit}}
+    column_amp_load_0p5pf            {stop {row noise: predicted} {row noise: the smallest load}}
+    column_amp_load_1p5pf_range_90mv {stop {row inl: predicted} {row inl: the largest input range}}
+    column_amp_load_2pf              sizes
+    column_amp_load_4pf              {stop {row current: predicted} {row input_capacitance: predicted} {is below the}}
+    column_amp_load_4pf_8us          {stop {tcds 8u and n_tau 4.6 size for}}
+    column_amp_range_120mv           {stop {row inl: predicted} {row inl: the largest input range}}
+    column_amp_range_30mv            sizes
+    column_amp_tcds_2us              sizes
+    column_amp_tcds_8us              sizes
+}
+
+# Size every file at once, each with the device fits of the default build
+proc size_all {names} {
+    global top sweep
+    set base [::mulcas::spec::read [file join $top specs column_amp.spec]]
+    set fits [file join $top build column_amp device.tcl]
+    set jobs {}
+    foreach name $names {
+        set spec [::mulcas::spec::read [file join $sweep $name.spec]]
+        foreach key {vdd sf_width sf_length sf_current} {
+            if {[dict get $spec $key] != [dict get $base $key]} {
+                error "$name differs from specs/column_amp.spec in $key, so the device fits cannot be shared"
+            }
+        }
+        set folder [file join $top build $name]
+        file delete -force $folder
+        file mkdir $folder
+        file copy $fits [file join $folder device.tcl]
+        lappend jobs $name
+    }
+
+    # Run them in parallel, as many as there are cores
+    set limit [::mulcas::ngspice::cores]
+    set running [dict create]
+    set results [dict create]
+    while {[llength $jobs] > 0 || [dict size $running] > 0} {
+        while {[llength $jobs] > 0 && [dict size $running] < $limit} {
+            set jobs [lassign $jobs name]
+            set command [list [info nameofexecutable] [file join $top bin mulcas] size [file join tests cases sweep $name.spec]]
+            set pipe [open "|$command 2>@1" r]
+            dict set running $pipe $name
+            dict set results $name ""
+        }
+        set pipe [lindex [dict keys $running] 0]
+        set name [dict get $running $pipe]
+        set output [read $pipe]
+        set status [catch {close $pipe}]
+        dict unset running $pipe
+        dict set results $name [list $status $output]
+        puts "  sized $name: [expr {$status ? "stopped" : "wrote sizes"}]"
+    }
+    return $results
+}
+
+set outcomes [size_all [dict keys $expected]]
+
+test sweep-1.1 {the sweep covers loads, gains, CDS intervals, ranges and budgets, with both outcomes} -body {
+    set loads {}
+    set sized 0
+    foreach name [dict keys $expected] {
+        set spec [::mulcas::spec::read [file join $sweep $name.spec]]
+        lappend loads [dict get $spec cload]
+        if {[dict get $expected $name] eq "sizes"} {
+            incr sized
+        }
+    }
+    list [expr {[dict size $expected] >= 12}] [expr {$sized >= 3}] [expr {[dict size $expected] - $sized >= 3}] \
+         [lindex [lsort -real $loads] 0] [lindex [lsort -real $loads] end] \
+         [lsort [glob -tails -directory $sweep *.spec]] [lsort [lmap name [dict keys $expected] {format %s.spec $name}]]
+} -result [list 1 1 1 5e-13 4e-12 [lsort [lmap name [dict keys $expected] {format %s.spec $name}]] [lsort [lmap name [dict keys $expected] {format %s.spec $name}]]]
+
+foreach {name outcome} $expected {
+    test sweep-2.$name "$name: [expr {$outcome eq "sizes" ? "sizes with every predicted row held at all 15 points" : "stops naming what it misses"}]" -body {
+        lassign [dict get $outcomes $name] status output
+        set sizes [file join $top build $name sizes.tcl]
+        if {$outcome eq "sizes"} {
+            set table [dict get [::mulcas::cli::load $sizes "size $name"] points]
+            set misses [::mulcas::size::misses $table $row_limits]
+            puts "  $name: [dict size $table] points, [llength $misses] rows missed"
+            list $status [dict size $table] [lmap miss $misses {::mulcas::size::describe $miss}]
+        } else {
+            puts "  $name:\n    [join [lrange [split $output \n] end-5 end] "\n    "]"
+            set found [lmap words [lrange $outcome 1 end] {expr {[string first $words $output] >= 0}}]
+            list $status [file exists $sizes] {*}$found
+        }
+    } -result [expr {$outcome eq "sizes" ? [list 0 15 {}] : [list 1 0 {*}[lrepeat [expr {[llength $outcome] - 1}] 1]]}]
+}
+
+cleanupTests
