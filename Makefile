@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB := $(filter-out lib/mulcas/draw.tcl lib/mulcas/datasheet.tcl lib/mulcas/vamodel.tcl,$(wildcard lib/mulcas/*.tcl))
 DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
 
-.PHONY: all tools build size netlist measure layout lef redraw check-guard signoff views update wiring test datasheet check-views check-model clean
+.PHONY: all tools build size netlist measure layout lef redraw check-guard signoff views update wiring test datasheet check-views check-model sweep clean
 
 # Size, draw and sign off the column amplifier, then write its views into build/
 ifeq ($(NAME),column_amp)
@@ -108,6 +108,10 @@ check-views:
 # Committed model against the extracted netlist
 check-model:
 	$(MULCAS) model $(SPEC) --limits $(LIMITS)
+
+# Size, draw and sign off every specification of the sweep, into doc/sweep.md
+sweep:
+	$(MULCAS) sweep tests/cases/sweep --limits $(LIMITS)
 
 clean:
 	rm -rf build

@@ -101,4 +101,33 @@ foreach {name outcome} $expected {
     } -result [expr {$outcome eq "sizes" ? [list 0 15 {}] : [list 1 0 {*}[lrepeat [expr {[llength $outcome] - 1}] 1]]}]
 }
 
+test sweep-3.1 {the worst figures of a row come out the same whichever point comes first} -body {
+    set forward [dict create gain [dict create unit V/V points {tt_27 8.0 ss_85 7.6 ff_m40 8.4}] \
+        noise [dict create unit uV points {tt_27 31.9 ss_85 37.6}]]
+    set backward [dict create gain [dict create unit V/V points {ff_m40 8.4 ss_85 7.6 tt_27 8.0}] \
+        noise [dict create unit uV points {ss_85 37.6 tt_27 31.9}]]
+    list [::mulcas::sweep::worst $forward gain both] [::mulcas::sweep::worst $backward gain both] \
+         [::mulcas::sweep::worst $forward noise max] [::mulcas::sweep::worst $backward noise max] \
+         [failure {::mulcas::sweep::worst $forward inl max}]
+} -result {{7.6 to 8.4} {7.6 to 8.4} 37.6 37.6 {values.csv has no row inl}}
+
+test sweep-3.2 {the table gives a stopped file its cause and a sized one its figures and checks} -body {
+    set values [dict create]
+    foreach {row figures} {gain {7.6 8.4} noise {37.6} current {4.17} settling {3.46} inl {1.80} input_capacitance {0.923}} {
+        set points [dict create]
+        set index 0
+        foreach figure $figures {
+            dict set points p[incr index] $figure
+        }
+        dict set values $row [dict create unit - points $points]
+    }
+    set outcomes [list [dict create name a outcome stopped cause "row noise: predicted 57 uV | more"] \
+        [dict create name b outcome sized checks {drc pass lvs pass pex pass spec fail} values $values]]
+    lrange [split [::mulcas::sweep::table $outcomes] \n] 2 end
+} -result {{| `a` | stopped: row noise: predicted 57 uV / more | | | | | | | | | | |} {| `b` | sized | 7.6 to 8.4 | 37.6 | 4.17 | 3.46 | 1.8 | 0.923 | pass | pass | pass | fail |}}
+
+test sweep-3.3 {a folder without specification files fails} -body {
+    failure {::mulcas::sweep::run [makeDirectory empty_sweep] $limits [file join [temporaryDirectory] sweep.md]}
+} -match glob -result {no specification files in *empty_sweep}
+
 cleanupTests

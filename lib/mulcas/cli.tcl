@@ -244,6 +244,12 @@ proc ::mulcas::cli::wiring {spec_path options} {
         [::mulcas::wiring::format_parts $parts "mulcas wiring $spec_path" [dict get $paths extracted]]
 }
 
+# mulcas sweep FOLDER: size, draw and sign off every specification in it, into doc/sweep.md
+proc ::mulcas::cli::sweep {folder options} {
+    set limits [dict get [paths [file join $folder none.spec] [dict get $options limits]] limits]
+    ::mulcas::sweep::run $folder $limits [file join doc sweep.md]
+}
+
 # mulcas all SPEC
 proc ::mulcas::cli::all {spec_path options} {
     characterise $spec_path $options
@@ -253,7 +259,7 @@ proc ::mulcas::cli::all {spec_path options} {
 
 # Dispatch one command
 proc ::mulcas::cli::main {arguments} {
-    set usage "usage: mulcas characterise|size|netlist|measure|views|model|wiring|all SPEC \[--limits FILE\] \[--update | --check\]"
+    set usage "usage: mulcas characterise|size|netlist|measure|views|model|wiring|all SPEC | sweep FOLDER \[--limits FILE\] \[--update | --check\]"
     set options [dict create limits "" update 0 check 0]
     set words {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
@@ -279,7 +285,7 @@ proc ::mulcas::cli::main {arguments} {
         }
     }
     lassign $words command spec_path
-    if {[llength $words] != 2 || $command ni {characterise size netlist measure views model wiring all}
+    if {[llength $words] != 2 || $command ni {characterise size netlist measure views model wiring all sweep}
         || ([dict get $options update] && $command ni {netlist views})
         || ([dict get $options check] && ($command ne "views" || [dict get $options update]))} {
         puts stderr $usage

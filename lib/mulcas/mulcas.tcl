@@ -4,7 +4,7 @@ namespace eval ::mulcas {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {spec kit corners floorplan ngspice device model size array netlist measure results datasheet vamodel wiring cli} {
+foreach part {spec kit corners floorplan ngspice device model size array netlist measure results datasheet vamodel wiring sweep cli} {
     source [file join $::mulcas::home $part.tcl]
 }
 

@@ -72,7 +72,31 @@ The specification gives the design inputs, and the limits file the rows that the
 
 A load whose MIM would need a side above 30 um, the limit of the kit's cap_mim_m3_1 generator, is split into equal units stacked in one column, each as wide as the cell allows. The schematic holds one instance per unit (`XCL1`, `XCL2` and so on). A load that the cell cannot hold in 12 units stops the sizing.
 
+MULCAS writes a design only when its predictions hold every row at every point. After the last round it evaluates, at all 15 points, each row that the model predicts: the gain window, the noise after CDS, the current, the 1% settling ln(100) RD (CL + C_out), the INL and the input capacitance. A design that misses any of them is never written, and `mulcas size` exits with status 1 and leaves `build/NAME/` as it was. The stop names every row that is missed, at its worst point, with the predicted figure, its limit and how many points lie outside, and it names the other causes in the same message: the INL aim that the linearity step could not reach under the input capacitance cap, a budget below the current that the reset loop needs, and an array that cannot hold the resistor units. Where one key of the specification decides a row, MULCAS then sizes changed copies of the specification quietly and names the value that holds the row, and whether that design holds every other row too:
+
+| Row | Key | Value named |
+|---|---|---|
+| gain, low corner | gain | the smallest target gain whose low corner stays inside the gain row, in steps of 0.05 |
+| gain, high corner | gain | the largest target gain whose high corner stays inside the gain row |
+| noise | cload | the smallest load whose noise meets its row, from the kT/C scaling and then in steps of 5% |
+| INL | input_range | the largest input range whose INL meets its row, in steps of 2 mV |
+| current | current_budget | the smallest budget that sizes (see below) |
+| RD units per row | gain | the largest target gain whose RD units fit the rows of the cell |
+
+Each search tries at most 12 values. For example, `gain 6.6` stops with:
+
+    mulcas size: row gain: predicted 6.291 V/V at ss_rc_low_85 is under its minimum of 6.5 V/V (6 of 15 points outside)
+    row noise: predicted 45.93 uV at ss_rc_low_85 is over its maximum of 45 uV (2 of 15 points outside)
+    row gain: the smallest target gain whose low corner stays inside the gain row is gain 6.85, and the design then holds every row
+    row noise: the smallest load whose noise meets its row is cload 1050f, though the design then misses gain
+
+The rounds end when no size moves, or when a round gives the sizes of an earlier round, which is a cycle. Of a cycle MULCAS keeps the first design that holds every row, or else stops and names each design of the cycle with the rows it misses. A 0.5 pF load cycles between RD 46 / RS 4 and RD 34 / RS 3 units, misses the noise row in both, and stops naming `cload 820f` as the smallest load that holds it.
+
+A specification that conflicts with the limits (a budget above the current row, T_cds / n_tau beyond the settling row, a gain outside the gain row) stops in `mulcas characterise`, before any simulation.
+
 Some specifications have no solution with this topology. Settling caps RD at τ_max / (CL + C_out) at the slowest point, and the reset loop then fixes the current at every point at (VDD − V_sf − V_GS) / (RD + RS). When the largest of these currents is above `current_budget`, MULCAS stops, names the budget, the current the loop needs and the point where it is needed, and gives the smallest budget that sizes. For example, a 2 pF load with a 3 us CDS interval needs 9.51 uA at ff_rc_low, 85 °C, which is above the 8 uA current row, so no budget sizes it under the locked limits (`tests/cases/column_amp_3us.spec`, test `cli-2.1`).
+
+The specification files in `tests/cases/sweep/` change one or two keys of the default over loads of 0.5 to 4 pF, target gains of 6.6 to 9.4, CDS intervals of 2 to 8 us, input ranges of 30 to 120 mV and budgets of 3 to 8 uA. Test file `sweep.test` sizes all of them at once with the device fits of the default build and checks each outcome: either every predicted row holds at all 15 points, or the stop names the rows that the file is expected to miss. A sizing of the default specification takes 7.0 s after characterisation on one core of this machine, and the stops with their searches took 6.8 s (`gain 6.6`) to 13.3 s (`cload 500f`).
 
 ## After a change
 
