@@ -295,7 +295,8 @@ test size-7.5 {a budget just over the current the reset loop needs sizes} -body 
 test size-7.2 {a gain the column cannot hold stops on its bound} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
     failure {::mulcas::size::run [dict replace $spec gain 20.0] $points $device $aims}
-} -match glob -result {RD units per row = * is outside its bound*}
+} -match glob -result {the array of the cell: RD units per row = * is outside its bound (1 to 12 units)
+row rd_per_row: the largest target gain whose RD units fit the rows of the cell is gain *}
 
 test size-7.3 {a column too narrow for M1 stops} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]

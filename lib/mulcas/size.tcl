@@ -800,7 +800,7 @@ proc ::mulcas::size::remedies {spec points device targets extracted misses} {
             rd_per_row,max {
                 set start [expr {floor(20.0 * [dict get $spec gain] * [dict get $miss limit] / [dict get $miss figure]) / 20.0}]
                 lappend lines [search $spec $points $device $targets $extracted gain $row $side \
-                    [lmap step [steps] {expr {$start - 0.05 * $step}}] "the largest target gain whose RD units fit the rows of the cell"]
+                    [lmap step [steps] {expr {$start - 0.1 * $step}}] "the largest target gain whose RD units fit the rows of the cell"]
             }
             current,max {
                 lappend lines "row current: current_budget decides it, and the budget line above gives the smallest budget that sizes"

@@ -95,7 +95,7 @@ MULCAS writes a design only when its predictions hold every row at every point. 
 | noise | cload | the smallest load whose noise meets its row, from the kT/C scaling and then in steps of 5% |
 | INL | input_range | the largest input range whose INL meets its row, in steps of 2 mV |
 | current | current_budget | the smallest budget that sizes (see below) |
-| RD units per row | gain | the largest target gain whose RD units fit the rows of the cell |
+| RD units per row | gain | the largest target gain whose RD units fit the rows of the cell, in steps of 0.1 |
 
 Each search tries at most 12 values. For example, `gain 6.6` stops with:
 
