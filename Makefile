@@ -31,7 +31,7 @@ $(BUILD)/device.tcl: $(SPEC) $(LIMITS) lib/mulcas/device.tcl lib/mulcas/ngspice.
 	$(MULCAS) characterise $(SPEC) --limits $(LIMITS)
 
 # Sizes from the equations
-$(BUILD)/sizes.tcl: $(BUILD)/device.tcl $(LIB) $(wildcard layout/$(NAME).wiring)
+$(BUILD)/sizes.tcl: $(BUILD)/device.tcl $(LIB) $(wildcard layout/$(NAME).wiring layout/column_amp.wiring)
 	$(MULCAS) size $(SPEC) --limits $(LIMITS)
 
 size: $(BUILD)/sizes.tcl

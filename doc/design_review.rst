@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout, and findings P2 to P4 against the signed-off column amplifier, in its review of CI time, hand-over and supply rejection. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout, and findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74ea, with ``PDK`` unset and an empty ``HOME``: the sizes from its ``make``, the figures of tests from its ``make test``, and the rows from its ``signoff run signoff/column_amp.toml`` on the extracted layout. A row that quotes another source names it.
 
@@ -94,3 +94,8 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - medium
      - The datasheet reads the pins from the LEF, the corners from the locked limits and the characteristics from the sign-off run's bench logs, and stops on a missing or non-numeric figure. It names the commit of the views, which ``mulcas views --check`` leaves out of its comparison and says so. ``layout/lef.tcl`` sets ``FIXED_BBOX`` to the GDS box, so SIZE is 19.460 by 142.765 um. The layout picture labels M1, RD, RS, CL, the dummies, the guard ring and the pins over a 10 um scale bar, and the noise density is referred to IN with the CDS band marked.
      - Tests ``datasheet-*`` (bench-log figures missing or garbled, least and greatest in both orders, the LEF reader on garbled forms, the size match just inside and past 0.0005 um, the commit line, the labelled picture against a wrong plan) and ``lef-1.1``, ``lef-1.5`` to ``lef-1.7`` (SIZE equal to the GDS box, each side in both orders, a missing or garbled GDS and no Python). ``signoff run`` passes ``lef`` and ``rebuilt`` with the new LEF.
+   * - P5
+     - MULCAS wrote designs whose own predictions missed a row. With ``gain 6.6`` it sized and wrote a design whose table predicted a gain of 6.291 and 45.93 uV at ss_rc_low, 85 °C, outside the gain and noise rows, and said nothing. With ``cload 500f`` the rounds alternated between two designs until "sizing did not settle in 10 rounds", naming neither the noise nor the load. A budget below the loop's current with the INL also out of reach named the INL alone, and a specification that conflicts with the limits stopped only after a characterisation of about 107 s.
+     - high
+     - After the last round ``mulcas size`` evaluates every row that the model predicts (gain window, noise, current, settling, INL, input capacitance) at all 15 points, and writes nothing when one is missed. The stop names every missed row at its worst point with the figure, the limit and the count of points outside, together with the INL aim, the budget, the headroom and the array bound, and for each row that one key decides it names the value that holds it, found by trial sizings. A round that gives the sizes of an earlier round ends the rounds as a cycle, of which the first design that holds every row is kept, or else every design is named. ``mulcas characterise`` checks the specification against the limits before it simulates.
+     - Tests ``size-8.1`` (each row just inside and just past its limit), ``size-8.2`` (two rows missed, whichever point comes first), ``size-8.3`` and ``size-8.4`` (the text of a miss, a table without a figure), ``size-8.5`` and ``size-8.6`` (a cycle of two designs of which one holds every row, in both orders, and one of which none does), ``size-9.1`` to ``size-9.3`` (``gain 6.6``, ``cload 500f``, and a budget and INL named together), ``cli-2.3`` (exit 1 and the build folder unchanged), ``cli-2.4`` (``gain 6`` stops in ``mulcas characterise`` without a simulation), and ``sweep.test`` (14 files over loads of 0.5 to 4 pF, gains of 6.6 to 9.4, CDS intervals of 2 to 8 us, ranges of 30 to 120 mV and budgets of 3 to 8 uA: 6 size with every row held, 8 stop naming the rows expected).

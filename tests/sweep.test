@@ -20,7 +20,7 @@ set expected {
     column_amp_load_4pf_8us          {stop {tcds 8u and n_tau 4.6 size for}}
     column_amp_range_120mv           {stop {row inl: predicted} {row inl: the largest input range}}
     column_amp_range_30mv            sizes
-    column_amp_tcds_2us              sizes
+    column_amp_tcds_2us              {stop {row current: predicted} {INL cannot reach}}
     column_amp_tcds_8us              sizes
 }
 

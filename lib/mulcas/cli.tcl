@@ -78,9 +78,14 @@ proc ::mulcas::cli::size {spec_path options} {
     set rows [::mulcas::corners::rows $limits]
     ::mulcas::size::conflicts $spec $limits $rows
     set device [load [dict get $paths device] "characterise $spec_path"]
+    # Take the build's own extracted wiring, else the default layout's, which the same generator draws
     set wiring ""
+    set fallback [file join layout column_amp.wiring]
     if {[file exists [dict get $paths wiring]]} {
         set wiring [::mulcas::wiring::read [dict get $paths wiring]]
+    } elseif {[file exists $fallback]} {
+        puts "size: no [dict get $paths wiring], so the wiring of $fallback stands in"
+        set wiring [::mulcas::wiring::read $fallback]
     }
     set targets [::mulcas::size::targets $limits $rows]
     set sizes [::mulcas::size::run $spec $points $device $targets $wiring]

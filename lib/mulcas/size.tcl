@@ -696,7 +696,7 @@ proc ::mulcas::size::choose {context cycle} {
     foreach entry $judged {
         lassign $entry round causes
         lappend lines "[label [dict get $round design]] (round [dict get $round round]):"
-        foreach line [dict get $causes lines] {
+        foreach line [split [join [dict get $causes lines] \n] \n] {
             lappend lines "  $line"
         }
     }

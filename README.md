@@ -110,7 +110,7 @@ A specification that conflicts with the limits (a budget above the current row, 
 
 Some specifications have no solution with this topology. Settling caps RD at τ_max / (CL + C_out) at the slowest point, and the reset loop then fixes the current at every point at (VDD − V_sf − V_GS) / (RD + RS). When the largest of these currents is above `current_budget`, MULCAS stops, names the budget, the current the loop needs and the point where it is needed, and gives the smallest budget that sizes. For example, a 2 pF load with a 3 us CDS interval needs 9.51 uA at ff_rc_low, 85 °C, which is above the 8 uA current row, so no budget sizes it under the locked limits (`tests/cases/column_amp_3us.spec`, test `cli-2.1`).
 
-The specification files in `tests/cases/sweep/` change one or two keys of the default over loads of 0.5 to 4 pF, target gains of 6.6 to 9.4, CDS intervals of 2 to 8 us, input ranges of 30 to 120 mV and budgets of 3 to 8 uA. Test file `sweep.test` sizes all of them at once with the device fits of the default build and checks each outcome: either every predicted row holds at all 15 points, or the stop names the rows that the file is expected to miss. A sizing of the default specification takes 7.0 s after characterisation on one core of this machine, and the stops with their searches took 6.8 s (`gain 6.6`) to 13.3 s (`cload 500f`).
+The specification files in `tests/cases/sweep/` change one or two keys of the default over loads of 0.5 to 4 pF, target gains of 6.6 to 9.4, CDS intervals of 2 to 8 us, input ranges of 30 to 120 mV and budgets of 3 to 8 uA. Test file `sweep.test` sizes all of them at once with the device fits of the default build and checks each outcome: either every predicted row holds at all 15 points, or the stop names the rows that the file is expected to miss. `make sweep` goes further: it sizes every file, draws each one that sizes and judges it with `signoff run signoff/column_amp.toml -D build=NAME --only drc,lvs,pex,spec`, and writes `doc/sweep.md` with the outcome of each file, the worst figure of each row on the extracted layout and the status of each check. A sizing of the default specification takes 7.0 s after characterisation on one core of this machine, and the stops with their searches took 6.8 s (`gain 6.6`) to 13.3 s (`cload 500f`).
 
 ## After a change
 
