@@ -155,7 +155,7 @@ The width is capped where the input capacitance of M1 reaches 1 pF, because the 
 
 ### Wiring on OUT
 
-Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/NAME.wiring` (`layout/column_amp.wiring` for the column amplifier), which `make wiring` writes from the last extracted netlist of `signoff`, and its IN part also enters the input capacitance. Without that file the estimate is 5 fF on OUT and none to IN, so the first sign-off of a new specification can find the input capacitance over its row. Run `make wiring SPEC=FILE` after that run, then `make SPEC=FILE` again, and commit `layout/NAME.wiring`. The 2 pF case of the tests keeps `layout/column_amp_2pf.wiring` for this reason. After a layout change, take the steps of After a change.
+Sizing budgets the capacitance on OUT part by part: the gate-drain overlap of M1, its drain junction, a third of the poly-to-substrate capacitance of RD, and the wiring. The wiring is read from `layout/NAME.wiring` (`layout/column_amp.wiring` for the column amplifier), which `make wiring` writes from the last extracted netlist of `signoff`, and its IN part also enters the input capacitance. Without a file of its own, a build takes the wiring of the default layout, `layout/column_amp.wiring`, because the same generator draws it, and the sizing says so. With neither file the estimate is 5 fF on OUT and none to IN. The wiring of another load differs from the default layout's, so the first sign-off of a new specification can still find the input capacitance over its row. Run `make wiring SPEC=FILE` after that run, then `make SPEC=FILE` again, and commit `layout/NAME.wiring`. The 2 pF case of the tests keeps `layout/column_amp_2pf.wiring` for this reason. After a layout change, take the steps of After a change.
 
 ### Predictions against simulation
 
