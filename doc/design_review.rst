@@ -98,4 +98,4 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - MULCAS wrote designs whose own predictions missed a row. With ``gain 6.6`` it sized and wrote a design whose table predicted a gain of 6.291 and 45.93 uV at ss_rc_low, 85 °C, outside the gain and noise rows, and said nothing. With ``cload 500f`` the rounds alternated between two designs until "sizing did not settle in 10 rounds", naming neither the noise nor the load. A budget below the loop's current with the INL also out of reach named the INL alone, and a specification that conflicts with the limits stopped only after a characterisation of about 107 s.
      - high
      - After the last round ``mulcas size`` evaluates every row that the model predicts (gain window, noise, current, settling, INL, input capacitance) at all 15 points, and writes nothing when one is missed. The stop names every missed row at its worst point with the figure, the limit and the count of points outside, together with the INL aim, the budget, the headroom and the array bound, and for each row that one key decides it names the value that holds it, found by trial sizings. A round that gives the sizes of an earlier round ends the rounds as a cycle, of which the first design that holds every row is kept, or else every design is named. ``mulcas characterise`` checks the specification against the limits before it simulates.
-     - Tests ``size-8.1`` (each row just inside and just past its limit), ``size-8.2`` (two rows missed, whichever point comes first), ``size-8.3`` and ``size-8.4`` (the text of a miss, a table without a figure), ``size-8.5`` and ``size-8.6`` (a cycle of two designs of which one holds every row, in both orders, and one of which none does), ``size-9.1`` to ``size-9.3`` (``gain 6.6``, ``cload 500f``, and a budget and INL named together), ``cli-2.3`` (exit 1 and the build folder unchanged), ``cli-2.4`` (``gain 6`` stops in ``mulcas characterise`` without a simulation), and ``sweep.test`` (14 files over loads of 0.5 to 4 pF, gains of 6.6 to 9.4, CDS intervals of 2 to 8 us, ranges of 30 to 120 mV and budgets of 3 to 8 uA: 5 size with every row held, 9 stop naming the rows expected). ``make sweep`` draws the files that size and judges them on their extracted layouts, and ``doc/sweep.md`` gives its table. A copied specification once fell back to 5 fF of wiring and none to IN, so the 2 pF file of the sweep sized for under 1 pF of input capacitance and its extracted layout gave 1.218 pF. A build without its own wiring file now takes the default layout's.
+     - Tests ``size-8.1`` (each row just inside and just past its limit), ``size-8.2`` (two rows missed, whichever point comes first), ``size-8.3`` and ``size-8.4`` (the text of a miss, a table without a figure), ``size-8.5`` and ``size-8.6`` (a cycle of two designs of which one holds every row, in both orders, and one of which none does), ``size-9.1`` to ``size-9.3`` (``gain 6.6``, ``cload 500f``, and a budget and INL named together), ``cli-2.3`` (exit 1 and the build folder unchanged), ``cli-2.4`` (``gain 6`` stops in ``mulcas characterise`` without a simulation), and ``sweep.test`` (14 files over loads of 0.5 to 4 pF, gains of 6.6 to 9.4, CDS intervals of 2 to 8 us, ranges of 30 to 120 mV and budgets of 3 to 8 uA: 5 size with every row held, 9 stop naming the rows expected). ``make sweep`` draws the files that size and judges them on their extracted layouts, and ``doc/sweep.md`` gives its table. A copied specification once fell back to 5 fF of wiring and none to IN, so the 2 pF file of the sweep sized for under 1 pF of input capacitance and its extracted layout gave 1.218 pF. A build without its own wiring file now takes the default layout's, and the same file then sized for 0.967 pF and gave 1.011 pF, because the cap on the input capacitance keeps no share for the wiring of another load. That miss stands in ``signoff/pending``.

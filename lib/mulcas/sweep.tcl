@@ -51,8 +51,8 @@ proc ::mulcas::sweep::one {path limits} {
     exec make -s SPEC=$path LIMITS=$limits netlist layout lef >@ stdout 2>@1
     puts "  signing off build/$name"
     set status [catch {exec signoff run signoff/column_amp.toml -D build=$name --only [join $checks ,] 2>@1} output]
-    set last [lindex [split [string trim $output] \n] end]
-    puts "  $last"
+    set verdicts [lsearch -all -inline -regexp [split $output \n] {^SIGNOFF }]
+    puts "  [expr {[llength $verdicts] > 0 ? [lindex $verdicts end] : "signoff printed no verdict (status $status)"}]"
     set report [::mulcas::results::report [file join build signoff $name report.json]]
     set results [dict create]
     foreach check $checks {
