@@ -40,4 +40,20 @@ test ngspice-1.7 {an undefined parameter fails the run, and the line names it} -
     ::mulcas::ngspice::trouble "Undefined parameter \[tcds\]\nMULCAS_END\n" 0
 } -result {Undefined parameter [tcds]}
 
+test ngspice-3.1 {the run count follows MULCAS_JOBS, else the cores, whatever OMP_NUM_THREADS says} -body {
+    set saved [array get ::env]
+    set ::env(OMP_NUM_THREADS) 1
+    unset -nocomplain ::env(MULCAS_JOBS)
+    set free [::mulcas::ngspice::cores]
+    set ::env(MULCAS_JOBS) 3
+    set given [::mulcas::ngspice::cores]
+    foreach name {OMP_NUM_THREADS MULCAS_JOBS} {
+        unset -nocomplain ::env($name)
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        }
+    }
+    list [expr {$free == [exec env -u OMP_NUM_THREADS nproc]}] $given
+} -result {1 3}
+
 cleanupTests

@@ -32,4 +32,28 @@ test results-1.4 {finite numbers pass, and nan, inf and words do not} -body {
     lmap value {8.0 -1e-12 nan -NAN inf Inf eight {}} {::mulcas::results::finite $value}
 } -result {1 1 0 0 0 0 0 0}
 
+# Sign-off folder holding one gain log at tt, 27 C with the given text
+proc signoff_folder {name text} {
+    global run_root
+    set folder [file join $run_root $name]
+    file delete -force $folder
+    file mkdir [file join $folder spec gain tt_temp_27]
+    set channel [open [file join $folder spec gain tt_temp_27 run.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+test results-3.1 {a bench log gives the last print of every figure, and other lines are passed over} -body {
+    set folder [signoff_folder log_good "Doing analysis at TEMP = 27\ngain = 7.9\ngain = 8.00727\nf3db_khz = 281.254\n  note: a = b c\n"]
+    ::mulcas::results::bench $folder gain tt 27
+} -result {gain 8.00727 f3db_khz 281.254}
+
+test results-3.2 {a missing log, a log without figures and a figure that is not a number fail} -body {
+    list [failure {::mulcas::results::bench [signoff_folder log_none ""] gain ss_rc_low 85}] \
+         [failure {::mulcas::results::bench [signoff_folder log_empty "ngspice ran\n"] gain tt 27}] \
+         [failure {::mulcas::results::bench [signoff_folder log_nan "gain = 8.0\ncin_pf = nan\n"] gain tt 27}] \
+         [failure {::mulcas::results::bench [signoff_folder log_text "gain = eight\n"] gain tt 27}]
+} -match glob -result {{*ss_rc_low_temp_85/run.log is missing: run signoff first} {*run.log holds no figure} {*run.log: cin_pf is 'nan', not a number} {*run.log: gain is 'eight', not a number}}
+
 cleanupTests

@@ -445,17 +445,7 @@ proc ::mulcas::datasheet::bench_figures {folder bench names points} {
         if {![file readable $log]} {
             return -code error -errorcode {MULCAS DATASHEET} "$log is missing: the sign-off run has no $bench bench at $where"
         }
-        set channel [open $log r]
-        set lines [split [read $channel] \n]
-        close $channel
-
-        # Keep the last print of every name
-        set printed [dict create]
-        foreach line $lines {
-            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-                dict set printed $name $value
-            }
-        }
+        set printed [::mulcas::results::printed $log]
         foreach name $names {
             if {![dict exists $printed $name]} {
                 return -code error -errorcode {MULCAS DATASHEET} "the $bench bench printed no $name at $where ($log)"

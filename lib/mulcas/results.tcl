@@ -76,24 +76,31 @@ proc ::mulcas::results::figure {values row point} {
     return [dict get $values $row points $point]
 }
 
-# Every figure that one bench printed at one point of a sign-off run, from its log
-proc ::mulcas::results::bench {folder bench corner temperature} {
-    set path [file join $folder spec $bench ${corner}_temp_$temperature run.log]
+# Every name and value that a run log prints as 'name = value', the last print of each
+proc ::mulcas::results::printed {path} {
     if {![file readable $path]} {
         return -code error -errorcode {MULCAS RESULTS} "$path is missing: run signoff first"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
-    set figures [dict create]
+    set printed [dict create]
     foreach line $lines {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set printed $name $value
         }
+    }
+    return $printed
+}
+
+# Every figure that one bench printed at one point of a sign-off run, from its log
+proc ::mulcas::results::bench {folder bench corner temperature} {
+    set path [file join $folder spec $bench ${corner}_temp_$temperature run.log]
+    set figures [printed $path]
+    dict for {name value} $figures {
         if {![finite $value]} {
             return -code error -errorcode {MULCAS RESULTS} "$path: $name is '$value', not a number"
         }
-        dict set figures $name $value
     }
     if {[dict size $figures] == 0} {
         return -code error -errorcode {MULCAS RESULTS} "$path holds no figure"
