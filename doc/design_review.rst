@@ -83,7 +83,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - CI took 23 min 33 s on 8 cores and 29 min 39 s on 2, nearly all of it one process at a time. The test files ran one after another, ``make test`` rebuilt everything first, tests simulated the cell again for figures that the sign-off run already has, and inside ``signoff``'s fault check each ``mulcas measure`` ran its 30 decks one at a time, because ``nproc`` answers ``OMP_NUM_THREADS``, which ``signoff`` sets to 1.
      - medium
      - ``tests/all.tcl`` runs the test files in parallel (``MULCAS_JOBS``, else the cores), each in its own scratch and run folder, and prints each file's time. The ngspice runner counts cores with ``OMP_NUM_THREADS`` unset, while each ngspice run keeps one thread. ``make`` builds, signs off and writes the views, and ``make test`` only tests. Tests ``settle-2.1``, ``settle-2.2``, ``noise-2.1``, ``noise-2.2``, ``inl-2.1`` and ``gain-2.1`` read their figures from the sign-off run's bench logs (``mulcas::results::bench``), and ``make-1.1`` takes the device fits of the default build when the supply and follower keys agree.
-     - ``bash .ci/run`` on clean clones of commit 70aabd7 with ``PDK`` unset and an empty ``HOME``: 4 min 42 s on 8 cores and 13 min 47 s on 2 cores (``taskset -c 0,1``), 362 passed, 0 failed, SIGNOFF PASS. The fault check of ``signoff`` took 79 s on 8 cores, against 369 s before the core count was mended. The test files took 2 min 6 s on 8 cores, the longest ``settle_bench.test`` (129 s) and ``psrr_bench.test`` (128 s), whose decks are stand-ins that each load the kit's models.
+     - ``bash .ci/run`` on clean clones of commit 70aabd7 with ``PDK`` unset and an empty ``HOME``: 4 min 42 s on 8 cores and 13 min 47 s on 2 cores (``taskset -c 0,1``), 362 passed, 0 failed, SIGNOFF PASS. With the 2 pF sign-off and the sweep added (P5), 8 min 37 s on 8 cores (commit fc462c1) and 24 min 32 s on 2 cores (commit f96d8bb), 402 passed, 0 failed. The fault check of ``signoff`` took 79 s on 8 cores, against 369 s before the core count was mended. The test files took 2 min 6 s on 8 cores, the longest ``settle_bench.test`` (129 s) and ``psrr_bench.test`` (128 s), whose decks are stand-ins that each load the kit's models.
    * - P3
      - The PSRR stretch row (30 dB) stood unmet at 17.91 dB with an analysis alone, which allows no release.
      - low

@@ -31,7 +31,7 @@ From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA 
 
 `make` then writes the Verilog-A model and the datasheet of that run into `build/column_amp/views/`, and `make test` checks that the committed ones equal them. `.ci/run` runs these two commands, and between them `make SPEC=tests/cases/column_amp_2pf.spec`, which builds and signs off the 2 pF case of the tests. It counts each of the two builds as one test that passed or failed, and prints `signoff/pending`.
 
-From a clean clone, `make` took 2 min 33 s and `make test` 2 min 6 s on 8 cores, and 8 min 17 s and 5 min 30 s on 2 cores (`taskset -c 0,1`), in the CI runs of commit 70aabd7. `make` runs the sign-off again only when one of its inputs has changed.
+From a clean clone, `make` took 3 min 21 s, `make SPEC=tests/cases/column_amp_2pf.spec` 2 min 33 s and `make test` 2 min 44 s on 8 cores (the CI run of commit fc462c1), and 9 min 8 s, 8 min 26 s and 6 min 58 s on 2 cores (`taskset -c 0,1`, the CI run of commit f96d8bb). `make` runs the sign-off again only when one of its inputs has changed.
 ## The specification file
 
 The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`). MULCAS reads it and never writes it. A key that is missing, unknown, given twice or garbled, a value without the suffix that its unit needs (`cload 1`), a value in two words (`cload 1 pF`) and a value out of range each stop the run with the file, line and key.
@@ -104,7 +104,7 @@ Each search tries at most 12 values. For example, `gain 6.6` stops with:
     row gain: the smallest target gain whose low corner stays inside the gain row is gain 6.85, and the design then holds every row
     row noise: the smallest load whose noise meets its row is cload 1050f, though the design then misses gain
 
-The rounds end when no size moves, or when a round gives the sizes of an earlier round, which is a cycle. Of a cycle MULCAS keeps the first design that holds every row, or else stops and names each design of the cycle with the rows it misses. A 0.5 pF load cycles between RD 46 / RS 4 and RD 34 / RS 3 units, misses the noise row in both, and stops naming `cload 820f` as the smallest load that holds it.
+The rounds end when no size moves, or when a round gives the sizes of an earlier round, which is a cycle. Of a cycle MULCAS keeps the first design that holds every row, or else stops and names each design of the cycle with the rows it misses. A 2 us CDS interval cycles between RD 12 / RS 1 and RD 11 / RS 1 units: the first misses the INL aim under the input capacitance cap and the second needs 8.3 uA at ff_rc_low, 85 °C, so MULCAS stops and names both designs with their causes. A 0.5 pF load settles on one design that misses the noise row (57.35 uV at ss_rc_low, 85 °C), and the stop names `cload 820f` as the smallest load that holds it.
 
 A specification that conflicts with the limits (a budget above the current row, T_cds / n_tau beyond the settling row, a gain outside the gain row) stops in `mulcas characterise`, before any simulation.
 
