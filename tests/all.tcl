@@ -6,20 +6,8 @@ set passed 0
 set failed 0
 set missed {}
 
-# Jobs at once, from MULCAS_JOBS or the core count
-proc job_count {} {
-    if {[info exists ::env(MULCAS_JOBS)]} {
-        if {![string is integer -strict $::env(MULCAS_JOBS)] || $::env(MULCAS_JOBS) < 1} {
-            puts "MULCAS_JOBS is '$::env(MULCAS_JOBS)', not a whole number of jobs of 1 or more"
-            exit 1
-        }
-        return $::env(MULCAS_JOBS)
-    }
-    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] && [string is integer -strict $count] && $count > 0} {
-        return $count
-    }
-    return 1
-}
+lappend auto_path [file join $top lib]
+package require mulcas
 
 # Start the slow files first, so that they do not finish last alone
 set slow {layout.test make.test vamodel.test datasheet.test settle_bench.test psrr_bench.test noise_bench.test}
@@ -36,7 +24,12 @@ foreach path $all {
         lappend queue $path
     }
 }
-set jobs [job_count]
+# Take as many jobs at once as the ngspice runner would
+if {[catch {::mulcas::ngspice::cores} jobs]} {
+    puts $jobs
+    puts "0 passed, 1 failed"
+    exit 1
+}
 set ::env(OMP_NUM_THREADS) 1
 puts "tests: [llength $queue] files, $jobs at a time"
 flush stdout

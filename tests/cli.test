@@ -55,8 +55,7 @@ test cli-1.7 {--limits names the file whose corners are read, and a garbled one 
 test cli-2.1 {a specification the budget cannot size stops naming current_budget and the smallest budget} -body {
     # Take the device fits of the base build, since the follower and the corners are the same
     set spec [file join $cases column_amp_3us.spec]
-    file mkdir [file join $top build column_amp_3us]
-    file copy -force [file join $top build column_amp device.tcl] [file join $top build column_amp_3us device.tcl]
+    ::mulcas::cli::borrow_fits $spec
     set status [catch {exec [info nameofexecutable] [file join $top bin mulcas] size $spec 2>@1} output]
     puts [join [lrange [split $output \n] end-4 end] \n]
     list $status [regexp {mulcas size: row current: predicted 9\.\d+ uA at ff_rc_low_85 is over its maximum of 8 uA[^\n]*\ncurrent_budget 8u \(8e-06 A\) is below the [0-9.e-]+ A that the reset loop needs at ff_rc_low_85\.} $output] \
@@ -75,9 +74,7 @@ test cli-2.2 {every round prints the noise terms, the settling estimate and the 
 test cli-2.3 {a design that misses a row exits 1 and leaves the build folder as it was} -body {
     set spec [file join $cases column_amp_gain6p6.spec]
     set folder [file join $top build column_amp_gain6p6]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $top build column_amp device.tcl] [file join $folder device.tcl]
+    ::mulcas::cli::borrow_fits $spec
     set before [lsort [glob -tails -directory $folder *]]
     set status [catch {exec [info nameofexecutable] [file join $top bin mulcas] size $spec 2>@1} output]
     puts [join [lrange [split $output \n] end-3 end] \n]
@@ -93,5 +90,12 @@ test cli-2.4 {a specification that conflicts with the limits stops before charac
     puts $output
     list $status $output [file exists [file join $top build column_amp_gain6]]
 } -match glob -result {1 {mulcas characterise: gain 6 is outside the gain row of * (6.5 to 9.5 V/V)} 0}
+
+test cli-2.5 {a build borrows the default device fits only when the supply and the follower agree} -body {
+    set same [::mulcas::cli::borrow_fits [file join $cases column_amp_gain6p6.spec]]
+    set other [scratch column_amp_wide_follower.spec [variant sf_width "sf_width 2.0u"]]
+    list $same [expr {[file mtime $same] >= [file mtime [file join $cases column_amp_gain6p6.spec]]}] \
+         [failure {::mulcas::cli::borrow_fits $other}]
+} -match glob -result {build/column_amp_gain6p6/device.tcl 1 {*column_amp_wide_follower.spec differs from specs/column_amp.spec in sf_width, so the device fits cannot be shared}}
 
 cleanupTests

@@ -7,9 +7,29 @@ set config [file join $cases datasheet_config.toml]
 set hashes {cells/column_amp.spice 5c4e0b1f}
 set commit 0123456789abcdef0123456789abcdef01234567
 
+# Write the small run's bench logs, kept in tests/cases as one table, into a sign-off folder's layout
+proc bench_logs {} {
+    global cases run_root
+    set channel [open [file join $cases datasheet_runs.tcl] r]
+    set table [join [lsearch -all -inline -not -regexp [split [read $channel] \n] {^#}] \n]
+    close $channel
+    set folder [file join $run_root datasheet_runs]
+    file delete -force $folder
+    dict for {bench logs} $table {
+        dict for {point text} $logs {
+            file mkdir [file join $folder $bench $point]
+            set channel [open [file join $folder $bench $point run.log] w]
+            puts -nonewline $channel [regsub {\n +$} [string trimleft $text \n] \n]
+            close $channel
+        }
+    }
+    return $folder
+}
+set bench_runs [bench_logs]
+
 # Inputs of the small run
 proc small {} {
-    global cases limits config commit
+    global cases limits config commit bench_runs
     set points [::mulcas::corners::read $limits]
     return [dict create \
         values [::mulcas::results::values [file join $cases datasheet_values.csv]] \
@@ -22,7 +42,7 @@ proc small {} {
         revision [dict create commit $commit changed {}] \
         lef [::mulcas::datasheet::lef_read [file join $cases datasheet_column_amp.lef]] \
         lef_path lef/column_amp.lef \
-        figures [::mulcas::datasheet::characteristic_figures [file join $cases datasheet_runs] $points] \
+        figures [::mulcas::datasheet::characteristic_figures $bench_runs $points] \
         band [::mulcas::datasheet::band benches/noise.spice]]
 }
 
@@ -33,11 +53,11 @@ proc small_text {args} {
 
 # File inputs of the small run, as the check reads them
 proc small_inputs {} {
-    global cases limits config
+    global cases limits config bench_runs
     return [dict create values [file join $cases datasheet_values.csv] report [file join $cases datasheet_report.json] \
         limits $limits configuration $config sizes [file join $cases datasheet_sizes.tcl] \
         pending [file join $cases datasheet_pending] schematic [file join $cases datasheet_limits.toml] \
-        lef [file join $cases datasheet_column_amp.lef] runs [file join $cases datasheet_runs] \
+        lef [file join $cases datasheet_column_amp.lef] runs $bench_runs \
         noise_bench benches/noise.spice]
 }
 
@@ -394,10 +414,10 @@ test datasheet-5.6 {the spectrum table needs three positive columns, and the pic
 
 # Copy of the small run's bench logs with one log replaced, or left out when the text is empty
 proc runs_with {bench folder text} {
-    global top cases run_root
+    global top cases run_root bench_runs
     set runs [file join $run_root datasheet_logs]
     file delete -force $runs
-    file copy [file join $cases datasheet_runs] $runs
+    file copy $bench_runs $runs
     set log [file join $runs $bench $folder run.log]
     if {$text eq ""} {
         file delete $log
@@ -411,7 +431,7 @@ proc runs_with {bench folder text} {
 
 test datasheet-7.1 {the bench logs give every figure at every point, and a missing log, figure or number fails} -body {
     set points [::mulcas::corners::read $limits]
-    set figures [::mulcas::datasheet::characteristic_figures [file join $cases datasheet_runs] $points]
+    set figures [::mulcas::datasheet::characteristic_figures $bench_runs $points]
     set result [list [dict keys $figures] [dict keys [dict get $figures gain]] [dict get $figures gain f3db_khz] \
         [dict get $figures noise tcds_us ss_rc_low_27]]
     foreach text [list "" "gain = 8.1\nf3db_khz = 281\n" "f3db_khz = 281\ncload_spec_pf = 1\ncout_pf = nan\nvin_reset = 0.8\nvout_reset = 1.7\n" \

@@ -8,20 +8,7 @@ set second [file join tests cases column_amp_2pf.spec]
 test make-1.1 {make SPEC= sizes and draws another specification into its own build folder, and leaves both files as they were} -body {
     set paths [list [file join $top specs column_amp.spec] [file join $top $second]]
     set before [lmap path $paths {::sha2::sha256 -hex -file $path}]
-    file delete -force [file join $top build column_amp_2pf]
-
-    # Reuse the default build's device fits, which depend only on the supply and the pixel follower
-    set first [::mulcas::spec::read [file join $top specs column_amp.spec]]
-    set other [::mulcas::spec::read [file join $top $second]]
-    foreach key {vdd sf_width sf_length sf_current} {
-        if {[dict get $first $key] != [dict get $other $key]} {
-            error "$second differs from specs/column_amp.spec in $key, so the device fits cannot be shared"
-        }
-    }
-    file mkdir [file join $top build column_amp_2pf]
-    set fits [file join $top build column_amp_2pf device.tcl]
-    file copy [file join $top build column_amp device.tcl] $fits
-    file mtime $fits [clock seconds]
+    ::mulcas::cli::borrow_fits $second
     puts "make: sizing and drawing $second, with the device fits of build/column_amp"
     exec make -C $top SPEC=$second layout netlist 2>@1
     set after [lmap path $paths {::sha2::sha256 -hex -file $path}]

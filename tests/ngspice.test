@@ -47,13 +47,18 @@ test ngspice-3.1 {the run count follows MULCAS_JOBS, else the cores, whatever OM
     set free [::mulcas::ngspice::cores]
     set ::env(MULCAS_JOBS) 3
     set given [::mulcas::ngspice::cores]
+    set garbled {}
+    foreach value {0 two 2.5} {
+        set ::env(MULCAS_JOBS) $value
+        lappend garbled [failure {::mulcas::ngspice::cores}]
+    }
     foreach name {OMP_NUM_THREADS MULCAS_JOBS} {
         unset -nocomplain ::env($name)
         if {[dict exists $saved $name]} {
             set ::env($name) [dict get $saved $name]
         }
     }
-    list [expr {$free == [exec env -u OMP_NUM_THREADS nproc]}] $given
-} -result {1 3}
+    list [expr {$free == [exec env -u OMP_NUM_THREADS nproc]}] $given {*}$garbled
+} -result {1 3 {MULCAS_JOBS is '0', not a whole number of jobs of 1 or more} {MULCAS_JOBS is 'two', not a whole number of jobs of 1 or more} {MULCAS_JOBS is '2.5', not a whole number of jobs of 1 or more}}
 
 cleanupTests

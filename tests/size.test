@@ -130,11 +130,22 @@ test size-4.5 {shapes raise W/L: the base, shorter lengths at its width, then wi
 } -result {1 {4.0 3.5 3.0 2.5 2.0 1.5 1.0 1.0} 1 1}
 
 test size-6.1 {an input capacitance just past the cap stops the sizing, one just inside passes} -body {
-    set row [dict create current 3e-6 vds 1.5 saturation 0.1 top 2.5 cin 0.999e-12]
-    set supply [dict create vdd 3.3 current_budget 8e-6]
-    list [failure {::mulcas::size::check_points $supply [dict create tt_27 $row]}] \
-         [failure {::mulcas::size::check_points $supply [dict create tt_27 $row ff_m40 [dict replace $row cin 1.001e-12]]}]
-} -result {{no error} {ff_m40: input capacitance 1.001 pF is above the 1 pF cap}}
+    set row [dict create gain 8.0 noise 40e-6 current 3e-6 settle 3.5e-6 inl 1.5 cin 0.999e-12]
+    set path [file join $top signoff column_amp.limits.toml]
+    set limits [dict get [::mulcas::size::targets $path [::mulcas::corners::rows $path]] rows]
+    list [::mulcas::size::misses [dict create tt_27 $row] $limits] \
+         [lmap miss [::mulcas::size::misses [dict create tt_27 $row ff_m40 [dict replace $row cin 1.001e-12]] $limits] {
+             ::mulcas::size::describe $miss
+         }]
+} -result {{} {{row input_capacitance: predicted 1.001 pF at ff_m40 is over its maximum of 1 pF (1 of 2 points outside)}}}
+
+test size-6.5 {M1 leaving saturation and OUT reaching the supply are named at each point, just past each limit} -body {
+    set supply [dict create vdd 3.3]
+    set inside [dict create vds 0.4001 saturation 0.1 top 3.1999]
+    set past [dict create vds 0.3999 saturation 0.1 top 3.2001]
+    list [::mulcas::size::operating $supply [dict create tt_27 $inside]] \
+         [::mulcas::size::operating $supply [dict create tt_27 $inside ss_m40 $past]]
+} -result {{} {{ss_m40: M1 leaves saturation at reset (VDS 0.400 V)} {ss_m40: OUT reaches 3.200 V at the end of the input range}}}
 
 # The linearity step on this machine's characterisation, at three points
 set device_file [file join $top build column_amp device.tcl]

@@ -27,20 +27,9 @@ set expected {
 # Size every file at once, each with the device fits of the default build
 proc size_all {names} {
     global top sweep
-    set base [::mulcas::spec::read [file join $top specs column_amp.spec]]
-    set fits [file join $top build column_amp device.tcl]
     set jobs {}
     foreach name $names {
-        set spec [::mulcas::spec::read [file join $sweep $name.spec]]
-        foreach key {vdd sf_width sf_length sf_current} {
-            if {[dict get $spec $key] != [dict get $base $key]} {
-                error "$name differs from specs/column_amp.spec in $key, so the device fits cannot be shared"
-            }
-        }
-        set folder [file join $top build $name]
-        file delete -force $folder
-        file mkdir $folder
-        file copy $fits [file join $folder device.tcl]
+        ::mulcas::cli::borrow_fits [file join $sweep $name.spec]
         lappend jobs $name
     }
 

@@ -56,6 +56,27 @@ proc ::mulcas::cli::load {path what} {
     return $body
 }
 
+# Give a fresh build the default build's device fits, which depend only on the supply and the pixel follower
+proc ::mulcas::cli::borrow_fits {spec_path} {
+    set paths [paths $spec_path]
+    set spec [::mulcas::spec::read $spec_path]
+    set base [::mulcas::spec::read [file join specs column_amp.spec]]
+    foreach key {vdd sf_width sf_length sf_current} {
+        if {[dict get $spec $key] != [dict get $base $key]} {
+            return -code error -errorcode {MULCAS CLI} \
+                "$spec_path differs from specs/column_amp.spec in $key, so the device fits cannot be shared"
+        }
+    }
+    set source [paths [file join specs column_amp.spec]]
+    file delete -force [dict get $paths build]
+    file mkdir [dict get $paths build]
+    file copy [dict get $source device] [dict get $paths device]
+
+    # Date the copy now, so make takes it as newer than the specification
+    file mtime [dict get $paths device] [clock seconds]
+    return [dict get $paths device]
+}
+
 # mulcas characterise SPEC
 proc ::mulcas::cli::characterise {spec_path options} {
     set paths [paths $spec_path [dict get $options limits]]

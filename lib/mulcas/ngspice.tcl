@@ -11,9 +11,14 @@ set num_threads=1
 
 # Number of runs at once, one per core
 proc ::mulcas::ngspice::cores {} {
-    if {[info exists ::env(MULCAS_JOBS)] && [string is integer -strict $::env(MULCAS_JOBS)]} {
-        return [expr {max(1, $::env(MULCAS_JOBS))}]
+    if {[info exists ::env(MULCAS_JOBS)]} {
+        if {![string is integer -strict $::env(MULCAS_JOBS)] || $::env(MULCAS_JOBS) < 1} {
+            return -code error -errorcode {MULCAS NGSPICE} \
+                "MULCAS_JOBS is '$::env(MULCAS_JOBS)', not a whole number of jobs of 1 or more"
+        }
+        return $::env(MULCAS_JOBS)
     }
+
     # Count the cores this process may use. nproc alone would answer OMP_NUM_THREADS, which
     # signoff and the test runner set to 1 for ngspice itself.
     if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] && [string is integer -strict $count]} {

@@ -54,7 +54,7 @@ proc ::mulcas::size::rule {name} {
 # Stop with the quantity that passed its bound
 proc ::mulcas::size::bound {name value low high unit} {
     if {$value < $low || $value > $high} {
-        return -code error -errorcode {MULCAS BOUND} \
+        return -code error -errorcode [list MULCAS BOUND $name $value $low $high] \
             "$name = [format %.4g $value] $unit is outside its bound ($low to $high $unit)"
     }
     return $value
@@ -229,20 +229,6 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
             cin_device [dict get $input total] cin [expr {[dict get $input total] + $coupling}]]
     }
     return $table
-}
-
-# Operating checks at every point
-proc ::mulcas::size::check_points {spec table} {
-    dict for {name row} $table {
-        if {[dict get $row cin] > [rule cin_max]} {
-            return -code error -errorcode {MULCAS SIZE} [format "%s: input capacitance %.3f pF is above the %.3g pF cap" \
-                $name [expr {[dict get $row cin] * 1e12}] [expr {[rule cin_max] * 1e12}]]
-        }
-    }
-    set faults [operating $spec $table]
-    if {[llength $faults] > 0} {
-        return -code error -errorcode {MULCAS SIZE} [lindex $faults 0]
-    }
 }
 
 # Headroom of M1 and OUT at every point, as a list of faults
@@ -662,14 +648,26 @@ proc ::mulcas::size::attempt {spec points device targets extracted} {
 
 # A round stopped by a bound: the cause, and a remedy where the gain decides it
 proc ::mulcas::size::bounded {message options} {
-    if {[lindex [dict get $options -errorcode] 1] ne "BOUND"} {
+    lassign [dict get $options -errorcode] - kind name value low high
+    if {$kind ne "BOUND"} {
         return -options $options $message
     }
     set misses {}
-    if {[regexp {^RD units per row = (\d+) units is outside its bound \(1 to (\d+) units\)} $message -> wanted most]} {
-        lappend misses [dict create row rd_per_row side max figure $wanted limit $most]
+    if {$name eq "RD units per row" && $value > $high} {
+        lappend misses [dict create row rd_per_row side max figure $value limit $high]
     }
     return [dict create causes [list "the array of the cell: $message"] misses $misses]
+}
+
+# Run a script, and give the message of a MULCAS stop or raise any other error
+proc ::mulcas::size::stop_of {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "MULCAS"} {
+            return -options $options $message
+        }
+        return $message
+    }
+    return ""
 }
 
 # The first design of a cycle that holds every row, or every cause of each
@@ -717,11 +715,11 @@ proc ::mulcas::size::judge {context round} {
         lappend lines [dict get $round unmet]
     }
     lappend lines {*}[operating $spec $table]
-    if {[catch {check_budget $spec $targets $table [dict get $round worst] $tau_target} message]} {
-        lappend lines $message
-    }
-    if {[catch {::mulcas::array::plan [dict get $round design]} message]} {
-        lappend lines $message
+    foreach message [list [stop_of {check_budget $spec $targets $table [dict get $round worst] $tau_target}] \
+            [stop_of {::mulcas::array::plan [dict get $round design]}]] {
+        if {$message ne ""} {
+            lappend lines $message
+        }
     }
     return [dict create lines $lines misses $misses]
 }
@@ -832,8 +830,11 @@ proc ::mulcas::size::search {spec points device targets extracted key row side v
         set trial [dict replace $spec $key $value]
         set saved $quiet
         set quiet 1
-        set status [catch {attempt $trial $points $device $targets $extracted} outcome]
+        set status [catch {attempt $trial $points $device $targets $extracted} outcome options]
         set quiet $saved
+        if {$status != 0 && [lindex [dict get $options -errorcode] 0] ne "MULCAS"} {
+            return -options $options $outcome
+        }
         if {$status != 0} {
             continue
         }

@@ -19,20 +19,10 @@ namespace eval ::mulcas::sweep {
 proc ::mulcas::sweep::one {path limits} {
     variable checks
     set name [file rootname [file tail $path]]
-    set build [file join build $name]
     puts "sweep: $name"
 
-    # Share the default build's device fits when the supply and follower agree
-    set spec [::mulcas::spec::read $path]
-    set base [::mulcas::spec::read [file join specs column_amp.spec]]
-    foreach key {vdd sf_width sf_length sf_current} {
-        if {[dict get $spec $key] != [dict get $base $key]} {
-            return -code error -errorcode {MULCAS SWEEP} "$path differs from specs/column_amp.spec in $key"
-        }
-    }
-    file delete -force $build
-    file mkdir $build
-    file copy [file join build column_amp device.tcl] [file join $build device.tcl]
+    # Share the default build's device fits
+    ::mulcas::cli::borrow_fits $path
 
     # Size it, and keep the first line of a stop
     set mulcas [file join bin mulcas]
@@ -115,10 +105,10 @@ proc ::mulcas::sweep::run {folder limits document} {
         return -code error -errorcode {MULCAS SWEEP} "no specification files in $folder"
     }
     set outcomes [lmap path $paths {one $path $limits}]
-    if {[catch {exec git rev-parse --short HEAD} commit]} {
-        set commit "(not in git)"
-    } elseif {![catch {exec git status --porcelain --untracked-files=no} changes] && $changes ne ""} {
-        append commit " with uncommitted changes"
+    set revision [::mulcas::datasheet::revision .]
+    set commit [string range [dict get $revision commit] 0 6]
+    if {[llength [dict get $revision changed]] > 0} {
+        append commit " with uncommitted changes in [join [dict get $revision changed] {, }]"
     }
     set sized [llength [lsearch -all -exact [lmap outcome $outcomes {dict get $outcome outcome}] sized]]
     set text [join [list \
