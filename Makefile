@@ -8,7 +8,7 @@ MULCAS := bin/mulcas
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LIB := $(filter-out lib/mulcas/draw.tcl lib/mulcas/datasheet.tcl lib/mulcas/vamodel.tcl,$(wildcard lib/mulcas/*.tcl))
+LIB := $(filter-out lib/mulcas/column_amp/draw.tcl lib/mulcas/datasheet.tcl lib/mulcas/column_amp/vamodel.tcl,$(wildcard lib/mulcas/*.tcl lib/mulcas/column_amp/*.tcl))
 DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
 
 .PHONY: all tools build size netlist measure layout lef redraw check-guard signoff views update wiring test datasheet check-views check-model sweep clean
@@ -48,7 +48,7 @@ $(BUILD)/measure.txt: $(BUILD)/sizes.tcl $(LIB) $(wildcard benches/*.spice)
 measure: $(BUILD)/measure.txt
 
 # Layout in Magic with the kit's generators, from the sizes of this build
-$(BUILD)/column_amp.gds: $(BUILD)/sizes.tcl layout/column_amp.tcl lib/mulcas/draw.tcl $(LIB)
+$(BUILD)/column_amp.gds: $(BUILD)/sizes.tcl layout/column_amp.tcl lib/mulcas/column_amp/draw.tcl $(LIB)
 	$(DRAW)
 
 layout: $(BUILD)/column_amp.gds
@@ -97,7 +97,7 @@ endif
 signoff: $(BUILD)/signoff.done
 
 # Verilog-A model and datasheet of the sign-off run, into build/NAME/views/
-$(BUILD)/views/column_amp_datasheet.md: $(BUILD)/signoff.done lib/mulcas/datasheet.tcl lib/mulcas/vamodel.tcl layout/render.py layout/gds_file.py lef/$(NAME).lef
+$(BUILD)/views/column_amp_datasheet.md: $(BUILD)/signoff.done lib/mulcas/datasheet.tcl lib/mulcas/column_amp/vamodel.tcl layout/render.py layout/gds_file.py lef/$(NAME).lef
 	$(MULCAS) views $(SPEC) --limits $(LIMITS)
 
 views: $(BUILD)/views/column_amp_datasheet.md

@@ -6,9 +6,9 @@ if {[catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
     lappend auto_path [file join $root lib]
     package require mulcas
-    source [file join $root lib mulcas draw.tcl]
-    namespace import ::mulcas::draw::*
-    proc fp {name} { return [::mulcas::floorplan::rule $name] }
+    source [file join $root lib mulcas column_amp draw.tcl]
+    namespace import ::mulcas::column_amp::draw::*
+    proc fp {name} { return [::mulcas::column_amp::floorplan::rule $name] }
     set build [file join $root build column_amp]
     if {[info exists ::env(MULCAS_BUILD)]} {
         set build [file normalize $::env(MULCAS_BUILD)]
@@ -23,8 +23,8 @@ if {[catch {
     set cell_width [dict get $sizes cell_width]
 
     # Load as equal MIM units within the kit's sides
-    set side_min [::mulcas::size::kit mim_side_min]
-    set side_max [::mulcas::size::kit mim_side_max]
+    set side_min [::mulcas::kit::fact mim_side_min]
+    set side_max [::mulcas::kit::fact mim_side_max]
     set cl [dict get $sizes cl]
     set garbled [catch {
         set mim_width [dict get $cl width]
@@ -44,7 +44,7 @@ if {[catch {
     if {$garbled} {
         error "cl {$cl} is not a width and length of $side_min to $side_max um and a count of units"
     }
-    set plan [::mulcas::array::plan $sizes]
+    set plan [::mulcas::column_amp::array::plan $sizes]
 
     # Start from an empty cell
     file mkdir $build
@@ -262,7 +262,7 @@ if {[catch {
     if {[llength $bodies] != 1} {
         error "resistor bodies of more than one size: [join $bodies {, }] um"
     }
-    set match [::mulcas::array::matching $plan]
+    set match [::mulcas::column_amp::array::matching $plan]
     set y_middle [expr {[lindex $row_y 0] + ($py0 + $py1) / 2.0}]
     foreach role {rs rd} {
         lassign [dict get $match $role] column row
@@ -385,7 +385,7 @@ if {[catch {
 
     # VDD: n-well ring up to its track, over to the first dummy column and up past the array
     set tap_x [expr {$dn_x1 - [fp tap_inset]}]
-    set tap_y [expr {$dn_y1 + [kit nwell_ring_offset]}]
+    set tap_y [expr {$dn_y1 + [::mulcas::kit::fact nwell_ring_offset]}]
     set rail_x [column_x 0]
     set rail_y [expr {$top_y + [fp vdd_rail_lift]}]
     mcon $tap_x $tap_y
@@ -415,7 +415,7 @@ if {[catch {
 
     # Check the drawn width against the cell
     select top cell
-    lassign [lmap value [box values] {expr {$value * [kit grid]}}] x0 y0 x1 y1
+    lassign [lmap value [box values] {expr {$value * [::mulcas::kit::fact grid]}}] x0 y0 x1 y1
     puts [format "layout: cell %.2f um x %.2f um in a %.2f um column" [expr {$x1 - $x0}] [expr {$y1 - $y0}] $cell_width]
     if {$x0 < -1e-6 || $x1 > $cell_width + 1e-6} {
         error [format "the drawing spans %.2f to %.2f um, outside the %.2f um cell" $x0 $x1 $cell_width]

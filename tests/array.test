@@ -37,7 +37,7 @@ proc walk {plan role from to} {
 }
 
 proc plan_of {rows per_row} {
-    ::mulcas::array::plan [dict create rows $rows per_row $per_row rs_units $rows rd_units [expr {$rows * $per_row}]]
+    ::mulcas::column_amp::array::plan [dict create rows $rows per_row $per_row rs_units $rows rd_units [expr {$rows * $per_row}]]
 }
 
 test array-1.1 {two rows of twelve: RD runs OUT to VDD through 24 units, RS S to VSS through 2} -body {
@@ -80,7 +80,7 @@ test array-1.4 {RD steps over the RS column on metal 2 only} -body {
 } -result {- metal2}
 
 test array-1.5 {a spare place at the end of the last row becomes a dummy tied to the end dummy} -body {
-    set plan [::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 23]]
+    set plan [::mulcas::column_amp::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 23]]
     set dummies {}
     foreach unit [dict get $plan units] {
         if {[dict get $unit role] eq "dummy"} {
@@ -95,7 +95,7 @@ test array-1.5 {a spare place at the end of the last row becomes a dummy tied to
 } -result {23 1 {{0 0 XRDUM0} {0 14 XRDUM1} {1 0 XRDUM2} {1 1 XRDUM4} {1 14 XRDUM3}} {{bottom 1 0} {top 1 0}} {1 2 top}}
 
 test array-1.6 {on an even last row the spares sit at the right end} -body {
-    set plan [::mulcas::array::plan [dict create rows 1 per_row 12 rs_units 1 rd_units 10]]
+    set plan [::mulcas::column_amp::array::plan [dict create rows 1 per_row 12 rs_units 1 rd_units 10]]
     set ties [lmap link [dict get $plan links] {
         if {[dict get $link net] ne "VSS"} continue
         list [dict get $link side] [dict get $link from] [dict get $link to]
@@ -111,22 +111,22 @@ test array-1.7 {one RD unit per row in two or four rows runs OUT to VDD} -body {
 } -result {{1 1 0} {2 2 0} {3 3 0} {4 4 0}}
 
 test array-2.1 {unit counts beyond the rows, or leaving the last row empty, fail} -body {
-    list [failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 25]}] \
-         [failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 12]}] \
-         [failure {::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 1 rd_units 24]}]
+    list [failure {::mulcas::column_amp::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 25]}] \
+         [failure {::mulcas::column_amp::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 12]}] \
+         [failure {::mulcas::column_amp::array::plan [dict create rows 2 per_row 12 rs_units 1 rd_units 24]}]
 } -result {{unit counts do not fill the rows} {unit counts do not fill the rows} {unit counts do not fill the rows}}
 
 test array-2.2 {an empty array fails} -body {
-    failure {::mulcas::array::plan [dict create rows 0 per_row 12 rs_units 0 rd_units 0]}
+    failure {::mulcas::column_amp::array::plan [dict create rows 0 per_row 12 rs_units 0 rd_units 0]}
 } -match glob -result {an array needs*}
 
 test array-2.3 {spares that would reach past the RS column fail} -body {
-    failure {::mulcas::array::plan [dict create rows 1 per_row 12 rs_units 1 rd_units 6]}
+    failure {::mulcas::column_amp::array::plan [dict create rows 1 per_row 12 rs_units 1 rd_units 6]}
 } -result {6 spare places would reach past the RS column}
 
 # Centroid offset of RD from RS, in columns and rows
 proc offset {plan} {
-    set match [::mulcas::array::matching $plan]
+    set match [::mulcas::column_amp::array::matching $plan]
     lassign [dict get $match rs] rs_column rs_row
     lassign [dict get $match rd] rd_column rd_row
     return [list [format %.3f [expr {$rd_column - $rs_column}]] [format %.3f [expr {$rd_row - $rs_row}]]]
@@ -145,21 +145,21 @@ test array-3.1 {RS and RD centroids lie within one unit pitch for five array sha
     set shapes {{1 12 12} {1 13 13} {2 12 23} {3 7 21} {4 5 19}}
     lmap shape $shapes {
         lassign $shape rows per_row units
-        lassign [offset [::mulcas::array::plan [dict create rows $rows per_row $per_row rs_units $rows rd_units $units]]] dx dy
+        lassign [offset [::mulcas::column_amp::array::plan [dict create rows $rows per_row $per_row rs_units $rows rd_units $units]]] dx dy
         expr {abs($dx) <= 1.0 && abs($dy) <= 1.0}
     }
 } -result {1 1 1 1 1}
 
 test array-3.2 {two rows of twelve with one spare: centroids by hand} -body {
-    set plan [::mulcas::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 23]]
-    set match [::mulcas::array::matching $plan]
+    set plan [::mulcas::column_amp::array::plan [dict create rows 2 per_row 12 rs_units 2 rd_units 23]]
+    set match [::mulcas::column_amp::array::matching $plan]
     list [dict get $match rs] [lmap value [dict get $match rd] {format %.4f $value}] [dict get $match dummies]
 } -result {{7.0 0.5} {7.2609 0.4783} 4}
 
 test array-3.3 {a plan with a dummy missing fails, at either end} -body {
     set plan [plan_of 2 12]
-    list [failure {::mulcas::array::matching [without $plan XRDUM1]}] \
-         [failure {::mulcas::array::matching [without $plan XRDUM2]}]
+    list [failure {::mulcas::column_amp::array::matching [without $plan XRDUM1]}] \
+         [failure {::mulcas::column_amp::array::matching [without $plan XRDUM2]}]
 } -result {{row 0 has no dummy at its right end} {row 1 has no dummy at its left end}}
 
 test array-3.4 {a plan without RS units or without its units fails} -body {
@@ -168,8 +168,8 @@ test array-3.4 {a plan without RS units or without its units fails} -body {
         if {[dict get $unit role] eq "rs"} continue
         set unit
     }]
-    list [failure {::mulcas::array::matching $plan}] \
-         [failure {::mulcas::array::matching [dict remove [plan_of 1 12] units]}]
+    list [failure {::mulcas::column_amp::array::matching $plan}] \
+         [failure {::mulcas::column_amp::array::matching [dict remove [plan_of 1 12] units]}]
 } -match glob -result {{the plan has no rs unit} {key "units" not known*}}
 
 cleanupTests

@@ -25,9 +25,9 @@ test cli-1.4 {a bad specification stops the command with status 1} -body {
 } -result 1
 
 test cli-1.5 {the build folder follows the specification's name, the limits default to the locked ones} -body {
-    list [dict get [::mulcas::cli::paths tests/cases/column_amp_2pf.spec] build] \
-         [dict get [::mulcas::cli::paths tests/cases/column_amp_2pf.spec] limits] \
-         [dict get [::mulcas::cli::paths specs/column_amp.spec other.toml] limits]
+    list [dict get [::mulcas::cli::paths column_amp tests/cases/column_amp_2pf.spec] build] \
+         [dict get [::mulcas::cli::paths column_amp tests/cases/column_amp_2pf.spec] limits] \
+         [dict get [::mulcas::cli::paths column_amp specs/column_amp.spec other.toml] limits]
 } -result {build/column_amp_2pf signoff/column_amp.limits.toml other.toml}
 
 test cli-1.6 {--limits without a file, or --update on another step, returns 2} -body {

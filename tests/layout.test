@@ -30,7 +30,7 @@ proc prepare {name sizes} {
     set folder [drawn_folder layout_$name]
     ::mulcas::cli::save [file join $folder build sizes.tcl] $sizes "layout.test"
     set channel [open [file join $folder cells column_amp.spice] w]
-    puts -nonewline $channel [::mulcas::netlist::schematic $sizes specs/column_amp.spec]
+    puts -nonewline $channel [::mulcas::column_amp::netlist::schematic $sizes specs/column_amp.spec]
     close $channel
     return $folder
 }

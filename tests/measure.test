@@ -16,7 +16,7 @@ proc quantities {factors} {
 # Disagreements when one point's predictions are scaled against its simulation
 proc judged {factors {load_text 1e-12}} {
     set simulated [dict merge [quantities {}] [dict create load_text $load_text]]
-    lassign [::mulcas::measure::compare [dict create p1 [quantities $factors]] \
+    lassign [::mulcas::column_amp::measure::compare [dict create p1 [quantities $factors]] \
         [dict create p1 $simulated] 1e-12] lines faults
     return $faults
 }
@@ -51,7 +51,7 @@ test measure-1.5 {the worst ratio is found whichever point holds it} -body {
     set simulated [dict merge [quantities {}] [dict create load_text 1e-12]]
     lmap order {{1.10 0.95} {0.95 1.10}} {
         lassign $order first second
-        lassign [::mulcas::measure::compare \
+        lassign [::mulcas::column_amp::measure::compare \
             [dict create a [quantities [list gain $first]] b [quantities [list gain $second]]] \
             [dict create a $simulated b $simulated] 1e-12] lines faults
         lsearch -inline [lrange $lines 0 4] "*worst*"
@@ -63,14 +63,14 @@ test measure-2.1 {a missing or garbled figure fails} -body {
         p1/noise {gain_1k 8 vn_out_uv 200 vn_cds_uv 35}]
     set missing [dict remove [dict get $figures p1/noise] vn_cds_uv]
     set garbled [dict merge [dict get $figures p1/gain] {f3db_khz nan}]
-    list [dict get [::mulcas::measure::simulated $figures p1] cds_factor] \
-         [failure {::mulcas::measure::simulated [dict replace $figures p1/noise $missing] p1}] \
-         [failure {::mulcas::measure::simulated [dict replace $figures p1/gain $garbled] p1}]
+    list [dict get [::mulcas::column_amp::measure::simulated $figures p1] cds_factor] \
+         [failure {::mulcas::column_amp::measure::simulated [dict replace $figures p1/noise $missing] p1}] \
+         [failure {::mulcas::column_amp::measure::simulated [dict replace $figures p1/gain $garbled] p1}]
 } -result {1.4 {p1: the noise bench printed no vn_cds_uv} {p1: gain f3db_khz is 'nan', not a number}}
 
 test measure-2.2 {a simulated zero fails instead of dividing by it} -body {
     set simulated [dict merge [quantities {}] [dict create load_text 1e-12 gain 0.0]]
-    lassign [::mulcas::measure::compare [dict create p1 [quantities {}]] [dict create p1 $simulated] 1e-12] lines faults
+    lassign [::mulcas::column_amp::measure::compare [dict create p1 [quantities {}]] [dict create p1 $simulated] 1e-12] lines faults
     set faults
 } -result {{gain (4.1) is zero in simulation at p1}}
 
@@ -80,7 +80,7 @@ test measure-2.3 {a missing deck fails before any run} -body {
     set points [::mulcas::corners::read signoff/column_amp.limits.toml]
     set sizes [::mulcas::cli::load [file join $build sizes.tcl] "size"]
     set device [::mulcas::cli::load [file join $build device.tcl] "characterise"]
-    failure {::mulcas::measure::run $spec $points $sizes $device {out 0.0 in 0.0} \
+    failure {::mulcas::column_amp::measure::run $spec $points $sizes $device {out 0.0 in 0.0} \
         [file join $top build tests no_decks] [file join $top build tests no_runs]}
 } -match glob -result {*no_decks/tt_m40/gain.spice is missing: run 'mulcas netlist' first}
 

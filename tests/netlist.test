@@ -10,7 +10,7 @@ set sizes [dict create \
     typical [dict create current 2.86e-6 vsf 0.942 vin 0.878 vout 1.820 gain 8.1 noise 34e-6]]
 
 test netlist-1.1 {the schematic names its generator and holds every unit as drawn} -body {
-    set text [::mulcas::netlist::schematic $sizes specs/column_amp.spec]
+    set text [::mulcas::column_amp::netlist::schematic $sizes specs/column_amp.spec]
     set lines [split [string trim $text] \n]
     list [string match "* Written by mulcas netlist*" [lindex $lines 0]] \
          [lindex $lines 1] \
@@ -21,19 +21,19 @@ test netlist-1.1 {the schematic names its generator and holds every unit as draw
 } -result {1 {.subckt column_amp VDD VSS IN OUT} 26 4 1 1}
 
 test netlist-1.5 {a MIM array is one instance per unit, all of one size, and a load without its unit count fails} -body {
-    set lines [split [::mulcas::netlist::schematic [dict set sizes cl units 3] specs/column_amp.spec] \n]
+    set lines [split [::mulcas::column_amp::netlist::schematic [dict set sizes cl units 3] specs/column_amp.spec] \n]
     list [lsearch -all -inline -regexp $lines {^XCL}] \
-         [failure {::mulcas::netlist::schematic [dict set sizes cl {width 17.6 length 28.02}] specs/column_amp.spec}]
+         [failure {::mulcas::column_amp::netlist::schematic [dict set sizes cl {width 17.6 length 28.02}] specs/column_amp.spec}]
 } -result {{{XCL1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 l=28.02} {XCL2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 l=28.02} {XCL3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 l=28.02}} {key "units" not known in dictionary}}
 
 test netlist-1.2 {the bench parameters carry the specification's own load text} -body {
     set spec [::mulcas::spec::read [scratch load.spec [variant cload "cload 1000f"]]]
-    set text [::mulcas::netlist::parameters $sizes $spec specs/column_amp.spec]
+    set text [::mulcas::column_amp::netlist::parameters $sizes $spec specs/column_amp.spec]
     list [regexp -line {^\.param cload_spec=1000f$} $text] [regexp -line {^\.param sf_w=1.8 sf_l=0.5$} $text]
 } -result {1 1}
 
 test netlist-1.3 {sizes print without trailing zeros} -body {
-    list [::mulcas::netlist::um 4.0] [::mulcas::netlist::um 44.650] [::mulcas::netlist::um 0.69]
+    list [::mulcas::column_amp::netlist::um 4.0] [::mulcas::column_amp::netlist::um 44.650] [::mulcas::column_amp::netlist::um 0.69]
 } -result {4 44.65 0.69}
 
 test netlist-1.4 {a file is left alone when its text is the same} -body {
@@ -75,7 +75,7 @@ test netlist-2.2 {every deck that mulcas netlist wrote loads the kit exactly onc
 test netlist-3.1 {the default build is judged on the committed views, another on those of its own folder} -body {
     set lines [list]
     foreach {name spec} {column_amp specs/column_amp.spec column_amp_2pf tests/cases/column_amp_2pf.spec} {
-        set text [::mulcas::netlist::settings $name $spec]
+        set text [::mulcas::column_amp::netlist::settings $name $spec]
         puts "  $name: [join [lrange [split [string trim $text] \n] 2 end] {, }]"
         lappend lines [lrange [split [string trim $text] \n] 1 end]
     }
@@ -83,10 +83,10 @@ test netlist-3.1 {the default build is judged on the committed views, another on
 } -result {{{[vars]} {spec = "specs/column_amp.spec"} {schematic = "cells/column_amp.spice"} {lef = "lef/column_amp.lef"} {benches = "benches"}} {{[vars]} {spec = "tests/cases/column_amp_2pf.spec"} {schematic = "build/column_amp_2pf/column_amp_2pf.spice"} {lef = "build/column_amp_2pf/column_amp.lef"} {benches = "build/column_amp_2pf/benches"}}}
 
 test netlist-3.2 {a build name or specification path that signoff cannot take fails} -body {
-    list [failure {::mulcas::netlist::settings "two words" specs/column_amp.spec}] \
-         [failure {::mulcas::netlist::settings column_amp "my specs/column_amp.spec"}] \
-         [failure {::mulcas::netlist::settings column_amp {specs/"column_amp".spec}}] \
-         [failure {::mulcas::netlist::settings column_amp ""}]
+    list [failure {::mulcas::column_amp::netlist::settings "two words" specs/column_amp.spec}] \
+         [failure {::mulcas::column_amp::netlist::settings column_amp "my specs/column_amp.spec"}] \
+         [failure {::mulcas::column_amp::netlist::settings column_amp {specs/"column_amp".spec}}] \
+         [failure {::mulcas::column_amp::netlist::settings column_amp ""}]
 } -match glob -result {{build name 'two words' holds a character that signoff refuses*} {specification path 'my specs/column_amp.spec' holds a character*} {specification path 'specs/"column_amp".spec' holds a character*} {specification path '' holds a character*}}
 
 cleanupTests

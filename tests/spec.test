@@ -27,15 +27,15 @@ test spec-1.3 {SPICE suffixes, meg is mega and m is milli} -body {
 
 test spec-2.1 {cload 1 fails for want of a suffix, naming key and line} -body {
     failure {read_variant cload "cload 1"}
-} -match regexp -result {variant.spec:4: cload: '1' has no unit suffix}
+} -match regexp -result {variant.spec:5: cload: '1' has no unit suffix}
 
 test spec-2.2 {cload 1 pF fails as two words} -body {
     failure {read_variant cload "cload 1 pF"}
-} -match regexp -result {variant.spec:4: cload: expected one value, found '1 pF'}
+} -match regexp -result {variant.spec:5: cload: expected one value, found '1 pF'}
 
 test spec-2.3 {cload 1pF fails, letters after the suffix} -body {
     failure {read_variant cload "cload 1pF"}
-} -match regexp -result {variant.spec:4: cload: not a number}
+} -match regexp -result {variant.spec:5: cload: not a number}
 
 test spec-2.4 {a missing key fails with its name} -body {
     failure {read_variant tcds -}
@@ -47,31 +47,63 @@ test spec-2.5 {an unknown key fails with its name and line} -body {
 
 test spec-2.6 {a duplicated key fails and names both lines} -body {
     failure {read_variant nokey "gain 9"}
-} -match regexp -result {variant.spec:\d+: gain: given again \(first on line 7\)}
+} -match regexp -result {variant.spec:\d+: gain: given again \(first on line 8\)}
 
 test spec-2.7 {a garbled value fails} -body {
     failure {read_variant tcds "tcds 4u2"}
-} -match regexp -result {variant.spec:5: tcds: not a number}
+} -match regexp -result {variant.spec:6: tcds: not a number}
 
 test spec-2.8 {a ratio with a suffix fails} -body {
     failure {read_variant gain "gain 8k"}
-} -match regexp -result {variant.spec:7: gain: '8k' is a ratio}
+} -match regexp -result {variant.spec:8: gain: '8k' is a ratio}
 
 test spec-2.9 {a key with no value fails} -body {
     failure {read_variant vdd "vdd"}
-} -match regexp -result {variant.spec:2: vdd: expected one value, found ''}
+} -match regexp -result {variant.spec:3: vdd: expected one value, found ''}
 
 test spec-2.10 {a control character fails as garbled} -body {
     failure {read_variant vdd "vdd 3.3\x01"}
-} -match regexp -result {variant.spec:2: garbled line}
+} -match regexp -result {variant.spec:3: garbled line}
 
 test spec-2.11 {a missing file fails} -body {
     failure {::mulcas::spec::read [file join $cases no_such.spec]}
 } -match regexp -result {cannot read the specification}
 
+test spec-3.1 {the first key names the block} -body {
+    dict get [::mulcas::spec::read [file join $cases column_amp.spec]] block
+} -result column_amp
+
+test spec-3.2 {a file whose first key is not block fails with the file and line} -body {
+    failure {read_variant block -}
+} -match regexp -result {variant.spec:2: the first key must be 'block' \(one of column_amp\), found 'vdd'}
+
+test spec-3.3 {an unknown block fails with the file and line} -body {
+    failure {read_variant block "block pixel_adc"}
+} -match regexp -result {variant.spec:2: block: unknown block 'pixel_adc' \(known: column_amp\)}
+
+test spec-3.4 {a block key given again fails and names both lines} -body {
+    failure {read_variant nokey "block column_amp"}
+} -match regexp -result {variant.spec:\d+: block: given again \(first on line 2\)}
+
+test spec-3.5 {a block key with two values fails} -body {
+    failure {read_variant block "block column_amp buffer_shaper"}
+} -match regexp -result {variant.spec:2: block: expected one value, found 'column_amp buffer_shaper'}
+
+test spec-3.6 {a file of comments only fails naming its last line} -body {
+    failure {::mulcas::spec::read [scratch comments.spec "# nothing here\n\n# nor here\n"]}
+} -match regexp -result {comments.spec:4: no 'block' key before the end of the file}
+
+test spec-3.7 {the block key after another key fails} -body {
+    failure {::mulcas::spec::read [scratch moved.spec "# moved\nvdd 3.3\nblock column_amp\n"]}
+} -match regexp -result {moved.spec:2: the first key must be 'block'}
+
+test spec-3.8 {the key table of an unknown block fails} -body {
+    failure {::mulcas::spec::table pixel_adc}
+} -match regexp -result {unknown block 'pixel_adc'}
+
 # Just inside and just past each bound of every key
 set cases_run 0
-foreach row [::mulcas::spec::table] {
+foreach row [::mulcas::spec::table column_amp] {
     lassign $row key unit rule low high about
     set suffix [expr {$rule eq "needed" ? "u" : ""}]
     set scale [expr {$rule eq "needed" ? 1e6 : 1.0}]

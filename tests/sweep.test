@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set sweep [file join $cases sweep]
 set limits [file join $top signoff column_amp.limits.toml]
-set row_limits [dict get [::mulcas::size::targets $limits [::mulcas::corners::rows $limits]] rows]
+set row_limits [dict get [::mulcas::column_amp::size::targets $limits [::mulcas::corners::rows $limits]] rows]
 
 # Outcome of each file: sizes, or the words that its stop must hold
 set expected {
@@ -79,9 +79,9 @@ foreach {name outcome} $expected {
         set sizes [file join $top build $name sizes.tcl]
         if {$outcome eq "sizes"} {
             set table [dict get [::mulcas::cli::load $sizes "size $name"] points]
-            set misses [::mulcas::size::misses $table $row_limits]
+            set misses [::mulcas::column_amp::size::misses $table $row_limits]
             puts "  $name: [dict size $table] points, [llength $misses] rows missed"
-            list $status [dict size $table] [lmap miss $misses {::mulcas::size::describe $miss}]
+            list $status [dict size $table] [lmap miss $misses {::mulcas::column_amp::size::describe $miss}]
         } else {
             puts "  $name:\n    [join [lrange [split $output \n] end-5 end] "\n    "]"
             set found [lmap words [lrange $outcome 1 end] {expr {[string first $words $output] >= 0}}]
@@ -95,9 +95,9 @@ test sweep-3.1 {the worst figures of a row come out the same whichever point com
         noise [dict create unit uV points {tt_27 31.9 ss_85 37.6}]]
     set backward [dict create gain [dict create unit V/V points {ff_m40 8.4 ss_85 7.6 tt_27 8.0}] \
         noise [dict create unit uV points {ss_85 37.6 tt_27 31.9}]]
-    list [::mulcas::sweep::worst $forward gain both] [::mulcas::sweep::worst $backward gain both] \
-         [::mulcas::sweep::worst $forward noise max] [::mulcas::sweep::worst $backward noise max] \
-         [failure {::mulcas::sweep::worst $forward inl max}]
+    list [::mulcas::column_amp::sweep::worst $forward gain both] [::mulcas::column_amp::sweep::worst $backward gain both] \
+         [::mulcas::column_amp::sweep::worst $forward noise max] [::mulcas::column_amp::sweep::worst $backward noise max] \
+         [failure {::mulcas::column_amp::sweep::worst $forward inl max}]
 } -result {{7.6 to 8.4} {7.6 to 8.4} 37.6 37.6 {values.csv has no row inl}}
 
 test sweep-3.2 {the table gives a stopped file its cause and a sized one its figures and checks} -body {
@@ -112,11 +112,11 @@ test sweep-3.2 {the table gives a stopped file its cause and a sized one its fig
     }
     set outcomes [list [dict create name a outcome stopped cause "row noise: predicted 57 uV | more"] \
         [dict create name b outcome sized checks {drc pass lvs pass pex pass spec fail} values $values]]
-    lrange [split [::mulcas::sweep::table $outcomes] \n] 2 end
+    lrange [split [::mulcas::column_amp::sweep::table $outcomes] \n] 2 end
 } -result {{| `a` | stopped: row noise: predicted 57 uV / more | | | | | | | | | | |} {| `b` | sized | 7.6 to 8.4 | 37.6 | 4.17 | 3.46 | 1.8 | 0.923 | pass | pass | pass | fail |}}
 
 test sweep-3.3 {a folder without specification files fails} -body {
-    failure {::mulcas::sweep::run [makeDirectory empty_sweep] $limits [file join [temporaryDirectory] sweep.md]}
+    failure {::mulcas::column_amp::sweep::run [makeDirectory empty_sweep] $limits [file join [temporaryDirectory] sweep.md]}
 } -match glob -result {no specification files in *empty_sweep}
 
 cleanupTests

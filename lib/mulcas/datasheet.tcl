@@ -1133,7 +1133,7 @@ proc ::mulcas::datasheet::layout_plot {gds sizes png work} {
     # Write the role of every place of the array
     set plan [file join $work array_plan.txt]
     set lines {}
-    foreach unit [dict get [::mulcas::array::plan $sizes] units] {
+    foreach unit [dict get [::mulcas::column_amp::array::plan $sizes] units] {
         lappend lines "[dict get $unit role] [dict get $unit row] [dict get $unit column]"
     }
     save $plan "[join $lines \n]\n"

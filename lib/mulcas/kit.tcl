@@ -11,6 +11,34 @@ namespace eval ::mulcas::kit {
         proc unif {mean args} { return $mean }
     }
     variable functions {max min abs sqrt exp log log10 floor ceil pow agauss gauss aunif unif}
+
+    # Kit facts in um
+    # The grid is Magic's internal unit at magscale 1 2. Cut sizes are the least that
+    # sky130::mcon_draw and sky130::via1_draw to via3_draw accept, and the n-well ring's
+    # offset is where sky130::mvdeep_nwell_draw centres its li ring outside the deep n-well
+    # (both in sky130A.tcl). Metal widths are the rules met2.1 to met4.1 of sky130A.tech.
+    # The unit width is the fixed width of res_high_po_0p69, and the MiM sides are the
+    # wmin, lmin, wmax and lmax of the cap_mim_m3_1 generator.
+    variable facts {
+        grid               0.005
+        cut_mcon           0.17
+        cut_via1           0.26
+        cut_via2           0.28
+        cut_via3           0.32
+        nwell_ring_offset  0.03
+        width_metal2       0.14
+        width_metal3       0.30
+        width_metal4       0.30
+        unit_width         0.69
+        mim_side_min       2.0
+        mim_side_max       30.0
+    }
+}
+
+# One kit fact
+proc ::mulcas::kit::fact {name} {
+    variable facts
+    return [dict get $facts $name]
 }
 
 # Kit folder of the combined models

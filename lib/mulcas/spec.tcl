@@ -3,23 +3,6 @@
 namespace eval ::mulcas::spec {
     namespace export read number
 
-    # Key table: unit, suffix rule, lowest and highest value, meaning.
-    # A suffix is "needed" where a bare number would be a unit slip
-    # (cload 1 is one farad), "free" for volts and "none" for ratios.
-    variable keys {
-        vdd            {V   free   1.8     5.0     "supply voltage"}
-        current_budget {A   needed 100e-9  1e-3    "largest supply current"}
-        cload          {F   needed 100e-15 20e-12  "load capacitance"}
-        tcds           {s   needed 100e-9  1e-3    "CDS sampling interval"}
-        n_tau          {{}  none   1       20      "time constants to settle"}
-        gain           {V/V none   1.5     50      "target gain"}
-        input_range    {V   free   1e-3    1.0     "input signal range"}
-        cell_width     {m   needed 5e-6    200e-6  "column pitch"}
-        sf_width       {m   needed 0.42e-6 100e-6  "pixel follower width"}
-        sf_length      {m   needed 0.5e-6  20e-6   "pixel follower length"}
-        sf_current     {A   needed 10e-9   100e-6  "pixel column bias current"}
-    }
-
     variable suffixes {
         t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15
     }
@@ -39,9 +22,18 @@ proc ::mulcas::spec::number {text} {
     return [list [expr {double($mantissa) * $scale}] [string tolower $suffix]]
 }
 
+# Key table of a block, or an error naming the line of its block key
+proc ::mulcas::spec::keys {block {where ""}} {
+    if {$block ni $::mulcas::blocks} {
+        set known [join $::mulcas::blocks {, }]
+        return -code error -errorcode {MULCAS SPEC} \
+            "[expr {$where eq "" ? "" : "$where: "}]block: unknown block '$block' (known: $known)"
+    }
+    return [set ::mulcas::${block}::keys]
+}
+
 # Read a specification file into a dict
 proc ::mulcas::spec::read {path} {
-    variable keys
     if {![file readable $path]} {
         return -code error -errorcode {MULCAS SPEC} "$path: cannot read the specification"
     }
@@ -49,6 +41,7 @@ proc ::mulcas::spec::read {path} {
     set lines [split [::read $channel] \n]
     close $channel
 
+    set keys ""
     set values [dict create]
     set seen [dict create]
     set texts [dict create]
@@ -69,6 +62,27 @@ proc ::mulcas::spec::read {path} {
         }
         set words [regexp -all -inline {\S+} $body]
         set key [lindex $words 0]
+
+        # Take the key table of the block that the first key names
+        if {$keys eq ""} {
+            if {$key ne "block"} {
+                return -code error -errorcode {MULCAS SPEC} \
+                    "$where: the first key must be 'block' (one of [join $::mulcas::blocks {, }]), found '$key'"
+            }
+            if {[llength $words] != 2} {
+                return -code error -errorcode {MULCAS SPEC} \
+                    "$where: block: expected one value, found '[join [lrange $words 1 end]]'"
+            }
+            set block [lindex $words 1]
+            set keys [keys $block $where]
+            dict set values block $block
+            dict set seen block $number
+            continue
+        }
+        if {$key eq "block"} {
+            return -code error -errorcode {MULCAS SPEC} \
+                "$where: block: given again (first on line [dict get $seen block])"
+        }
         if {![dict exists $keys $key]} {
             return -code error -errorcode {MULCAS SPEC} "$where: unknown key '$key'"
         }
@@ -107,7 +121,11 @@ proc ::mulcas::spec::read {path} {
         dict set seen $key $number
     }
 
-    # Every key must be present
+    # Every key must be present, the block first
+    if {$keys eq ""} {
+        return -code error -errorcode {MULCAS SPEC} \
+            "$path:$number: no 'block' key before the end of the file (one of [join $::mulcas::blocks {, }])"
+    }
     foreach key [dict keys $keys] {
         if {![dict exists $values $key]} {
             return -code error -errorcode {MULCAS SPEC} "$path: missing key '$key'"
@@ -118,11 +136,10 @@ proc ::mulcas::spec::read {path} {
     return $values
 }
 
-# Describe the keys for the user guide and error messages
-proc ::mulcas::spec::table {} {
-    variable keys
+# Describe a block's keys for the user guide and error messages
+proc ::mulcas::spec::table {block} {
     set rows {}
-    dict for {key row} $keys {
+    dict for {key row} [keys $block] {
         lappend rows [list $key {*}$row]
     }
     return $rows

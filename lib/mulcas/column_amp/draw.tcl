@@ -1,25 +1,8 @@
 # Magic drawing helpers
 
 # Source this inside Magic after the kit's sky130A.tcl, whose via procs the helpers call
-namespace eval ::mulcas::draw {
-    namespace export kit half ongrid place rect hline vline mcon via1 via2 via3 pin cell_rects extent cluster
-
-    # Kit facts in um
-    # The grid is Magic's internal unit at magscale 1 2. Cut sizes are the least that
-    # sky130::mcon_draw and sky130::via1_draw to via3_draw accept, and the n-well ring's
-    # offset is where sky130::mvdeep_nwell_draw centres its li ring outside the deep n-well
-    # (both in sky130A.tcl). Metal widths are the rules met2.1 to met4.1 of sky130A.tech.
-    variable kit {
-        grid               0.005
-        cut_mcon           0.17
-        cut_via1           0.26
-        cut_via2           0.28
-        cut_via3           0.32
-        nwell_ring_offset  0.03
-        width_metal2       0.14
-        width_metal3       0.30
-        width_metal4       0.30
-    }
+namespace eval ::mulcas::column_amp::draw {
+    namespace export half ongrid place rect hline vline mcon via1 via2 via3 pin cell_rects extent cluster
 
     # Wire half widths in um
     # Routes take their layer's width unless a drawing names another.
@@ -39,84 +22,78 @@ namespace eval ::mulcas::draw {
     }
 }
 
-# One kit fact
-proc ::mulcas::draw::kit {name} {
-    variable kit
-    return [dict get $kit $name]
-}
-
 # Half width of a named wire
-proc ::mulcas::draw::half {name} {
+proc ::mulcas::column_amp::draw::half {name} {
     variable wires
     return [dict get $wires $name]
 }
 
 # Snap a length to the grid
-proc ::mulcas::draw::ongrid {value} {
-    set grid [kit grid]
+proc ::mulcas::column_amp::draw::ongrid {value} {
+    set grid [::mulcas::kit::fact grid]
     return [expr {round($value / $grid) * $grid}]
 }
 
 # Set the box to a rectangle given in um
-proc ::mulcas::draw::place {x0 y0 x1 y1} {
-    set grid [kit grid]
+proc ::mulcas::column_amp::draw::place {x0 y0 x1 y1} {
+    set grid [::mulcas::kit::fact grid]
     set corners [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
     box values {*}[lmap value $corners {expr {int(round($value / $grid))}}]
 }
 
 # Paint a rectangle
-proc ::mulcas::draw::rect {layer x0 y0 x1 y1} {
+proc ::mulcas::column_amp::draw::rect {layer x0 y0 x1 y1} {
     place $x0 $y0 $x1 $y1
     paint $layer
 }
 
 # Paint a horizontal wire, by default at the layer's own half width
-proc ::mulcas::draw::hline {layer y x0 x1 {half ""}} {
+proc ::mulcas::column_amp::draw::hline {layer y x0 x1 {half ""}} {
     set half [wire_half $layer $half]
     rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
 }
 
 # Paint a vertical wire, by default at the layer's own half width
-proc ::mulcas::draw::vline {layer x y0 y1 {half ""}} {
+proc ::mulcas::column_amp::draw::vline {layer x y0 y1 {half ""}} {
     set half [wire_half $layer $half]
     rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 
 # Half width of a wire, checked against the kit's least width
-proc ::mulcas::draw::wire_half {layer half} {
+proc ::mulcas::column_amp::draw::wire_half {layer half} {
     if {$half eq ""} {
         set half [half $layer]
     }
-    if {2.0 * $half < [kit width_$layer] - 1e-9} {
-        error "a $layer wire of [expr {2.0 * $half}] um is under the kit's [kit width_$layer] um"
+    if {2.0 * $half < [::mulcas::kit::fact width_$layer] - 1e-9} {
+        error "a $layer wire of [expr {2.0 * $half}] um is under the kit's [::mulcas::kit::fact width_$layer] um"
     }
     return $half
 }
 
 # Set the box to a square cut centred on the grid
-proc ::mulcas::draw::cut {x y name} {
+proc ::mulcas::column_amp::draw::cut {x y name} {
     set x [ongrid $x]
     set y [ongrid $y]
-    set side [kit cut_$name]
+    set side [::mulcas::kit::fact cut_$name]
     set half [expr {$side / 2.0}]
     place [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Draw one contact or via with the kit's own pads
-proc ::mulcas::draw::mcon {x y} { cut $x $y mcon; sky130::mcon_draw }
-proc ::mulcas::draw::via1 {x y} { cut $x $y via1; sky130::via1_draw }
-proc ::mulcas::draw::via2 {x y} { cut $x $y via2; sky130::via2_draw }
-proc ::mulcas::draw::via3 {x y} { cut $x $y via3; sky130::via3_draw }
+proc ::mulcas::column_amp::draw::mcon {x y} { cut $x $y mcon; sky130::mcon_draw }
+proc ::mulcas::column_amp::draw::via1 {x y} { cut $x $y via1; sky130::via1_draw }
+proc ::mulcas::column_amp::draw::via2 {x y} { cut $x $y via2; sky130::via2_draw }
+proc ::mulcas::column_amp::draw::via3 {x y} { cut $x $y via3; sky130::via3_draw }
 
 # Paint a port with its label
-proc ::mulcas::draw::pin {name layer x0 y0 x1 y1} {
+proc ::mulcas::column_amp::draw::pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name FreeSans 0.3um 0 0 0 c $layer
     port make
 }
 
 # Rectangles of one layer in a saved cell, in um
-proc ::mulcas::draw::cell_rects {cell layer} {
+proc ::mulcas::column_amp::draw::cell_rects {cell layer} {
     set channel [open $cell.mag r]
     set text [read $channel]
     close $channel
@@ -125,7 +102,7 @@ proc ::mulcas::draw::cell_rects {cell layer} {
     if {![regexp -line {^magscale 1 2$} $text]} {
         error "$cell.mag is not at magscale 1 2"
     }
-    set grid [kit grid]
+    set grid [::mulcas::kit::fact grid]
     set rects {}
     set current ""
     foreach line [split $text \n] {
@@ -140,7 +117,7 @@ proc ::mulcas::draw::cell_rects {cell layer} {
 }
 
 # Bounding box of some rectangles
-proc ::mulcas::draw::extent {rects} {
+proc ::mulcas::column_amp::draw::extent {rects} {
     set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
     foreach rect $rects {
         lassign $rect a b c d
@@ -151,7 +128,7 @@ proc ::mulcas::draw::extent {rects} {
 }
 
 # Centres of groups of values that lie closer than a gap
-proc ::mulcas::draw::cluster {values {gap 0.4}} {
+proc ::mulcas::column_amp::draw::cluster {values {gap 0.4}} {
     set groups {}
     foreach value [lsort -real $values] {
         if {[llength $groups] > 0 && $value - [lindex $groups end end] < $gap} {

@@ -1,9 +1,9 @@
 # Extracted wiring on a net
 
-namespace eval ::mulcas::wiring {}
+namespace eval ::mulcas::column_amp::wiring {}
 
 # Capacitors on one net of an extracted netlist, summed by the other net
-proc ::mulcas::wiring::extracted {path net} {
+proc ::mulcas::column_amp::wiring::extracted {path net} {
     if {![file readable $path]} {
         return -code error -errorcode {MULCAS WIRING} "$path is missing: run signoff with pex first"
     }
@@ -43,7 +43,7 @@ proc ::mulcas::wiring::extracted {path net} {
 }
 
 # Text of the committed wiring file
-proc ::mulcas::wiring::format_parts {parts generator source} {
+proc ::mulcas::column_amp::wiring::format_parts {parts generator source} {
     set lines [list "# Written by $generator from $source" \
                     "# Capacitance on OUT in the extracted netlist, by the net on its other side"]
     set total 0.0
@@ -57,7 +57,7 @@ proc ::mulcas::wiring::format_parts {parts generator source} {
 }
 
 # Read a wiring file back; the total must equal its parts
-proc ::mulcas::wiring::read {path} {
+proc ::mulcas::column_amp::wiring::read {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel

@@ -1,6 +1,6 @@
 # Floorplan rules shared by sizing and layout
 
-namespace eval ::mulcas::floorplan {
+namespace eval ::mulcas::column_amp::floorplan {
     # Distances in um, drawn with the kit's Magic generators
     variable rules {
         stripe_width      0.29
@@ -34,20 +34,20 @@ namespace eval ::mulcas::floorplan {
 }
 
 # One floorplan rule
-proc ::mulcas::floorplan::rule {name} {
+proc ::mulcas::column_amp::floorplan::rule {name} {
     variable rules
     return [dict get $rules $name]
 }
 
 # Width that M1 with its rings takes, for a gate length and finger count
-proc ::mulcas::floorplan::m1_width {length fingers} {
+proc ::mulcas::column_amp::floorplan::m1_width {length fingers} {
     set stripes [expr {$fingers * ($length + [rule stripe_width])}]
     set side [expr {[rule ring_reach] + [rule dnwell_margin] + [rule guard_gap] + [rule guard_width]}]
     return [expr {$stripes + 2.0 * $side}]
 }
 
 # Most fingers, an even count, that fit a cell width at a gate length
-proc ::mulcas::floorplan::fingers {length cell_width} {
+proc ::mulcas::column_amp::floorplan::fingers {length cell_width} {
     set fingers 0
     while {[m1_width $length [expr {$fingers + 2}]] <= $cell_width} {
         incr fingers 2
@@ -56,7 +56,7 @@ proc ::mulcas::floorplan::fingers {length cell_width} {
 }
 
 # Resistor columns that fit a cell width
-proc ::mulcas::floorplan::columns {cell_width} {
+proc ::mulcas::column_amp::floorplan::columns {cell_width} {
     return [expr {int(floor(($cell_width - 2.0 * [rule array_margin] + [rule column_space])
         / [rule column_pitch]))}]
 }

@@ -1,14 +1,6 @@
 # Sizing of the column amplifier
 
-namespace eval ::mulcas::size {
-    # Kit facts: the fixed width of res_high_po_0p69, and the side limits
-    # (wmin, lmin, wmax, lmax) of the cap_mim_m3_1 generator in sky130A.tcl
-    variable kit {
-        unit_width        0.69
-        mim_side_min      2.0
-        mim_side_max      30.0
-    }
-
+namespace eval ::mulcas::column_amp::size {
     # Design choices
     variable rules {
         unit_length_min   2.0
@@ -39,20 +31,14 @@ namespace eval ::mulcas::size {
     variable quiet 0
 }
 
-# One kit fact
-proc ::mulcas::size::kit {name} {
-    variable kit
-    return [dict get $kit $name]
-}
-
 # One rule value
-proc ::mulcas::size::rule {name} {
+proc ::mulcas::column_amp::size::rule {name} {
     variable rules
     return [dict get $rules $name]
 }
 
 # Stop with the quantity that passed its bound
-proc ::mulcas::size::bound {name value low high unit} {
+proc ::mulcas::column_amp::size::bound {name value low high unit} {
     if {$value < $low || $value > $high} {
         return -code error -errorcode [list MULCAS BOUND $name $value $low $high] \
             "$name = [format %.4g $value] $unit is outside its bound ($low to $high $unit)"
@@ -61,7 +47,7 @@ proc ::mulcas::size::bound {name value low high unit} {
 }
 
 # Slowest point: the largest time constant, ties to the first
-proc ::mulcas::size::slowest {taus} {
+proc ::mulcas::column_amp::size::slowest {taus} {
     set worst ""
     set largest -1.0
     dict for {point tau} $taus {
@@ -77,7 +63,7 @@ proc ::mulcas::size::slowest {taus} {
 }
 
 # Greatest or least figure, ties to the first
-proc ::mulcas::size::extreme {table key {sense greatest}} {
+proc ::mulcas::column_amp::size::extreme {table key {sense greatest}} {
     set found ""
     set best ""
     dict for {point figures} $table {
@@ -97,8 +83,8 @@ proc ::mulcas::size::extreme {table key {sense greatest}} {
 }
 
 # Unit length for a resistance at tt
-proc ::mulcas::size::unit_length {context ohms} {
-    set width [kit unit_width]
+proc ::mulcas::column_amp::size::unit_length {context ohms} {
+    set width [::mulcas::kit::fact unit_width]
     set short [rule unit_length_min]
     set long 400.0
     set low [dict get [::mulcas::kit::resistor $context $width $short 27.0] total]
@@ -109,11 +95,11 @@ proc ::mulcas::size::unit_length {context ohms} {
 }
 
 # MIM units for the load at tt
-proc ::mulcas::size::mim_size {context cload cell_width} {
+proc ::mulcas::column_amp::size::mim_size {context cload cell_width} {
     # Leave room for the generator's bottom-plate strip beside the MIM
-    set spare [expr {[::mulcas::floorplan::rule mim_overhang] + 2.0 * [::mulcas::floorplan::rule mim_margin]}]
-    set short [kit mim_side_min]
-    set long [kit mim_side_max]
+    set spare [expr {[::mulcas::column_amp::floorplan::rule mim_overhang] + 2.0 * [::mulcas::column_amp::floorplan::rule mim_margin]}]
+    set short [::mulcas::kit::fact mim_side_min]
+    set long [::mulcas::kit::fact mim_side_max]
     set width [expr {floor(min($long, $cell_width - $spare) * 10.0) / 10.0}]
     bound "CL width" $width $short $long um
     set units [expr {int(ceil($cload / [::mulcas::kit::mim $context $width $long]))}]
@@ -139,7 +125,7 @@ proc ::mulcas::size::mim_size {context cload cell_width} {
 }
 
 # Aims inside the rows of the limits
-proc ::mulcas::size::targets {path rows} {
+proc ::mulcas::column_amp::size::targets {path rows} {
     set share [rule row_share]
     set inl [::mulcas::corners::bound $path $rows inl max "% of output span"]
     set noise [::mulcas::corners::bound $path $rows noise max uVrms]
@@ -154,8 +140,8 @@ proc ::mulcas::size::targets {path rows} {
 }
 
 # M1 in an even number of fingers
-proc ::mulcas::size::fold {width length cell_width} {
-    set most [::mulcas::floorplan::fingers $length $cell_width]
+proc ::mulcas::column_amp::size::fold {width length cell_width} {
+    set most [::mulcas::column_amp::floorplan::fingers $length $cell_width]
     if {$most < 2} {
         return -code error -errorcode {MULCAS SIZE} \
             "M1 at L = $length um with its rings does not fit [format %.1f $cell_width] um"
@@ -166,8 +152,8 @@ proc ::mulcas::size::fold {width length cell_width} {
 }
 
 # Kit values at every point
-proc ::mulcas::size::corner_values {points unit_length mim} {
-    set width [kit unit_width]
+proc ::mulcas::column_amp::size::corner_values {points unit_length mim} {
+    set width [::mulcas::kit::fact unit_width]
     set values [dict create]
     foreach point $points {
         set context [::mulcas::kit::context [dict get $point process] [dict get $point rc]]
@@ -182,7 +168,7 @@ proc ::mulcas::size::corner_values {points unit_length mim} {
 }
 
 # Every figure of one design at every point
-proc ::mulcas::size::evaluate {spec device design values wiring} {
+proc ::mulcas::column_amp::size::evaluate {spec device design values wiring} {
     set vdd [dict get $spec vdd]
     set range [dict get $spec input_range]
     set length [dict get $design length]
@@ -197,24 +183,24 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
         set fit [dict get $data fits $length]
 
         # Reset point from the loop
-        set current [::mulcas::model::reset_current $vdd $rd $rs $fit $ratio $temperature [dict get $data follower]]
+        set current [::mulcas::column_amp::model::reset_current $vdd $rd $rs $fit $ratio $temperature [dict get $data follower]]
         set vin [expr {[::mulcas::device::vgs $fit $current $ratio $temperature] + $current * $rs}]
         set vout [expr {$vdd - $current * $rd}]
         set gm [::mulcas::device::gm $fit $current $ratio $temperature]
         set ic [::mulcas::device::inversion $fit $current $ratio]
-        set gain [::mulcas::model::gain $gm $rd $rs]
+        set gain [::mulcas::column_amp::model::gain $gm $rd $rs]
         set thermal [::mulcas::device::thermal_voltage $temperature]
 
         # Noise on CL, settling on all of OUT
         set gamma [::mulcas::device::gamma $fit $ic]
-        set terms [::mulcas::model::noise $temperature $rs $rd $gm $gamma [dict get $value load]]
-        set parts [::mulcas::model::output_capacitance [dict get $value fet] $design \
+        set terms [::mulcas::column_amp::model::noise $temperature $rs $rd $gm $gamma [dict get $value load]]
+        set parts [::mulcas::column_amp::model::output_capacitance [dict get $value fet] $design \
             [dict get $design rd_units] [dict get $value unit_capacitance] [dict get $wiring out]]
-        set tau [::mulcas::model::time_constant $rd [dict get $value load] [dict get $parts total]]
+        set tau [::mulcas::column_amp::model::time_constant $rd [dict get $value load] [dict get $parts total]]
 
         # Linearity and input load
-        set linear [::mulcas::model::linearity $vdd $rd $rs $fit $ratio $temperature $vin $range [rule inl_steps]]
-        set input [::mulcas::model::input_capacitance [dict get $value fet] $width $length $gain $gm $rs [dict get $fit n]]
+        set linear [::mulcas::column_amp::model::linearity $vdd $rd $rs $fit $ratio $temperature $vin $range [rule inl_steps]]
+        set input [::mulcas::column_amp::model::input_capacitance [dict get $value fet] $width $length $gain $gm $rs [dict get $fit n]]
         set coupling [expr {[dict get $wiring in] * (1.0 + $gain)}]
 
         dict set table $name [dict create current $current vin $vin vout $vout vsf [expr {$vout - $vin}] \
@@ -232,7 +218,7 @@ proc ::mulcas::size::evaluate {spec device design values wiring} {
 }
 
 # Headroom of M1 and OUT at every point, as a list of faults
-proc ::mulcas::size::operating {spec table} {
+proc ::mulcas::column_amp::size::operating {spec table} {
     set vdd [dict get $spec vdd]
     set faults {}
     dict for {name row} $table {
@@ -247,12 +233,12 @@ proc ::mulcas::size::operating {spec table} {
 }
 
 # RD in whole units for the slowest point
-proc ::mulcas::size::resistors {design values cout tau_target nominal per_row_max} {
-    set width [kit unit_width]
+proc ::mulcas::column_amp::size::resistors {design values cout tau_target nominal per_row_max} {
+    set width [::mulcas::kit::fact unit_width]
     set unit_nominal [dict get [::mulcas::kit::resistor $nominal $width [dict get $design unit_length] 27.0] total]
     set taus [dict create]
     dict for {name value} $values {
-        dict set taus $name [::mulcas::model::time_constant [expr {[dict get $value unit] / $unit_nominal}] \
+        dict set taus $name [::mulcas::column_amp::model::time_constant [expr {[dict get $value unit] / $unit_nominal}] \
             [dict get $value load] [dict get $cout $name]]
     }
     set worst [slowest $taus]
@@ -283,7 +269,7 @@ proc ::mulcas::size::resistors {design values cout tau_target nominal per_row_ma
 }
 
 # M1 for the gm RS aim at tt
-proc ::mulcas::size::input_device {fits here cell_width cload nominal held} {
+proc ::mulcas::column_amp::size::input_device {fits here cell_width cload nominal held} {
     set current [dict get $here current]
     set rs [dict get $here rs]
     set thermal [::mulcas::device::thermal_voltage 27.0]
@@ -292,7 +278,7 @@ proc ::mulcas::size::input_device {fits here cell_width cload nominal held} {
         if {$held ne "" && $candidate != $held} {
             continue
         }
-        if {[::mulcas::floorplan::fingers $candidate $cell_width] < 2} {
+        if {[::mulcas::column_amp::floorplan::fingers $candidate $cell_width] < 2} {
             continue
         }
         set fit [dict get $fits $candidate]
@@ -308,7 +294,7 @@ proc ::mulcas::size::input_device {fits here cell_width cload nominal held} {
         set shape [fold [expr {$candidate * $current / ($ic * [dict get $fit ispec])}] $candidate $cell_width]
 
         # Take the longest length whose drain stays a small part of the load
-        set drain [::mulcas::model::output_capacitance [::mulcas::kit::nfet_capacitance $nominal] $shape 0 0.0 0.0]
+        set drain [::mulcas::column_amp::model::output_capacitance [::mulcas::kit::nfet_capacitance $nominal] $shape 0 0.0 0.0]
         set share [expr {([dict get $drain overlap] + [dict get $drain junction]) / $cload}]
         if {$held ne "" || $share <= [rule drain_share] || $chosen eq ""} {
             set chosen [dict merge $shape [dict create reachable $reachable share $share]]
@@ -322,7 +308,7 @@ proc ::mulcas::size::input_device {fits here cell_width cload nominal held} {
 }
 
 # RD units for the target gain
-proc ::mulcas::size::gain_units {spec design fit here} {
+proc ::mulcas::column_amp::size::gain_units {spec design fit here} {
     set ratio [expr {[dict get $design width] / [dict get $design length]}]
     set gm [::mulcas::device::gm $fit [dict get $here current] $ratio 27.0]
     set rs_wanted [expr {[dict get $here rd] / [dict get $spec gain] - 1.0 / $gm}]
@@ -336,7 +322,7 @@ proc ::mulcas::size::gain_units {spec design fit here} {
 }
 
 # M1 shapes of rising W/L
-proc ::mulcas::size::shapes {base cell_width} {
+proc ::mulcas::column_amp::size::shapes {base cell_width} {
     set shapes [list $base]
     set width [dict get $base width]
     foreach length [lsort -real -decreasing $::mulcas::device::lengths] {
@@ -354,7 +340,7 @@ proc ::mulcas::size::shapes {base cell_width} {
 
 # Linearity step
 # When the aim is out of reach, the best design found is returned with the reason, so a later round can still meet it.
-proc ::mulcas::size::linearity_step {spec device design values wiring targets cell_width} {
+proc ::mulcas::column_amp::size::linearity_step {spec device design values wiring targets cell_width} {
     set base_table [evaluate $spec $device $design $values $wiring]
     lassign [extreme $base_table inl] point worst
     if {$worst <= [dict get $targets inl]} {
@@ -371,7 +357,7 @@ proc ::mulcas::size::linearity_step {spec device design values wiring targets ce
         for {set rd_units $start} {$rd_units > [dict get $design rs_units]} {incr rd_units -1} {
             set candidate [dict merge $design $shape [dict create rd_units $rd_units \
                 per_row [expr {($rd_units + $rows - 1) / $rows}]]]
-            if {[catch {::mulcas::array::plan $candidate} message]} {
+            if {[catch {::mulcas::column_amp::array::plan $candidate} message]} {
                 say "RD = %d units: %s" $rd_units $message
                 break
             }
@@ -429,7 +415,7 @@ proc ::mulcas::size::linearity_step {spec device design values wiring targets ce
 }
 
 # Print a line, unless a trial sizing runs
-proc ::mulcas::size::print {text} {
+proc ::mulcas::column_amp::size::print {text} {
     variable quiet
     if {!$quiet} {
         puts $text
@@ -437,12 +423,12 @@ proc ::mulcas::size::print {text} {
 }
 
 # Print one computed term
-proc ::mulcas::size::say {text args} {
+proc ::mulcas::column_amp::size::say {text args} {
     print "  [format $text {*}$args]"
 }
 
 # Sizes that no round moved
-proc ::mulcas::size::settled {old new} {
+proc ::mulcas::column_amp::size::settled {old new} {
     foreach key {rd_units rs_units rows fingers length} {
         if {[dict get $old $key] != [dict get $new $key]} {
             return 0
@@ -457,7 +443,7 @@ proc ::mulcas::size::settled {old new} {
 }
 
 # Specification against the limits
-proc ::mulcas::size::conflicts {spec path rows} {
+proc ::mulcas::column_amp::size::conflicts {spec path rows} {
     set budget [dict get $spec current_budget]
     set most [::mulcas::corners::bound $path $rows current max uA]
     if {$budget > $most * 1e-6} {
@@ -485,7 +471,7 @@ proc ::mulcas::size::conflicts {spec path rows} {
 }
 
 # Budget against the reset loop
-proc ::mulcas::size::check_budget {spec targets table slowest tau_target} {
+proc ::mulcas::column_amp::size::check_budget {spec targets table slowest tau_target} {
     lassign [extreme $table current] point needed
     set budget [dict get $spec current_budget]
     if {$needed <= $budget} {
@@ -507,7 +493,7 @@ proc ::mulcas::size::check_budget {spec targets table slowest tau_target} {
 }
 
 # Wiring on OUT and to IN
-proc ::mulcas::size::wiring_from {extracted} {
+proc ::mulcas::column_amp::size::wiring_from {extracted} {
     if {$extracted eq ""} {
         say "wiring on OUT = %.1f fF, the estimate before any extraction" [expr {[rule wiring] * 1e15}]
         return [dict create out [rule wiring] in 0.0]
@@ -520,14 +506,14 @@ proc ::mulcas::size::wiring_from {extracted} {
 }
 
 # First guess
-proc ::mulcas::size::first_design {spec} {
+proc ::mulcas::column_amp::size::first_design {spec} {
     return [dict create rd_units [expr {int(round([dict get $spec gain] * (1.0 + 1.0 / [rule gm_rs_min])))}] \
         rs_units 1 rows 1 per_row 1 unit_length 20.0 length 2.0 fingers 2 finger [rule finger_min] \
         width [expr {2.0 * [rule finger_min]}]]
 }
 
 # One sizing round
-proc ::mulcas::size::sizing_round {context design cout held} {
+proc ::mulcas::column_amp::size::sizing_round {context design cout held} {
     dict with context {}
 
     # Whole resistor units for the slowest point
@@ -572,7 +558,7 @@ proc ::mulcas::size::sizing_round {context design cout held} {
 }
 
 # The whole sizing procedure: the sizes, or a stop that names every cause
-proc ::mulcas::size::run {spec points device targets {extracted ""}} {
+proc ::mulcas::column_amp::size::run {spec points device targets {extracted ""}} {
     set outcome [attempt $spec $points $device $targets $extracted]
     if {[llength [dict get $outcome causes]] == 0} {
         return [dict get $outcome sizes]
@@ -585,12 +571,12 @@ proc ::mulcas::size::run {spec points device targets {extracted ""}} {
 }
 
 # Rounds until no size moves, then every row checked on the design kept
-proc ::mulcas::size::attempt {spec points device targets extracted} {
+proc ::mulcas::column_amp::size::attempt {spec points device targets extracted} {
     set nominal [::mulcas::kit::context tt nom]
     set cell_width [expr {[dict get $spec cell_width] * 1e6}]
 
     # Resistor columns in the cell
-    set columns [::mulcas::floorplan::columns $cell_width]
+    set columns [::mulcas::column_amp::floorplan::columns $cell_width]
     set per_row_max [expr {$columns - [rule columns_spare]}]
     print "sizing: $columns resistor columns fit [format %.1f $cell_width] um, so at most $per_row_max RD units per row"
 
@@ -647,7 +633,7 @@ proc ::mulcas::size::attempt {spec points device targets extracted} {
 }
 
 # A round stopped by a bound: the cause, and a remedy where the gain decides it
-proc ::mulcas::size::bounded {message options} {
+proc ::mulcas::column_amp::size::bounded {message options} {
     lassign [dict get $options -errorcode] - kind name value low high
     if {$kind ne "BOUND"} {
         return -options $options $message
@@ -660,7 +646,7 @@ proc ::mulcas::size::bounded {message options} {
 }
 
 # Run a script, and give the message of a MULCAS stop or raise any other error
-proc ::mulcas::size::stop_of {script} {
+proc ::mulcas::column_amp::size::stop_of {script} {
     if {[catch {uplevel 1 $script} message options]} {
         if {[lindex [dict get $options -errorcode] 0] ne "MULCAS"} {
             return -options $options $message
@@ -671,7 +657,7 @@ proc ::mulcas::size::stop_of {script} {
 }
 
 # The first design of a cycle that holds every row, or every cause of each
-proc ::mulcas::size::choose {context cycle} {
+proc ::mulcas::column_amp::size::choose {context cycle} {
     set judged {}
     foreach round $cycle {
         set causes [judge $context $round]
@@ -703,7 +689,7 @@ proc ::mulcas::size::choose {context cycle} {
 }
 
 # Every cause that keeps one design from being written
-proc ::mulcas::size::judge {context round} {
+proc ::mulcas::column_amp::size::judge {context round} {
     dict with context {}
     set table [dict get $round table]
     set lines {}
@@ -716,7 +702,7 @@ proc ::mulcas::size::judge {context round} {
     }
     lappend lines {*}[operating $spec $table]
     foreach message [list [stop_of {check_budget $spec $targets $table [dict get $round worst] $tau_target}] \
-            [stop_of {::mulcas::array::plan [dict get $round design]}]] {
+            [stop_of {::mulcas::column_amp::array::plan [dict get $round design]}]] {
         if {$message ne ""} {
             lappend lines $message
         }
@@ -725,13 +711,13 @@ proc ::mulcas::size::judge {context round} {
 }
 
 # Short name of a design
-proc ::mulcas::size::label {design} {
+proc ::mulcas::column_amp::size::label {design} {
     return [format "RD %d / RS %d units of %.2f um, M1 %.2f/%.2f um" [dict get $design rd_units] \
         [dict get $design rs_units] [dict get $design unit_length] [dict get $design width] [dict get $design length]]
 }
 
 # Rows that the predicted figures miss, each at its worst point
-proc ::mulcas::size::misses {table limits} {
+proc ::mulcas::column_amp::size::misses {table limits} {
     set found {}
     foreach {row key side scale unit} {
         gain              gain    min 1.0  V/V
@@ -760,7 +746,7 @@ proc ::mulcas::size::misses {table limits} {
 }
 
 # One missed row in words
-proc ::mulcas::size::describe {miss} {
+proc ::mulcas::column_amp::size::describe {miss} {
     dict with miss {}
     set sense [expr {$side eq "min" ? "under" : "over"}]
     return [format "row %s: predicted %.4g %s at %s is %s its %s of %g %s (%d of %d points outside)" \
@@ -768,7 +754,7 @@ proc ::mulcas::size::describe {miss} {
 }
 
 # The value of the one spec key that would hold each missed row, found by trial sizings
-proc ::mulcas::size::remedies {spec points device targets extracted misses} {
+proc ::mulcas::column_amp::size::remedies {spec points device targets extracted misses} {
     set lines {}
     foreach miss $misses {
         set row [dict get $miss row]
@@ -812,7 +798,7 @@ proc ::mulcas::size::remedies {spec points device targets extracted misses} {
 }
 
 # Trial steps, by count
-proc ::mulcas::size::steps {} {
+proc ::mulcas::column_amp::size::steps {} {
     set result {}
     for {set step 0} {$step < [rule probes]} {incr step} {
         lappend result $step
@@ -821,7 +807,7 @@ proc ::mulcas::size::steps {} {
 }
 
 # First value of a key, in the order given, at which a trial sizing holds one row
-proc ::mulcas::size::search {spec points device targets extracted key row side values what} {
+proc ::mulcas::column_amp::size::search {spec points device targets extracted key row side values what} {
     variable quiet
     foreach value $values {
         if {$value <= 0} {
@@ -864,7 +850,7 @@ proc ::mulcas::size::search {spec points device targets extracted key row side v
 }
 
 # A key's value as the specification would write it
-proc ::mulcas::size::number {key value} {
+proc ::mulcas::column_amp::size::number {key value} {
     switch -- $key {
         cload {
             return [format %gf [expr {round($value * 1e15)}]]
@@ -879,10 +865,10 @@ proc ::mulcas::size::number {key value} {
 }
 
 # Sizes for the record
-proc ::mulcas::size::record {context design table worst} {
+proc ::mulcas::column_amp::size::record {context design table worst} {
     set nominal [dict get $context nominal]
     set here [dict get $table [dict get $context typical]]
-    set unit_ohms [dict get [::mulcas::kit::resistor $nominal [kit unit_width] [dict get $design unit_length] 27.0] total]
+    set unit_ohms [dict get [::mulcas::kit::resistor $nominal [::mulcas::kit::fact unit_width] [dict get $design unit_length] 27.0] total]
     lassign [extreme $table inl] inl_point inl
     lassign [extreme $table cin] cin_point cin
     lassign [extreme $table current] current_point current
@@ -892,7 +878,7 @@ proc ::mulcas::size::record {context design table worst} {
         cell_width [dict get $context cell_width] \
         m1 [dict create width [dict get $design width] length [dict get $design length] \
             fingers [dict get $design fingers] finger [dict get $design finger]] \
-        unit [dict create width [kit unit_width] length [dict get $design unit_length] ohms $unit_ohms] \
+        unit [dict create width [::mulcas::kit::fact unit_width] length [dict get $design unit_length] ohms $unit_ohms] \
         rd_units [dict get $design rd_units] rs_units [dict get $design rs_units] \
         rows [dict get $design rows] per_row [dict get $design per_row] \
         cl [dict get $context mim] \
@@ -906,7 +892,7 @@ proc ::mulcas::size::record {context design table worst} {
 }
 
 # Every computed term at every point
-proc ::mulcas::size::report {table} {
+proc ::mulcas::column_amp::size::report {table} {
     print "  terms at every point (noise after CDS in the thesis form, settling as ln 100 RD (CL + C_out))"
     print [format "  %-16s %6s %6s %6s %5s %6s %6s %6s %6s %6s %6s %6s" \
         point I_uA V_sf gain gmRS RS_uV M1_uV RD_uV all_uV set_us inl_% cin_pF]

@@ -1,9 +1,9 @@
 # Resistor array plan
 
-namespace eval ::mulcas::array {}
+namespace eval ::mulcas::column_amp::array {}
 
 # Units and their connections, shared by the netlist and the layout
-proc ::mulcas::array::plan {sizes} {
+proc ::mulcas::column_amp::array::plan {sizes} {
     set rows [dict get $sizes rows]
     set per_row [dict get $sizes per_row]
     set total [dict get $sizes rd_units]
@@ -110,7 +110,7 @@ proc ::mulcas::array::plan {sizes} {
 }
 
 # Centroids of RS and RD in unit places, and the dummies at both ends of every row
-proc ::mulcas::array::matching {plan} {
+proc ::mulcas::column_amp::array::matching {plan} {
     set columns [dict get $plan columns]
     set rows [dict get $plan rows]
 

@@ -1,36 +1,36 @@
 # Column amplifier model
 
-namespace eval ::mulcas::model {
+namespace eval ::mulcas::column_amp::model {
     variable vacuum 8.8541878128e-12
 }
 
 # Gain of thesis equation 4.2
-proc ::mulcas::model::gain {gm rd rs} {
+proc ::mulcas::column_amp::model::gain {gm rd rs} {
     return [expr {$gm * $rd / (1.0 + $gm * $rs)}]
 }
 
 # Gain of thesis equation 4.1, with the output resistance of M1
-proc ::mulcas::model::gain_rds {gm rd rs rds} {
+proc ::mulcas::column_amp::model::gain_rds {gm rd rs rds} {
     return [expr {$gm * $rds * $rd / ($rd + $rds + $gm * $rds * $rs)}]
 }
 
 # Time constant on OUT, the dominant term of thesis equation 4.3
-proc ::mulcas::model::time_constant {rd load cout} {
+proc ::mulcas::column_amp::model::time_constant {rd load cout} {
     return [expr {$rd * ($load + $cout)}]
 }
 
 # Output pole in Hz
-proc ::mulcas::model::pole {tau} {
+proc ::mulcas::column_amp::model::pole {tau} {
     return [expr {1.0 / (2.0 * acos(-1.0) * $tau)}]
 }
 
 # Gain of correlated double sampling on white noise, as the thesis takes it
-proc ::mulcas::model::cds_factor {} {
+proc ::mulcas::column_amp::model::cds_factor {} {
     return [expr {sqrt(2.0)}]
 }
 
 # Noise terms of thesis equations 4.8 to 4.10 in volts, after CDS, with the total before it
-proc ::mulcas::model::noise {temperature rs rd gm gamma capacitance} {
+proc ::mulcas::column_amp::model::noise {temperature rs rd gm gamma capacitance} {
     set kt [expr {$::mulcas::device::boltzmann * ($temperature + 273.15)}]
     set factor [cds_factor]
     set rs_term [expr {$factor * sqrt($rs / $rd * $kt / $capacitance)}]
@@ -41,7 +41,7 @@ proc ::mulcas::model::noise {temperature rs rd gm gamma capacitance} {
 }
 
 # Current with IN held, from VIN = VGS(I) + I RS
-proc ::mulcas::model::held_current {vin rs fit ratio temperature} {
+proc ::mulcas::column_amp::model::held_current {vin rs fit ratio temperature} {
     set thermal [::mulcas::device::thermal_voltage $temperature]
     set slope [expr {[dict get $fit n] * $thermal}]
     set scale [expr {[dict get $fit ispec] * $ratio}]
@@ -65,14 +65,14 @@ proc ::mulcas::model::held_current {vin rs fit ratio temperature} {
 }
 
 # Reset current from the loop OUT - V_sf = IN = VGS + I RS
-proc ::mulcas::model::reset_current {vdd rd rs fit ratio temperature follower} {
+proc ::mulcas::column_amp::model::reset_current {vdd rd rs fit ratio temperature follower} {
     set low 1e-12
     set high [expr {$vdd / ($rd + $rs)}]
     if {[reset_residual $vdd $rd $rs $fit $ratio $temperature $follower $high] > 0
         || [reset_residual $vdd $rd $rs $fit $ratio $temperature $follower $low] < 0} {
         return -code error -errorcode {MULCAS MODEL} "the reset loop has no solution below VDD / (RD + RS)"
     }
-    set current [::mulcas::device::bisect [list ::mulcas::model::reset_residual $vdd $rd $rs $fit $ratio $temperature $follower] \
+    set current [::mulcas::device::bisect [list ::mulcas::column_amp::model::reset_residual $vdd $rd $rs $fit $ratio $temperature $follower] \
         $low $high log]
 
     # The solution must lie inside the follower's sweep
@@ -82,7 +82,7 @@ proc ::mulcas::model::reset_current {vdd rd rs fit ratio temperature follower} {
 }
 
 # How far OUT - V_sf sits above IN at a trial current
-proc ::mulcas::model::reset_residual {vdd rd rs fit ratio temperature follower current} {
+proc ::mulcas::column_amp::model::reset_residual {vdd rd rs fit ratio temperature follower current} {
     set vin [expr {[::mulcas::device::vgs $fit $current $ratio $temperature] + $current * $rs}]
     set vout [expr {$vdd - $current * $rd}]
     # Hold the drop at the table ends while bracketing
@@ -91,7 +91,7 @@ proc ::mulcas::model::reset_residual {vdd rd rs fit ratio temperature follower c
 }
 
 # End-point INL of OUT as IN falls by the input range, in percent of the output span
-proc ::mulcas::model::linearity {vdd rd rs fit ratio temperature vin range steps} {
+proc ::mulcas::column_amp::model::linearity {vdd rd rs fit ratio temperature vin range steps} {
     set outputs {}
     for {set k 0} {$k <= $steps} {incr k} {
         set current [held_current [expr {$vin - $range * $k / double($steps)}] $rs $fit $ratio $temperature]
@@ -112,7 +112,7 @@ proc ::mulcas::model::linearity {vdd rd rs fit ratio temperature vin range steps
 }
 
 # Input capacitance of M1 with its Miller and bootstrapped parts, in farads
-proc ::mulcas::model::input_capacitance {fet width length gain gm rs n} {
+proc ::mulcas::column_amp::model::input_capacitance {fet width length gain gm rs n} {
     variable vacuum
     set w [expr {$width * 1e-6}]
     set channel_length [expr {$length * 1e-6 - 2.0 * [dict get $fet dlc]}]
@@ -131,11 +131,11 @@ proc ::mulcas::model::input_capacitance {fet width length gain gm rs n} {
 }
 
 # Capacitance on OUT, part by part
-proc ::mulcas::model::output_capacitance {fet shape rd_units unit_capacitance wiring} {
+proc ::mulcas::column_amp::model::output_capacitance {fet shape rd_units unit_capacitance wiring} {
     set width [dict get $shape width]
     set finger [dict get $shape finger]
     set drains [expr {[dict get $shape fingers] / 2}]
-    set stripe [::mulcas::floorplan::rule stripe_width]
+    set stripe [::mulcas::column_amp::floorplan::rule stripe_width]
 
     # Overlap, junction, RD poly, wiring
     set overlap [expr {[dict get $fet cgdo] * $width * 1e-6}]

@@ -1,6 +1,6 @@
 # Verilog-A view of the column amplifier
 
-namespace eval ::mulcas::vamodel {
+namespace eval ::mulcas::column_amp::vamodel {
     # Rows of values.csv that the fit reads, with their units
     variable rows {
         gain          V/V
@@ -30,7 +30,7 @@ namespace eval ::mulcas::vamodel {
 }
 
 # Current of the law with IN lowered by a step, as a fraction of i0
-proc ::mulcas::vamodel::level {x rs i0 step} {
+proc ::mulcas::column_amp::vamodel::level {x rs i0 step} {
     # Solve x w + rs (exp(w) - 1) + step / i0 = 0 for w = ln(I / i0). The left side rises and is
     # convex in w, so Newton from w = 0, right of the root, closes in without overshoot.
     set drop [expr {$step / $i0}]
@@ -47,12 +47,12 @@ proc ::mulcas::vamodel::level {x rs i0 step} {
 }
 
 # Gain of the law at the reset point
-proc ::mulcas::vamodel::law_gain {rd nut rs i0} {
+proc ::mulcas::column_amp::vamodel::law_gain {rd nut rs i0} {
     return [expr {$rd / ($nut / $i0 + $rs)}]
 }
 
 # End-point INL of the law over an input range, in percent of the output span
-proc ::mulcas::vamodel::law_inl {nut rs i0 range} {
+proc ::mulcas::column_amp::vamodel::law_inl {nut rs i0 range} {
     variable steps
     set x [expr {$nut / $i0}]
     set currents {}
@@ -74,13 +74,13 @@ proc ::mulcas::vamodel::law_inl {nut rs i0 range} {
 }
 
 # INL of the law at a given rs / x, with x + rs held
-proc ::mulcas::vamodel::ratio_inl {ratio total i0 range} {
+proc ::mulcas::column_amp::vamodel::ratio_inl {ratio total i0 range} {
     set x [expr {$total / (1.0 + $ratio)}]
     return [law_inl [expr {$x * $i0}] [expr {$total - $x}] $i0 $range]
 }
 
 # Fit inputs of one point, in SI units, or an error naming what is missing or garbled
-proc ::mulcas::vamodel::inputs {values sizes spec point} {
+proc ::mulcas::column_amp::vamodel::inputs {values sizes spec point} {
     variable rows
     set result [dict create]
     dict for {row unit} $rows {
@@ -108,7 +108,7 @@ proc ::mulcas::vamodel::inputs {values sizes spec point} {
 }
 
 # Model parameters of one point from its inputs
-proc ::mulcas::vamodel::fit {point inputs} {
+proc ::mulcas::column_amp::vamodel::fit {point inputs} {
     variable ratio_bounds
     foreach key {gain noise current settling inl rd vdd tcds input_range follower_drop} {
         if {![dict exists $inputs $key]} {
@@ -165,7 +165,7 @@ proc ::mulcas::vamodel::fit {point inputs} {
 }
 
 # Parameters at every point, printed as they are fitted
-proc ::mulcas::vamodel::fits {values sizes spec points} {
+proc ::mulcas::column_amp::vamodel::fits {values sizes spec points} {
     set result [dict create]
     set failures {}
     foreach point $points {
@@ -189,12 +189,12 @@ proc ::mulcas::vamodel::fits {values sizes spec points} {
 }
 
 # Number for a model card or a parameter default
-proc ::mulcas::vamodel::number {value} {
+proc ::mulcas::column_amp::vamodel::number {value} {
     return [format %.9g $value]
 }
 
 # Verilog-A text, with the defaults of one point
-proc ::mulcas::vamodel::model_text {defaults source} {
+proc ::mulcas::column_amp::vamodel::model_text {defaults source} {
     foreach key {i0 vin0 rd rs nut cout sn} {
         set $key [number [dict get $defaults $key]]
     }
@@ -237,7 +237,7 @@ endmodule
 }
 
 # Model card of one point
-proc ::mulcas::vamodel::card {parameters} {
+proc ::mulcas::column_amp::vamodel::card {parameters} {
     set words [list .model column_amp_va column_amp]
     foreach key {i0 vin0 rd rs nut cout sn} {
         lappend words "$key=[number [dict get $parameters $key]]"
@@ -246,7 +246,7 @@ proc ::mulcas::vamodel::card {parameters} {
 }
 
 # Parameter library, one section a point
-proc ::mulcas::vamodel::library_text {fits source} {
+proc ::mulcas::column_amp::vamodel::library_text {fits source} {
     set lines [list "* Written by mulcas views from $source; do not edit" \
         "* Column amplifier behavioural model parameters, one section per corner and temperature"]
     dict for {point parameters} $fits {
@@ -259,7 +259,7 @@ proc ::mulcas::vamodel::library_text {fits source} {
 }
 
 # Write the model and its library beside it; return the library's path
-proc ::mulcas::vamodel::write {model_path fits source} {
+proc ::mulcas::column_amp::vamodel::write {model_path fits source} {
     lassign [texts $fits $source] model library
     set library_path [file rootname $model_path].lib
     ::mulcas::netlist::write $model_path $model
@@ -268,7 +268,7 @@ proc ::mulcas::vamodel::write {model_path fits source} {
 }
 
 # Texts of the model, with the typical point as its defaults, and of its library
-proc ::mulcas::vamodel::texts {fits source} {
+proc ::mulcas::column_amp::vamodel::texts {fits source} {
     if {[dict size $fits] == 0} {
         return -code error -errorcode {MULCAS VAMODEL} "no fitted point to write"
     }
@@ -277,7 +277,7 @@ proc ::mulcas::vamodel::texts {fits source} {
 }
 
 # Compile the model with OpenVAF
-proc ::mulcas::vamodel::compile {model_path osdi_path} {
+proc ::mulcas::column_amp::vamodel::compile {model_path osdi_path} {
     file mkdir [file dirname $osdi_path]
     file delete $osdi_path
     if {[catch {exec -ignorestderr -- openvaf $model_path -o $osdi_path 2>@1} output]} {
@@ -290,7 +290,7 @@ proc ::mulcas::vamodel::compile {model_path osdi_path} {
 }
 
 # Cell text of the model at one point, for a standalone deck
-proc ::mulcas::vamodel::cell {osdi library point} {
+proc ::mulcas::column_amp::vamodel::cell {osdi library point} {
     # Load the device before ngspice reads the circuit
     return [join [list "* column_amp behavioural model at $point" \
         .control "pre_osdi [file normalize $osdi]" .endc \
@@ -301,7 +301,7 @@ proc ::mulcas::vamodel::cell {osdi library point} {
 }
 
 # Figures of the benches at the comparison points: point -> netlist -> figure, in print units
-proc ::mulcas::vamodel::simulate {spec points cells parameters spec_path folder} {
+proc ::mulcas::column_amp::vamodel::simulate {spec points cells parameters spec_path folder} {
     variable benches
     variable figures
     set text [dict create]
@@ -339,10 +339,10 @@ proc ::mulcas::vamodel::simulate {spec points cells parameters spec_path folder}
 }
 
 # Compare the model's figures with the extracted ones; return the table lines and the disagreements
-proc ::mulcas::vamodel::compare {model extracted {window ""}} {
+proc ::mulcas::column_amp::vamodel::compare {model extracted {window ""}} {
     variable figures
     if {$window eq ""} {
-        set window $::mulcas::vamodel::window
+        set window $::mulcas::column_amp::vamodel::window
     }
     set lines {}
     set faults {}
@@ -386,7 +386,7 @@ proc ::mulcas::vamodel::compare {model extracted {window ""}} {
 }
 
 # Run the benches on the model and the extracted netlist, print the table, return it with the disagreements
-proc ::mulcas::vamodel::run {spec locked library osdi extracted parameters spec_path folder} {
+proc ::mulcas::column_amp::vamodel::run {spec locked library osdi extracted parameters spec_path folder} {
     variable points
     set chosen {}
     foreach name $points {

@@ -1,6 +1,6 @@
 # Sizing sweep
 
-namespace eval ::mulcas::sweep {
+namespace eval ::mulcas::column_amp::sweep {
     # Rows of the table, with the side that the worst figure is taken from
     variable columns {
         gain              both
@@ -16,7 +16,7 @@ namespace eval ::mulcas::sweep {
 }
 
 # Size, draw and sign off one specification, and give its outcome
-proc ::mulcas::sweep::one {path limits} {
+proc ::mulcas::column_amp::sweep::one {path limits} {
     variable checks
     set name [file rootname [file tail $path]]
     puts "sweep: $name"
@@ -56,7 +56,7 @@ proc ::mulcas::sweep::one {path limits} {
 }
 
 # Worst figures of one row, as a table cell
-proc ::mulcas::sweep::worst {values row side} {
+proc ::mulcas::column_amp::sweep::worst {values row side} {
     if {![dict exists $values $row points]} {
         return -code error -errorcode {MULCAS SWEEP} "values.csv has no row $row"
     }
@@ -74,7 +74,7 @@ proc ::mulcas::sweep::worst {values row side} {
 }
 
 # The table of every outcome
-proc ::mulcas::sweep::table {outcomes} {
+proc ::mulcas::column_amp::sweep::table {outcomes} {
     variable columns
     variable checks
     set lines [list "| Specification | Outcome | Gain (V/V) | Noise (uV) | Current (uA) | Settling (us) | INL (%) | Input capacitance (pF) | [join $checks { | }] |"]
@@ -99,7 +99,7 @@ proc ::mulcas::sweep::table {outcomes} {
 }
 
 # Run the sweep of a folder and write its document
-proc ::mulcas::sweep::run {folder limits document} {
+proc ::mulcas::column_amp::sweep::run {folder limits document} {
     set paths [lsort [glob -nocomplain -directory $folder *.spec]]
     if {[llength $paths] == 0} {
         return -code error -errorcode {MULCAS SWEEP} "no specification files in $folder"
@@ -116,7 +116,7 @@ proc ::mulcas::sweep::run {folder limits document} {
         "" \
         "# Sizing sweep" \
         "" \
-        "Each file of `$folder` changes one or two keys of the column amplifier's specification. MULCAS sized every file, with the device fits of the default build. A file that sized was drawn and judged by `signoff run signoff/column_amp.toml -D build=NAME --only [join $::mulcas::sweep::checks ,]` on its extracted layout, and its columns give the worst figure of each row over the 15 points (the least and the greatest gain). A file that stopped gives the first line of its stop, and `mulcas size` on it prints the rest. $sized of [llength $outcomes] files sized." \
+        "Each file of `$folder` changes one or two keys of the column amplifier's specification. MULCAS sized every file, with the device fits of the default build. A file that sized was drawn and judged by `signoff run signoff/column_amp.toml -D build=NAME --only [join $::mulcas::column_amp::sweep::checks ,]` on its extracted layout, and its columns give the worst figure of each row over the 15 points (the least and the greatest gain). A file that stopped gives the first line of its stop, and `mulcas size` on it prints the rest. $sized of [llength $outcomes] files sized." \
         "" \
         "The table comes from `make sweep` at commit $commit." \
         "" \
