@@ -37,9 +37,10 @@ test cli-1.6 {--limits without a file, or --update on another step, returns 2} -
 
 test cli-1.8 {--check on another step, or with --update, returns 2} -body {
     list [::mulcas::cli::main {model specs/column_amp.spec --check}] \
+         [::mulcas::cli::main {size specs/column_amp.spec --check --update}] \
          [::mulcas::cli::main {views specs/column_amp.spec --check --update}] \
          [::mulcas::cli::main {measure specs/column_amp.spec --update}]
-} -result {2 2 2}
+} -result {2 2 2 2}
 
 test cli-3.1 {the committed model, library and datasheet match the sign-off run} -body {
     set status [catch {exec [file join $top bin mulcas] views specs/column_amp.spec --check 2>@1} output]
@@ -97,5 +98,64 @@ test cli-2.5 {a build borrows the default device fits only when the supply and t
     list $same [expr {[file mtime $same] >= [file mtime [file join $cases column_amp_gain6p6.spec]]}] \
          [failure {::mulcas::cli::borrow_fits $other}]
 } -match glob -result {build/column_amp_gain6p6/device.tcl 1 {*column_amp_wide_follower.spec differs from specs/column_amp.spec in sf_width, so the device fits cannot be shared}}
+
+test cli-4.1 {every step dispatches on the specification's block, and an unknown block stops with the file and line} -body {
+    set unknown [scratch unknown.spec [variant block "block pixel_adc"]]
+    set missing [scratch missing.spec [variant block -]]
+    list [::mulcas::cli::block_of specs/column_amp.spec] \
+         [failure {::mulcas::cli::step size $unknown {limits "" update 0 check 0}}] \
+         [failure {::mulcas::cli::step netlist $missing {limits "" update 0 check 0}}] \
+         [::mulcas::cli::main [list size $unknown]]
+} -match glob -result {column_amp {*unknown.spec:2: block: unknown block 'pixel_adc'*} {*missing.spec:2: the first key must be 'block'*} 1}
+
+test cli-4.2 {a step the block lacks stops naming it} -body {
+    failure {::mulcas::cli::step frobnicate specs/column_amp.spec {limits "" update 0 check 0}}
+} -result {the column_amp block has no step 'frobnicate'}
+
+test cli-4.3 {a sweep folder must hold specifications of one block} -body {
+    set empty [file join [temporaryDirectory] empty_sweep]
+    set mixed [file join [temporaryDirectory] mixed_sweep]
+    file mkdir $empty $mixed
+    file copy -force specs/column_amp.spec [file join $mixed a.spec]
+    set channel [open [file join $mixed b.spec] w]
+    puts -nonewline $channel [variant block "block pixel_adc"]
+    close $channel
+    list [::mulcas::cli::folder_block tests/cases/sweep] [failure {::mulcas::cli::folder_block $empty}] \
+         [failure {::mulcas::cli::folder_block $mixed}]
+} -match glob -result {column_amp {*empty_sweep holds no specification file} {*b.spec:2: block: unknown block 'pixel_adc'*}}
+
+test cli-5.1 {two saved dicts differ in the keys named, nested keys by their path, in both orders} -body {
+    set first {a 1 m1 {width 229.52 length 1.0} rows 2}
+    set second {a 1 m1 {width 229.5200001 length 1.0} rows 3 extra x}
+    list [::mulcas::cli::differences $first $first] [::mulcas::cli::differences $first $second] \
+         [::mulcas::cli::differences $second $first]
+} -result {{} {extra m1/width rows} {extra m1/width rows}}
+
+test cli-5.2 {a value that changes from a word to a dict is named whole} -body {
+    ::mulcas::cli::differences {note {a b} n 1} {note {a c} n 1}
+} -result {note/a}
+
+test cli-5.3 {the size check fails on a changed, missing or garbled committed file, and passes on an equal one} -body {
+    set folder [file join [temporaryDirectory] sizes_check]
+    file mkdir $folder
+    set built [file join $folder built.tcl]
+    ::mulcas::cli::save $built {rd_units 23 m1 {width 229.52}} "cli.test"
+    set paths [dict create sizes $built committed_sizes [file join $folder committed.tcl]]
+    set outcomes [list [failure {::mulcas::column_amp::cli::check_sizes $paths x.spec}]]
+    ::mulcas::cli::save [dict get $paths committed_sizes] {rd_units 24 m1 {width 229.52}} "cli.test"
+    lappend outcomes [failure {::mulcas::column_amp::cli::check_sizes $paths x.spec}]
+    set channel [open [dict get $paths committed_sizes] w]
+    puts $channel "# Written by cli.test\nrd_units"
+    close $channel
+    lappend outcomes [failure {::mulcas::column_amp::cli::check_sizes $paths x.spec}]
+    ::mulcas::cli::save [dict get $paths committed_sizes] {rd_units 23 m1 {width 229.52}} "cli.test"
+    lappend outcomes [failure {::mulcas::column_amp::cli::check_sizes $paths x.spec}]
+} -match glob -result {{*committed.tcl is missing: run make update} {1 size(s) differ from *committed.tcl*} {*committed.tcl is not a saved result} {no error}}
+
+test cli-5.4 {the default build's sizes equal the committed ones} -body {
+    set status [catch {exec [info nameofexecutable] [file join $top bin mulcas] size specs/column_amp.spec --check 2>@1} output]
+    puts $output
+    list $status [string match "*equals cells/column_amp.sizes.tcl in all * keys" $output]
+} -result {0 1}
 
 cleanupTests

@@ -79,4 +79,35 @@ test make-2.4 {make signs the default build off with the configuration alone, an
     set commands
 } -result {{{signoff run signoff/column_amp.toml}} {{signoff run signoff/column_amp.toml -D build=column_amp_2pf}}}
 
+# Steps that a change redoes
+proc redone {changed target} {
+    global top
+    set output [exec make -n -C $top -W $changed $target 2>@1]
+    set steps {}
+    foreach {pattern step} {{mulcas characterise} characterise {mulcas size} size {mulcas netlist} netlist
+            {mulcas measure} measure {layout/column_amp.tcl} layout {layout/lef.tcl} lef {mulcas views} views} {
+        if {[string first $pattern $output] >= 0} {
+            lappend steps $step
+        }
+    }
+    puts "make: after a change to $changed, make $target redoes: [expr {[llength $steps] ? [join $steps {, }] : "nothing"}]"
+    return $steps
+}
+
+test make-3.1 {a change to the datasheet code redraws nothing and only writes the views again} -body {
+    list [redone lib/mulcas/datasheet.tcl build] [redone lib/mulcas/datasheet.tcl views]
+} -result {{} views}
+
+test make-3.2 {a change to the drawing helpers draws again without sizing} -body {
+    redone lib/mulcas/column_amp/draw.tcl build
+} -result {layout lef}
+
+test make-3.3 {a change to the sizing sizes, netlists, measures and draws again} -body {
+    redone lib/mulcas/column_amp/size.tcl build
+} -result {size netlist measure layout lef}
+
+test make-3.4 {a change to a bench writes the decks and measures again without sizing or drawing} -body {
+    redone benches/gain.spice build
+} -result {netlist measure}
+
 cleanupTests

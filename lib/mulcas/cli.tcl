@@ -18,6 +18,7 @@ proc ::mulcas::cli::paths {block spec_path {limits ""}} {
         limits $limits \
         device [file join build $name device.tcl] \
         sizes [file join build $name sizes.tcl] \
+        committed_sizes [file join cells $name.sizes.tcl] \
         schematic [file join cells $name.spice] \
         parameters [file join benches $name.param] \
         wiring [file join layout $name.wiring] \
@@ -54,6 +55,35 @@ proc ::mulcas::cli::load {path what} {
         return -code error -errorcode {MULCAS CLI} "$path is not a saved result"
     }
     return $body
+}
+
+# Keys whose values differ between two saved dicts, nested keys joined by a slash
+proc ::mulcas::cli::differences {first second {prefix ""}} {
+    set found {}
+    foreach key [lsort -unique [concat [dict keys $first] [dict keys $second]]] {
+        set name $prefix$key
+        if {![dict exists $first $key] || ![dict exists $second $key]} {
+            lappend found $name
+            continue
+        }
+        set one [dict get $first $key]
+        set other [dict get $second $key]
+        if {$one eq $other} {
+            continue
+        }
+
+        # Walk into two dicts, else the values differ
+        if {[llength $one] > 1 && [llength $one] % 2 == 0 && [llength $other] % 2 == 0
+                && ![catch {dict size $one}] && ![catch {dict size $other}]} {
+            set inner [differences $one $other $name/]
+            if {[llength $inner] > 0} {
+                lappend found {*}$inner
+                continue
+            }
+        }
+        lappend found $name
+    }
+    return $found
 }
 
 # Give a fresh build the device fits of its block's default build, which depend only on the supply and the pixel follower
@@ -141,7 +171,7 @@ proc ::mulcas::cli::main {arguments} {
     lassign $words command spec_path
     if {[llength $words] != 2 || $command ni {characterise size netlist measure views model wiring all sweep}
         || ([dict get $options update] && $command ni {netlist views})
-        || ([dict get $options check] && ($command ne "views" || [dict get $options update]))} {
+        || ([dict get $options check] && ($command ni {views size} || [dict get $options update]))} {
         puts stderr $usage
         return 2
     }

@@ -34,10 +34,11 @@ From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA 
 From a clean clone, `make` took 3 min 21 s, `make SPEC=tests/cases/column_amp_2pf.spec` 2 min 33 s and `make test` 2 min 44 s on 8 cores (the CI run of commit fc462c1), and 9 min 8 s, 8 min 26 s and 6 min 58 s on 2 cores (`taskset -c 0,1`, the CI run of commit f96d8bb). `make` runs the sign-off again only when one of its inputs has changed.
 ## The specification file
 
-The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`). MULCAS reads it and never writes it. A key that is missing, unknown, given twice or garbled, a value without the suffix that its unit needs (`cload 1`), a value in two words (`cload 1 pF`) and a value out of range each stop the run with the file, line and key.
+The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`). Its first key, `block`, names the block that the file specifies, and the other keys are that block's. MULCAS reads the file and never writes it. A file whose first key is not `block`, or which names a block that MULCAS does not have, stops every step with the file and line. A key that is missing, unknown, given twice or garbled, a value without the suffix that its unit needs (`cload 1`), a value in two words (`cload 1 pF`) and a value out of range each stop the run with the file, line and key.
 
 | Key | Unit | Suffix | Column amplifier |
 |---|---|---|---|
+| block | | | column_amp |
 | vdd | V | optional | 3.3 |
 | current_budget | A | needed | 8u |
 | cload | F | needed | 1p |
@@ -118,11 +119,11 @@ The committed views must equal what the build makes: `signoff` compares the sche
 
 | Change | Run | Commit |
 |---|---|---|
-| a size moves (sizing code, specification, limits) | `make`, then `make update` | `cells/column_amp.spice`, `benches/column_amp.param`, `lef/column_amp.lef` |
+| a size moves (sizing code, specification, limits) | `make`, then `make update` | `cells/column_amp.sizes.tcl`, `cells/column_amp.spice`, `benches/column_amp.param`, `lef/column_amp.lef` |
 | the layout moves | `signoff run signoff/column_amp.toml --only pex`, then `make wiring` and `make update` | `layout/column_amp.wiring` and the three views above |
 | a figure of the sign-off run moves | `make`, then `make datasheet` | `models/column_amp.va`, `models/column_amp.lib`, `doc/column_amp_datasheet.md` and its PNG files |
 
-`make update` copies the built schematic, bench parameters and LEF over the committed ones. `make wiring` keeps the capacitance that extraction found on OUT and IN for the next sizing (see Wiring on OUT). `make datasheet` writes the model and the datasheet of the last sign-off run over the committed ones. Run `make` and `make test` again before you commit.
+`make update` copies the built sizes, schematic, bench parameters and LEF over the committed ones. `make check-sizes` compares the built sizes with `cells/column_amp.sizes.tcl` key by key and names each key that differs (test `cli-5.4`), so a change to the code that should move nothing is shown to move no size. `make wiring` keeps the capacitance that extraction found on OUT and IN for the next sizing (see Wiring on OUT). `make datasheet` writes the model and the datasheet of the last sign-off run over the committed ones. Run `make` and `make test` again before you commit.
 
 ## How MULCAS sizes
 
@@ -232,6 +233,7 @@ In the CI run of commit 80b74ea all five were caught. The shortened RD gave a ga
 
 | View | Made by | Checked by |
 |---|---|---|
+| `cells/column_amp.sizes.tcl` | `mulcas size`, copied by `make update` | `make check-sizes` (test `cli-5.4`) |
 | `cells/column_amp.spice` | `mulcas netlist`, copied by `make update` | LVS and `[[rebuilt]]` in `signoff` |
 | `lef/column_amp.lef` | `make lef` (Magic `lef write -pinonly` in `layout/lef.tcl`), copied by `make update` | the `lef` check and `[[rebuilt]]` in `signoff`, `lef.test` |
 | `models/column_amp.va` and `models/column_amp.lib` | `make datasheet` (`mulcas views`), from the last sign-off run | `make check-views` (test `cli-3.1`), `make check-model` (test `vamodel-7.1`) |
@@ -244,6 +246,12 @@ The Verilog-A model is a behavioural view for system simulation. RD runs from VD
 `make check-model` compiles the committed model and runs the gain, noise and INL benches on it and on the extracted netlist at tt, 27 °C, ss_rc_low, 85 °C and ff_rc_high, −40 °C. Each ratio of gain, −3 dB frequency, noise after CDS and INL must lie within 10%. In the CI run of commit a047b8d, every ratio lay between 0.994 and 1.000. Gain, noise and INL are fitted to the same run, so only the −3 dB frequency is a prediction, and it is 0.5% low.
 
 The datasheet is written for the designer who places the cell. It gives the ports, the pins with their layer and rectangle from the LEF, the sizes, the corners with their supply and temperatures, and every row beside its limit, with the minimum, the typical figure at tt, 27 °C and the maximum over the 15 points with their units, where the extremes fall, the margin and the status. A table of characteristics gives the −3 dB bandwidth, the load as specified and the capacitance on OUT, T_cds, the levels of IN and OUT at reset, and the noise band, read from the bench logs of the same sign-off run. It lists the unmet stretch rows with their reason from `signoff/pending`. Its pictures are the layout with a scale bar and M1, RD, RS, CL, the dummies, the guard ring and the pins labelled, the gain and the noise at every point, and the noise density at tt, 27 °C referred to IN (the output density over the gain at each frequency), with the first lobe of the CDS weight up to 1/T_cds and the −3 dB frequency marked. It names the run by its command and verdict, the SHA-256 of the schematic and of the noise bench that the run saw, and the commit that the views were made from. `make` writes them from its own sign-off run into `build/column_amp/views/`. Test `cli-3.1` (`mulcas views --check`, as `make check-views` runs it) regenerates the model, its library and the datasheet text from the last sign-off run and fails on any line that differs from the committed files, except the line that names the commit, which is always that of an earlier commit and which the check prints as left out, and test `vamodel-7.1` runs that model against the extracted netlist as `make check-model` does.
+
+## The code
+
+The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
+
+`make` redoes a step only when a file that step reads has changed: a change to the datasheet code rewrites the views but neither sizes nor draws again, and a change to the drawing helpers draws again without sizing.
 
 ## Tests
 
