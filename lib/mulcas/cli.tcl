@@ -4,7 +4,7 @@ namespace eval ::mulcas::cli {
     variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# Build folder and views of a specification, with its block's locked limits unless another file is named
+# Paths of a build, with its block's locked limits unless another file is named
 proc ::mulcas::cli::paths {block spec_path {limits ""}} {
     variable home
     set name [file rootname [file tail $spec_path]]
@@ -86,7 +86,7 @@ proc ::mulcas::cli::differences {first second {prefix ""}} {
     return $found
 }
 
-# Give a fresh build the device fits of its block's default build, which depend only on the supply and the pixel follower
+# Borrow the default build's device fits, which depend only on the supply and the pixel follower
 proc ::mulcas::cli::borrow_fits {spec_path} {
     set spec [::mulcas::spec::read $spec_path]
     set block [dict get $spec block]

@@ -1,7 +1,7 @@
 # Device characterisation
 
 namespace eval ::mulcas::device {
-    # Gate lengths that sizing may choose for M1, in um
+    # Gate lengths of the nfet fits, in um
     variable lengths {1.0 1.5 2.0 2.5 3.0 3.5 4.0}
     variable reference_width 20.0
     # Inversion levels of the gm/I check and of the Early-voltage table

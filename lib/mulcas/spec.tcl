@@ -32,6 +32,43 @@ proc ::mulcas::spec::keys {block {where ""}} {
     return [set ::mulcas::${block}::keys]
 }
 
+# Value of one key, checked against its unit rule and range
+proc ::mulcas::spec::value {where key text row} {
+    lassign $row unit rule low high about
+    if {[catch {number $text} parsed]} {
+        return -code error -errorcode {MULCAS SPEC} "$where: $key: $parsed"
+    }
+    lassign $parsed value suffix
+    if {$rule eq "needed" && $suffix eq ""} {
+        return -code error -errorcode {MULCAS SPEC} \
+            "$where: $key: '$text' has no unit suffix (write it as 1p, 8u, 20u)"
+    }
+    if {$rule eq "none" && $suffix ne ""} {
+        return -code error -errorcode {MULCAS SPEC} \
+            "$where: $key: '$text' is a ratio and takes no suffix"
+    }
+
+    # Check the range, forgiving the last bit of the suffix scaling
+    if {$value < $low * (1.0 - 1e-9) || $value > $high * (1.0 + 1e-9)} {
+        return -code error -errorcode {MULCAS SPEC} \
+            "$where: $key: $text is out of range ($low to $high $unit)"
+    }
+    return $value
+}
+
+# Block named by the first key
+proc ::mulcas::spec::first {where words} {
+    if {[lindex $words 0] ne "block"} {
+        return -code error -errorcode {MULCAS SPEC} \
+            "$where: the first key must be 'block' (one of [join $::mulcas::blocks {, }]), found '[lindex $words 0]'"
+    }
+    if {[llength $words] != 2} {
+        return -code error -errorcode {MULCAS SPEC} \
+            "$where: block: expected one value, found '[join [lrange $words 1 end]]'"
+    }
+    return [lindex $words 1]
+}
+
 # Read a specification file into a dict
 proc ::mulcas::spec::read {path} {
     if {![file readable $path]} {
@@ -65,15 +102,7 @@ proc ::mulcas::spec::read {path} {
 
         # Take the key table of the block that the first key names
         if {$keys eq ""} {
-            if {$key ne "block"} {
-                return -code error -errorcode {MULCAS SPEC} \
-                    "$where: the first key must be 'block' (one of [join $::mulcas::blocks {, }]), found '$key'"
-            }
-            if {[llength $words] != 2} {
-                return -code error -errorcode {MULCAS SPEC} \
-                    "$where: block: expected one value, found '[join [lrange $words 1 end]]'"
-            }
-            set block [lindex $words 1]
+            set block [first $where $words]
             set keys [keys $block $where]
             dict set values block $block
             dict set seen block $number
@@ -95,27 +124,7 @@ proc ::mulcas::spec::read {path} {
                 "$where: $key: expected one value, found '[join [lrange $words 1 end]]'"
         }
         set text [lindex $words 1]
-        lassign [dict get $keys $key] unit rule low high about
-
-        # Read the value and its suffix
-        if {[catch {number $text} parsed]} {
-            return -code error -errorcode {MULCAS SPEC} "$where: $key: $parsed"
-        }
-        lassign $parsed value suffix
-        if {$rule eq "needed" && $suffix eq ""} {
-            return -code error -errorcode {MULCAS SPEC} \
-                "$where: $key: '$text' has no unit suffix (write it as 1p, 8u, 20u)"
-        }
-        if {$rule eq "none" && $suffix ne ""} {
-            return -code error -errorcode {MULCAS SPEC} \
-                "$where: $key: '$text' is a ratio and takes no suffix"
-        }
-
-        # Check the range, forgiving the last bit of the suffix scaling
-        if {$value < $low * (1.0 - 1e-9) || $value > $high * (1.0 + 1e-9)} {
-            return -code error -errorcode {MULCAS SPEC} \
-                "$where: $key: $text is out of range ($low to $high $unit)"
-        }
+        set value [value $where $key $text [dict get $keys $key]]
         dict set values $key $value
         dict set texts $key $text
         dict set seen $key $number

@@ -27,7 +27,8 @@ proc ::mulcas::column_amp::cli::size {spec_path options} {
     set rows [::mulcas::corners::rows $limits]
     ::mulcas::column_amp::size::conflicts $spec $limits $rows
     set device [::mulcas::cli::load [dict get $paths device] "characterise $spec_path"]
-    # Take the build's own extracted wiring, else the default layout's, which the same generator draws
+
+    # Take the build's own wiring, else the default layout's from the same generator
     set wiring ""
     set fallback [file join layout column_amp.wiring]
     if {[file exists [dict get $paths wiring]]} {
@@ -105,7 +106,7 @@ proc ::mulcas::column_amp::cli::netlist {spec_path options} {
     }
 }
 
-# Copy the benches into a build of its own, beside its parameters under the name that they include
+# Copy the benches beside the build's parameters, under the name they include
 proc ::mulcas::column_amp::cli::bench_copies {folder parameters} {
     foreach bench [lsort [glob -directory benches *.spice]] {
         set channel [open $bench r]
@@ -143,8 +144,7 @@ proc ::mulcas::column_amp::cli::measure {spec_path options} {
     puts [lindex $lines end]
 }
 
-# mulcas views SPEC: the Verilog-A model and the datasheet from the sign-off run, with --update over
-# the committed views, or with --check against them
+# mulcas views SPEC: model and datasheet of the sign-off run, --update or --check against the committed ones
 proc ::mulcas::column_amp::cli::views {spec_path options} {
     set paths [::mulcas::cli::paths column_amp $spec_path [dict get $options limits]]
     set name [dict get $paths name]

@@ -35,7 +35,7 @@ proc ::mulcas::column_amp::measure::simulated {figures point} {
         load_text [expr {[::mulcas::measure::figure $figures $point gain cload_spec_pf] * 1e-12}]]
 }
 
-# Predicted quantities of one point from a row of the sizing's table and the output resistance of M1
+# Predicted quantities of one point, with the output resistance of M1
 proc ::mulcas::column_amp::measure::predicted {row rds} {
     return [dict create \
         gain [::mulcas::column_amp::model::gain_rds [dict get $row gm] [dict get $row rd] [dict get $row rs] $rds] \
@@ -47,7 +47,7 @@ proc ::mulcas::column_amp::measure::predicted {row rds} {
         cds_factor [expr {[dict get $row noise] / [dict get $row noise_before]}]]
 }
 
-# Compare predictions with simulations, and the load that the bench read with the specification's
+# Compare predictions with simulations, and the bench's load with the specification's
 proc ::mulcas::column_amp::measure::compare {predictions simulations cload} {
     variable quantities
     variable load_text_match
