@@ -17,8 +17,10 @@ namespace eval ::mulcas::kit {
     # sky130::mcon_draw and sky130::via1_draw to via3_draw accept, and the n-well ring's
     # offset is where sky130::mvdeep_nwell_draw centres its li ring outside the deep n-well
     # (both in sky130A.tcl). Metal widths are the rules met2.1 to met4.1 of sky130A.tech.
-    # The unit width is the fixed width of res_high_po_0p69, and the MiM sides are the
-    # wmin, lmin, wmax and lmax of the cap_mim_m3_1 generator.
+    # The unit width is the fixed width of res_high_po_0p69 and the least unit length its
+    # lmin. The least M1 gate length and finger width are the lmin and wmin of the
+    # nfet_g5v0d10v5 generator, and the MiM sides are the wmin, lmin, wmax and lmax of the
+    # cap_mim_m3_1 generator.
     variable facts {
         grid               0.005
         cut_mcon           0.17
@@ -30,6 +32,9 @@ namespace eval ::mulcas::kit {
         width_metal3       0.30
         width_metal4       0.30
         unit_width         0.69
+        res_length_min     0.50
+        nfet_length_min    0.50
+        nfet_width_min     0.42
         mim_side_min       2.0
         mim_side_max       30.0
     }

@@ -201,6 +201,8 @@ The generator prints the matching of the resistor array as it draws it (from `ma
 
 It stops when the resistor bodies differ in size or when a row lacks a dummy at either end. The two centroids lie within one column pitch and one row pitch of each other. They differ here because 23 RD units fill 24 places, so the last place of the second row is a dummy, which moves the RD centroid 0.31 um right and 1.09 um down.
 
+Before it draws, the generator checks the sizes that it reads. It stops on a missing or garbled size, on a gate length, finger width or unit length under the kit's least (0.50, 0.42 and 0.50 um), and on a MiM side outside 2 to 30 um or a load of no units. The kit's devices are made with `magic::gencell_makecell`, which draws whatever it is given without the kit's own parameter check, so a size past these limits would otherwise be drawn as it stands. Test file `layout_sizes.test` runs the generator on a case at each limit and just past it.
+
 ### The guard ring
 
 `make check-guard` runs `layout/guard_ring.py` with `$PYTHON_EXE`, a Python that has the klayout module, on the built GDS. The rule passes only when a closed p+ tap ring (tap and psdm) lies wholly outside the deep n-well, encloses the n-well ring, is at least 0.5 um wide everywhere, has licon, li1 and metal 1 over its whole length, and is joined through contacts and metal 1 to the VSS label of the top cell. The body ring of M1 lies inside the deep n-well and is never counted, so a layout with the guard ring deleted fails. The rule prints each fault with its place in um and exits 1. It exits 2 on a missing or unreadable GDS and on a missing layer. On the column amplifier it prints (from `make test` in the same run):
