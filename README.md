@@ -194,6 +194,8 @@ The benches close the reset loop through the pixel follower, find the reset poin
 
 M1 sits at the bottom of the cell as interdigitated fingers in its isolated p-well, with its own p+ body ring on S, the n-well ring on VDD around the deep n-well, and the VSS guard ring around both. The resistor rows lie above it, with RS in the middle column, RD units on both sides and a dummy at each end of every row, and CL lies on metal 3 and 4 above the array. Each of OUT, S and VDD takes its own metal 3 track in the channel between M1 and the array.
 
+`layout/column_amp.tcl` draws the cell in named steps, as the kit's device generators do: it checks the sizes, then draws the input device, the wells, the guard ring, the resistor array and the capacitor, routes the nets and places the labels. Each step takes the sizes it reads and the positions that the earlier steps return, and reads no global.
+
 The generator prints the matching of the resistor array as it draws it (from `make` in the CI run of commit 80b74ea):
 
     layout: every unit's body 0.690 x 44.120 um, 30 units
