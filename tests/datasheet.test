@@ -6,6 +6,9 @@ set limits [file join $cases datasheet_limits.toml]
 set config [file join $cases datasheet_config.toml]
 set hashes {cells/column_amp.spice 5c4e0b1f}
 set commit 0123456789abcdef0123456789abcdef01234567
+set block $::mulcas::column_amp::datasheet::block
+set owners [dict get $block owners]
+set characteristics [dict get $block characteristics]
 
 # Write the small run's bench logs, kept in tests/cases as one table, into a sign-off folder's layout
 proc bench_logs {} {
@@ -29,7 +32,7 @@ set bench_runs [bench_logs]
 
 # Inputs of the small run
 proc small {} {
-    global cases limits config commit bench_runs
+    global cases limits config commit bench_runs owners characteristics
     set points [::mulcas::corners::read $limits]
     return [dict create \
         values [::mulcas::results::values [file join $cases datasheet_values.csv]] \
@@ -38,17 +41,17 @@ proc small {} {
         points $points \
         corners [::mulcas::datasheet::corner_list $limits $points] \
         sizes [::mulcas::cli::load [file join $cases datasheet_sizes.tcl] size] \
-        pending [::mulcas::datasheet::pending [file join $cases datasheet_pending]] \
+        pending [::mulcas::datasheet::pending [file join $cases datasheet_pending] $owners] \
         revision [dict create commit $commit changed {}] \
         lef [::mulcas::datasheet::lef_read [file join $cases datasheet_column_amp.lef]] \
         lef_path lef/column_amp.lef \
-        figures [::mulcas::datasheet::characteristic_figures $bench_runs $points] \
-        band [::mulcas::datasheet::band benches/noise.spice]]
+        figures [::mulcas::datasheet::characteristic_figures $bench_runs $characteristics $points] \
+        band [::mulcas::column_amp::datasheet::band benches/noise.spice]]
 }
 
 # Datasheet text of the small run, with some inputs replaced
 proc small_text {args} {
-    return [::mulcas::datasheet::text [dict merge [small] [dict create hashes $::hashes] $args]]
+    return [::mulcas::column_amp::datasheet::text [dict merge [small] [dict create hashes $::hashes] $args]]
 }
 
 # File inputs of the small run, as the check reads them
@@ -118,10 +121,10 @@ test datasheet-1.2 {a row without a bound, a row given twice and a missing file 
 } -match glob -result {{*unbounded.toml:1: row 'gain' has no min or max} {*twice.toml:4: row 'gain' is given twice} {no *spec* rows in *none.toml} {*no_such.toml: cannot read the limits} {*crossed.toml:1: row 'gain' has its min above its max}}
 
 test datasheet-1.3 {pending gives this block's reasons only, and a garbled or missing file fails} -body {
-    set reasons [::mulcas::datasheet::pending [file join $cases datasheet_pending]]
+    set reasons [::mulcas::datasheet::pending [file join $cases datasheet_pending] $owners]
     set garbled [scratch garbled_pending "# open items\nmulcas:bench:psrr\n"]
-    list $reasons [failure {::mulcas::datasheet::pending $garbled}] \
-         [failure {::mulcas::datasheet::pending [file join $cases no_such_pending]}]
+    list $reasons [failure {::mulcas::datasheet::pending $garbled $owners}] \
+         [failure {::mulcas::datasheet::pending [file join $cases no_such_pending] $owners}]
 } -match glob -result {{psrr {stretch row psrr is unmet at 17.91 dB against 30 dB; RD couples VDD to OUT with a gain near 0.98} datasheet {not written yet}} {*garbled_pending:2: not NAME:CHECK:ITEM and a reason} {*no_such_pending is missing}}
 
 test datasheet-1.4 {a reason drops the figures that it restates, and is kept whole otherwise} -body {
@@ -285,15 +288,16 @@ test datasheet-4.1 {the comparison passes equal texts and finds a changed figure
 
 test datasheet-4.2 {the check of a committed datasheet lists its differences, and a missing one fails} -body {
     set inputs [small_inputs]
-    set text [::mulcas::datasheet::regenerate $inputs]
+    set regenerate [list ::mulcas::column_amp::datasheet::regenerate $inputs]
+    set text [{*}$regenerate]
     set same [scratch same.md $text]
     set other [scratch other.md [string map {"| 8.120 V/V |" "| 8.100 V/V |"} $text]]
-    set differences [::mulcas::datasheet::check $inputs $other]
-    list [::mulcas::datasheet::check $inputs $same] [llength $differences] [lindex $differences 0 0] \
+    set differences [::mulcas::datasheet::check $regenerate $other]
+    list [::mulcas::datasheet::check $regenerate $same] [llength $differences] [lindex $differences 0 0] \
          [string match "*| 8.100 V/V |*" [lindex $differences 0 1]] [string match "*| 8.120 V/V |*" [lindex $differences 0 2]] \
          [string match "*cases/datasheet_limits.toml` with SHA-256 `[::sha2::sha256 -hex -file $limits]`*" $text] \
-         [failure {::mulcas::datasheet::check $inputs [file join $cases no_such.md]}] \
-         [failure {::mulcas::datasheet::check [dict replace $inputs values [file join $cases no_such.csv]] $same}]
+         [failure {::mulcas::datasheet::check $regenerate [file join $cases no_such.md]}] \
+         [failure {::mulcas::datasheet::check [list ::mulcas::column_amp::datasheet::regenerate [dict replace $inputs values [file join $cases no_such.csv]]] $same}]
 } -match glob -result {{} 1 59 1 1 1 {*no_such.md is missing: run make datasheet} {*no_such.csv is missing: run signoff first}}
 
 test datasheet-5.1 {the layout picture fails on a missing or garbled GDS and without a Python} -body {
@@ -303,10 +307,10 @@ test datasheet-5.1 {the layout picture fails on a missing or garbled GDS and wit
     set garbled [scratch garbled.gds "not a GDS\n"]
     set saved $::env(PYTHON_EXE)
     unset ::env(PYTHON_EXE)
-    set no_python [failure {::mulcas::datasheet::layout_plot $garbled $sizes [file join $folder none.png] $folder}]
+    set no_python [failure {::mulcas::column_amp::datasheet::layout_plot $garbled $sizes [file join $folder none.png] $folder}]
     set ::env(PYTHON_EXE) $saved
-    list [failure {::mulcas::datasheet::layout_plot [file join $folder no_such.gds] $sizes [file join $folder none.png] $folder}] \
-         [failure {::mulcas::datasheet::layout_plot $garbled $sizes [file join $folder none.png] $folder}] $no_python \
+    list [failure {::mulcas::column_amp::datasheet::layout_plot [file join $folder no_such.gds] $sizes [file join $folder none.png] $folder}] \
+         [failure {::mulcas::column_amp::datasheet::layout_plot $garbled $sizes [file join $folder none.png] $folder}] $no_python \
          [file exists [file join $folder none.png]]
 } -match glob -result {{the layout picture failed: render: FAIL: no GDS at *no_such.gds} {the layout picture failed: render: FAIL: cannot read *garbled.gds*} {PYTHON_EXE is not set*} 0}
 
@@ -384,20 +388,20 @@ test datasheet-5.5 {the layout picture names every part of the built cell, and a
     set gds [file join $top build column_amp column_amp.gds]
     set sizes [::mulcas::cli::load [file join $top build column_amp sizes.tcl] size]
     set png [file join $folder layout.png]
-    ::mulcas::datasheet::layout_plot $gds $sizes $png $folder
+    ::mulcas::column_amp::datasheet::layout_plot $gds $sizes $png $folder
     set plan [file join $folder array_plan.txt]
     lassign [render $gds $plan $png] status lines
     set result [list $status [lrange $lines 0 5] [file size $png]]
 
     # Spoil the plan with one column more, a garbled line or no file, and the GDS without a label
-    lappend result [failure {::mulcas::datasheet::layout_plot $gds [dict replace $sizes per_row 13] $png $folder}]
+    lappend result [failure {::mulcas::column_amp::datasheet::layout_plot $gds [dict replace $sizes per_row 13] $png $folder}]
     set garbled [scratch garbled_plan.txt "rd 0 1\nrs zero 7\n"]
     foreach case [list $garbled [file join $folder no_such_plan.txt]] {
         lappend result [render $gds $case $png]
     }
 
     # Write the plan of the sizes again for the GDS without VSS
-    ::mulcas::datasheet::layout_plot $gds $sizes $png $folder
+    ::mulcas::column_amp::datasheet::layout_plot $gds $sizes $png $folder
     lappend result [render [gds_without VSS [file join $folder no_vss.gds]] $plan $png]
 } -match glob -result {0 {{render: M1 at 3.840, 3.165 to 16.160, 34.135 um} {render: CL at 0.290, 42.900 to 19.750, 71.320 um} {render: 23 RD unit(s)} {render: 2 RS unit(s)} {render: 5 dummy unit(s)} {render: guard ring at 0.675, 0.000 to 19.325, 37.300 um}} * {the layout picture failed: render: FAIL: row 0 of the GDS has 15 resistor bodies, the plan 16 columns} {1 {{render: FAIL: *garbled_plan.txt:2: not ROLE ROW COLUMN with a role of rd, rs, dummy}}} {1 {{render: FAIL: no array plan at *no_such_plan.txt}}} {1 {* {render: FAIL: no label VSS in column_amp}}}}
 
@@ -407,9 +411,9 @@ test datasheet-5.6 {the spectrum table needs three positive columns, and the pic
     set zero [scratch zero_spectrum.txt " 1.0e+00  1.3e-05  0.0 \n"]
     set points [::mulcas::corners::read $limits]
     set figures [dict create noise [dict create tcds_us [dict create tt_27 4]] gain [dict create f3db_khz [dict create tt_m40 281]]]
-    list [::mulcas::datasheet::spectrum_rows $good] [failure {::mulcas::datasheet::spectrum_rows $two}] \
-         [failure {::mulcas::datasheet::spectrum_rows $zero}] \
-         [failure {::mulcas::datasheet::spectrum_plot {} $points none.spice spec none.param $top none.png $figures}]
+    list [::mulcas::column_amp::datasheet::spectrum_rows $good] [failure {::mulcas::column_amp::datasheet::spectrum_rows $two}] \
+         [failure {::mulcas::column_amp::datasheet::spectrum_rows $zero}] \
+         [failure {::mulcas::column_amp::datasheet::spectrum_plot {} $points none.spice spec none.param $top none.png $figures}]
 } -result {{{1.0e+00 1.7e-06 1.3e-05} {1.0e+09 2.0e-09 1.1e-10}} {two_spectrum.txt has a row of 2 value(s), not 3} {zero_spectrum.txt has 1.3e-05 V/sqrt(Hz) at OUT and 0.0 V/sqrt(Hz) at IN at 1.0e+00 Hz} {the gain bench gives no f3db_khz at tt_27}}
 
 # Copy of the small run's bench logs with one log replaced, or left out when the text is empty
@@ -431,12 +435,12 @@ proc runs_with {bench folder text} {
 
 test datasheet-7.1 {the bench logs give every figure at every point, and a missing log, figure or number fails} -body {
     set points [::mulcas::corners::read $limits]
-    set figures [::mulcas::datasheet::characteristic_figures $bench_runs $points]
+    set figures [::mulcas::datasheet::characteristic_figures $bench_runs $characteristics $points]
     set result [list [dict keys $figures] [dict keys [dict get $figures gain]] [dict get $figures gain f3db_khz] \
         [dict get $figures noise tcds_us ss_rc_low_27]]
     foreach text [list "" "gain = 8.1\nf3db_khz = 281\n" "f3db_khz = 281\ncload_spec_pf = 1\ncout_pf = nan\nvin_reset = 0.8\nvout_reset = 1.7\n" \
                       "f3db_khz = 281\ncload_spec_pf = 1\ncout_pf = 1.2\nvin_reset = 0.8\nvout_reset = low\n"] {
-        lappend result [failure {::mulcas::datasheet::characteristic_figures [runs_with gain ss_rc_low_temp_27 $text] $points}]
+        lappend result [failure {::mulcas::datasheet::characteristic_figures [runs_with gain ss_rc_low_temp_27 $text] $characteristics $points}]
     }
     set result
 } -match glob -result [list {gain noise} {f3db_khz cload_spec_pf cout_pf vin_reset vout_reset} \
@@ -479,9 +483,9 @@ test datasheet-7.4 {the band of the noise bench comes from its analyses in any o
     set no_noise [scratch no_noise.spice [regsub -all -line {^\s*noise .*$} $bench {}]]
     set no_weight [scratch no_weight.spice [string map [list {sin(pi * frequency * $tcds)} {1}] $bench]]
     set garbled [scratch garbled_band.spice "* weight sin(pi * frequency * \$tcds)\n  noise v(out) vsig dec 100 1x \$top\n  noise v(out) vsig dec 100 \$a 1y\n"]
-    list [::mulcas::datasheet::band benches/noise.spice] [::mulcas::datasheet::band $reversed] \
-         [failure {::mulcas::datasheet::band $no_noise}] [failure {::mulcas::datasheet::band $no_weight}] \
-         [failure {::mulcas::datasheet::band $garbled}] [failure {::mulcas::datasheet::band [file join $cases no_such.spice]}]
+    list [::mulcas::column_amp::datasheet::band benches/noise.spice] [::mulcas::column_amp::datasheet::band $reversed] \
+         [failure {::mulcas::column_amp::datasheet::band $no_noise}] [failure {::mulcas::column_amp::datasheet::band $no_weight}] \
+         [failure {::mulcas::column_amp::datasheet::band $garbled}] [failure {::mulcas::column_amp::datasheet::band [file join $cases no_such.spice]}]
 } -match glob -result {{1.0 1000000000.0} {10.0 2000000000.0} {*no_noise.spice has no noise analysis with a band edge written as a number} {*no_weight.spice has no CDS weight sin(pi * frequency * $tcds)} {*garbled_band.spice has no noise analysis with a band edge written as a number} {*no_such.spice is missing}}
 
 test datasheet-8.1 {the LEF reader gives the macro, its origin, size and pins with every rectangle} -body {
@@ -596,21 +600,45 @@ test datasheet-10.3 {the commit line names the changed files, and every form of 
 
 test datasheet-10.4 {the check passes another commit line, and fails on any other change, a missing or a garbled commit line} -body {
     set inputs [small_inputs]
-    set text [::mulcas::datasheet::regenerate $inputs]
+    set regenerate [list ::mulcas::column_amp::datasheet::regenerate $inputs]
+    set text [{*}$regenerate]
     set lines [split $text \n]
     set index [lsearch -regexp $lines $::mulcas::datasheet::commit_pattern]
     set other [lreplace $lines $index $index "The views were made from commit `[string repeat ab 20]`, with uncommitted changes in 1 file: `x.tcl`."]
-    set result [llength [::mulcas::datasheet::check $inputs [scratch other_commit.md [join $other \n]]]]
+    set result [llength [::mulcas::datasheet::check $regenerate [scratch other_commit.md [join $other \n]]]]
     set figure [string map {"| 8.120 V/V |" "| 8.100 V/V |"} [join $other \n]]
-    lappend result [lmap difference [::mulcas::datasheet::check $inputs [scratch other_figure.md $figure]] {lindex $difference 0}]
-    lappend result [llength [::mulcas::datasheet::check $inputs [scratch no_commit.md [join [lreplace $lines $index $index] \n]]]]
+    lappend result [lmap difference [::mulcas::datasheet::check $regenerate [scratch other_figure.md $figure]] {lindex $difference 0}]
+    lappend result [llength [::mulcas::datasheet::check $regenerate [scratch no_commit.md [join [lreplace $lines $index $index] \n]]]]
     set garbled [lreplace $lines $index $index "The views were made from commit `0123abc`."]
-    lappend result [lmap difference [::mulcas::datasheet::check $inputs [scratch short_commit.md [join $garbled \n]]] {lindex $difference 1}]
+    lappend result [lmap difference [::mulcas::datasheet::check $regenerate [scratch short_commit.md [join $garbled \n]]] {lindex $difference 1}]
 } -match glob -output "*datasheet: the line that names the commit is left out of the comparison\n  committed:   The views were made from commit `abab*`, with uncommitted changes in 1 file: `x.tcl`.\n  regenerated: The views were made from commit `*`*matches the sign-off run*" \
   -result {0 59 1 {{The views were made from commit `0123abc`.}}}
 
+test datasheet-11.1 {a shared proc fails on a block without one of its entries, on a block file with a shared name, without owners and on garbled characteristics} -body {
+    set inputs [small_inputs]
+    set paths [::mulcas::datasheet::inputs $block column_amp $limits]
+    set result [list [dict get $paths gds] [dict get $paths noise_bench]]
+    foreach key {cell files} {
+        lappend result [failure {::mulcas::datasheet::inputs [dict remove $block $key] column_amp $limits}]
+    }
+    lappend result [failure {::mulcas::datasheet::inputs [dict replace $block files {lef other.lef}] column_amp $limits}]
+    foreach key {owners characteristics hashed} {
+        lappend result [failure {::mulcas::datasheet::gather [dict remove $block $key] $inputs}]
+    }
+    lappend result [failure {::mulcas::datasheet::gather [dict replace $block hashed {schematic no_such_input}] $inputs}]
+    set data [dict merge [small] [dict create hashes $hashes]]
+    foreach key {title command} {
+        lappend result [failure {::mulcas::datasheet::opening [dict remove $block $key] $data}]
+    }
+    lappend result [failure {::mulcas::datasheet::pending [file join $cases datasheet_pending] {}}] \
+        [::mulcas::datasheet::pending [file join $cases datasheet_pending] buffer_shaper]
+    set points [::mulcas::corners::read $limits]
+    lappend result [failure {::mulcas::datasheet::characteristic_figures $bench_runs [lrange $characteristics 0 end-1] $points}] \
+        [failure {::mulcas::datasheet::characteristics_table "gain \"f3db" {} $points}]
+} -match glob -result {build/column_amp/column_amp.gds benches/noise.spice {the block has no cell} {the block has no files} {the block's file 'lef' has the name of a shared input} {the block has no owners} {the block has no characteristics} {the block has no hashed} {the list of inputs has no no_such_input} {the block has no title} {the block has no command} {no owner names to pick the lines of *datasheet_pending by} {gain {another block's row of the same name}} {the block's characteristics are not in fives of bench, figure, unit, name and meaning} {the block's characteristics are not in fives of bench, figure, unit, name and meaning}}
+
 # The last test reads the results of a sign-off run, and fails without them
-set real [::mulcas::datasheet::inputs column_amp [file join signoff column_amp.limits.toml]]
+set real [::mulcas::column_amp::datasheet::inputs column_amp [file join signoff column_amp.limits.toml]]
 
 test datasheet-6.1 {the views of the sign-off run: a datasheet that regenerates the same and four PNG files} -body {
     set output [file join $top build column_amp views]
@@ -619,7 +647,7 @@ test datasheet-6.1 {the views of the sign-off run: a datasheet that regenerates 
         file delete [file join $output column_amp_$name]
     }
     set started [clock milliseconds]
-    set path [::mulcas::datasheet::views $real specs/column_amp.spec $output $work]
+    set path [::mulcas::column_amp::datasheet::views $real specs/column_amp.spec $output $work]
     puts "  views took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     set result {}
     foreach name {layout gain noise noise_spectrum} {
@@ -629,7 +657,7 @@ test datasheet-6.1 {the views of the sign-off run: a datasheet that regenerates 
         close $channel
         lappend result [expr {$head eq "\x89PNG\r\n\x1a\n" && [file size $png] < 200000}]
     }
-    lappend result [::mulcas::datasheet::check $real $path]
+    lappend result [::mulcas::datasheet::check [list ::mulcas::column_amp::datasheet::regenerate $real] $path]
 } -result {1 1 1 1 {}}
 
 cleanupTests

@@ -1,55 +1,31 @@
-# Column amplifier datasheet
+# Datasheet parts
 
 namespace eval ::mulcas::datasheet {
     variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # Sign-off command whose figures the datasheet shows
-    variable command "signoff run signoff/column_amp.toml"
-
-    # Project names that a line of signoff/pending may carry for this block
-    variable owners {mulcas column_amp}
-
-    # Largest disagreement between the spectrum run and the sign-off noise at tt, 27 C
-    variable noise_match 0.01
-
-    # Extra analysis that the spectrum picture is drawn from, with the frequency in the first column only
-    variable spectrum_lines {
-noise v(out) vsig dec 20 1 1g
-setplot previous
-set wr_singlescale
-wrdata spectrum.txt onoise_spectrum inoise_spectrum
-    }
-
-    # Bench figures of the characteristics table: bench, figure, unit, name and what it is
-    variable characteristics {
-        gain  f3db_khz      kHz "\u22123 dB bandwidth"
-            "frequency at which the gain from IN to OUT has fallen 3 dB below its value at 1 kHz"
-        gain  cload_spec_pf pF  "CL, as specified"
-            "load that the specification gives, as the benches read it"
-        gain  cout_pf       pF  "Capacitance on OUT"
-            "CL with the capacitance that M1, RD and the wiring add, from the admittance of OUT with IN held"
-        noise tcds_us       us  "CDS interval T_cds"
-            "time between the reset sample and the signal sample of the CDS stage"
-        gain  vin_reset     V   "IN at reset"
-            "DC level of the column line where the pixel follower's loop settles at reset"
-        gain  vout_reset    V   "OUT at reset"
-            "DC level of OUT at the same point"
-    }
-
-    # Largest difference in um between the LEF abstract and the layout of the sign-off run
+    # Largest LEF to layout difference, um
     variable lef_match 0.0005
 
-    # Line of the datasheet that names the commit, which a check leaves out
+    # Commit line, left out of a check
     variable commit_pattern {^The views were made from commit `[0-9a-f]{40}`(\.|, with uncommitted changes in [0-9]+ files?: .+\.)$}
     variable commit_stand_in "The views were made from commit (left out of the comparison)."
 
-    # Paths whose changes do not count as changed inputs, because the views write them
+    # Paths the views write
+    # Their changes do not count as changed inputs.
     variable outputs {doc/ models/}
 
     variable png_signature "\x89PNG\r\n\x1a\n"
 }
 
-# Rows of the limits and of the configuration, binding rows first
+# Required key path
+proc ::mulcas::datasheet::need {data what args} {
+    if {![dict exists $data {*}$args]} {
+        return -code error -errorcode {MULCAS DATASHEET} "$what has no [join $args { }]"
+    }
+    return [dict get $data {*}$args]
+}
+
+# Limit rows, binding rows first
 proc ::mulcas::datasheet::rows {args} {
     set binding {}
     set stretch {}
@@ -95,9 +71,11 @@ proc ::mulcas::datasheet::rows {args} {
     return [concat $binding $stretch]
 }
 
-# Reasons of signoff/pending by item, for this block's own lines
-proc ::mulcas::datasheet::pending {path} {
-    variable owners
+# Open items of one block, by item
+proc ::mulcas::datasheet::pending {path owners} {
+    if {[llength $owners] == 0} {
+        return -code error -errorcode {MULCAS DATASHEET} "no owner names to pick the lines of $path by"
+    }
     if {![file readable $path]} {
         return -code error -errorcode {MULCAS DATASHEET} "$path is missing"
     }
@@ -123,7 +101,8 @@ proc ::mulcas::datasheet::pending {path} {
     return $reasons
 }
 
-# Reason of an open item without the figures that it restates, because values.csv gives them
+# Open item reason
+# The figures that a reason restates are dropped, because values.csv gives them.
 proc ::mulcas::datasheet::reason {name text} {
     set split [string first "; " $text]
     set restated [expr {[string first "row $name " $text] == 0 || [string first "stretch row $name " $text] == 0}]
@@ -133,7 +112,7 @@ proc ::mulcas::datasheet::reason {name text} {
     return "[string toupper [string index $text 0]][string range $text 1 end]"
 }
 
-# SHA-256 of files, by the path as given
+# SHA-256 by path
 proc ::mulcas::datasheet::hashes {paths} {
     package require sha256
     set result [dict create]
@@ -146,7 +125,7 @@ proc ::mulcas::datasheet::hashes {paths} {
     return $result
 }
 
-# Corner names in their order in the limits
+# Corner names in limit order
 proc ::mulcas::datasheet::corners {points} {
     set names {}
     foreach point $points {
@@ -157,7 +136,8 @@ proc ::mulcas::datasheet::corners {points} {
     return $names
 }
 
-# Point names at which a row is measured, or nothing for a row at one place
+# Points of a row
+# A row at one place gives no point names.
 proc ::mulcas::datasheet::places {row points} {
     set result {}
     foreach corner [corners $points] {
@@ -168,7 +148,7 @@ proc ::mulcas::datasheet::places {row points} {
     return $result
 }
 
-# Figures of one row: every point, the least, the greatest and where they fall
+# Row summary over the points
 proc ::mulcas::datasheet::summary {values row points} {
     set name [dict get $row name]
     if {![dict exists $values $name]} {
@@ -200,7 +180,8 @@ proc ::mulcas::datasheet::summary {values row points} {
         least $least greatest $greatest]
 }
 
-# Least and greatest of place-value pairs, each as value and place, the first place on a tie
+# Least and greatest place-value pairs
+# Each comes back as value and place, and a tie keeps the first place.
 proc ::mulcas::datasheet::extremes {figures} {
     set least {}
     set greatest {}
@@ -215,7 +196,8 @@ proc ::mulcas::datasheet::extremes {figures} {
     return [list $least $greatest]
 }
 
-# Share of the limit by which a figure clears it, negative when it does not
+# Margin as a share of the limit
+# The share is negative when the figure fails the limit, and empty for a limit of zero.
 proc ::mulcas::datasheet::margin {figure limit side} {
     if {$limit == 0} {
         return ""
@@ -226,7 +208,7 @@ proc ::mulcas::datasheet::margin {figure limit side} {
     return [expr {($limit - $figure) / abs($limit)}]
 }
 
-# Status and margins of a row from its summary, each margin with its side and distance
+# Status and margins of a row
 proc ::mulcas::datasheet::judge {row summary} {
     set met 1
     set margins {}
@@ -249,7 +231,7 @@ proc ::mulcas::datasheet::judge {row summary} {
     return [dict create met $met status $status margins $margins]
 }
 
-# Decimals for a row's figures, four significant digits at the size of its limit
+# Decimals at the size of the limit
 proc ::mulcas::datasheet::decimals {row} {
     set size 0.0
     foreach key {min max} {
@@ -263,7 +245,8 @@ proc ::mulcas::datasheet::decimals {row} {
     return [expr {max(0, 3 - int(floor(log10($size))))}]
 }
 
-# Fixed-point text of a number with a minus sign, without a negative zero
+# Fixed-point text
+# A negative zero loses its sign, and a minus sign replaces the hyphen.
 proc ::mulcas::datasheet::fixed {value decimals} {
     set text [format "%.*f" $decimals $value]
     if {[regexp {^-0\.?0*$} $text]} {
@@ -272,12 +255,12 @@ proc ::mulcas::datasheet::fixed {value decimals} {
     return [string map [list - \u2212] $text]
 }
 
-# Unit as a reader writes it
+# Unit as written
 proc ::mulcas::datasheet::unit {row} {
     return [string map [list um2 "um\u00b2"] [dict get $row unit]]
 }
 
-# Corner and temperature of a point, or a place as written
+# Corner and temperature of a point
 proc ::mulcas::datasheet::place {name points} {
     foreach point $points {
         if {[dict get $point point] eq $name} {
@@ -288,7 +271,7 @@ proc ::mulcas::datasheet::place {name points} {
     return $name
 }
 
-# Limit of a row in words
+# Limit in words
 proc ::mulcas::datasheet::limit {row} {
     set unit [unit $row]
     if {[dict exists $row min] && [dict exists $row max]} {
@@ -300,7 +283,7 @@ proc ::mulcas::datasheet::limit {row} {
     return [string trim "at most [dict get $row max] $unit"]
 }
 
-# Margins of a row in percent, the one over the minimum first
+# Margins in percent, minimum first
 proc ::mulcas::datasheet::margins {row judged} {
     set parts {}
     foreach entry [dict get $judged margins] {
@@ -316,18 +299,18 @@ proc ::mulcas::datasheet::margins {row judged} {
     return [join $parts ", "]
 }
 
-# Figure of a row with its unit
+# Figure with unit
 proc ::mulcas::datasheet::figure {value row} {
     return [string trim "[fixed $value [decimals $row]] [unit $row]"]
 }
 
-# Figure of a row with its unit and place
+# Figure with unit and place
 proc ::mulcas::datasheet::at {pair row points} {
     lassign $pair value name
     return "[figure $value $row] ([place $name $points])"
 }
 
-# Figures of a row from least to greatest, with units
+# Figures, least to greatest
 proc ::mulcas::datasheet::span {row summary points} {
     set unit [unit $row]
     if {[dict get $summary kind] eq "single"} {
@@ -340,7 +323,7 @@ proc ::mulcas::datasheet::span {row summary points} {
         [string trim "[fixed $high $digits] $unit"] ([place $high_place $points])"
 }
 
-# One line of the specification table
+# Specification table line
 proc ::mulcas::datasheet::line {row summary judged points} {
     if {[dict get $summary kind] eq "single"} {
         set cells [list "" [at [dict get $summary typical] $row $points] ""]
@@ -352,7 +335,7 @@ proc ::mulcas::datasheet::line {row summary judged points} {
     return "| [dict get $row name] | [limit $row] | [join $cells { | }] | [margins $row $judged] | [dict get $judged status] |"
 }
 
-# Statuses that report.json gives for the rows, by name
+# Row statuses of report.json
 proc ::mulcas::datasheet::reported {report} {
     set result [dict create]
     if {![dict exists $report checks spec]} {
@@ -379,15 +362,7 @@ proc ::mulcas::datasheet::reported {report} {
     return $result
 }
 
-# Value of a key path in a dict, or an error naming what is missing
-proc ::mulcas::datasheet::need {data what args} {
-    if {![dict exists $data {*}$args]} {
-        return -code error -errorcode {MULCAS DATASHEET} "$what has no [join $args { }]"
-    }
-    return [dict get $data {*}$args]
-}
-
-# Width, height and area of the layout, from the sign-off run
+# Layout width, height and area
 proc ::mulcas::datasheet::drawn {values} {
     foreach name {width area} {
         if {![dict exists $values $name points] || [dict size [dict get $values $name points]] != 1} {
@@ -401,42 +376,7 @@ proc ::mulcas::datasheet::drawn {values} {
     return [list width $drawn(width) height [expr {$drawn(area) / $drawn(width)}] area $drawn(area)]
 }
 
-# Sizes table
-proc ::mulcas::datasheet::sizes_table {sizes values} {
-    foreach key {width length fingers finger} {
-        set m1($key) [need $sizes sizes m1 $key]
-    }
-    foreach key {width length ohms} {
-        set unit($key) [need $sizes sizes unit $key]
-    }
-    foreach key {width length units} {
-        set cl($key) [need $sizes sizes cl $key]
-    }
-    set rd [need $sizes sizes rd_units]
-    set rs [need $sizes sizes rs_units]
-    set pitch [need $sizes sizes cell_width]
-
-    array set drawn [drawn $values]
-    set height $drawn(height)
-
-    set unit_size [format "%.2f \u00d7 %.2f um" $unit(width) $unit(length)]
-    set lines [list \
-        "| Part | Device | Size |" \
-        "|---|---|---|" \
-        [format "| M1 | sky130_fd_pr__nfet_g5v0d10v5 | W/L = %.2f/%.2f um in %d fingers of %.2f um |" \
-            $m1(width) $m1(length) $m1(fingers) $m1(finger)] \
-        [format "| RD | sky130_fd_pr__res_high_po_0p69 | %d units of %s in series, %.1f k\u03a9 at tt, 27 \u00b0C |" \
-            $rd $unit_size [expr {$rd * $unit(ohms) / 1e3}]] \
-        [format "| RS | sky130_fd_pr__res_high_po_0p69 | %d units of %s in series, %.1f k\u03a9 at tt, 27 \u00b0C |" \
-            $rs $unit_size [expr {$rs * $unit(ohms) / 1e3}]] \
-        [format "| CL | sky130_fd_pr__cap_mim_m3_1 | %d %s of %.2f \u00d7 %.2f um |" \
-            $cl(units) [expr {$cl(units) == 1 ? "unit" : "units"}] $cl(width) $cl(length)] \
-        [format "| Cell | column_amp | %.2f \u00d7 %.3f um, %.0f um\u00b2, in a column pitch of %.2f um |" \
-            $drawn(width) $height $drawn(area) $pitch]]
-    return [join $lines \n]
-}
-
-# Figures that one bench printed at every point of the sign-off run, by figure and point
+# Figures of one bench, by figure and point
 proc ::mulcas::datasheet::bench_figures {folder bench names points} {
     set result [dict create]
     foreach point $points {
@@ -460,11 +400,19 @@ proc ::mulcas::datasheet::bench_figures {folder bench names points} {
     return $result
 }
 
-# Figures of the characteristics table from the bench logs of the sign-off run, by bench, figure and point
-proc ::mulcas::datasheet::characteristic_figures {folder points} {
-    variable characteristics
+# Characteristics entries
+proc ::mulcas::datasheet::entries {entries} {
+    if {[catch {llength $entries} count] || $count % 5 != 0} {
+        return -code error -errorcode {MULCAS DATASHEET} \
+            "the block's characteristics are not in fives of bench, figure, unit, name and meaning"
+    }
+    return $entries
+}
+
+# Figures of every bench, by bench, figure and point
+proc ::mulcas::datasheet::characteristic_figures {folder entries points} {
     set names [dict create]
-    foreach {bench figure unit name about} $characteristics {
+    foreach {bench figure unit name about} [entries $entries] {
         dict lappend names $bench $figure
     }
     set result [dict create]
@@ -474,7 +422,7 @@ proc ::mulcas::datasheet::characteristic_figures {folder points} {
     return $result
 }
 
-# Decimals for four significant digits of the largest of some values
+# Decimals for four significant digits
 proc ::mulcas::datasheet::significant {values} {
     set size 0.0
     foreach value $values {
@@ -486,7 +434,7 @@ proc ::mulcas::datasheet::significant {values} {
     return [expr {max(0, 3 - int(floor(log10($size))))}]
 }
 
-# Number with an SI prefix and a unit
+# Number with an SI prefix
 proc ::mulcas::datasheet::engineering {value unit} {
     set prefixes {9 G 6 M 3 k 0 "" -3 m -6 u -9 n -12 p -15 f}
     set power 0
@@ -497,7 +445,7 @@ proc ::mulcas::datasheet::engineering {value unit} {
     return [string map [list - \u2212] "$mantissa [dict get $prefixes $power]$unit"]
 }
 
-# One line of the characteristics table
+# Characteristics table line
 proc ::mulcas::datasheet::characteristic {entry figures points} {
     lassign $entry bench figure unit name about
     set values [dict get $figures $bench $figure]
@@ -516,51 +464,18 @@ proc ::mulcas::datasheet::characteristic {entry figures points} {
     return "| $name | [lindex $cells 0] | [fixed [dict get $values $typical] $digits] $unit | [lindex $cells 1] | $about (`$bench.$figure`) |"
 }
 
-# Frequency band that the noise bench integrates over, from the literal edges of its noise analyses
-proc ::mulcas::datasheet::band {path} {
-    if {![file readable $path]} {
-        return -code error -errorcode {MULCAS DATASHEET} "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string first {sin(pi * frequency * $tcds)} $text] < 0} {
-        return -code error -errorcode {MULCAS DATASHEET} "$path has no CDS weight sin(pi * frequency * \$tcds)"
-    }
-    set edges {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*noise\s+v\(out\)\s+\S+\s+(?:dec|oct|lin)\s+\S+\s+(\S+)\s+(\S+)\s*$} $line -> start stop]} {
-            continue
-        }
-        foreach edge [list $start $stop] {
-            if {![catch {::mulcas::spec::number $edge} parsed]} {
-                lappend edges [lindex $parsed 0]
-            }
-        }
-    }
-    if {[llength $edges] < 2} {
-        return -code error -errorcode {MULCAS DATASHEET} "$path has no noise analysis with a band edge written as a number"
-    }
-    set edges [lsort -real $edges]
-    return [list [lindex $edges 0] [lindex $edges end]]
-}
-
-# Lines of the characteristics table
-proc ::mulcas::datasheet::characteristics_table {figures band points} {
-    variable characteristics
+# Characteristics table
+proc ::mulcas::datasheet::characteristics_table {entries figures points} {
     set lines [list \
         "| Characteristic | Minimum | Typical | Maximum | Measured as |" \
         "|---|---|---|---|---|"]
-    foreach {bench figure unit name about} $characteristics {
+    foreach {bench figure unit name about} [entries $entries] {
         lappend lines [characteristic [list $bench $figure $unit $name $about] $figures $points]
     }
-    lassign $band low high
-    lappend lines "| Noise band |  | [engineering $low Hz] to [engineering $high Hz] |  |\
-        band over which the noise bench integrates the output noise, weighted by \\|2 sin(\u03c0 f T_cds)\\|\u00b2 (`benches/noise.spice`) |"
     return $lines
 }
 
-# Numbers of a LEF statement, or an error naming the line
+# LEF statement numbers
 proc ::mulcas::datasheet::lef_numbers {path number words count} {
     if {[llength $words] != $count} {
         return -code error -errorcode {MULCAS DATASHEET} "$path:$number: expected $count numbers, found '[join $words]'"
@@ -573,7 +488,7 @@ proc ::mulcas::datasheet::lef_numbers {path number words count} {
     return $words
 }
 
-# Macro of a LEF file: name, origin, size and every pin with its direction, use and rectangles
+# LEF macro reader
 proc ::mulcas::datasheet::lef_read {path} {
     if {![file readable $path]} {
         return -code error -errorcode {MULCAS DATASHEET} "$path is missing"
@@ -636,7 +551,7 @@ proc ::mulcas::datasheet::lef_read {path} {
     return [lef_finish $path $macro $state]
 }
 
-# Check that a LEF macro was read whole
+# Whole-macro checks
 proc ::mulcas::datasheet::lef_finish {path macro state} {
     if {![dict exists $macro name]} {
         return -code error -errorcode {MULCAS DATASHEET} "$path has no MACRO"
@@ -663,7 +578,7 @@ proc ::mulcas::datasheet::lef_finish {path macro state} {
     return $macro
 }
 
-# Check that the LEF abstract is the size of the layout of the sign-off run
+# LEF size against the layout
 proc ::mulcas::datasheet::lef_check {macro values} {
     variable lef_match
     array set layout [drawn $values]
@@ -675,12 +590,12 @@ proc ::mulcas::datasheet::lef_check {macro values} {
     }
 }
 
-# Point in um as text
+# Point in um
 proc ::mulcas::datasheet::point {x y} {
     return "[fixed $x 3], [fixed $y 3]"
 }
 
-# Pin section from the LEF abstract
+# Pins section
 proc ::mulcas::datasheet::pins_section {macro path} {
     lassign [dict get $macro size] width height
     lassign [dict get $macro origin] x y
@@ -703,7 +618,7 @@ proc ::mulcas::datasheet::pins_section {macro path} {
     return $lines
 }
 
-# Corners of the limits with their supply and the temperatures of the points
+# Corners with supply and temperatures
 proc ::mulcas::datasheet::corner_list {path points} {
     set result {}
     foreach table [::mulcas::corners::tables $path] {
@@ -729,7 +644,7 @@ proc ::mulcas::datasheet::corner_list {path points} {
     return $result
 }
 
-# Lines of the corner table
+# Corner table
 proc ::mulcas::datasheet::corner_table {corners} {
     set lines [list \
         "| Corner | Transistors | Resistors and MIM | VDD | Temperatures |" \
@@ -746,7 +661,7 @@ proc ::mulcas::datasheet::corner_table {corners} {
     return $lines
 }
 
-# Commit of a work tree and its changed files, those that the views write left out
+# Commit and changed files
 proc ::mulcas::datasheet::revision {folder} {
     if {[catch {exec git -C $folder rev-parse --verify HEAD} commit]} {
         return -code error -errorcode {MULCAS DATASHEET} "cannot name the commit of $folder: [lindex [split $commit \n] 0]"
@@ -760,7 +675,8 @@ proc ::mulcas::datasheet::revision {folder} {
     return [dict create commit $commit changed [changes $status]]
 }
 
-# Paths of git status --porcelain, those that the views write left out
+# Changed paths of git status
+# Paths that the views write are left out.
 proc ::mulcas::datasheet::changes {status} {
     variable outputs
     set paths {}
@@ -785,7 +701,7 @@ proc ::mulcas::datasheet::changes {status} {
     return [lsort $paths]
 }
 
-# Line that names the commit of the views
+# Commit line
 proc ::mulcas::datasheet::commit_line {revision} {
     set line "The views were made from commit `[dict get $revision commit]`"
     set changed [dict get $revision changed]
@@ -796,7 +712,8 @@ proc ::mulcas::datasheet::commit_line {revision} {
     return "$line, with uncommitted changes in [llength $changed] $files: [join [lmap path $changed {string cat ` $path `}] {, }]."
 }
 
-# Text with its commit line replaced by a stand-in, and the line that was replaced
+# Text without its commit line
+# The replaced line comes back beside the text.
 proc ::mulcas::datasheet::without_commit {text} {
     variable commit_pattern
     variable commit_stand_in
@@ -812,7 +729,8 @@ proc ::mulcas::datasheet::without_commit {text} {
     return [list [join $lines \n] $found]
 }
 
-# Judge every row, check it against the report, and give the lines of the row tables
+# Row tables
+# Every row is judged and checked against the report on the way.
 proc ::mulcas::datasheet::judged_rows {data} {
     set points [dict get $data points]
     set pending [dict get $data pending]
@@ -846,9 +764,11 @@ proc ::mulcas::datasheet::judged_rows {data} {
     return [list $table $about $unmet]
 }
 
-# Opening of the datasheet: the run, the commit, the design and its ports. The first hash is the schematic's.
-proc ::mulcas::datasheet::introduction {data} {
-    variable command
+# Opening of a datasheet
+# The first hash must be the schematic's.
+proc ::mulcas::datasheet::opening {block data} {
+    set title [need $block "the block" title]
+    set command [need $block "the block" command]
     set hashes [dict get $data hashes]
     if {[dict size $hashes] == 0} {
         return -code error -errorcode {MULCAS DATASHEET} "the SHA-256 of the schematic is needed, none given"
@@ -866,36 +786,17 @@ proc ::mulcas::datasheet::introduction {data} {
     return [list \
         "<!-- Generated by mulcas views from the sign-off run. Regenerate it with make datasheet rather than edit it. -->" \
         "" \
-        "# Column amplifier datasheet" \
+        "# $title" \
         "" \
         "The figures and pictures come from `$command`, whose verdict was [dict get $report verdict].\
             It ran on the committed schematic `$schematic` with SHA-256 `[dict get $hashes $schematic]`." \
         "" \
         [commit_line [dict get $data revision]] \
-        "" \
-        "The column amplifier is an open-loop degenerate common-source stage for the column-level readout of an image sensor.\
-            You place one at the foot of every pixel column, where it takes the column line on IN and drives the correlated\
-            double sampling (CDS) stage from OUT. It is built on SKY130 and runs from 3.3 V." \
-        "" \
-        "M1 is an nfet_g5v0d10v5 in a p-well isolated by deep n-well, with its bulk on its source, so the body effect does not\
-            move its threshold with the signal. RD and RS are chains of res_high_po_0p69 units, and their ratio sets the gain.\
-            CL is a cap_mim_m3_1 from OUT to VSS that sets the noise bandwidth and the settling time.\
-            The operating point is the one that the pixel source follower reaches at reset, when it closes the loop from OUT back to IN.\
-            The noise row is referred to IN after CDS." \
-        "" \
-        "## Ports" \
-        "" \
-        "| Port | Direction | Role |" \
-        "|---|---|---|" \
-        "| VDD | supply | 3.3 V, also biases the deep n-well |" \
-        "| VSS | ground | substrate, guard ring, RS and CL return |" \
-        "| IN | input | column line from the pixel source follower |" \
-        "| OUT | output | to the correlated double sampling stage |" \
         ""]
 }
 
-# Corners, the rows with their limits, and the characteristics
-proc ::mulcas::datasheet::figures_section {data table about} {
+# Corners and specification sections
+proc ::mulcas::datasheet::specification_section {data table about} {
     set points [dict get $data points]
     set typical [place [dict get [::mulcas::corners::typical $points] point] $points]
     return [list \
@@ -920,21 +821,11 @@ proc ::mulcas::datasheet::figures_section {data table about} {
         "| Row | Measured as |" \
         "|---|---|" \
         {*}$about \
-        "" \
-        "## Characteristics" \
-        "" \
-        "These figures carry no limit. The gain and noise benches of the same sign-off run print them at the\
-            [llength $points] points, on the extracted netlist, and the typical figure is the one at $typical." \
-        "" \
-        {*}[characteristics_table [dict get $data figures] [dict get $data band] $points] \
         ""]
 }
 
-# Rows not met and the pictures
-proc ::mulcas::datasheet::closing {data unmet} {
-    set points [dict get $data points]
-    set typical [place [dict get [::mulcas::corners::typical $points] point] $points]
-    set count [llength $points]
+# Rows not met section
+proc ::mulcas::datasheet::unmet_section {unmet} {
     set lines [list "## Rows not met" ""]
     if {[llength $unmet] == 0} {
         lappend lines "Every row is met."
@@ -946,47 +837,62 @@ proc ::mulcas::datasheet::closing {data unmet} {
             "|---|---|---|---|" \
             {*}$unmet
     }
-    lappend lines \
-        "" \
-        "## Pictures" \
-        "" \
-        "The layout of the cell from the GDS of the sign-off run, with a scale bar in um and the pins named.\
-            M1 sits in its isolated p-well inside the guard ring at the bottom, the resistor array lies above it,\
-            and CL on metal 3 and 4 lies over the array:" \
-        "" \
-        "!\[Layout of column_amp\](column_amp_layout.png)" \
-        "" \
-        "The gain at the $count points, with the limits of the gain row:" \
-        "" \
-        "!\[Gain at every point\](column_amp_gain.png)" \
-        "" \
-        "The noise after CDS at the $count points, referred to IN, with the limit of the noise row:" \
-        "" \
-        "!\[Noise after CDS at every point\](column_amp_noise.png)" \
-        "" \
-        "The noise density referred to IN at $typical on the extracted netlist, with IN held at its reset level.\
-            It is the density at OUT over the gain from IN at each frequency.\
-            The shaded band is the first lobe of the CDS weight \\|2 sin(\u03c0 f T_cds)\\|\u00b2, up to 1/T_cds,\
-            and the dashed line marks the \u22123 dB frequency at the same point:" \
-        "" \
-        "!\[Noise density referred to IN\](column_amp_noise_spectrum.png)"
+    lappend lines ""
     return $lines
 }
 
-# Markdown text of the datasheet from the parsed inputs of the sign-off run
-proc ::mulcas::datasheet::text {data} {
-    set lines [introduction $data]
-    lef_check [dict get $data lef] [dict get $data values]
-    lappend lines {*}[pins_section [dict get $data lef] [dict get $data lef_path]] ""
-    lappend lines "## Sizes" "" [sizes_table [dict get $data sizes] [dict get $data values]] ""
-    lassign [judged_rows $data] table about unmet
-    lappend lines {*}[figures_section $data $table $about]
-    lappend lines {*}[closing $data $unmet]
-    return "[join $lines \n]\n"
+# Input paths of one build
+# A block's own files must not take the key of a shared one.
+proc ::mulcas::datasheet::inputs {block name limits} {
+    set cell [need $block "the block" cell]
+    set results [file join build signoff $name]
+    set inputs [dict create \
+        limits $limits \
+        configuration [file join signoff $name.toml] \
+        pending [file join signoff pending] \
+        report [file join $results report.json] \
+        values [file join $results spec values.csv] \
+        runs [file join $results spec] \
+        extracted [file join $results netlists $name.spice] \
+        schematic [file join cells $name.spice] \
+        lef [file join lef $name.lef] \
+        sizes [file join build $name sizes.tcl] \
+        parameters [file join benches $name.param] \
+        gds [file join build $name $cell.gds]]
+    dict for {key path} [need $block "the block" files] {
+        if {[dict exists $inputs $key]} {
+            return -code error -errorcode {MULCAS DATASHEET} "the block's file '$key' has the name of a shared input"
+        }
+        dict set inputs $key $path
+    }
+    return $inputs
 }
 
-# Lines that differ between two datasheet texts, as line number, first and second.
-# Lines that both texts share are matched first, so one added line does not shift the rest.
+# Parsed inputs of a datasheet
+proc ::mulcas::datasheet::gather {block inputs} {
+    variable home
+    set owners [need $block "the block" owners]
+    set entries [need $block "the block" characteristics]
+    set hashed [lmap key [need $block "the block" hashed] {need $inputs "the list of inputs" $key}]
+    set points [::mulcas::corners::read [dict get $inputs limits]]
+    return [dict create \
+        values [::mulcas::results::values [dict get $inputs values]] \
+        report [::mulcas::results::report [dict get $inputs report]] \
+        rows [rows [dict get $inputs limits] [dict get $inputs configuration]] \
+        points $points \
+        corners [corner_list [dict get $inputs limits] $points] \
+        sizes [::mulcas::cli::load [dict get $inputs sizes] "size"] \
+        pending [pending [dict get $inputs pending] $owners] \
+        hashes [hashes $hashed] \
+        revision [revision $home] \
+        lef [lef_read [dict get $inputs lef]] \
+        lef_path [dict get $inputs lef] \
+        figures [characteristic_figures [dict get $inputs runs] $entries $points]]
+}
+
+# Differing lines of two texts
+# Shared lines are matched first, so one added line does not shift the rest.
+# Each difference is a line number, the first text's line and the second's.
 proc ::mulcas::datasheet::compare {first second} {
     package require struct::list
     set left [split [string trimright $first \n] \n]
@@ -1016,7 +922,37 @@ proc ::mulcas::datasheet::compare {first second} {
     return $differences
 }
 
-# Path of a program on PATH, or an error
+# Committed datasheet against a regenerated one
+# The regenerating command runs after the committed file is found. The line that names
+# the commit is left out, because no commit can name itself.
+proc ::mulcas::datasheet::check {regenerate committed} {
+    if {![file readable $committed]} {
+        return -code error -errorcode {MULCAS DATASHEET} "$committed is missing: run make datasheet"
+    }
+    set channel [open $committed r]
+    fconfigure $channel -encoding utf-8
+    set old [read $channel]
+    close $channel
+    lassign [without_commit $old] old old_line
+    lassign [without_commit [{*}$regenerate]] new new_line
+    puts "datasheet: the line that names the commit is left out of the comparison"
+    puts "  committed:   [expr {$old_line eq "" ? "(no such line)" : $old_line}]"
+    puts "  regenerated: $new_line"
+
+    set differences [compare $old $new]
+    foreach difference $differences {
+        lassign $difference number one other
+        puts "datasheet: line $number differs"
+        puts "  committed:   $one"
+        puts "  regenerated: $other"
+    }
+    if {[llength $differences] == 0} {
+        puts "datasheet: $committed matches the sign-off run"
+    }
+    return $differences
+}
+
+# Program on PATH
 proc ::mulcas::datasheet::program {name advice} {
     if {[info exists ::env(PATH)]} {
         foreach folder [split $::env(PATH) :] {
@@ -1032,7 +968,7 @@ proc ::mulcas::datasheet::program {name advice} {
     return -code error -errorcode {MULCAS DATASHEET} "$name is not on the PATH: $advice"
 }
 
-# Check that a file was written as a PNG
+# PNG check
 proc ::mulcas::datasheet::check_png {path maker} {
     variable png_signature
     if {![file isfile $path] || [file size $path] == 0} {
@@ -1046,7 +982,7 @@ proc ::mulcas::datasheet::check_png {path maker} {
     }
 }
 
-# Write a text file in UTF-8
+# UTF-8 text file
 proc ::mulcas::datasheet::save {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -1055,7 +991,7 @@ proc ::mulcas::datasheet::save {path text} {
     close $channel
 }
 
-# Run a gnuplot script and check its picture
+# Gnuplot run
 proc ::mulcas::datasheet::gnuplot {script png} {
     set program [program gnuplot "install gnuplot-nox"]
     file delete $png
@@ -1066,12 +1002,12 @@ proc ::mulcas::datasheet::gnuplot {script png} {
     check_png $png gnuplot
 }
 
-# Quote a text for gnuplot
+# Gnuplot string
 proc ::mulcas::datasheet::quoted {text} {
     return "\"[string map {\\ \\\\ \" \\\"} $text]\""
 }
 
-# Figures of one row at every point, drawn with its limits
+# Row figures at every point, with the limits
 proc ::mulcas::datasheet::sweep_plot {values row points folder png title label} {
     set summary [summary $values $row $points]
     if {[dict get $summary kind] ne "sweep"} {
@@ -1122,24 +1058,23 @@ proc ::mulcas::datasheet::sweep_plot {values row points folder png title label} 
     gnuplot $script $png
 }
 
-# Layout picture with KLayout, its parts found through the resistor array's plan of the sizes
-proc ::mulcas::datasheet::layout_plot {gds sizes png work} {
-    variable home
+# Row by name
+proc ::mulcas::datasheet::named_row {rows name} {
+    foreach row $rows {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    return -code error -errorcode {MULCAS DATASHEET} "the limits have no row $name"
+}
+
+# Layout picture from a KLayout script
+proc ::mulcas::datasheet::layout_plot {script gds png arguments} {
     if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
         return -code error -errorcode {MULCAS DATASHEET} "PYTHON_EXE is not set: name a Python that has the klayout module"
     }
     file delete $png
-
-    # Write the role of every place of the array
-    set plan [file join $work array_plan.txt]
-    set lines {}
-    foreach unit [dict get [::mulcas::column_amp::array::plan $sizes] units] {
-        lappend lines "[dict get $unit role] [dict get $unit row] [dict get $unit column]"
-    }
-    save $plan "[join $lines \n]\n"
-
-    set script [file join $home layout render.py]
-    set status [catch {exec $::env(PYTHON_EXE) $script $gds $png $plan 2>@1} output]
+    set status [catch {exec $::env(PYTHON_EXE) $script $gds $png {*}$arguments 2>@1} output]
     set output [regsub {\n?child process exited abnormally$} $output {}]
     foreach line [split [string trim $output] \n] {
         puts "  $line"
@@ -1147,223 +1082,5 @@ proc ::mulcas::datasheet::layout_plot {gds sizes png work} {
     if {$status} {
         return -code error -errorcode {MULCAS DATASHEET} "the layout picture failed: [lindex [split [string trim $output] \n] end]"
     }
-    check_png $png "layout/render.py"
-}
-
-# Noise density at the typical point on the extracted netlist, as frequency, density referred to IN and at OUT
-proc ::mulcas::datasheet::spectrum_run {values points netlist spec_path parameters folder} {
-    variable home
-    variable spectrum_lines
-    variable noise_match
-    foreach path [list $netlist $parameters] {
-        if {![file readable $path]} {
-            return -code error -errorcode {MULCAS DATASHEET} "$path is missing"
-        }
-    }
-    set texts {}
-    foreach path [list [file join $home benches noise.spice] $netlist $parameters] {
-        set channel [open $path r]
-        lappend texts [read $channel]
-        close $channel
-    }
-    lassign $texts bench extracted parameter_text
-
-    # Add the spectrum to the bench's own analyses
-    set marker "\n.endc"
-    set place [string last $marker $bench]
-    if {$place < 0} {
-        return -code error -errorcode {MULCAS DATASHEET} "the noise bench has no .endc"
-    }
-    set bench "[string range $bench 0 $place][string trim $spectrum_lines][string range $bench $place end]"
-
-    set typical [::mulcas::corners::typical $points]
-    set spec [::mulcas::spec::read $spec_path]
-    set deck [::mulcas::netlist::deck $typical [dict get $spec vdd] $bench $parameter_text $extracted $spec_path]
-    set run [file join $folder spectrum]
-    file delete -force $run
-    set figures [dict get [::mulcas::ngspice::run [list spectrum $run $deck] "spectrum"] spectrum]
-
-    # Check the run against the sign-off figure at the same point
-    set point [dict get $typical point]
-    set signed [::mulcas::results::figure $values noise $point]
-    if {![dict exists $figures vn_cds_uv]} {
-        return -code error -errorcode {MULCAS DATASHEET} "the spectrum run printed no vn_cds_uv"
-    }
-    set ratio [expr {[dict get $figures vn_cds_uv] / $signed}]
-    puts [format "  noise after CDS at %s: %.4g uV, sign-off %.4g uV, ratio %.4f" \
-        $point [dict get $figures vn_cds_uv] $signed $ratio]
-    if {abs($ratio - 1.0) > $noise_match} {
-        return -code error -errorcode {MULCAS DATASHEET} \
-            "the spectrum run gives [dict get $figures vn_cds_uv] uV at $point, the sign-off run $signed uV"
-    }
-
-    # Keep the frequency and both densities of every row
-    set data [file join $folder spectrum.dat]
-    set rows [spectrum_rows [file join $run spectrum.txt]]
-    save $data "[join $rows \n]\n"
-    puts "  [llength $rows] frequencies from [lindex $rows 0 0] Hz to [lindex $rows end 0] Hz"
-    return $data
-}
-
-# Rows of frequency, density referred to IN and density at OUT, from the spectrum run's table
-proc ::mulcas::datasheet::spectrum_rows {path} {
-    set rows {}
-    foreach row [::mulcas::ngspice::table $path] {
-        if {[llength $row] != 3} {
-            return -code error -errorcode {MULCAS DATASHEET} "[file tail $path] has a row of [llength $row] value(s), not 3"
-        }
-        lassign $row frequency output input
-        if {$frequency <= 0 || $output <= 0 || $input <= 0} {
-            return -code error -errorcode {MULCAS DATASHEET} \
-                "[file tail $path] has $output V/sqrt(Hz) at OUT and $input V/sqrt(Hz) at IN at $frequency Hz"
-        }
-        lappend rows [list $frequency $input $output]
-    }
-    return $rows
-}
-
-# Picture of the noise density referred to IN, with the CDS band and the pole of the typical point
-proc ::mulcas::datasheet::spectrum_plot {values points netlist spec_path parameters folder png figures} {
-    set point [dict get [::mulcas::corners::typical $points] point]
-    foreach {bench figure} {noise tcds_us gain f3db_khz} {
-        if {![dict exists $figures $bench $figure $point]} {
-            return -code error -errorcode {MULCAS DATASHEET} "the $bench bench gives no $figure at $point"
-        }
-    }
-    set data [spectrum_run $values $points $netlist $spec_path $parameters $folder]
-    set lobe [expr {1e6 / [dict get $figures noise tcds_us $point]}]
-    set pole [expr {1e3 * [dict get $figures gain f3db_khz $point]}]
-    set script [file join $folder spectrum.gp]
-    save $script [join [list \
-        "set terminal pngcairo size 640,400 font \"sans,9\"" \
-        "set encoding utf8" \
-        "set output [quoted $png]" \
-        "set termoption noenhanced" \
-        "set title [quoted "Noise density referred to IN at [place $point $points], extracted netlist"]" \
-        "set xlabel \"frequency (Hz)\"" \
-        "set ylabel \"noise density referred to IN (V/\u221aHz)\"" \
-        "set logscale xy" \
-        "set format x \"%.0s%c\"" \
-        "set format y \"%.0s%c\"" \
-        "set grid xtics ytics" \
-        "set key off" \
-        "set object 1 rect from graph 0, graph 0 to first [format %.6g $lobe], graph 1 behind\
-            fillcolor rgb \"#dce7f5\" fillstyle solid 1.0 noborder" \
-        "set label 1 [quoted "CDS band, first lobe up to 1/T_cds = [engineering $lobe Hz]"] at graph 0.03, graph 0.06" \
-        "set arrow 1 from first [format %.6g $pole], graph 0 to first [format %.6g $pole], graph 1 nohead\
-            dashtype 2 linewidth 2 linecolor rgb \"#c03030\"" \
-        "set label 2 [quoted "\u22123 dB at [engineering $pole Hz]"] at first [format %.6g [expr {1.3 * $pole}]], graph 0.92\
-            textcolor rgb \"#c03030\"" \
-        "plot [quoted $data] using 1:2 with lines linewidth 2 linecolor rgb \"#2050a0\"" \
-        ""] \n]
-    gnuplot $script $png
-}
-
-# Inputs of the views of one build, by name
-proc ::mulcas::datasheet::inputs {name limits} {
-    set results [file join build signoff $name]
-    return [dict create \
-        limits $limits \
-        configuration [file join signoff $name.toml] \
-        pending [file join signoff pending] \
-        report [file join $results report.json] \
-        values [file join $results spec values.csv] \
-        runs [file join $results spec] \
-        extracted [file join $results netlists $name.spice] \
-        schematic [file join cells $name.spice] \
-        lef [file join lef $name.lef] \
-        noise_bench [file join benches noise.spice] \
-        sizes [file join build $name sizes.tcl] \
-        parameters [file join benches $name.param] \
-        gds [file join build $name column_amp.gds]]
-}
-
-# Parsed inputs of the datasheet
-proc ::mulcas::datasheet::gather {inputs} {
-    variable home
-    set points [::mulcas::corners::read [dict get $inputs limits]]
-    return [dict create \
-        values [::mulcas::results::values [dict get $inputs values]] \
-        report [::mulcas::results::report [dict get $inputs report]] \
-        rows [rows [dict get $inputs limits] [dict get $inputs configuration]] \
-        points $points \
-        corners [corner_list [dict get $inputs limits] $points] \
-        sizes [::mulcas::cli::load [dict get $inputs sizes] "size"] \
-        pending [pending [dict get $inputs pending]] \
-        hashes [hashes [list [dict get $inputs schematic] [dict get $inputs noise_bench]]] \
-        revision [revision $home] \
-        lef [lef_read [dict get $inputs lef]] \
-        lef_path [dict get $inputs lef] \
-        figures [characteristic_figures [dict get $inputs runs] $points] \
-        band [band [dict get $inputs noise_bench]]]
-}
-
-# Datasheet text of the sign-off run, from the inputs
-proc ::mulcas::datasheet::regenerate {inputs} {
-    return [text [gather $inputs]]
-}
-
-# Datasheet and its four pictures into a folder, with the work files in another
-proc ::mulcas::datasheet::views {inputs spec_path output work} {
-    set data [gather $inputs]
-    set text [text $data]
-    set values [dict get $data values]
-    set points [dict get $data points]
-    file mkdir $output $work
-
-    puts "views: layout picture"
-    layout_plot [dict get $inputs gds] [dict get $data sizes] [file join $output column_amp_layout.png] $work
-
-    # Draw the gain and noise rows at every point
-    foreach {name title label} {
-        gain  "Gain at every corner and temperature"            "gain (V/V)"
-        noise "Noise after CDS at every corner and temperature" "noise referred to IN (uVrms)"
-    } {
-        puts "views: $name plot"
-        set found [lsearch -inline -exact -index 1 [lmap row [dict get $data rows] {list $row [dict get $row name]}] $name]
-        if {$found eq ""} {
-            return -code error -errorcode {MULCAS DATASHEET} "the limits have no row $name"
-        }
-        sweep_plot $values [lindex $found 0] $points $work [file join $output column_amp_$name.png] $title $label
-    }
-
-    puts "views: noise spectrum"
-    spectrum_plot $values $points [dict get $inputs extracted] $spec_path [dict get $inputs parameters] \
-        $work [file join $output column_amp_noise_spectrum.png] [dict get $data figures]
-
-    set path [file join $output column_amp_datasheet.md]
-    save $path $text
-    foreach name {datasheet.md layout.png gain.png noise.png noise_spectrum.png} {
-        puts "views: wrote [file join $output column_amp_$name], [file size [file join $output column_amp_$name]] bytes"
-    }
-    return $path
-}
-
-# Differences between a committed datasheet and the one regenerated from the inputs.
-# The line that names the commit is left out, because no commit can name itself.
-proc ::mulcas::datasheet::check {inputs committed} {
-    if {![file readable $committed]} {
-        return -code error -errorcode {MULCAS DATASHEET} "$committed is missing: run make datasheet"
-    }
-    set channel [open $committed r]
-    fconfigure $channel -encoding utf-8
-    set old [read $channel]
-    close $channel
-    lassign [without_commit $old] old old_line
-    lassign [without_commit [regenerate $inputs]] new new_line
-    puts "datasheet: the line that names the commit is left out of the comparison"
-    puts "  committed:   [expr {$old_line eq "" ? "(no such line)" : $old_line}]"
-    puts "  regenerated: $new_line"
-
-    set differences [compare $old $new]
-    foreach difference $differences {
-        lassign $difference number one other
-        puts "datasheet: line $number differs"
-        puts "  committed:   $one"
-        puts "  regenerated: $other"
-    }
-    if {[llength $differences] == 0} {
-        puts "datasheet: $committed matches the sign-off run"
-    }
-    return $differences
+    check_png $png [file join [file tail [file dirname $script]] [file tail $script]]
 }

@@ -22,6 +22,6 @@ namespace eval ::mulcas::column_amp {
 }
 
 # Load the block's steps, leaving draw.tcl to the layout generator inside Magic
-foreach part {floorplan model size array netlist measure vamodel wiring sweep cli} {
+foreach part {floorplan model size array netlist measure vamodel wiring sweep datasheet cli} {
     source [file join $::mulcas::column_amp::home $part.tcl]
 }

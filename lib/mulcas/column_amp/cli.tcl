@@ -132,12 +132,12 @@ proc ::mulcas::column_amp::cli::views {spec_path options} {
     set sizes [::mulcas::cli::load [dict get $paths sizes] "size $spec_path"]
     set values [::mulcas::results::values [dict get $paths values]]
     set folder [dict get $paths views]
-    set inputs [::mulcas::datasheet::inputs $name [dict get $paths limits]]
+    set inputs [::mulcas::column_amp::datasheet::inputs $name [dict get $paths limits]]
     set datasheet [file join doc column_amp_datasheet.md]
 
     # Compare the committed views with the sign-off run, and write nothing
     if {[dict get $options check]} {
-        set differences [::mulcas::datasheet::check $inputs $datasheet]
+        set differences [::mulcas::datasheet::check [list ::mulcas::column_amp::datasheet::regenerate $inputs] $datasheet]
         set model [dict get $paths model]
         set fits [::mulcas::column_amp::vamodel::fits $values $sizes $spec $points]
         lassign [::mulcas::column_amp::vamodel::texts $fits [dict get $paths values]] model_text library_text
@@ -169,7 +169,7 @@ proc ::mulcas::column_amp::cli::views {spec_path options} {
     ::mulcas::column_amp::vamodel::write $model $fits [dict get $paths values]
 
     # Datasheet and its pictures
-    ::mulcas::datasheet::views $inputs $spec_path $folder [file join $folder work]
+    ::mulcas::column_amp::datasheet::views $inputs $spec_path $folder [file join $folder work]
 
     # Copy them over the committed views
     if {[dict get $options update]} {
