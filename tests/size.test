@@ -13,12 +13,18 @@ test size-1.2 {no time constants fail} -body {
     failure {::mulcas::column_amp::size::slowest {}}
 } -result {no time constants to compare}
 
+# Point and figure that extreme picks
+proc picked {args} {
+    set found [::mulcas::column_amp::size::extreme {*}$args]
+    list [dict get $found point] [dict get $found value]
+}
+
 test size-1.3 {the worst INL and the least gain are picked in either order} -body {
     set forward {ss_m40 {inl 1.91 gain 7.6} tt_27 {inl 1.62 gain 8.1}}
     set backward {tt_27 {inl 1.62 gain 8.1} ss_m40 {inl 1.91 gain 7.6}}
-    list [::mulcas::column_amp::size::extreme $forward inl] [::mulcas::column_amp::size::extreme $backward inl] \
-         [::mulcas::column_amp::size::extreme $forward gain least] [::mulcas::column_amp::size::extreme $backward gain least] \
-         [::mulcas::column_amp::size::extreme {a {inl 1.0} b {inl 1.0}} inl]
+    list [picked $forward inl] [picked $backward inl] \
+         [picked $forward gain least] [picked $backward gain least] \
+         [picked {a {inl 1.0} b {inl 1.0}} inl]
 } -result {{ss_m40 1.91} {ss_m40 1.91} {ss_m40 7.6} {ss_m40 7.6} {a 1.0}}
 
 test size-1.4 {a point without the figure, or no point, fails} -body {
@@ -49,6 +55,11 @@ test size-3.1 {a size just past its bound stops with its name} -body {
          [failure {::mulcas::column_amp::size::bound "M1 width" 1000.5 20 1000 um}] \
          [failure {::mulcas::column_amp::size::bound "CL length" 1.99 2 150 um}]
 } -result {1000.0 {M1 width = 1000 um is outside its bound (20 to 1000 um)} {CL length = 1.99 um is outside its bound (2 to 150 um)}}
+
+test size-3.2 {a stop on a bound carries the quantity, its value and the bound by name} -body {
+    catch {::mulcas::column_amp::size::bound "RD units per row" 13 1 12 units} message options
+    dict get $options -errorcode
+} -result {MULCAS BOUND {quantity {RD units per row} value 13 low 1 high 12}}
 
 # Total load of a MIM plan at tt
 proc load_of {mim} {
@@ -129,10 +140,36 @@ test size-4.5 {shapes raise W/L: the base, shorter lengths at its width, then wi
          [expr {[dict get [lindex $shapes end] width] <= [::mulcas::column_amp::size::rule width_max]}]
 } -result {1 {4.0 3.5 3.0 2.5 2.0 1.5 1.0 1.0} 1 1}
 
+test size-4.11 {the slowest point sets RD at tt, whichever point comes first, and a point without C_out fails} -body {
+    set nominal [::mulcas::kit::context tt nom]
+    set design [dict create rd_units 23 rs_units 2 unit_length 44.28]
+    set unit [dict get [::mulcas::kit::resistor $nominal 0.69 44.28 27.0] total]
+    set forward {a {unit 21e3 load 1e-12} b {unit 25e3 load 1e-12}}
+    set backward {b {unit 25e3 load 1e-12} a {unit 21e3 load 1e-12}}
+    set cout {a 0.3e-12 b 0.3e-12}
+    set results {}
+    foreach values [list $forward $backward] {
+        set found [::mulcas::column_amp::size::settling_rd $design $values $cout 0.78e-6 $nominal]
+        lappend results [dict get $found slowest] [near [dict get $found capacitance] 1.3e-12 1e-9] \
+            [near [dict get $found rd_nominal] [expr {0.78e-6 * $unit / (25e3 * 1.3e-12)}] 1e-9]
+    }
+    lappend results [failure {::mulcas::column_amp::size::settling_rd $design [dict set forward c {unit 1e3 load 1e-12}] \
+        $cout 0.78e-6 $nominal}]
+} -match glob -result {b 1 1 b 1 1 {*"c"*}}
+
+test size-4.12 {RD units one over a row's room stop on the per-row bound, on the room they size} -body {
+    set nominal [::mulcas::kit::context tt nom]
+    set unit [dict get [::mulcas::kit::resistor $nominal 0.69 44.28 27.0] total]
+    set design [dict create rd_units 23 rs_units 2 rows 1 per_row 12 unit_length 20.0]
+    set sized [::mulcas::column_amp::size::resistors $design [expr {23 * $unit}] $nominal 12]
+    list [dict get $sized design] [near [dict get $sized unit_ohms] $unit 1e-3] \
+         [failure {::mulcas::column_amp::size::resistors $design [expr {23 * $unit}] $nominal 11}]
+} -result {{rd_units 23 rs_units 2 rows 2 per_row 12 unit_length 44.28} 1 {RD units per row = 12 units is outside its bound (1 to 11 units)}}
+
 test size-6.1 {an input capacitance just past the cap stops the sizing, one just inside passes} -body {
     set row [dict create gain 8.0 noise 40e-6 current 3e-6 settle 3.5e-6 inl 1.5 cin 0.999e-12]
     set path [file join $top signoff column_amp.limits.toml]
-    set limits [dict get [::mulcas::column_amp::size::targets $path [::mulcas::corners::rows $path]] rows]
+    set limits [dict get [::mulcas::column_amp::size::targets $path [::mulcas::corners::rows $path]] row_limits]
     list [::mulcas::column_amp::size::misses [dict create tt_27 $row] $limits] \
          [lmap miss [::mulcas::column_amp::size::misses [dict create tt_27 $row ff_m40 [dict replace $row cin 1.001e-12]] $limits] {
              ::mulcas::column_amp::size::describe $miss
@@ -166,14 +203,14 @@ proc base_inl {} {
     global spec base wiring few device_file
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
     set values [::mulcas::column_amp::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
-    lindex [::mulcas::column_amp::size::extreme [::mulcas::column_amp::size::evaluate $spec $device $base $values $wiring] inl] 1
+    dict get [::mulcas::column_amp::size::extreme [::mulcas::column_amp::size::evaluate $spec $device $base $values $wiring] inl] value
 }
 proc step {targets} {
     global spec base wiring few device_file
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
     set values [::mulcas::column_amp::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
-    lassign [::mulcas::column_amp::size::linearity_step $spec $device $base $values $wiring $targets 20.0] design table
-    list $design [lindex [::mulcas::column_amp::size::extreme $table inl] 1]
+    set linearity [::mulcas::column_amp::size::linearity_step $spec $device $base $values $wiring $targets 20.0]
+    list [dict get $linearity design] [dict get [::mulcas::column_amp::size::extreme [dict get $linearity table] inl] value]
 }
 
 test size-5.1 {INL just inside the aim leaves the design as it is} -body {
@@ -206,9 +243,10 @@ test size-5.5 {INL out of reach under the input capacitance cap returns the best
     global spec base wiring few device_file
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
     set values [::mulcas::column_amp::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
-    lassign [::mulcas::column_amp::size::linearity_step $spec $device $base $values $wiring \
-        [dict replace $aims inl [expr {$worst * 0.5}] noise 1e-9] 20.0] design table unmet
-    list [expr {[lindex [::mulcas::column_amp::size::extreme $table inl] 1] < $worst}] $unmet
+    set linearity [::mulcas::column_amp::size::linearity_step $spec $device $base $values $wiring \
+        [dict replace $aims inl [expr {$worst * 0.5}] noise 1e-9] 20.0]
+    list [expr {[dict get [::mulcas::column_amp::size::extreme [dict get $linearity table] inl] value] < $worst}] \
+         [dict get $linearity unmet]
 } -match glob -result {1 {INL cannot reach * with the input capacitance of M1 under its 1 pF cap: best *}}
 
 # Wiring from IN to OUT that puts the base design's worst input capacitance at a chosen value
@@ -221,7 +259,7 @@ proc coupling_for {target} {
     for {set count 0} {$count < 40} {incr count} {
         set middle [expr {($low + $high) / 2.0}]
         set table [::mulcas::column_amp::size::evaluate $spec $device $base $values [dict replace $wiring in $middle]]
-        if {[lindex [::mulcas::column_amp::size::extreme $table cin] 1] > $target} {
+        if {[dict get [::mulcas::column_amp::size::extreme $table cin] value] > $target} {
             set high $middle
         } else {
             set low $middle
@@ -237,21 +275,97 @@ test size-5.6 {a ratio just over the input capacitance cap gives way to the next
     set worst [base_inl]
     set coupled [dict replace $wiring in [coupling_for 1.001e-12]]
     set lower [dict merge $base {rd_units 22 per_row 11}]
-    set cin_base [lindex [::mulcas::column_amp::size::extreme [::mulcas::column_amp::size::evaluate $spec $device $base $values $coupled] cin] 1]
+    set cin_base [dict get [::mulcas::column_amp::size::extreme [::mulcas::column_amp::size::evaluate $spec $device $base $values $coupled] cin] value]
     set lower_table [::mulcas::column_amp::size::evaluate $spec $device $lower $values $coupled]
-    set cin_lower [lindex [::mulcas::column_amp::size::extreme $lower_table cin] 1]
-    set gain_lower [lindex [::mulcas::column_amp::size::extreme $lower_table gain least] 1]
+    set cin_lower [dict get [::mulcas::column_amp::size::extreme $lower_table cin] value]
+    set gain_lower [dict get [::mulcas::column_amp::size::extreme $lower_table gain least] value]
     puts "  input capacitance at RD/RS = 11.5 is [format %.4f [expr {$cin_base * 1e12}]] pF, at 11 [format %.4f [expr {$cin_lower * 1e12}]] pF"
 
     # Room in the gain lets the ratio fall, a gain floor just above the lower ratio's does not
     set free [dict replace $aims inl [expr {$worst * 0.95}] noise 1.0 gain_low 0.0]
     set floored [dict replace $free gain_low [expr {$gain_lower * 1.001}]]
-    lassign [::mulcas::column_amp::size::linearity_step $spec $device $base $values $coupled $free 20.0] moved
-    lassign [::mulcas::column_amp::size::linearity_step $spec $device $base $values $coupled $floored 20.0] held
+    set moved [dict get [::mulcas::column_amp::size::linearity_step $spec $device $base $values $coupled $free 20.0] design]
+    set held [dict get [::mulcas::column_amp::size::linearity_step $spec $device $base $values $coupled $floored 20.0] design]
     list [expr {$cin_base > 1e-12}] [expr {$cin_lower <= 1e-12}] \
          [dict get $moved rd_units] [dict get $moved width] [dict get $moved length] \
          [expr {[dict get $held length] < 4.0 || [dict get $held rd_units] == 23}]
 } -result {1 1 22 125.52 4.0 1}
+
+# Verdict of the linearity step on one point near the aims
+proc verdict {lowered args} {
+    global aims
+    set targets [dict replace $aims inl 1.8 gain_low 7.15 noise 40.5e-6]
+    set inside [dict create cin 0.9e-12 inl 1.5 gain 8.0 noise 40e-6]
+    set table [dict create tt_27 [dict merge $inside [dict create {*}$args]]]
+    set finding [::mulcas::column_amp::size::examine $table $targets $lowered]
+    list [dict get $finding verdict] [dict get $finding gain_short]
+}
+
+test size-5.7 {a candidate just past each limit of the linearity step gets its verdict, just inside passes} -body {
+    list [verdict 0 cin 1.0e-12] [verdict 0 cin 1.001e-12] [verdict 1 cin 1.001e-12 gain 7.1499] \
+         [verdict 1 gain 7.15] [verdict 1 gain 7.1499] [verdict 0 gain 7.0 noise 50e-6] \
+         [verdict 1 noise 40.4999e-6] [verdict 1 noise 40.5e-6] \
+         [verdict 0 inl 1.8] [verdict 0 inl 1.8001]
+} -result {{met 0} {capped 0} {capped 1} {met 0} {low_gain 1} {met 0} {met 0} {noisy 0} {met 0} {over 0}}
+
+test size-5.8 {the linearity step takes the worst figures whichever point comes first, and a table without one fails} -body {
+    global aims
+    set low [dict create cin 0.8e-12 inl 1.2 gain 7.6 noise 38e-6]
+    set high [dict create cin 0.95e-12 inl 1.7 gain 8.2 noise 41e-6]
+    set results {}
+    foreach table [list [dict create ss_85 $low ff_m40 $high] [dict create ff_m40 $high ss_85 $low]] {
+        set finding [::mulcas::column_amp::size::examine $table $aims 0]
+        lappend results [lmap key {cin inl gain noise} {dict get $finding $key point}]
+    }
+    lappend results [failure {::mulcas::column_amp::size::examine [dict create tt_27 [dict remove $low noise]] $aims 0}]
+} -result {{ff_m40 ff_m40 ss_85 ff_m40} {ff_m40 ff_m40 ss_85 ff_m40} {tt_27 has no figure 'noise'}}
+
+test size-5.9 {each finding of the linearity step reads as the round prints it, an unknown one fails} -body {
+    set targets [dict create inl 1.8 gain_low 7.15 noise 40.5e-6]
+    set label "M1 125.52/4.00 um, RD/RS = 11.00"
+    set findings [list \
+        [dict create verdict within inl {point ss_rc_low_m40 value 1.57}] \
+        [dict create verdict above inl {point ss_rc_low_m40 value 1.9}] \
+        [dict create verdict unplaced rd_units 25 message "unit counts do not fill the rows"] \
+        [dict create verdict capped label $label cin {point ff_rc_high_m40 value 1.012e-12}] \
+        [dict create verdict low_gain label $label gain {point ss_rc_low_85 value 7.1}] \
+        [dict create verdict noisy label $label noise {point ss_rc_low_85 value 42.38e-6}] \
+        [dict create verdict met label $label inl {point ss_rc_low_m40 value 1.79} cin {point ff_rc_high_m40 value 0.963e-12}] \
+        [dict create verdict best label $label inl {point ss_rc_low_m40 value 2.82}]]
+    set lines [lmap finding $findings {::mulcas::column_amp::size::linearity_line $finding $targets}]
+    lappend lines [failure {::mulcas::column_amp::size::linearity_line {verdict widened} $targets}] \
+        [failure {::mulcas::column_amp::size::linearity_line {verdict noisy label x} $targets}] \
+        [failure {::mulcas::column_amp::size::linearity_line {verdict capped cin {point a value 1e-12}} $targets}]
+    join $lines \n
+} -match glob -result {INL 1.57% at ss_rc_low_m40, within 1.80%
+INL 1.90% at ss_rc_low_m40 is above 1.80%: lower RD/RS, then raise W/L
+RD = 25 units: unit counts do not fill the rows
+M1 125.52/4.00 um, RD/RS = 11.00: input capacitance 1.012 pF at ff_rc_high_m40 is above the 1 pF cap
+M1 125.52/4.00 um, RD/RS = 11.00: gain 7.100 at ss_rc_low_85 is under 7.150
+M1 125.52/4.00 um, RD/RS = 11.00: noise 42.38 uV at ss_rc_low_85 is not under 40.50 uV
+M1 125.52/4.00 um, RD/RS = 11.00: INL 1.79% at ss_rc_low_m40, input capacitance 0.963 pF
+best: M1 125.52/4.00 um, RD/RS = 11.00, INL 2.82% at ss_rc_low_m40
+no words for the linearity finding 'widened'
+*key "noise" not known*
+*key "label" not known*}
+
+test size-5.10 {a model error in the linearity step stops it with the findings made before it} -body {
+    global spec base wiring few device_file
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    set values [::mulcas::column_amp::size::corner_values $few 44.28 {width 17.6 length 28.02 units 1}]
+    set worst [base_inl]
+
+    # Raise the threshold of the 3.5 um fits out of the supply, so the first shorter shape has no reset point
+    foreach name [dict keys $device] {
+        dict set device $name fits 3.5 vt0 10.0
+    }
+    set status [catch {::mulcas::column_amp::size::linearity_step $spec $device $base $values $wiring \
+        [dict replace $aims inl [expr {$worst * 0.95}]] 20.0} message options]
+    set findings [dict get $options -findings]
+    puts "  stopped: $message, after [llength $findings] findings"
+    list $status [dict get $options -errorcode] [lmap finding $findings {dict get $finding verdict}] \
+         [string match {M1 */4.00 um, *} [dict get [lindex $findings end] label]]
+} -result {1 {MULCAS MODEL} {above noisy} 1}
 
 test size-6.2 {a budget just above the current row stops naming both, one on the row passes} -body {
     set limits [file join $top signoff column_amp.limits.toml]
@@ -282,7 +396,7 @@ test size-6.4 {a target gain just outside the gain row stops, on its edge passes
 test size-7.1 {the sizing settles with INL and input capacitance inside their aims} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
     set sizes [::mulcas::column_amp::size::run $spec $points $device $aims]
-    set needed [lindex [::mulcas::column_amp::size::extreme [dict get $sizes points] current] 1]
+    set needed [dict get [::mulcas::column_amp::size::extreme [dict get $sizes points] current] value]
     list [dict get $sizes rows] [expr {[dict get $sizes rd_units] >= 20}] \
          [string match *rc_high* [dict get $sizes slowest]] \
          [expr {[dict get $sizes linearity worst] <= [dict get $aims inl]}] \
@@ -302,6 +416,15 @@ test size-7.5 {a budget just over the current the reset loop needs sizes} -body 
     set sizes [::mulcas::column_amp::size::run [dict replace $spec current_budget [expr {$needed * 1.001}]] $points $device $aims]
     dict get $sizes rd_units
 } -result 23
+
+test size-7.6 {a model error in the linearity step stops the sizing after the round prints what the step tried} -body {
+    set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
+    foreach name [dict keys $device] {
+        dict set device $name fits 3.5 vt0 10.0
+    }
+    failure {::mulcas::column_amp::size::run $spec $points $device $aims}
+} -match glob -output "*\n  INL * is above 1.80%: lower RD/RS, then raise W/L\n  M1 */4.00 um, RD/RS = *: noise * uV at * is not under 40.50 uV\n" \
+  -result {the reset loop has no solution below VDD / (RD + RS)}
 
 test size-7.2 {a gain the column cannot hold stops on its bound} -body {
     set device [::mulcas::cli::load $device_file "characterise specs/column_amp.spec"]
@@ -366,26 +489,26 @@ proc cycle_round {round noise} {
         fingers 8 finger 28.69]
     set figures [dict merge $inside [dict create noise $noise rd 492e3 load 1e-12 cout 0.2e-12 vds 1.5 \
         saturation 0.1 top 2.5 vsf 0.9 vin 0.8 vout 1.7 gm 30e-6 rs 43e3 span 0.5]]
-    return [dict create design $design table [dict create tt_27 $figures] worst tt_27 unmet "" round $round]
+    return [dict create design $design table [dict create tt_27 $figures] slowest tt_27 unmet "" round $round]
 }
 
 test size-8.5 {of a cycle of two designs the one that holds every row is kept, in either order} -body {
     global aims
-    set context [dict create spec [dict create vdd 3.3 current_budget 8e-6 text {current_budget 8u}] \
+    set setup [dict create spec [dict create vdd 3.3 current_budget 8e-6 text {current_budget 8u}] \
         targets $aims tau_target 0.78e-6 mim {width 17.6 length 28.02 units 1} cell_width 20.0 \
         nominal [::mulcas::kit::context tt nom] typical tt_27]
     set holds [cycle_round 5 40e-6]
     set noisy [cycle_round 6 47e-6]
-    list [dict get [::mulcas::column_amp::size::choose $context [list $noisy $holds]] kept] \
-         [dict get [::mulcas::column_amp::size::choose $context [list $holds $noisy]] kept]
+    list [dict get [::mulcas::column_amp::size::choose $setup [list $noisy $holds]] kept] \
+         [dict get [::mulcas::column_amp::size::choose $setup [list $holds $noisy]] kept]
 } -result {5 5}
 
 test size-8.6 {a cycle in which no design holds every row names both designs} -body {
     global aims
-    set context [dict create spec [dict create vdd 3.3 current_budget 8e-6 text {current_budget 8u}] \
+    set setup [dict create spec [dict create vdd 3.3 current_budget 8e-6 text {current_budget 8u}] \
         targets $aims tau_target 0.78e-6 mim {width 17.6 length 28.02 units 1} cell_width 20.0 \
         nominal [::mulcas::kit::context tt nom] typical tt_27]
-    set outcome [::mulcas::column_amp::size::choose $context [list [cycle_round 5 46e-6] [cycle_round 6 47e-6]]]
+    set outcome [::mulcas::column_amp::size::choose $setup [list [cycle_round 5 46e-6] [cycle_round 6 47e-6]]]
     join [dict get $outcome causes] \n
 } -result {the rounds cycle between 2 designs, and none holds every row
 RD 23 / RS 2 units of 44.28 um, M1 229.52/1.00 um (round 5):

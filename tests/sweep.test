@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set sweep [file join $cases sweep]
 set limits [file join $top signoff column_amp.limits.toml]
-set row_limits [dict get [::mulcas::column_amp::size::targets $limits [::mulcas::corners::rows $limits]] rows]
+set row_limits [dict get [::mulcas::column_amp::size::targets $limits [::mulcas::corners::rows $limits]] row_limits]
 
 # Outcome of each file: sizes, or the words that its stop must hold
 set expected {

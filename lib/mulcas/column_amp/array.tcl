@@ -33,37 +33,61 @@ proc ::mulcas::column_amp::array::plan {sizes} {
         return -code error -errorcode {MULCAS ARRAY} "$spares spare places would reach past the RS column"
     }
 
-    set units {}
-    set links {}
-    set net OUT
-    set count 0
-    set spare 0
-    set arrival bottom
-
+    # Rows from the bottom up
+    set walk [dict create rows $rows total $total units {} links {} net OUT count 0 spare 0 arrival bottom vdd_end {}]
     for {set row 0} {$row < $rows} {incr row} {
-        # Dummies at both row ends, tied to VSS
-        foreach column [list 0 [expr {$columns - 1}]] {
-            lappend units [dict create row $row column $column role dummy \
-                name "XRDUM[expr {2 * $row + ($column > 0)}]" bottom VSS top VSS]
-        }
-
-        # RS climbs the middle column, one unit per row
-        set below [expr {$row == 0 ? "S" : "RS$row"}]
-        set above [expr {$row == $rows - 1 ? "VSS" : "RS[expr {$row + 1}]"}]
-        lappend units [dict create row $row column $rs_column role rs \
-            name "XRS[expr {$row + 1}]" bottom $below top $above]
-        if {$row > 0} {
-            lappend links [dict create kind stack net $below row [expr {$row - 1}] column $rs_column]
-        }
-
-        # RD runs as a serpentine, left to right on even rows
+        set walk [row_frame $walk $row $columns $rs_column]
         set order $rd_columns
         if {$row % 2 == 1} {
             set order [lreverse $rd_columns]
         }
+        set walk [serpentine $walk $row $order]
+    }
+    set links [dict get $walk links]
+
+    # Tie the spares to the end dummy on both sides
+    if {$spares > 0} {
+        set inner [lindex $order end-[expr {$spares - 1}]]
+        set end [expr {$last_row % 2 == 0 ? $columns - 1 : 0}]
+        foreach side {bottom top} {
+            lappend links [dict create kind jumper net VSS row $last_row side $side from $inner to $end layer metal1]
+        }
+    }
+    set first [lindex $rd_columns 0]
+    return [dict create columns $columns rows $rows rs_column $rs_column units [dict get $walk units] links $links \
+        spares $spares \
+        ends [dict create OUT [list 0 $first bottom] S [list 0 $rs_column bottom] \
+                          VDD [dict get $walk vdd_end] VSS [list $last_row $rs_column top]]]
+}
+
+# Dummies at both ends of one row, and its RS unit in the middle column
+proc ::mulcas::column_amp::array::row_frame {walk row columns rs_column} {
+    set rows [dict get $walk rows]
+
+    # Tie the end dummies to VSS
+    foreach column [list 0 [expr {$columns - 1}]] {
+        dict lappend walk units [dict create row $row column $column role dummy \
+            name "XRDUM[expr {2 * $row + ($column > 0)}]" bottom VSS top VSS]
+    }
+
+    # Stack RS one unit a row
+    set below [expr {$row == 0 ? "S" : "RS$row"}]
+    set above [expr {$row == $rows - 1 ? "VSS" : "RS[expr {$row + 1}]"}]
+    dict lappend walk units [dict create row $row column $rs_column role rs \
+        name "XRS[expr {$row + 1}]" bottom $below top $above]
+    if {$row > 0} {
+        dict lappend walk links [dict create kind stack net $below row [expr {$row - 1}] column $rs_column]
+    }
+    return $walk
+}
+
+# RD units of one row in the order given, each joined to the one before
+proc ::mulcas::column_amp::array::serpentine {walk row order} {
+    dict with walk {
         set enter bottom
         set previous ""
         foreach column $order {
+            # Fill the places past the last RD unit with dummies
             if {$count == $total} {
                 lappend units [dict create row $row column $column role dummy \
                     name "XRDUM[expr {2 * $rows + $spare}]" bottom VSS top VSS]
@@ -75,6 +99,8 @@ proc ::mulcas::column_amp::array::plan {sizes} {
             set next [expr {$count == $total ? "VDD" : "RD$count"}]
             lappend units [dict create row $row column $column role rd \
                 name "XRD$count" $enter $net $leave $next]
+
+            # Join along the row, or up from the row below
             if {$previous ne ""} {
                 set skip [expr {abs($column - $previous) > 1}]
                 lappend links [dict create kind jumper net $net row $row side $enter \
@@ -93,20 +119,7 @@ proc ::mulcas::column_amp::array::plan {sizes} {
             set vdd_end [list $row $column $leave]
         }
     }
-
-    # Tie the spares to the end dummy on both sides
-    if {$spares > 0} {
-        set inner [lindex $order end-[expr {$spares - 1}]]
-        set end [expr {$last_row % 2 == 0 ? $columns - 1 : 0}]
-        foreach side {bottom top} {
-            lappend links [dict create kind jumper net VSS row $last_row side $side from $inner to $end layer metal1]
-        }
-    }
-    set first [lindex $rd_columns 0]
-    return [dict create columns $columns rows $rows rs_column $rs_column units $units links $links \
-        spares $spares \
-        ends [dict create OUT [list 0 $first bottom] S [list 0 $rs_column bottom] \
-                          VDD $vdd_end VSS [list $last_row $rs_column top]]]
+    return $walk
 }
 
 # Centroids of RS and RD in unit places, and the dummies at both ends of every row

@@ -21,8 +21,8 @@ proc ::mulcas::column_amp::cli::size {spec_path options} {
     set limits [dict get $paths limits]
     set spec [::mulcas::spec::read $spec_path]
     set points [::mulcas::corners::read $limits]
-    set rows [::mulcas::corners::rows $limits]
-    ::mulcas::column_amp::size::conflicts $spec $limits $rows
+    set limit_rows [::mulcas::corners::rows $limits]
+    ::mulcas::column_amp::size::conflicts $spec $limits $limit_rows
     set device [::mulcas::cli::load [dict get $paths device] "characterise $spec_path"]
     # Take the build's own extracted wiring, else the default layout's, which the same generator draws
     set wiring ""
@@ -33,7 +33,7 @@ proc ::mulcas::column_amp::cli::size {spec_path options} {
         puts "size: no [dict get $paths wiring], so the wiring of $fallback stands in"
         set wiring [::mulcas::column_amp::wiring::read $fallback]
     }
-    set targets [::mulcas::column_amp::size::targets $limits $rows]
+    set targets [::mulcas::column_amp::size::targets $limits $limit_rows]
     set sizes [::mulcas::column_amp::size::run $spec $points $device $targets $wiring]
     dict set sizes specification $spec_path
     dict set sizes limits $limits

@@ -350,7 +350,7 @@ proc ::mulcas::column_amp::vamodel::compare {model extracted {window ""}} {
         lassign $about label unit
         lappend lines [format "%s (%s), within %.0f%%" $label $unit [expr {100.0 * $window}]] \
             [format "  %-16s %10s %10s %7s" point model extracted ratio]
-        set worst ""
+        set farthest ""
         dict for {point values} $extracted {
             set pair {}
             foreach {side table} [list model $model extracted $extracted] {
@@ -370,16 +370,16 @@ proc ::mulcas::column_amp::vamodel::compare {model extracted {window ""}} {
             }
             set ratio [expr {double($ours) / $theirs}]
             lappend lines [format "  %-16s %10.4g %10.4g %7.3f" $point $ours $theirs $ratio]
-            if {$worst eq "" || abs($ratio - 1.0) > abs([lindex $worst 1] - 1.0)} {
-                set worst [list $point $ratio]
+            if {$farthest eq "" || abs($ratio - 1.0) > abs([dict get $farthest ratio] - 1.0)} {
+                set farthest [dict create point $point ratio $ratio]
             }
             if {abs($ratio - 1.0) > $window} {
                 lappend faults [format "%s differs by %.1f%% at %s (model %.4g, extracted %.4g %s)" \
                     $label [expr {100.0 * ($ratio - 1.0)}] $point $ours $theirs $unit]
             }
         }
-        if {$worst ne ""} {
-            lappend lines [format "  worst ratio %.3f at %s" [lindex $worst 1] [lindex $worst 0]]
+        if {$farthest ne ""} {
+            lappend lines [format "  worst ratio %.3f at %s" [dict get $farthest ratio] [dict get $farthest point]]
         }
     }
     return [list $lines $faults]
