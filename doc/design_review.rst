@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout, and findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, and finding P6 against the shape of the code before the second block. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74ea, with ``PDK`` unset and an empty ``HOME``: the sizes from its ``make``, the figures of tests from its ``make test``, and the rows from its ``signoff run signoff/column_amp.toml`` on the extracted layout. A row that quotes another source names it.
 
@@ -99,3 +99,8 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - high
      - After the last round ``mulcas size`` evaluates every row that the model predicts (gain window, noise, current, settling, INL, input capacitance) at all 15 points, and writes nothing when one is missed. The stop names every missed row at its worst point with the figure, the limit and the count of points outside, together with the INL aim, the budget, the headroom and the array bound, and for each row that one key decides it names the value that holds it, found by trial sizings. A round that gives the sizes of an earlier round ends the rounds as a cycle, of which the first design that holds every row is kept, or else every design is named. ``mulcas characterise`` checks the specification against the limits before it simulates.
      - Tests ``size-8.1`` (each row just inside and just past its limit), ``size-8.2`` (two rows missed, whichever point comes first), ``size-8.3`` and ``size-8.4`` (the text of a miss, a table without a figure), ``size-8.5`` and ``size-8.6`` (a cycle of two designs of which one holds every row, in both orders, and one of which none does), ``size-9.1`` to ``size-9.3`` (``gain 6.6``, ``cload 500f``, and a budget and INL named together), ``cli-2.3`` (exit 1 and the build folder unchanged), ``cli-2.4`` (``gain 6`` stops in ``mulcas characterise`` without a simulation), and ``sweep.test`` (14 files over loads of 0.5 to 4 pF, gains of 6.6 to 9.4, CDS intervals of 2 to 8 us, ranges of 30 to 120 mV and budgets of 3 to 8 uA: 5 size with every row held, 9 stop naming the rows expected). ``make sweep`` draws the files that size and judges them on their extracted layouts, and ``doc/sweep.md`` gives its table. A copied specification once fell back to 5 fF of wiring and none to IN, so the 2 pF file of the sweep sized for under 1 pF of input capacitance and its extracted layout gave 1.218 pF. A build without its own wiring file now takes the default layout's, and the same file then sized for 0.967 pF and gave 1.011 pF, because the cap on the input capacitance keeps no share for the wiring of another load. That miss stands in ``signoff/pending``.
+   * - P6
+     - Every file of ``lib/mulcas/`` was the column amplifier's, so a second block had no place of its own, and a specification file could not say which block it specified. Every step of the Makefile depended on every library file, so a change to the datasheet code sized, drew and signed off the amplifier again. The layout generator was one script of about 430 lines that read globals, the sizing passed positional lists whose names (``context``, ``worst``, ``share``) meant two or three things, and the datasheet writer was one file of 1370 lines.
+     - medium
+     - Shared code stays in ``lib/mulcas/`` and names no block. The column amplifier moved to ``lib/mulcas/column_amp/``, with its specification keys in ``block.tcl``. The first key of a specification, ``block``, names the block, and the command line runs that block's step. Each Makefile step depends on the files it reads. The layout generator draws in named steps that take the sizes and the positions of earlier steps, the sizing steps pass named dicts, and the datasheet writer is split into shared tables and pictures and the amplifier's own text. Kit facts are kept once, in ``lib/mulcas/kit.tcl``. The sizes of the default build are committed as ``cells/column_amp.sizes.tcl``.
+     - Tests ``spec-3.1`` to ``spec-3.8`` (a missing, unknown, repeated or late block key, each with the file and line), ``cli-4.1`` to ``cli-4.3`` (dispatch, a step the block lacks, a sweep folder of mixed blocks), ``cli-5.1`` to ``cli-5.4`` (the comparison of saved sizes in both orders, a changed, missing or garbled committed file, and ``make check-sizes`` on the default build), ``make-3.1`` to ``make-3.4`` (the steps that a change to the datasheet code, the drawing helpers, the sizing and a bench each redo, from ``make -n -W``), ``sizes-1.1`` to ``sizes-1.5`` (the generator's size check at and just past each kit limit), ``size-3.2``, ``size-4.11``, ``size-4.12`` and ``size-5.7`` to ``size-5.10`` (the named results of the sizing steps, each just inside and just past its limit, worst figures in both orders), ``size-7.6`` (the round prints what the linearity step tried before a model error stops it), ``datasheet-11.1`` and ``xor-1.0`` to ``xor-1.6``. ``mulcas size`` prints the same text before and after, and writes the same sizes for both builds and the 14 files of the sweep. The GDS of the default and the 2 pF build XOR to no difference on all 28 layers against the GDS built from commit 882b8fc (``layout/gds_xor.py``), and so does each of the five layout faults. At the kit's least finger width of 0.42 um the size check passes but the generator finds no stripes and stops. That case is listed as miss ``sizes-1.6``, because the sizing gives fingers of 28 to 37 um.
