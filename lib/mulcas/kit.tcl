@@ -20,7 +20,9 @@ namespace eval ::mulcas::kit {
     # The unit width is the fixed width of res_high_po_0p69 and the least unit length its
     # lmin. The least M1 gate length and finger width are the lmin and wmin of the
     # nfet_g5v0d10v5 generator, and the MiM sides are the wmin, lmin, wmax and lmax of the
-    # cap_mim_m3_1 generator.
+    # cap_mim_m3_1 generator. The nfet generator draws each source and drain stripe 0.29 um
+    # wide and its body ring 0.815 um beyond the outer stripes, and the MiM generator draws
+    # its bottom-plate strip 1.86 um beside the MiM.
     variable facts {
         grid               0.005
         cut_mcon           0.17
@@ -37,6 +39,9 @@ namespace eval ::mulcas::kit {
         nfet_width_min     0.42
         mim_side_min       2.0
         mim_side_max       30.0
+        nfet_stripe_width  0.29
+        nfet_ring_reach    0.815
+        mim_overhang       1.86
     }
 }
 

@@ -1,10 +1,8 @@
 # Floorplan rules shared by sizing and layout
 
 namespace eval ::mulcas::column_amp::floorplan {
-    # Distances in um, drawn with the kit's Magic generators
+    # Distances in um between the parts that the kit's generators draw
     variable rules {
-        stripe_width      0.29
-        ring_reach        0.815
         dnwell_margin     1.5
         guard_gap         1.25
         guard_width       0.6
@@ -13,7 +11,6 @@ namespace eval ::mulcas::column_amp::floorplan {
         array_margin      1.0
         row_gap           1.6
         route_gap         4.0
-        mim_overhang      1.86
         mim_margin        0.25
         rail_gap          0.8
         channel_gap       0.6
@@ -41,8 +38,8 @@ proc ::mulcas::column_amp::floorplan::rule {name} {
 
 # Width that M1 with its rings takes, for a gate length and finger count
 proc ::mulcas::column_amp::floorplan::m1_width {length fingers} {
-    set stripes [expr {$fingers * ($length + [rule stripe_width])}]
-    set side [expr {[rule ring_reach] + [rule dnwell_margin] + [rule guard_gap] + [rule guard_width]}]
+    set stripes [expr {$fingers * ($length + [::mulcas::kit::fact nfet_stripe_width])}]
+    set side [expr {[::mulcas::kit::fact nfet_ring_reach] + [rule dnwell_margin] + [rule guard_gap] + [rule guard_width]}]
     return [expr {$stripes + 2.0 * $side}]
 }
 

@@ -135,7 +135,7 @@ proc ::mulcas::column_amp::model::output_capacitance {fet shape rd_units unit_ca
     set width [dict get $shape width]
     set finger [dict get $shape finger]
     set drains [expr {[dict get $shape fingers] / 2}]
-    set stripe [::mulcas::column_amp::floorplan::rule stripe_width]
+    set stripe [::mulcas::kit::fact nfet_stripe_width]
 
     # Overlap, junction, RD poly, wiring
     set overlap [expr {[dict get $fet cgdo] * $width * 1e-6}]

@@ -97,7 +97,7 @@ proc ::mulcas::column_amp::size::unit_length {context ohms} {
 # MIM units for the load at tt
 proc ::mulcas::column_amp::size::mim_size {context cload cell_width} {
     # Leave room for the generator's bottom-plate strip beside the MIM
-    set spare [expr {[::mulcas::column_amp::floorplan::rule mim_overhang] + 2.0 * [::mulcas::column_amp::floorplan::rule mim_margin]}]
+    set spare [expr {[::mulcas::kit::fact mim_overhang] + 2.0 * [::mulcas::column_amp::floorplan::rule mim_margin]}]
     set short [::mulcas::kit::fact mim_side_min]
     set long [::mulcas::kit::fact mim_side_max]
     set width [expr {floor(min($long, $cell_width - $spare) * 10.0) / 10.0}]
