@@ -38,7 +38,7 @@ def layers(layout):
 
 
 def xor(first_path, second_path):
-    """Differing area per layer as {(layer, datatype): (shapes, area um2)}."""
+    """Comparison of each layer, keyed by (layer, datatype)."""
     first, first_top = read(first_path)
     second, second_top = read(second_path)
     if abs(first.dbu - second.dbu) > 1e-12:
@@ -56,7 +56,8 @@ def xor(first_path, second_path):
         a_texts = labels(first, first_top, first_layers[key]) if key in first_layers else []
         b_texts = labels(second, second_top, second_layers[key]) if key in second_layers else []
         moved = sum(((Counter(a_texts) - Counter(b_texts)) + (Counter(b_texts) - Counter(a_texts))).values())
-        result[key] = (difference.count() + moved, area, a.count(), b.count(), len(a_texts), moved)
+        result[key] = {"first": a.count(), "second": b.count(), "labels": len(a_texts),
+                       "shapes_differing": difference.count(), "area": area, "labels_differing": moved}
     return result
 
 
@@ -75,10 +76,11 @@ def main(argv):
 
     # Print every layer, then the verdict
     differing = 0
-    for (layer, datatype), (count, area, first, second, texts, moved) in sorted(result.items()):
+    for (layer, datatype), found in sorted(result.items()):
         say("layer %d/%d: %d and %d merged shapes, %d labels, %d differing, %.6f um2, %d labels differing"
-            % (layer, datatype, first, second, texts, count - moved, area, moved))
-        if count:
+            % (layer, datatype, found["first"], found["second"], found["labels"],
+               found["shapes_differing"], found["area"], found["labels_differing"]))
+        if found["shapes_differing"] or found["labels_differing"]:
             differing += 1
     if differing:
         say("FAIL: %d of %d layers differ" % (differing, len(result)))

@@ -113,8 +113,8 @@ test cli-4.2 {a step the block lacks stops naming it} -body {
 } -result {the column_amp block has no step 'frobnicate'}
 
 test cli-4.3 {a sweep folder must hold specifications of one block} -body {
-    set empty [file join [temporaryDirectory] empty_sweep]
-    set mixed [file join [temporaryDirectory] mixed_sweep]
+    set empty [file join $run_root empty_sweep]
+    set mixed [file join $run_root mixed_sweep]
     file mkdir $empty $mixed
     file copy -force specs/column_amp.spec [file join $mixed a.spec]
     set channel [open [file join $mixed b.spec] w]
@@ -123,6 +123,11 @@ test cli-4.3 {a sweep folder must hold specifications of one block} -body {
     list [::mulcas::cli::folder_block tests/cases/sweep] [failure {::mulcas::cli::folder_block $empty}] \
          [failure {::mulcas::cli::folder_block $mixed}]
 } -match glob -result {column_amp {*empty_sweep holds no specification file} {*b.spec:2: block: unknown block 'pixel_adc'*}}
+
+test cli-4.4 {a named limits file is kept, else the block's locked limits are taken} -body {
+    list [::mulcas::cli::limits column_amp other.toml] [::mulcas::cli::limits column_amp] \
+         [::mulcas::cli::limits buffer_shaper]
+} -result {other.toml signoff/column_amp.limits.toml signoff/buffer_shaper.limits.toml}
 
 test cli-5.1 {two saved dicts differ in the keys named, nested keys by their path, in both orders} -body {
     set first {a 1 m1 {width 229.52 length 1.0} rows 2}
@@ -136,7 +141,7 @@ test cli-5.2 {a value that changes from a word to a dict is named whole} -body {
 } -result {note/a}
 
 test cli-5.3 {the size check fails on a changed, missing or garbled committed file, and passes on an equal one} -body {
-    set folder [file join [temporaryDirectory] sizes_check]
+    set folder [file join $run_root sizes_check]
     file mkdir $folder
     set built [file join $folder built.tcl]
     ::mulcas::cli::save $built {rd_units 23 m1 {width 229.52}} "cli.test"

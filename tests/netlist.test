@@ -89,4 +89,22 @@ test netlist-3.2 {a build name or specification path that signoff cannot take fa
          [failure {::mulcas::column_amp::netlist::settings column_amp ""}]
 } -match glob -result {{build name 'two words' holds a character that signoff refuses*} {specification path 'my specs/column_amp.spec' holds a character*} {specification path 'specs/"column_amp".spec' holds a character*} {specification path '' holds a character*}}
 
+test netlist-4.1 {decks are written one a bench and point, and a folder without benches fails} -body {
+    set benches [file join $run_root deck_benches]
+    set empty [file join $run_root deck_empty]
+    set out [file join $run_root deck_out]
+    file delete -force $benches $empty $out
+    file mkdir $benches $empty
+    foreach name {b.spice a.spice} {
+        set channel [open [file join $benches $name] w]
+        puts $channel "* $name\n.include column_amp.param\n.control\n.endc\n.end"
+        close $channel
+    }
+    set points [list {point p1 process tt rc nom temp 27} {point p2 process ss rc low temp 85}]
+    set count [::mulcas::netlist::decks $out $benches $points 3.3 ".param x=1\n" ".subckt c\n.ends\n" s.spec]
+    list $count [dict keys [::mulcas::netlist::benches $benches]] \
+         [lsort [glob -tails -directory $out */*.spice]] \
+         [failure {::mulcas::netlist::decks $out $empty $points 3.3 {} {} s.spec}]
+} -match glob -result {4 {a.spice b.spice} {p1/a.spice p1/b.spice p2/a.spice p2/b.spice} {*deck_empty holds no bench}}
+
 cleanupTests

@@ -4,15 +4,22 @@ namespace eval ::mulcas::cli {
     variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
+# Limits file: the one named, else the block's locked limits
+proc ::mulcas::cli::limits {block {limits ""}} {
+    variable home
+    if {$limits ne ""} {
+        return $limits
+    }
+    if {[file normalize [pwd]] eq $home} {
+        return [file join signoff $block.limits.toml]
+    }
+    return [file join $home signoff $block.limits.toml]
+}
+
 # Paths of a build, with its block's locked limits unless another file is named
 proc ::mulcas::cli::paths {block spec_path {limits ""}} {
-    variable home
     set name [file rootname [file tail $spec_path]]
-    if {$limits eq "" && [file normalize [pwd]] eq $home} {
-        set limits [file join signoff $block.limits.toml]
-    } elseif {$limits eq ""} {
-        set limits [file join $home signoff $block.limits.toml]
-    }
+    set limits [limits $block $limits]
     return [dict create name $name \
         build [file join build $name] \
         limits $limits \
@@ -86,14 +93,14 @@ proc ::mulcas::cli::differences {first second {prefix ""}} {
     return $found
 }
 
-# Borrow the default build's device fits, which depend only on the supply and the pixel follower
+# Borrow the default build's device fits, when the keys that its block's fits depend on agree
 proc ::mulcas::cli::borrow_fits {spec_path} {
     set spec [::mulcas::spec::read $spec_path]
     set block [dict get $spec block]
     set paths [paths $block $spec_path]
     set default [file join specs $block.spec]
     set base [::mulcas::spec::read $default]
-    foreach key {vdd sf_width sf_length sf_current} {
+    foreach key [set ::mulcas::${block}::fit_keys] {
         if {[dict get $spec $key] != [dict get $base $key]} {
             return -code error -errorcode {MULCAS CLI} \
                 "$spec_path differs from $default in $key, so the device fits cannot be shared"

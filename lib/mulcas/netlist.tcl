@@ -44,3 +44,33 @@ proc ::mulcas::netlist::deck {point vdd bench parameters schematic spec_path} {
         {*}$body]
     return "[join $text \n]\n"
 }
+
+# Text of every bench in a folder, by file name
+proc ::mulcas::netlist::benches {folder} {
+    set texts [dict create]
+    foreach bench [lsort [glob -nocomplain -directory $folder *.spice]] {
+        set channel [open $bench r]
+        dict set texts [file tail $bench] [read $channel]
+        close $channel
+    }
+    if {[dict size $texts] == 0} {
+        return -code error -errorcode {MULCAS NETLIST} "$folder holds no bench"
+    }
+    return $texts
+}
+
+# Write one deck a bench and point under a folder; return the count
+proc ::mulcas::netlist::decks {folder benches points vdd parameters schematic spec_path} {
+    set count 0
+    dict for {name text} [::mulcas::netlist::benches $benches] {
+        foreach point $points {
+            set path [file join $folder [dict get $point point] $name]
+            file mkdir [file dirname $path]
+            set channel [open $path w]
+            puts -nonewline $channel [deck $point $vdd $text $parameters $schematic $spec_path]
+            close $channel
+            incr count
+        }
+    }
+    return $count
+}

@@ -19,6 +19,9 @@ namespace eval ::mulcas::column_amp {
         sf_length      {m   needed 0.5e-6  20e-6   "pixel follower length"}
         sf_current     {A   needed 10e-9   100e-6  "pixel column bias current"}
     }
+
+    # Keys that the device fits depend on, so builds that agree in them can share the fits
+    variable fit_keys {vdd sf_width sf_length sf_current}
 }
 
 # Load the block's steps, leaving draw.tcl to the layout generator inside Magic

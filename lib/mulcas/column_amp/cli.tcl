@@ -83,20 +83,8 @@ proc ::mulcas::column_amp::cli::netlist {spec_path options} {
     # One standalone deck a bench at every corner and temperature
     lassign $views - schematic - parameters
     set points [::mulcas::corners::read [dict get $paths limits]]
-    set count 0
-    foreach bench [lsort [glob -directory benches *.spice]] {
-        set channel [open $bench r]
-        set text [read $channel]
-        close $channel
-        foreach point $points {
-            set path [file join [dict get $paths decks] [dict get $point point] [file tail $bench]]
-            file mkdir [file dirname $path]
-            set channel [open $path w]
-            puts -nonewline $channel [::mulcas::netlist::deck $point [dict get $spec vdd] $text $parameters $schematic $spec_path]
-            close $channel
-            incr count
-        }
-    }
+    set count [::mulcas::netlist::decks [dict get $paths decks] benches $points [dict get $spec vdd] \
+        $parameters $schematic $spec_path]
     puts "  wrote $count decks under [dict get $paths decks]"
 
     # Settings and bench copies for signoff run signoff/column_amp.toml -D build=NAME
@@ -108,11 +96,8 @@ proc ::mulcas::column_amp::cli::netlist {spec_path options} {
 
 # Copy the benches beside the build's parameters, under the name they include
 proc ::mulcas::column_amp::cli::bench_copies {folder parameters} {
-    foreach bench [lsort [glob -directory benches *.spice]] {
-        set channel [open $bench r]
-        set text [read $channel]
-        close $channel
-        ::mulcas::netlist::write [file join $folder [file tail $bench]] $text
+    dict for {name text} [::mulcas::netlist::benches benches] {
+        ::mulcas::netlist::write [file join $folder $name] $text
     }
     ::mulcas::netlist::write [file join $folder column_amp.param] $parameters
 }
@@ -238,7 +223,7 @@ proc ::mulcas::column_amp::cli::wiring {spec_path options} {
 
 # mulcas sweep FOLDER: size, draw and sign off every specification in it, into doc/sweep.md
 proc ::mulcas::column_amp::cli::sweep {folder options} {
-    set limits [dict get [::mulcas::cli::paths column_amp [file join $folder none.spec] [dict get $options limits]] limits]
+    set limits [::mulcas::cli::limits column_amp [dict get $options limits]]
     ::mulcas::column_amp::sweep::run $folder $limits [file join doc sweep.md]
 }
 
