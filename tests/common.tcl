@@ -25,10 +25,10 @@ proc scratch {name text} {
     return $path
 }
 
-# The base specification with one line changed, added or removed
-proc variant {key replacement} {
+# A base specification with one line changed, added or removed
+proc variant {key replacement {base column_amp.spec}} {
     global cases
-    set channel [open [file join $cases column_amp.spec] r]
+    set channel [open [file join $cases $base] r]
     set lines [split [read $channel] \n]
     close $channel
     set out {}

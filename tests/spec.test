@@ -2,9 +2,9 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Read a variant of the base file
-proc read_variant {key replacement} {
-    set path [scratch variant.spec [variant $key $replacement]]
+# Read a variant of a base file
+proc read_variant {key replacement {base column_amp.spec}} {
+    set path [scratch variant.spec [variant $key $replacement $base]]
     return [::mulcas::spec::read $path]
 }
 
@@ -75,11 +75,11 @@ test spec-3.1 {the first key names the block} -body {
 
 test spec-3.2 {a file whose first key is not block fails with the file and line} -body {
     failure {read_variant block -}
-} -match regexp -result {variant.spec:2: the first key must be 'block' \(one of column_amp\), found 'vdd'}
+} -match regexp -result {variant.spec:2: the first key must be 'block' \(one of buffer_shaper, column_amp\), found 'vdd'}
 
 test spec-3.3 {an unknown block fails with the file and line} -body {
     failure {read_variant block "block pixel_adc"}
-} -match regexp -result {variant.spec:2: block: unknown block 'pixel_adc' \(known: column_amp\)}
+} -match regexp -result {variant.spec:2: block: unknown block 'pixel_adc' \(known: buffer_shaper, column_amp\)}
 
 test spec-3.4 {a block key given again fails and names both lines} -body {
     failure {read_variant nokey "block column_amp"}
@@ -134,5 +134,61 @@ test spec-4.1 {reading never changes the file} -body {
     close $channel
     list [string equal $text $after] [expr {[file mtime $path] == $before}]
 } -result {1 1}
+
+# Buffer-shaper specification
+test spec-5.1 {the buffer-shaper file reads with every key} -body {
+    set spec [::mulcas::spec::read [file join $cases buffer_shaper.spec]]
+    list [dict get $spec block] [expr {[dict get $spec c_lp] == 1e-12}] [expr {[dict get $spec f_lp] == 1.6e6}] \
+        [expr {[dict get $spec r_reset] == 1e9}] [dict get $spec text f_lp]
+} -result {buffer_shaper 1 1 1 1.6meg}
+
+test spec-5.2 {a buffer-shaper key of the column amplifier fails} -body {
+    failure {read_variant cload "cload 1p" buffer_shaper.spec}
+} -match regexp -result {variant.spec:\d+: unknown key 'cload'}
+
+test spec-5.3 {a missing buffer-shaper key fails with its name} -body {
+    failure {read_variant r_reset - buffer_shaper.spec}
+} -match regexp -result {missing key 'r_reset'}
+
+test spec-5.4 {a repeated buffer-shaper key fails and names both lines} -body {
+    failure {read_variant nokey "c_hp 300f" buffer_shaper.spec}
+} -match regexp -result {variant.spec:\d+: c_hp: given again \(first on line \d+\)}
+
+test spec-5.5 {c_lp 1 fails for want of a suffix} -body {
+    failure {read_variant c_lp "c_lp 1" buffer_shaper.spec}
+} -match regexp -result {variant.spec:\d+: c_lp: '1' has no unit suffix}
+
+test spec-5.6 {a garbled buffer-shaper value fails} -body {
+    failure {read_variant f_hp "f_hp 160kHz" buffer_shaper.spec}
+} -match regexp -result {variant.spec:\d+: f_hp: not a number}
+
+test spec-5.7 {a buffer-shaper file without its block key fails with file and line} -body {
+    failure {read_variant block - buffer_shaper.spec}
+} -match regexp -result {variant.spec:\d+: the first key must be 'block'}
+
+test spec-5.8 {a buffer-shaper file naming an unknown block fails with file and line} -body {
+    failure {read_variant block "block buffer_shapers" buffer_shaper.spec}
+} -match regexp -result {variant.spec:2: block: unknown block 'buffer_shapers'}
+
+# Just inside and just past each bound of every buffer-shaper key
+set cases_run 0
+foreach row [::mulcas::spec::table buffer_shaper] {
+    lassign $row key unit rule low high about
+    set suffix [expr {$rule eq "needed" ? "u" : ""}]
+    set scale [expr {$rule eq "needed" ? 1e6 : 1.0}]
+    set below [expr {$low == 0 ? "-1f" : "[format %.6g [expr {$low * 0.999 * $scale}]]$suffix"}]
+    foreach {text outcome} [list [format %.6g [expr {$low * $scale}]]$suffix pass $below fail \
+            [format %.6g [expr {$high * $scale}]]$suffix pass [format %.6g [expr {$high * 1.001 * $scale}]]$suffix fail] {
+        incr cases_run
+        test spec-6.$cases_run "buffer-shaper $key $text ($outcome)" -body {
+            set message [failure {read_variant $key "$key $text" buffer_shaper.spec}]
+            if {$outcome eq "pass"} {
+                set message
+            } else {
+                expr {[string first "$key: $text is out of range" $message] >= 0}
+            }
+        } -result [expr {$outcome eq "pass" ? "no error" : 1}]
+    }
+}
 
 cleanupTests

@@ -93,6 +93,24 @@ proc ::mulcas::cli::differences {first second {prefix ""}} {
     return $found
 }
 
+# Compare the sizes of a build with the committed ones, key by key
+proc ::mulcas::cli::check_sizes {paths spec_path} {
+    set built [::mulcas::cli::load [dict get $paths sizes] "size $spec_path"]
+    set committed [dict get $paths committed_sizes]
+    if {![file exists $committed]} {
+        return -code error -errorcode {MULCAS CLI} "$committed is missing: run make update"
+    }
+    set differences [::mulcas::cli::differences $built [::mulcas::cli::load $committed "size $spec_path"]]
+    foreach key $differences {
+        puts "size: $key differs between [dict get $paths sizes] and $committed"
+    }
+    if {[llength $differences] > 0} {
+        return -code error -errorcode {MULCAS CLI} \
+            "[llength $differences] size(s) differ from $committed: run make update if the change is meant"
+    }
+    puts "size: [dict get $paths sizes] equals $committed in all [dict size $built] keys"
+}
+
 # Borrow the default build's device fits, when the keys that its block's fits depend on agree
 proc ::mulcas::cli::borrow_fits {spec_path} {
     set spec [::mulcas::spec::read $spec_path]

@@ -60,16 +60,23 @@ proc ::mulcas::corners::tables {path} {
     return $tables
 }
 
-# Corners of a limits file, swept over the temperatures of one row
-proc ::mulcas::corners::read {path {row gain}} {
+# Corners of a limits file, swept over the temperatures of one row, in that file or another
+proc ::mulcas::corners::read {path {row gain} {rows_path ""}} {
+    if {$rows_path eq ""} {
+        set rows_path $path
+    }
     set corners {}
-    set temperatures {}
     foreach table [tables $path] {
         lassign $table kind current
         if {$kind eq "corner"} {
             lappend corners [finish $path $current]
-        } elseif {$kind eq "spec" && [dict exists $current name]
-                  && [dict get $current name] eq $row && [dict exists $current at]} {
+        }
+    }
+    set temperatures {}
+    foreach table [tables $rows_path] {
+        lassign $table kind current
+        if {$kind eq "spec" && [dict exists $current name]
+                && [dict get $current name] eq $row && [dict exists $current at]} {
             set temperatures [dict get $current at]
         }
     }
@@ -77,7 +84,7 @@ proc ::mulcas::corners::read {path {row gain}} {
         return -code error -errorcode {MULCAS CORNERS} "$path: no \[\[corner\]\] tables"
     }
     if {[llength $temperatures] == 0} {
-        return -code error -errorcode {MULCAS CORNERS} "$path: row '$row' gives no temperatures"
+        return -code error -errorcode {MULCAS CORNERS} "$rows_path: row '$row' gives no temperatures"
     }
 
     # Expand every corner over the temperatures

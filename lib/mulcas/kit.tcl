@@ -22,7 +22,9 @@ namespace eval ::mulcas::kit {
     # nfet_g5v0d10v5 generator, and the MiM sides are the wmin, lmin, wmax and lmax of the
     # cap_mim_m3_1 generator. The nfet generator draws each source and drain stripe 0.29 um
     # wide and its body ring 0.815 um beyond the outer stripes, and the MiM generator draws
-    # its bottom-plate strip 1.86 um beside the MiM.
+    # its bottom-plate strip 1.86 um beside the MiM. The pfet's least length and width are the
+    # lmin and wmin of the pfet_g5v0d10v5 generator, and the least length of a 0.35 um
+    # res_xhigh_po unit is the lmin of its generator.
     variable facts {
         grid               0.005
         cut_mcon           0.17
@@ -42,6 +44,9 @@ namespace eval ::mulcas::kit {
         nfet_stripe_width  0.29
         nfet_ring_reach    0.815
         mim_overhang       1.86
+        pfet_length_min    0.50
+        pfet_width_min     0.42
+        xhigh_length_min   0.50
     }
 }
 

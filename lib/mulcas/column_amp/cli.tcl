@@ -19,7 +19,7 @@ proc ::mulcas::column_amp::cli::characterise {spec_path options} {
 proc ::mulcas::column_amp::cli::size {spec_path options} {
     set paths [::mulcas::cli::paths column_amp $spec_path [dict get $options limits]]
     if {[dict get $options check]} {
-        return [check_sizes $paths $spec_path]
+        return [::mulcas::cli::check_sizes $paths $spec_path]
     }
     set limits [dict get $paths limits]
     set spec [::mulcas::spec::read $spec_path]
@@ -43,24 +43,6 @@ proc ::mulcas::column_amp::cli::size {spec_path options} {
     dict set sizes limits $limits
     ::mulcas::cli::save [dict get $paths sizes] $sizes "mulcas size $spec_path"
     puts "size: wrote [dict get $paths sizes]"
-}
-
-# Compare the sizes of a build with the committed ones, key by key
-proc ::mulcas::column_amp::cli::check_sizes {paths spec_path} {
-    set built [::mulcas::cli::load [dict get $paths sizes] "size $spec_path"]
-    set committed [dict get $paths committed_sizes]
-    if {![file exists $committed]} {
-        return -code error -errorcode {MULCAS CLI} "$committed is missing: run make update"
-    }
-    set differences [::mulcas::cli::differences $built [::mulcas::cli::load $committed "size $spec_path"]]
-    foreach key $differences {
-        puts "size: $key differs between [dict get $paths sizes] and $committed"
-    }
-    if {[llength $differences] > 0} {
-        return -code error -errorcode {MULCAS CLI} \
-            "[llength $differences] size(s) differ from $committed: run make update if the change is meant"
-    }
-    puts "size: [dict get $paths sizes] equals $committed in all [dict size $built] keys"
 }
 
 # mulcas netlist SPEC: write into build/, and with --update over the committed views
