@@ -328,7 +328,12 @@ proc ::mulcas::kit::resistor {context width length temperature} {
 
 # Poly-to-substrate capacitance of one res_high_po unit, in farads
 proc ::mulcas::kit::resistor_capacitance {context width length} {
-    set lines [subckt continuous/models_resistors.spice sky130_fd_pr__res_high_po]
+    return [poly_capacitance $context sky130_fd_pr__res_high_po $width $length]
+}
+
+# Poly-to-substrate capacitance of one unit of a poly resistor subcircuit, from its xc0 and xc1
+proc ::mulcas::kit::poly_capacitance {context name width length} {
+    set lines [subckt continuous/models_resistors.spice $name]
     set locals [subckt_locals $context $lines [dict create w $width l $length]]
     set parasitic [subckt continuous/models_capacitors.spice sky130_fd_pr__model__parasitic__cap_p2ps]
     set total 0.0
@@ -348,11 +353,84 @@ proc ::mulcas::kit::resistor_capacitance {context width length} {
     return $total
 }
 
+# Resistance of one res_xhigh_po unit at a temperature, in Ohm, as ngspice gives it.
+# ngspice drifts only the two heads (rhead), by the reshead card. The body is a behavioural
+# resistor that no model card reaches, and a 0.35 by 135 um unit simulated at -40, 27 and 85 C
+# moved only by its heads' 16 Ohm of 1 MOhm. drifted applies the resbody card as well.
+# vsub is v(sub, r1) in the body's substrate term, whose factor is 1 at the default 0 V, and
+# the body's voltage term is taken at zero bias.
+proc ::mulcas::kit::xhigh_resistor {context width length temperature {vsub 0.0}} {
+    set lines [subckt continuous/models_resistors.spice sky130_fd_pr__res_xhigh_po]
+    set locals [subckt_locals $context $lines [dict create w $width l $length]]
+
+    # Read the head and body temperature cards
+    set tc [dict create]
+    foreach {part name} {rhead reshead rbody resbody} {
+        set card [model $lines $name]
+        set coefficients [dict create tc1 0.0 tc2 0.0 tnom 27.0]
+        foreach key {tc1 tc2 tnom} {
+            if {[dict exists $card $key]} {
+                dict set coefficients $key [evaluate $context [dict get $card $key] $locals]
+            }
+        }
+        dict set tc $part $coefficients
+    }
+    set factor [dict create]
+    dict for {part coefficients} $tc {
+        set delta [expr {$temperature - [dict get $coefficients tnom]}]
+        dict set factor $part [expr {1.0 + [dict get $coefficients tc1] * $delta + [dict get $coefficients tc2] * $delta * $delta}]
+    }
+
+    # Sum the two heads as the subcircuit draws them
+    set heads 0.0
+    foreach element {rend1 rend2} {
+        set heads [expr {$heads + [evaluate $context [dict get [assignments [element $lines $element]] r] $locals]}]
+    }
+
+    # Scale the body by its substrate term, which the evaluator cannot read from the element line
+    foreach name {sub1 sub2 sub3 sub4 sub5} {
+        set $name [dict get $locals $name]
+    }
+    set substrate [expr {($sub1 + $sub2 * tanh($sub3 * (min(2.0 * $vsub, $sub4) + $sub5)))
+        / ($sub1 + $sub2 * tanh($sub3 * $sub5))}]
+    set body [expr {[dict get $locals rbody] * $substrate}]
+
+    set rhead [expr {$heads * [dict get $factor rhead]}]
+    return [dict create rhead $rhead rbody $body total [expr {$rhead + $body}] \
+        drifted [expr {$rhead + $body * [dict get $factor rbody]}] tc $tc]
+}
+
+# Poly-to-substrate capacitance of one res_xhigh_po unit, in farads
+proc ::mulcas::kit::xhigh_capacitance {context width length} {
+    return [poly_capacitance $context sky130_fd_pr__res_xhigh_po $width $length]
+}
+
 # Capacitance of one cap_mim_m3_1, sides in um, in farads
 proc ::mulcas::kit::mim {context width length} {
     set lines [subckt continuous/models_capacitors.spice sky130_fd_pr__cap_mim_m3_1]
     set locals [subckt_locals $context $lines [dict create w $width l $length]]
     return [dict get $locals carea]
+}
+
+# Widths in um where a kit fet's model cards change bin, from their wmin and wmax
+proc ::mulcas::kit::width_edges {name} {
+    set edges {}
+    foreach line [subckt continuous/models_fet.spice $name] {
+        if {[string tolower [lindex [words $line] 0]] ne ".model"} {
+            continue
+        }
+        set card [assignments $line]
+        foreach key {wmin wmax} {
+            if {![dict exists $card $key] || ![string is double -strict [dict get $card $key]]} {
+                return -code error -errorcode {MULCAS KIT} "a model card of $name has no plain $key"
+            }
+            lappend edges [format %.6g [expr {[dict get $card $key] * 1e6}]]
+        }
+    }
+    if {[llength $edges] == 0} {
+        return -code error -errorcode {MULCAS KIT} "no model cards in $name"
+    }
+    return [lsort -real -unique $edges]
 }
 
 # Overlap, oxide and drain junction values of nfet_g5v0d10v5, equal in every bin of nhv_model

@@ -7,7 +7,7 @@ namespace eval ::mulcas {
     variable blocks {}
 }
 
-foreach part {spec kit corners ngspice device netlist measure results datasheet cli} {
+foreach part {spec kit corners ngspice device tables netlist measure results datasheet cli} {
     source [file join $::mulcas::home $part.tcl]
 }
 

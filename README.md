@@ -176,6 +176,8 @@ It also checks that the bench reads the load from the specification's own text (
 
 The EKV fit takes n from the steepest weak-inversion slope. BSIM4 gives nfet_g5v0d10v5 a gm/I hump near IC = 0.06, so `mulcas characterise` finds the model's gm/I about 8.6% under ngspice's at IC = 0.1 and 7.4% under at IC = 1, against a 5% aim, and prints the worst ratio for each length. At M1's operating point, IC near 0.011, the model is about 2.6% over ngspice. Test `device-6.1` keeps this as a listed miss.
 
+The device tables give the figures of nfet_g5v0d10v5 source followers and long sinks, pfet_g5v0d10v5 fits and a reset pair, a pnp pair and one res_xhigh_po unit at each point, from one ngspice deck per point. The follower figures between two tabulated widths are interpolated on log W, so the widths must hold every bin edge of the kit's nfet_g5v0d10v5 within their range (0.42, 0.75, 1, 3, 5, 7, 15 and 20 um), because gds and gmb bend there. In test `tables-5.5`, a table of 0.5 and 1 um without the 0.75 um edge gives gds 4.4% low at 0.6 um, and the characterisation names every edge that the widths skip. The pfet fits meet ngspice's gm/I within 10% except at −40 °C, where the 2 um fit is 11.5% low at IC = 0.1 (test `tables-7.1`, a listed miss). The kit's ngspice model of res_xhigh_po drifts with temperature only in its two heads, so a 135 um unit moves by about 16 Ohm in 1 MOhm between 27 and 85 °C (test `tables-6.1`). `::mulcas::kit::xhigh_resistor` gives that value and, as `drifted`, the value with the temperature coefficients of the body's model card applied too.
+
 ## Benches
 
 The benches are plain ngspice decks with no `.lib` and no temperature of their own. `signoff` supplies the corner.
@@ -253,7 +255,7 @@ The datasheet is written for the designer who places the cell. It gives the port
 
 ## The code
 
-The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
+The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation and device tables, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
 
 When you change the code without meaning to change the design, show that nothing moved: `make check-sizes` compares the sizes, `signoff` compares the schematic, the parameters and the LEF with the committed ones, and `$PYTHON_EXE layout/gds_xor.py NEW.gds OLD.gds` compares your GDS with one built from the commit before your change, layer by layer and label by label (the GDS is never committed). It prints every layer and ends with PASS, or FAIL with the count of layers that differ.
 
