@@ -7,7 +7,7 @@ CHARACTERISE := $(CORE) lib/mulcas/device.tcl lib/mulcas/tables.tcl lib/mulcas/n
 SIZE := $(CORE) lib/mulcas/device.tcl lib/mulcas/tables.tcl $(addprefix $(BLOCK)/,model.tcl size.tcl)
 ROWS := signoff/buffer_shaper.rows.toml
 
-.PHONY: size check-sizes
+.PHONY: size check-sizes update
 
 # Size the buffer-shaper; its netlists, benches and sign-off follow its schematic
 one: tools size
@@ -25,3 +25,7 @@ size: $(BUILD)/sizes.tcl
 # Sizes of this build against the committed ones
 check-sizes: $(BUILD)/sizes.tcl
 	$(MULCAS) size $(SPEC) --limits $(LIMITS) --check
+
+# Copy the built sizes over the committed ones
+update: $(BUILD)/sizes.tcl
+	cp $(BUILD)/sizes.tcl cells/$(NAME).sizes.tcl

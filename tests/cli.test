@@ -146,15 +146,15 @@ test cli-5.3 {the size check fails on a changed, missing or garbled committed fi
     set built [file join $folder built.tcl]
     ::mulcas::cli::save $built {rd_units 23 m1 {width 229.52}} "cli.test"
     set paths [dict create sizes $built committed_sizes [file join $folder committed.tcl]]
-    set outcomes [list [failure {::mulcas::column_amp::cli::check_sizes $paths x.spec}]]
+    set outcomes [list [failure {::mulcas::cli::check_sizes $paths x.spec}]]
     ::mulcas::cli::save [dict get $paths committed_sizes] {rd_units 24 m1 {width 229.52}} "cli.test"
-    lappend outcomes [failure {::mulcas::column_amp::cli::check_sizes $paths x.spec}]
+    lappend outcomes [failure {::mulcas::cli::check_sizes $paths x.spec}]
     set channel [open [dict get $paths committed_sizes] w]
     puts $channel "# Written by cli.test\nrd_units"
     close $channel
-    lappend outcomes [failure {::mulcas::column_amp::cli::check_sizes $paths x.spec}]
+    lappend outcomes [failure {::mulcas::cli::check_sizes $paths x.spec}]
     ::mulcas::cli::save [dict get $paths committed_sizes] {rd_units 23 m1 {width 229.52}} "cli.test"
-    lappend outcomes [failure {::mulcas::column_amp::cli::check_sizes $paths x.spec}]
+    lappend outcomes [failure {::mulcas::cli::check_sizes $paths x.spec}]
 } -match glob -result {{*committed.tcl is missing: run make update} {1 size(s) differ from *committed.tcl*} {*committed.tcl is not a saved result} {no error}}
 
 test cli-5.4 {the default build's sizes equal the committed ones} -body {

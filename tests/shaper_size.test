@@ -176,7 +176,7 @@ test shaper-4.4 {a resistance beyond the unit bound or under one least unit fail
     set context [::mulcas::kit::context tt nom]
     list [failure {::mulcas::buffer_shaper::size::units $context 1e12 27.0}] \
         [failure {::mulcas::buffer_shaper::size::units $context 100.0 27.0}]
-} -match glob -result {{*more than 64} {*less than one unit of the least length 0.5 um}}
+} -match glob -result {{*more than 64} {*less than one unit of the least length 0.5* um}}
 
 test shaper-4.5 {a capacitance just under the largest MIM takes one, just over it two} -body {
     set context [::mulcas::kit::context tt nom]

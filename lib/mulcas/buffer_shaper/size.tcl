@@ -1,9 +1,10 @@
 # Sizing of the buffer-shaper
 
 namespace eval ::mulcas::buffer_shaper::size {
-    # Design choices, lengths and widths in um
+    # Design choices, lengths and widths in um. The follower widths hold each bin edge of
+    # the kit's nfet and a width just under it, so no interpolation crosses a bin edge.
     variable rules {
-        follower_widths  {0.42 0.5 0.6 0.75 1 1.5 2 3 5 10 20 50}
+        follower_widths  {0.42 0.5 0.6 0.745 0.75 0.995 1 1.5 2 2.995 3 4.995 5 6.995 7 10 14.995 15 19.995 20 50}
         follower_lengths {0.5 0.75 1 1.4 2 3 4 6 8}
         follower_currents {0.05e-6 4e-6 0.025e-6}
         sink_width       0.5
