@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, and findings 9 to 12 those of its review of the linearity change, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, and finding P6 against the shape of the code before the second block. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, findings 9 to 12 those of its review of the linearity change, and findings 13 to 17 those of its review of the buffer-shaper plan, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, and finding P6 against the shape of the code before the second block. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74ea, with ``PDK`` unset and an empty ``HOME``: the sizes from its ``make``, the figures of tests from its ``make test``, and the rows from its ``signoff run signoff/column_amp.toml`` on the extracted layout. A row that quotes another source names it.
 
@@ -32,13 +32,13 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
    * - 4
      - The buffer-shaper's f_lp, sized on gate gm alone, lands at 1.9 to 2.1 MHz against a 1.92 MHz maximum.
      - high
-     - Size on gm + gmb + gds of follower and sink against C_lp plus the node.
-     - The buffer-shaper is not built yet. Its low-pass section bench will compare MULCAS's prediction within 10%.
+     - Size on gm + gmb + gds of follower and sink against C_lp plus the node. Step 4 of ``mulcas size`` takes gm, gmb and gds of MLP from the follower table (bulk on VSS, at the branch current) and the sink's gds at OUT's voltage, and solves MLP's width for f_lp on their sum.
+     - The sizes committed in ``cells/buffer_shaper.sizes.tcl`` (``mulcas size specs/buffer_shaper.spec``) give MLP 0.44/1 um with gm 8.353 uS and gmb 1.645 uS, so gmb is 16% of the 10.05 uS that sets f_lp at 1.599 MHz. Tests ``tables-5.1`` (the follower table against a direct operating point off the grid) and ``shaper-3.1`` to ``shaper-3.3``. The low-pass bench that compares the prediction with ngspice within 10% is not built yet (``mulcas:model:buffer_shaper_measure`` in ``signoff/pending``).
    * - 5
      - Two mirrored 1 uA sinks put the buffer-shaper current at 2.05 to 2.2 uA against 2 uA.
      - high
-     - Bias each branch near 0.9 uA with the sinks as built, and print the budget and its margin.
-     - The buffer-shaper is not built yet. Its bench's ``idd_ua`` at tt will cover it.
+     - Bias each branch below the budget with the sinks as built, and print the budget and its margin. Finding 13 sets the branch lower still.
+     - See finding 13. The bench's ``idd_ua`` at tt is not built yet.
    * - 6
      - A square 1 pF MIM is 22.2 um wide and does not fit the 20 um column.
      - medium
@@ -47,8 +47,8 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
    * - 7
      - A 1 GOhm PTAT reset needs 26 pA and an unbuildable resistor.
      - medium
-     - Run the PTAT near 26 nA with about 2 MOhm, scale the reset pfet 1000:1, add a start-up path, report at gmin 1e-12 and 1e-15.
-     - The buffer-shaper is not built yet. Its DC bench will print I_ref and R_r against U_T / I_ref.
+     - Run the PTAT near 26 nA with about 2 MOhm, scale the reset pfet 1000:1, add a start-up path, report at gmin 1e-12 and 1e-15. Step 7 of ``mulcas size`` sets R in whole res_xhigh_po units and K in whole copies of MR, with eta of the simulated pnp pair and rho, the ratio that MD's drain bias adds, from the reset pair's table.
+     - The committed sizes give R = 1.94 MOhm in 2 units of 0.35 by 131.565 um, I_ref 28.27 nA, eta 1.020, rho 1.093 (MD at V_SD 0.609 V) and K = 1000 for R_r = 1.000 GOhm. Tests ``shaper_model-3.1`` to ``shaper_model-3.3`` (R_r against a hand value and its sense) and ``tables-5.3`` (the reset pair's table against a direct simulation, 1.073 GOhm both ways). The bias cell, its start-up leg and its DC bench are not built yet.
    * - 8
      - ``signoff`` fails every buffer-shaper row while the block has no layout.
      - medium
@@ -74,6 +74,31 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - medium
      - The specification gives the design inputs and the limits file the rows it has no key for. ``mulcas size`` stops with both named when ``current_budget`` is above the current row, when ln(100) × 0.9 × T_cds / n_tau is above the settling row, or when the target gain is outside the gain row.
      - Tests ``size-6.2`` (a budget of 8.01 uA stops against the 8 uA row, 8 uA passes), ``size-6.3`` (T_cds of 4.45 us sizes for 4.010 us and stops, 4.43 us passes), ``size-6.4`` (a gain of 9.51 stops, 9.5 passes).
+   * - 13
+     - The buffer-shaper's sinks follow the PTAT reference, so the project's own 2 uA row at every temperature fails at 85 °C: 1.855 uA at 27 °C becomes 2.21 uA by the PTAT ratio alone, and about 2.56 uA with the temperature coefficients of res_xhigh_po, which the kit's ngspice model does not apply to the resistor's body.
+     - high
+     - Step 3 of ``mulcas size`` takes the reference current eta U_T ln N / R at each of the nine points of the own current row (tt, ss and ff at −40, 27 and 85 °C), from the pnp pair's and the res_xhigh_po unit's tables, and the same with the resistor's tc1 and tc2 applied by hand. It budgets the larger at the hottest point and rounds the branch down to whole nA. Step 8 checks the locked current row at tt and the own row at all nine points, both ways, before anything is written.
+     - The committed sizes set 722 nA a branch, 1.444 uA at tt, 27 °C. At ff, 85 °C the two followers draw 1.721 uA as simulated and 1.998 uA with the drift, and 1 nA more a branch would give 2.0005 uA (test ``shaper-1.4``). Tests ``shaper-1.1`` (every row at every point), ``shaper-4.2`` (the hottest point in both orders and on a tie), ``shaper-4.8`` and ``shaper-4.9`` (the own row's worst miss in both orders, a current just under and just over both rows), ``shaper-2.7`` and ``shaper-2.8`` (a budget just over and just inside the row), ``shaper-5.3`` (both currents at 85 °C are printed), ``tables-6.1`` and ``tables-6.2`` (the kit's resistor against ngspice, and the drift against a hand value). The own row ``current_corners`` is written in ``signoff/buffer_shaper.rows.toml`` and waits in ``signoff/pending`` for the block's netlist and benches.
+   * - 14
+     - CI never builds or signs off the buffer-shaper, so a broken shaper netlist, its planted faults and its schematic items never run.
+     - high
+     - ``make`` builds every file in ``specs/``, each with the steps of the block that its ``block`` key names (``make/column_amp.mk``, ``make/buffer_shaper.mk``), and ``make SPEC=FILE`` builds one. The buffer-shaper's steps are characterise and size until its netlists exist.
+     - Tests ``make-4.1`` (plain ``make`` takes every specification), ``make-4.2`` (a file naming no known block stops ``make``), ``make-4.3`` (the buffer-shaper's steps). ``.ci/run`` prints ``make: specs/buffer_shaper.spec`` and its sizing. Its netlists, benches, faults and ``signoff run signoff/buffer_shaper.toml`` are not built yet (``mulcas:block:buffer_shaper`` in ``signoff/pending``).
+   * - 15
+     - The reset-noise prediction and the noise bench disagree by 21% at 160 kHz and by 29% at 80 kHz, because equation 6.11 drops the reset pole near 37 kHz and the kit's pfet at zero drain bias gives 0.69 of the Nyquist noise.
+     - high
+     - ``model::q_r`` integrates equation 6.10 over frequency with the reset pole, f_hp, f_lp and the parasitic pole, and ``mulcas size`` prints equation 6.11 beside it. The noise bench with MR replaced by a resistor of its own 1/gds belongs to the schematic, which is not built yet.
+     - Tests ``shaper_model-4.1`` (the integral against the closed form of the three-pole integral at 160 and 80 kHz, 10.762 and 14.293 electrons for 1 GOhm and 4.3 fF), ``shaper_model-4.2`` (equation 6.11 reads 17.7% and 25.4% higher there), ``shaper_model-4.3`` to ``shaper_model-4.6``. The committed sizes predict 10.72 electrons of reset noise against 12.67 by equation 6.11. The plan quotes 8% and 21% for equation 6.11's excess. The closed form gives 17.7% and 25.4% with the low-pass pole, and about 11% and 21% without it, so the plan's 8% matches neither. The comparison with the noise bench waits in ``signoff/pending`` (``mulcas:model:buffer_shaper_measure``).
+   * - 16
+     - The sizing had no stop when f_lp cannot be reached: the low-pass follower's conductance saturates as it widens, so ``c_lp 3p`` at 1.6 MHz has no width.
+     - medium
+     - Step 4 finds the largest output conductance over the tabulated widths and lengths at the branch current, and stops naming ``c_lp``, the conductance needed, the largest reachable and the c_lp (or, inside the row, the f_lp) that would hold it. A load too small for the narrowest and longest MLP stops the same way. Every derived size is bounded: MLP and MSF within the tabulated widths and lengths, RHP and R in at most 64 units of at most 150 um, CHP and CLP in MIMs of 2 to 30 um sides, K within 1 to 10000 copies.
+     - Tests ``shaper-3.1`` (``c_lp 3p`` needs 30.16 uS, the widest MLP reaches 18.08 uS at 722 nA, and ``c_lp 1.76p`` would hold it), ``shaper-3.2`` (1.76 pF sizes and 3% more stops), ``shaper-3.3`` (``c_lp 50f`` stops, and the 0.315 pF it names sizes), ``shaper-4.1`` (the buffer width's bounds), ``shaper-4.3`` to ``shaper-4.5`` (units and MIMs just under and just over one, and past their bounds), ``shaper-2.6`` (``f_lp 20meg`` stops before any simulation naming the low-pass row).
+   * - 17
+     - The column amplifier's file cannot pass a dispatcher whose key table lacks ``block``.
+     - medium
+     - ``block`` is the first key of every file. The shared reader checks it and takes the key table of the block it names, and the command line and ``make`` run that block's steps.
+     - Tests ``spec-3.1`` to ``spec-3.8``, ``spec-5.7`` and ``spec-5.8`` (a buffer-shaper file without ``block`` or naming an unknown block stops with the file and line), ``spec-5.1`` to ``spec-5.6`` and ``spec-6.*`` (every buffer-shaper key just inside and just past its range), ``shaper-5.1`` and ``shaper-5.2`` (``mulcas size`` on such files), ``make-4.2``.
    * - P1
      - V_sf was a free sizing result, so the benches could force a reset point that no pixel follower reaches, and V_sf could even be negative.
      - high

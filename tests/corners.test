@@ -29,4 +29,13 @@ test corners-2.5 {points without a typical one fail} -body {
     failure {::mulcas::corners::typical [list [dict create process ss rc nom temp 27 point ss_27]]}
 } -match glob -result {no typical point*}
 
+test corners-3.1 {corners of one file at the temperatures of a row in another} -body {
+    set points [::mulcas::corners::read signoff/buffer_shaper.limits.toml current_corners signoff/buffer_shaper.rows.toml]
+    list [llength $points] [lmap point $points {dict get $point point}]
+} -result {9 {tt_m40 tt_27 tt_85 ss_m40 ss_27 ss_85 ff_m40 ff_27 ff_85}}
+
+test corners-3.2 {a row file without the row fails naming that file} -body {
+    failure {::mulcas::corners::read signoff/buffer_shaper.limits.toml no_such_row signoff/buffer_shaper.rows.toml}
+} -match glob -result {signoff/buffer_shaper.rows.toml: row 'no_such_row' gives no temperatures}
+
 cleanupTests

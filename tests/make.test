@@ -110,4 +110,27 @@ test make-3.4 {a change to a bench writes the decks and measures again without s
     redone benches/gain.spice build
 } -result {netlist measure}
 
+test make-4.1 {plain make builds every specification in specs/} -body {
+    set output [exec make -n -C $top all 2>@1]
+    set found {}
+    set specs [lsort [glob -directory [file join $top specs] *.spec]]
+    foreach spec $specs {
+        lappend found [expr {[string first "make: specs/[file tail $spec]" $output] >= 0}]
+    }
+    puts "make: plain make builds [llength $specs] specifications"
+    list [expr {[llength $specs] >= 2}] [lsort -unique $found]
+} -result {1 1}
+
+test make-4.2 {a specification that names no block make knows stops make with its name} -body {
+    set path [scratch stray.spec "# stray\nblock pixel_adc\nvdd 3.3\n"]
+    catch {exec make -n -C $top SPEC=$path size 2>@1} output
+    set output
+} -match glob -result {*stray.spec names no block that make knows*}
+
+test make-4.3 {make SPEC= of the buffer-shaper characterises and sizes it} -body {
+    set output [exec make -n -C $top SPEC=specs/buffer_shaper.spec -W lib/mulcas/buffer_shaper/size.tcl one 2>@1]
+    list [string match "*bin/mulcas size specs/buffer_shaper.spec --limits signoff/buffer_shaper.limits.toml*" $output] \
+        [string match "*column_amp*" $output]
+} -result {1 0}
+
 cleanupTests

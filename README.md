@@ -16,16 +16,16 @@ MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. 
 | IN | input | column line from the pixel source follower |
 | OUT | output | to the correlated double sampling stage |
 
-The figures of the signed-off cell, with its pins and a picture of its layout, are in the datasheet, `doc/column_amp_datasheet.md`. `doc/column_amp_results.md` gives the margins of each row and the study of the supply rejection.
+The same tool sizes a second block, the buffer-shaper charge pulse detector of thesis chapter 6, at schematic level (see The buffer-shaper). The figures of the signed-off column amplifier, with its pins and a picture of its layout, are in the datasheet, `doc/column_amp_datasheet.md`. `doc/column_amp_results.md` gives the margins of each row and the study of the supply rejection.
 
 ## Two commands
 
 From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA tools on your path, two commands take you to a signed-off amplifier:
 
-    make         # check the tools, size, draw and sign off specs/column_amp.spec, and write its views
+    make         # check the tools, then build every specification in specs/
     make test    # the project's own tests, on what make left in build/
 
-`make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
+`make` builds each file of `specs/` in turn with the steps of the block that its `block` key names (`make/column_amp.mk`, `make/buffer_shaper.mk`): it sizes, draws and signs off `specs/column_amp.spec` and writes its views, and it characterises and sizes `specs/buffer_shaper.spec`, whose netlists, benches and sign-off are not built yet. `make SPEC=FILE` builds one file. `make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
 
 `signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. `make` runs it as `signoff run signoff/column_amp.toml`. It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The same configuration signs off the build of any other specification (see Your own specification).
 
@@ -51,7 +51,23 @@ The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`).
 | sf_length | m | needed | 0.5u |
 | sf_current | A | needed | 1u |
 
-The last three keys describe the pixel source follower that closes the reset loop (an nfet_g5v0d10v5 with its bulk on VSS, sunk by the column bias). Its gate-source drop V_sf is not a sizing result: MULCAS simulates the follower at every corner and temperature, and solves the reset current from the loop OUT − V_sf = IN = V_GS + I·RS. The benches put the same follower in the loop.
+The buffer-shaper's file has keys of its own:
+
+| Key | Unit | Suffix | Buffer-shaper |
+|---|---|---|---|
+| block | | | buffer_shaper |
+| vdd | V | optional | 3.3 |
+| current_budget | A | needed | 2u |
+| c_hp | F | needed | 200f |
+| c_lp | F | needed | 1p |
+| f_hp | Hz | needed | 160k |
+| f_lp | Hz | needed | 1.6meg |
+| c_sensor | F | needed | 1f |
+| c_par_in | F | needed | 2.9f |
+| r_reset | Ohm | needed | 1g |
+| buffer_length | m | needed | 1u |
+
+In the column amplifier's file, the last three keys describe the pixel source follower that closes the reset loop (an nfet_g5v0d10v5 with its bulk on VSS, sunk by the column bias). Its gate-source drop V_sf is not a sizing result: MULCAS simulates the follower at every corner and temperature, and solves the reset current from the loop OUT − V_sf = IN = V_GS + I·RS. The benches put the same follower in the loop.
 
 ## Your own specification
 
@@ -176,8 +192,6 @@ It also checks that the bench reads the load from the specification's own text (
 
 The EKV fit takes n from the steepest weak-inversion slope. BSIM4 gives nfet_g5v0d10v5 a gm/I hump near IC = 0.06, so `mulcas characterise` finds the model's gm/I about 8.6% under ngspice's at IC = 0.1 and 7.4% under at IC = 1, against a 5% aim, and prints the worst ratio for each length. At M1's operating point, IC near 0.011, the model is about 2.6% over ngspice. Test `device-6.1` keeps this as a listed miss.
 
-The device tables give the figures of nfet_g5v0d10v5 source followers and long sinks, pfet_g5v0d10v5 fits and a reset pair, a pnp pair and one res_xhigh_po unit at each point, from one ngspice deck per point. The follower figures between two tabulated widths are interpolated on log W, so the widths must hold every bin edge of the kit's nfet_g5v0d10v5 within their range (0.42, 0.75, 1, 3, 5, 7, 15 and 20 um), because gds and gmb bend there. In test `tables-5.5`, a table of 0.5 and 1 um without the 0.75 um edge gives gds 4.4% low at 0.6 um, and the characterisation names every edge that the widths skip. The pfet fits meet ngspice's gm/I within 10% except at −40 °C, where the 2 um fit is 11.5% low at IC = 0.1 (test `tables-7.1`, a listed miss). The kit's ngspice model of res_xhigh_po drifts with temperature only in its two heads, so a 135 um unit moves by about 16 Ohm in 1 MOhm between 27 and 85 °C (test `tables-6.1`). `::mulcas::kit::xhigh_resistor` gives that value and, as `drifted`, the value with the temperature coefficients of the body's model card applied too.
-
 ## Benches
 
 The benches are plain ngspice decks with no `.lib` and no temperature of their own. `signoff` supplies the corner.
@@ -253,9 +267,39 @@ The Verilog-A model is a behavioural view for system simulation. RD runs from VD
 
 The datasheet is written for the designer who places the cell. It gives the ports, the pins with their layer and rectangle from the LEF, the sizes, the corners with their supply and temperatures, and every row beside its limit, with the minimum, the typical figure at tt, 27 °C and the maximum over the 15 points with their units, where the extremes fall, the margin and the status. A table of characteristics gives the −3 dB bandwidth, the load as specified and the capacitance on OUT, T_cds, the levels of IN and OUT at reset, and the noise band, read from the bench logs of the same sign-off run. It lists the unmet stretch rows with their reason from `signoff/pending`. Its pictures are the layout with a scale bar and M1, RD, RS, CL, the dummies, the guard ring and the pins labelled, the gain and the noise at every point, and the noise density at tt, 27 °C referred to IN (the output density over the gain at each frequency), with the first lobe of the CDS weight up to 1/T_cds and the −3 dB frequency marked. It names the run by its command and verdict, the SHA-256 of the schematic and of the noise bench that the run saw, and the commit that the views were made from. `make` writes them from its own sign-off run into `build/column_amp/views/`. Test `cli-3.1` (`mulcas views --check`, as `make check-views` runs it) regenerates the model, its library and the datasheet text from the last sign-off run and fails on any line that differs from the committed files, except the line that names the commit, which is always that of an earlier commit and which the check prints as left out, and test `vamodel-7.1` runs that model against the extracted netlist as `make check-model` does.
 
+## The buffer-shaper
+
+The buffer-shaper turns a charge pulse on the sensing node IN into a shaped voltage pulse on OUT (thesis chapter 6). A source follower MSF buffers IN onto BUF, a CR high-pass (CHP, RHP) feeds the gate of a second follower MLP, and MLP with its load CLP sets the low-pass corner. A weak-inversion pfet MR resets IN slowly. Its gate comes from a diode device MD of K copies of MR, fed by a PTAT reference current I_ref = eta U_T ln N / R from a pair of pnp_05v5 devices (1 and N = 8) and a res_xhigh_po resistor R, so the reset resistance R_r = rho K U_T / I_ref = rho K R / (eta ln N) holds over temperature. The two sinks MK1 and MK2 are mirrored from the same reference.
+
+| Instance | Device | Between |
+|---|---|---|
+| MSF | nfet_g5v0d10v5, length `buffer_length` | drain VDD, gate IN, source BUF, bulk VSS |
+| MK1, MK2 | nfet_g5v0d10v5, 0.5/8 um | BUF and OUT to VSS, gate NB |
+| CHP | cap_mim_m3_1 | BUF to HP |
+| RHP | res_xhigh_po_0p35 units in series | HP to VDD |
+| MLP | nfet_g5v0d10v5 | drain VDD, gate HP, source OUT, bulk VSS |
+| CLP | cap_mim_m3_1 | OUT to VSS |
+| MR | pfet_g5v0d10v5, 0.42/2 um | source and n-well VDD, drain IN, gate PR |
+| MD | K copies of MR | diode from VDD to PR, sinks I_ref |
+
+`mulcas characterise` simulates, at every corner of `signoff/buffer_shaper.limits.toml` and at −40, 27 and 85 °C (the temperatures of the project's own current row in `signoff/buffer_shaper.rows.toml`), a table of each kit device that the sizing needs: nfet followers with their bulk on VSS over widths, lengths and sink currents (gm, gmb, gds, the gate and junction capacitances and the source voltage), the long sink at its drain voltages, pfet fits, the reset pair, the pnp pair and one res_xhigh_po unit. `mulcas size` then takes these steps, prints every term as it computes it, and writes `build/NAME/sizes.tcl`:
+
+1. It sets the branch current from the budget at the hottest point. The sinks follow the PTAT reference, so the current rises with temperature, and on silicon it also rises as res_xhigh_po falls (tc1 −2.47e-3/K, tc2 2.7e-6/K², which the kit's ngspice model leaves out of the resistor's body). MULCAS prints the current at each point as simulated and with that drift computed by hand, budgets the larger, and rounds the branch down to whole nA.
+2. It sizes MLP for f_lp on its whole output conductance (gm + gmb + gds, and the sink's gds), at the buffer's length where it can. The conductance saturates as MLP widens, so a load or corner that needs more than the widest MLP reaches stops the sizing with both conductances and the c_lp that would hold the row.
+3. It sets RHP in whole units of equal length for f_hp, with the HP node's own capacitance (MLP's gate and the resistor string's capacitance to the substrate).
+4. It sets MSF's width from thesis equation 6.16, at least the kit's least width, and prints the ENC without the reset term against width around the optimum.
+5. It sets R in whole units and K in whole copies for `r_reset`, with rho, the ratio that MD's own drain bias adds, read from the reset pair's table.
+6. It predicts f_hp, f_lp, the parasitic pole, C_in, the follower gains, R_r, I_ref, the conversion gain at the band-pass peak and each ENC term. The reset term is thesis equation 6.10 integrated over frequency with the reset pole, and equation 6.11 is printed beside it. It then checks the high-pass, low-pass and current rows at tt, 27 °C and the own current row at all nine points, simulated and drifted, and writes nothing when one is missed.
+
+The sizes of the default file are committed as `cells/buffer_shaper.sizes.tcl`, and `make SPEC=specs/buffer_shaper.spec check-sizes` compares a build with them. A specification whose f_hp or f_lp lies outside its row, or whose budget is above the current row, stops in `mulcas characterise` before any simulation. A sizing takes about 3 s after characterisation.
+
+The follower figures between two tabulated widths are interpolated on log W, so the widths hold every bin edge of the kit's nfet_g5v0d10v5 within their range (0.75, 1, 3, 5, 7, 15 and 20 um) and a width just under each. In test `tables-5.5`, a table of 0.5 and 1 um without the 0.75 um edge gives gds 4.4% low at 0.6 um, and the characterisation names every edge that the widths skip. The pfet fits meet ngspice's gm/I within 10% except at −40 °C, where the 2 um fit is 11.5% low at IC = 0.1 (test `tables-7.1`, a listed miss). The kit's ngspice model of res_xhigh_po drifts with temperature only in its two heads, so a 135 um unit moves by about 16 Ohm in 1 MOhm between 27 and 85 °C (test `tables-6.1`). `::mulcas::kit::xhigh_resistor` gives that value and, as `drifted`, the value with the temperature coefficients of the body's model card applied too.
+
+The buffer-shaper's netlists, benches, `mulcas measure` and sign-off are not built yet, so its predictions are not yet compared with ngspice. `signoff/pending` lists them.
+
 ## The code
 
-The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation and device tables, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
+The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation and device tables, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. `lib/mulcas/buffer_shaper/` holds the buffer-shaper's keys, model (the thesis equations) and sizing. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
 
 When you change the code without meaning to change the design, show that nothing moved: `make check-sizes` compares the sizes, `signoff` compares the schematic, the parameters and the LEF with the committed ones, and `$PYTHON_EXE layout/gds_xor.py NEW.gds OLD.gds` compares your GDS with one built from the commit before your change, layer by layer and label by label (the GDS is never committed). It prints every layer and ends with PASS, or FAIL with the count of layers that differ.
 
