@@ -96,13 +96,13 @@ proc ::mulcas::buffer_shaper::size::conflicts {spec path rows} {
     }
 }
 
-# Number of whole resistor units and their length for a resistance
-proc ::mulcas::buffer_shaper::size::units {context ohms temperature} {
+# Number of whole resistor units and their length for a resistance, vsub being v(sub, r1)
+proc ::mulcas::buffer_shaper::size::units {context ohms temperature {vsub 0.0}} {
     set width [rule resistor_width]
     set grid [::mulcas::kit::fact grid]
     set shortest [::mulcas::kit::fact xhigh_length_min]
     set longest [rule unit_length_max]
-    set most [dict get [::mulcas::kit::xhigh_resistor $context $width $longest $temperature] total]
+    set most [dict get [::mulcas::kit::xhigh_resistor $context $width $longest $temperature $vsub] total]
     set count [expr {max(1, int(ceil($ohms / $most - 1e-9)))}]
     if {$count > [rule units_max]} {
         return -code error -errorcode {MULCAS SIZE} \
@@ -111,14 +111,14 @@ proc ::mulcas::buffer_shaper::size::units {context ohms temperature} {
 
     # Find the unit length that splits the resistance evenly, the resistance being linear in length
     set each [expr {$ohms / $count}]
-    set least [dict get [::mulcas::kit::xhigh_resistor $context $width $shortest $temperature] total]
+    set least [dict get [::mulcas::kit::xhigh_resistor $context $width $shortest $temperature $vsub] total]
     if {$least > $each} {
         return -code error -errorcode {MULCAS SIZE} \
             "[show $ohms Ohm] is less than one unit of the least length $shortest um"
     }
     set length [expr {$shortest + ($each - $least) / ($most - $least) * ($longest - $shortest)}]
     set length [expr {round($length / $grid) * $grid}]
-    set unit [::mulcas::kit::xhigh_resistor $context $width $length $temperature]
+    set unit [::mulcas::kit::xhigh_resistor $context $width $length $temperature $vsub]
     return [dict create count $count length $length unit [dict get $unit total] \
         total [expr {$count * [dict get $unit total]}] \
         capacitance [::mulcas::kit::xhigh_capacitance $context $width $length]]
@@ -407,12 +407,13 @@ proc ::mulcas::buffer_shaper::size::high_pass {setup low_pass chp} {
         [dict get $figures gds] [dict get $low_pass sink gds]]
     set c_gate [expr {[dict get $gate gd] + [dict get $gate gs] * (1.0 - $gain)}]
 
-    # Settle the resistor's own capacitance with its length
+    # Settle the resistor's own capacitance with its length, both its ends near VDD
     set c_string 0.0
+    set vsub [expr {-[dict get $spec vdd]}]
     for {set round 0} {$round < 8} {incr round} {
         set c_p2 [expr {$c_gate + $c_string}]
         set ohms [expr {1.0 / (2.0 * acos(-1.0) * $f_hp * ($chp + $c_p2))}]
-        set units [units $context $ohms 27.0]
+        set units [units $context $ohms 27.0 $vsub]
         set next [ladder [dict get $units count] [dict get $units capacitance]]
         if {abs($next - $c_string) < 1e-18} {
             set c_string $next
