@@ -179,7 +179,8 @@ proc ::mulcas::buffer_shaper::size::gate_capacitance {context figures width} {
         gs [expr {[dict get $figures cgs] + [dict get $overlap cgso] * $metres}]]
 }
 
-# Set-up of one sizing: the specification, the points, their tables and the low-pass row's window
+# Set-up of one sizing: the specification, the points, their tables, the low-pass row's window,
+# and first guesses of the follower voltages and the branch current
 proc ::mulcas::buffer_shaper::size::setup {spec points device window} {
     set typical [dict get [::mulcas::corners::typical $points] point]
     set contexts [dict create]
@@ -199,7 +200,7 @@ proc ::mulcas::buffer_shaper::size::setup {spec points device window} {
         dict set drains $name [dict create buffer [dict get $guess vs] out [dict get $guess vs]]
     }
     return [dict create spec $spec points $points device $device typical $typical contexts $contexts \
-        drains $drains window $window]
+        drains $drains window $window branch [expr {[dict get $spec current_budget] / 3.0}]]
 }
 
 # Step 3: branch current from the budget at the hottest point of the current rows
@@ -232,9 +233,9 @@ proc ::mulcas::buffer_shaper::size::branch_current {setup budget} {
         }
     }
 
-    # Branch current per point relative to the typical one, with the sinks' drain error
+    # Branch current per point relative to the typical one, with the sinks' drain error at the last round's branch
     set typical_drain [dict get $setup drains $typical buffer]
-    set probe [expr {$budget / 3.0}]
+    set probe [dict get $setup branch]
     set typical_ratio [dict get [::mulcas::tables::sink [dict get $device $typical] $probe $typical_drain] ratio]
     set factors [dict create]
     say [format "  %-8s %6s %6s %9s %7s %8s %9s %9s" point "T C" eta "R kOhm" drift ratio sim hand]
@@ -692,8 +693,8 @@ proc ::mulcas::buffer_shaper::size::run {spec points device path rows own_path o
         # Stop once the sizes repeat
         set key [list $branch [dict get $low_pass width] [dict get $low_pass length] \
             [dict get $high_pass units count] [dict get $high_pass units length] [dict get $buffer width]]
-        set drains [drains $setup $branch $buffer $low_pass $currents]
-        dict set setup drains $drains
+        dict set setup drains [drains $setup $branch $buffer $low_pass $currents]
+        dict set setup branch $branch
         if {$key eq $previous} {
             break
         }
