@@ -33,7 +33,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The buffer-shaper's f_lp, sized on gate gm alone, lands at 1.9 to 2.1 MHz against a 1.92 MHz maximum.
      - high
      - Size on gm + gmb + gds of follower and sink against C_lp plus the node. Step 4 of ``mulcas size`` takes gm, gmb and gds of MLP from the follower table (bulk on VSS, at the branch current) and the sink's gds at OUT's voltage, and solves MLP's width for f_lp on their sum.
-     - The sizes committed in ``cells/buffer_shaper.sizes.tcl`` (``mulcas size specs/buffer_shaper.spec``) give MLP 0.44/1 um with gm 8.353 uS and gmb 1.645 uS, so gmb is 16% of the 10.05 uS that sets f_lp at 1.599 MHz. Tests ``tables-5.1`` (the follower table against a direct operating point off the grid) and ``shaper-3.1`` to ``shaper-3.3``. The low-pass bench that compares the prediction with ngspice within 10% is not built yet (``mulcas:model:buffer_shaper_measure`` in ``signoff/pending``).
+     - The sizes that ``mulcas size specs/buffer_shaper.spec`` wrote in the CI run of commit 78e4efc (committed as ``cells/buffer_shaper.sizes.tcl``) give MLP 0.44/1 um with gm 8.353 uS and gmb 1.645 uS, so gmb is 16% of the 10.05 uS that sets f_lp at 1.599 MHz. Tests ``tables-5.1`` (the follower table against a direct operating point off the grid) and ``shaper-3.1`` to ``shaper-3.3``. The low-pass bench that compares the prediction with ngspice within 10% is not built yet (``mulcas:model:buffer_shaper_measure`` in ``signoff/pending``).
    * - 5
      - Two mirrored 1 uA sinks put the buffer-shaper current at 2.05 to 2.2 uA against 2 uA.
      - high
@@ -48,7 +48,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - A 1 GOhm PTAT reset needs 26 pA and an unbuildable resistor.
      - medium
      - Run the PTAT near 26 nA with about 2 MOhm, scale the reset pfet 1000:1, add a start-up path, report at gmin 1e-12 and 1e-15. Step 7 of ``mulcas size`` sets R in whole res_xhigh_po units and K in whole copies of MR, with eta of the simulated pnp pair and rho, the ratio that MD's drain bias adds, from the reset pair's table.
-     - The committed sizes give R = 1.94 MOhm in 2 units of 0.35 by 131.565 um, I_ref 28.27 nA, eta 1.020, rho 1.093 (MD at V_SD 0.609 V) and K = 1000 for R_r = 1.000 GOhm. Tests ``shaper_model-3.1`` to ``shaper_model-3.3`` (R_r against a hand value and its sense) and ``tables-5.3`` (the reset pair's table against a direct simulation, 1.073 GOhm both ways). The bias cell, its start-up leg and its DC bench are not built yet.
+     - The sizes of the CI run of commit 78e4efc give R = 1.94 MOhm in 2 units of 0.35 by 131.565 um, I_ref 28.27 nA, eta 1.020, rho 1.093 (MD at V_SD 0.609 V) and K = 1000 for R_r = 1.000 GOhm. Tests ``shaper_model-3.1`` to ``shaper_model-3.3`` (R_r against a hand value and its sense) and ``tables-5.3`` (the reset pair's table against a direct simulation, 1.073 GOhm both ways). The bias cell, its start-up leg and its DC bench are not built yet.
    * - 8
      - ``signoff`` fails every buffer-shaper row while the block has no layout.
      - medium
@@ -78,7 +78,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The buffer-shaper's sinks follow the PTAT reference, so the project's own 2 uA row at every temperature fails at 85 °C: 1.855 uA at 27 °C becomes 2.21 uA by the PTAT ratio alone, and about 2.56 uA with the temperature coefficients of res_xhigh_po, which the kit's ngspice model does not apply to the resistor's body.
      - high
      - Step 3 of ``mulcas size`` takes the reference current eta U_T ln N / R at each of the nine points of the own current row (tt, ss and ff at −40, 27 and 85 °C), from the pnp pair's and the res_xhigh_po unit's tables, and the same with the resistor's tc1 and tc2 applied by hand. It budgets the larger at the hottest point and rounds the branch down to whole nA. Step 8 checks the locked current row at tt and the own row at all nine points, both ways, before anything is written.
-     - The committed sizes set 722 nA a branch, 1.444 uA at tt, 27 °C. At ff, 85 °C the two followers draw 1.721 uA as simulated and 1.998 uA with the drift, and 1 nA more a branch would give 2.0005 uA (test ``shaper-1.4``). Tests ``shaper-1.1`` (every row at every point), ``shaper-4.2`` (the hottest point in both orders and on a tie), ``shaper-4.8`` and ``shaper-4.9`` (the own row's worst miss in both orders, a current just under and just over both rows), ``shaper-2.7`` and ``shaper-2.8`` (a budget just over and just inside the row), ``shaper-5.3`` (both currents at 85 °C are printed), ``tables-6.1`` and ``tables-6.2`` (the kit's resistor against ngspice, and the drift against a hand value). The own row ``current_corners`` is written in ``signoff/buffer_shaper.rows.toml`` and waits in ``signoff/pending`` for the block's netlist and benches.
+     - The sizes of the CI run of commit 78e4efc set 722 nA a branch, 1.444 uA at tt, 27 °C. At ff, 85 °C the two followers draw 1.721 uA as simulated and 1.998 uA with the drift, and 1 nA more a branch would give 2.0005 uA (test ``shaper-1.4``). Tests ``shaper-1.1`` (every row at every point), ``shaper-4.2`` (the hottest point in both orders and on a tie), ``shaper-4.8`` and ``shaper-4.9`` (the own row's worst miss in both orders, a current just under and just over both rows), ``shaper-2.7`` and ``shaper-2.8`` (a budget just over and just inside the row), ``shaper-5.3`` (both currents at 85 °C are printed), ``tables-6.1`` and ``tables-6.2`` (the kit's resistor against ngspice, and the drift against a hand value). The own row ``current_corners`` is written in ``signoff/buffer_shaper.rows.toml`` and waits in ``signoff/pending`` for the block's netlist and benches.
    * - 14
      - CI never builds or signs off the buffer-shaper, so a broken shaper netlist, its planted faults and its schematic items never run.
      - high
@@ -88,12 +88,12 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The reset-noise prediction and the noise bench disagree by 21% at 160 kHz and by 29% at 80 kHz, because equation 6.11 drops the reset pole near 37 kHz and the kit's pfet at zero drain bias gives 0.69 of the Nyquist noise.
      - high
      - ``model::q_r`` integrates equation 6.10 over frequency with the reset pole, f_hp, f_lp and the parasitic pole, and ``mulcas size`` prints equation 6.11 beside it. The noise bench with MR replaced by a resistor of its own 1/gds belongs to the schematic, which is not built yet.
-     - Tests ``shaper_model-4.1`` (the integral against the closed form of the three-pole integral at 160 and 80 kHz, 10.762 and 14.293 electrons for 1 GOhm and 4.3 fF), ``shaper_model-4.2`` (equation 6.11 reads 17.7% and 25.4% higher there), ``shaper_model-4.3`` to ``shaper_model-4.6``. The committed sizes predict 10.72 electrons of reset noise against 12.67 by equation 6.11. The plan quotes 8% and 21% for equation 6.11's excess. The closed form gives 17.7% and 25.4% with the low-pass pole, and about 11% and 21% without it, so the plan's 8% matches neither. The comparison with the noise bench waits in ``signoff/pending`` (``mulcas:model:buffer_shaper_measure``).
+     - Tests ``shaper_model-4.1`` (the integral against the closed form of the three-pole integral at 160 and 80 kHz, 10.762 and 14.293 electrons for 1 GOhm and 4.3 fF), ``shaper_model-4.2`` (equation 6.11 reads 17.7% and 25.4% higher there), ``shaper_model-4.3`` to ``shaper_model-4.6``. The sizes that ``mulcas size specs/buffer_shaper.spec`` wrote in the CI run of commit 78e4efc (committed as ``cells/buffer_shaper.sizes.tcl``) predict 10.72 electrons of reset noise against 12.67 by equation 6.11. The architecture (MULCAS architecture, Buffer-shaper, Equations) quotes 8% and 21% for equation 6.11's excess. The closed form gives 17.7% and 25.4% with the low-pass pole, and about 11% and 21% without it, so its 8% matches neither. The comparison with the noise bench waits in ``signoff/pending`` (``mulcas:model:buffer_shaper_measure``).
    * - 16
      - The sizing had no stop when f_lp cannot be reached: the low-pass follower's conductance saturates as it widens, so ``c_lp 3p`` at 1.6 MHz has no width.
      - medium
      - Step 4 finds the largest output conductance over the tabulated widths and lengths at the branch current, and stops naming ``c_lp``, the conductance needed, the largest reachable and the c_lp (or, inside the row, the f_lp) that would hold it. A load too small for the narrowest and longest MLP stops the same way. Every derived size is bounded: MLP and MSF within the tabulated widths and lengths, RHP and R in at most 64 units of at most 150 um, CHP and CLP in MIMs of 2 to 30 um sides, K within 1 to 10000 copies.
-     - Tests ``shaper-3.1`` (``c_lp 3p`` needs 30.16 uS, the widest MLP reaches 18.08 uS at 722 nA, and ``c_lp 1.76p`` would hold it), ``shaper-3.2`` (1.76 pF sizes and 3% more stops), ``shaper-3.3`` (``c_lp 50f`` stops, and the 0.315 pF it names sizes), ``shaper-4.1`` (the buffer width's bounds), ``shaper-4.3`` to ``shaper-4.5`` (units and MIMs just under and just over one, and past their bounds), ``shaper-2.6`` (``f_lp 20meg`` stops before any simulation naming the low-pass row).
+     - In the CI run of commit 78e4efc: tests ``shaper-3.1`` (``c_lp 3p`` needs 30.16 uS, the widest MLP reaches 18.08 uS at 722 nA, and ``c_lp 1.76p`` would hold it), ``shaper-3.2`` (1.76 pF sizes and 3% more stops), ``shaper-3.3`` (``c_lp 50f`` stops, and the 0.315 pF it names sizes), ``shaper-4.1`` (the buffer width's bounds), ``shaper-4.3`` to ``shaper-4.5`` (units and MIMs just under and just over one, and past their bounds), ``shaper-2.6`` (``f_lp 20meg`` stops before any simulation naming the low-pass row).
    * - 17
      - The column amplifier's file cannot pass a dispatcher whose key table lacks ``block``.
      - medium

@@ -470,9 +470,9 @@ test datasheet-7.2 {a characteristic gives its least and greatest in both orders
 test datasheet-7.3 {numbers keep four significant digits and take the prefix of their decade} -body {
     list [::mulcas::datasheet::significant {281.254 300}] [::mulcas::datasheet::significant {0.0999 0.05}] \
          [::mulcas::datasheet::significant {-1000 2}] [::mulcas::datasheet::significant {0 0}] \
-         [::mulcas::datasheet::engineering 1 Hz] [::mulcas::datasheet::engineering 999 Hz] [::mulcas::datasheet::engineering 1000 Hz] \
-         [::mulcas::datasheet::engineering 250000 Hz] [::mulcas::datasheet::engineering 281254 Hz] [::mulcas::datasheet::engineering 1e9 Hz] \
-         [::mulcas::datasheet::engineering 4e-6 s] [::mulcas::datasheet::engineering -0.5 V]
+         [::mulcas::spec::engineering 1 Hz] [::mulcas::spec::engineering 999 Hz] [::mulcas::spec::engineering 1000 Hz] \
+         [::mulcas::spec::engineering 250000 Hz] [::mulcas::spec::engineering 281254 Hz] [::mulcas::spec::engineering 1e9 Hz] \
+         [::mulcas::spec::engineering 4e-6 s] [::mulcas::spec::engineering -0.5 V]
 } -result [list 1 5 0 3 {1 Hz} {999 Hz} {1 kHz} {250 kHz} {281.3 kHz} {1 GHz} {4 us} "\u2212500 mV"]
 
 test datasheet-7.4 {the band of the noise bench comes from its analyses in any order, and a bench without them fails} -body {

@@ -101,26 +101,30 @@ test spec-3.8 {the key table of an unknown block fails} -body {
     failure {::mulcas::spec::table pixel_adc}
 } -match regexp -result {unknown block 'pixel_adc'}
 
-# Just inside and just past each bound of every key
-set cases_run 0
-foreach row [::mulcas::spec::table column_amp] {
-    lassign $row key unit rule low high about
-    set suffix [expr {$rule eq "needed" ? "u" : ""}]
-    set scale [expr {$rule eq "needed" ? 1e6 : 1.0}]
-    foreach {bound factor outcome} [list $low 1.0 pass $low 0.999 fail $high 1.0 pass $high 1.001 fail] {
-        set value [expr {$bound * $factor * $scale}]
-        set text [format %.6g $value]$suffix
-        incr cases_run
-        test spec-3.$cases_run "$key $text ($outcome)" -body {
-            set message [failure {read_variant $key "$key $text"}]
-            if {$outcome eq "pass"} {
-                set message
-            } else {
-                regexp "$key: $text is out of range" $message
-            }
-        } -result [expr {$outcome eq "pass" ? "no error" : 1}]
+# Just inside and just past each bound of every key of a block, numbered FAMILY.N
+proc bound_cases {block base family label} {
+    set number 0
+    foreach row [::mulcas::spec::table $block] {
+        lassign $row key unit rule low high about
+        set suffix [expr {$rule eq "needed" ? "u" : ""}]
+        set scale [expr {$rule eq "needed" ? 1e6 : 1.0}]
+        set below [expr {$low == 0 ? "-1f" : "[format %.6g [expr {$low * 0.999 * $scale}]]$suffix"}]
+        foreach {text outcome} [list [format %.6g [expr {$low * $scale}]]$suffix pass $below fail \
+                [format %.6g [expr {$high * $scale}]]$suffix pass [format %.6g [expr {$high * 1.001 * $scale}]]$suffix fail] {
+            incr number
+            test spec-$family.$number "$label$key $text ($outcome)" -body {
+                set message [failure {read_variant $key "$key $text" $base}]
+                if {$outcome eq "pass"} {
+                    set message
+                } else {
+                    expr {[string first "$key: $text is out of range" $message] >= 0}
+                }
+            } -result [expr {$outcome eq "pass" ? "no error" : 1}]
+        }
     }
 }
+
+bound_cases column_amp column_amp.spec 3 ""
 
 test spec-4.1 {reading never changes the file} -body {
     set path [file join $cases column_amp.spec]
@@ -170,25 +174,6 @@ test spec-5.8 {a buffer-shaper file naming an unknown block fails with file and 
     failure {read_variant block "block buffer_shapers" buffer_shaper.spec}
 } -match regexp -result {variant.spec:2: block: unknown block 'buffer_shapers'}
 
-# Just inside and just past each bound of every buffer-shaper key
-set cases_run 0
-foreach row [::mulcas::spec::table buffer_shaper] {
-    lassign $row key unit rule low high about
-    set suffix [expr {$rule eq "needed" ? "u" : ""}]
-    set scale [expr {$rule eq "needed" ? 1e6 : 1.0}]
-    set below [expr {$low == 0 ? "-1f" : "[format %.6g [expr {$low * 0.999 * $scale}]]$suffix"}]
-    foreach {text outcome} [list [format %.6g [expr {$low * $scale}]]$suffix pass $below fail \
-            [format %.6g [expr {$high * $scale}]]$suffix pass [format %.6g [expr {$high * 1.001 * $scale}]]$suffix fail] {
-        incr cases_run
-        test spec-6.$cases_run "buffer-shaper $key $text ($outcome)" -body {
-            set message [failure {read_variant $key "$key $text" buffer_shaper.spec}]
-            if {$outcome eq "pass"} {
-                set message
-            } else {
-                expr {[string first "$key: $text is out of range" $message] >= 0}
-            }
-        } -result [expr {$outcome eq "pass" ? "no error" : 1}]
-    }
-}
+bound_cases buffer_shaper buffer_shaper.spec 6 "buffer-shaper "
 
 cleanupTests

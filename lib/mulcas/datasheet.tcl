@@ -434,17 +434,6 @@ proc ::mulcas::datasheet::significant {values} {
     return [expr {max(0, 3 - int(floor(log10($size))))}]
 }
 
-# Number with an SI prefix
-proc ::mulcas::datasheet::engineering {value unit} {
-    set prefixes {9 G 6 M 3 k 0 "" -3 m -6 u -9 n -12 p -15 f}
-    set power 0
-    if {$value != 0} {
-        set power [expr {max(-15, min(9, 3 * int(floor(log10(abs($value)) / 3.0))))}]
-    }
-    set mantissa [format %.4g [expr {$value / pow(10, $power)}]]
-    return [string map [list - \u2212] "$mantissa [dict get $prefixes $power]$unit"]
-}
-
 # Characteristics table line
 proc ::mulcas::datasheet::characteristic {entry figures points} {
     lassign $entry bench figure unit name about

@@ -139,12 +139,20 @@ proc ::mulcas::device::fit {gates currents ratio temperature} {
     return [dict create n $n ispec $ispec vt0 $threshold]
 }
 
+# Fit one current curve, compare gm/I with ngspice's and keep the Early voltage
+proc ::mulcas::device::fit_curve {gates currents gms conductances ratio temperature} {
+    variable check_levels
+    variable early_levels
+    set fitted [fit $gates $currents $ratio $temperature]
+    dict set fitted check [gm_check $gates $currents $gms $fitted $ratio $temperature $check_levels]
+    dict set fitted early [early_table $gates $currents $conductances $fitted $ratio $early_levels]
+    return $fitted
+}
+
 # Characterise every corner and temperature, and keep the results
 proc ::mulcas::device::characterise {spec points folder} {
     variable lengths
     variable reference_width
-    variable check_levels
-    variable early_levels
     set jobs {}
     foreach point $points {
         set name [dict get $point point]
@@ -178,22 +186,14 @@ proc ::mulcas::device::characterise {spec points folder} {
             if {[llength [lindex $rows 0]] != [llength $lengths] + 1} {
                 return -code error -errorcode {MULCAS DEVICE} "$name: input.txt has the wrong columns"
             }
-            if {[catch {fit $gates $currents $ratio $temperature} fitted]} {
-                return -code error -errorcode {MULCAS DEVICE} "$name, L = $length um: $fitted"
-            }
-
-            # Compare gm/I with ngspice's and keep the Early voltage
             set gms {}
             set conductances {}
             foreach row $small {
                 lappend gms [lindex $row [expr {2 * $index + 1}]]
                 lappend conductances [lindex $row [expr {2 * $index + 2}]]
             }
-            if {[catch {
-                dict set fitted check [gm_check $gates $currents $gms $fitted $ratio $temperature $check_levels]
-                dict set fitted early [early_table $gates $currents $conductances $fitted $ratio $early_levels]
-            } message]} {
-                return -code error -errorcode {MULCAS DEVICE} "$name, L = $length um: $message"
+            if {[catch {fit_curve $gates $currents $gms $conductances $ratio $temperature} fitted]} {
+                return -code error -errorcode {MULCAS DEVICE} "$name, L = $length um: $fitted"
             }
             dict set fits $length $fitted
             incr index

@@ -1,7 +1,7 @@
 # Specification reader
 
 namespace eval ::mulcas::spec {
-    namespace export read number
+    namespace export read number engineering
 
     variable suffixes {
         t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15
@@ -20,6 +20,17 @@ proc ::mulcas::spec::number {text} {
         set scale [dict get $suffixes [string tolower $suffix]]
     }
     return [list [expr {double($mantissa) * $scale}] [string tolower $suffix]]
+}
+
+# Number with an SI prefix, the reverse of number
+proc ::mulcas::spec::engineering {value unit} {
+    set prefixes {9 G 6 M 3 k 0 "" -3 m -6 u -9 n -12 p -15 f}
+    set power 0
+    if {$value != 0} {
+        set power [expr {max(-15, min(9, 3 * int(floor(log10(abs($value)) / 3.0))))}]
+    }
+    set mantissa [format %.4g [expr {$value / pow(10, $power)}]]
+    return [string map [list - \u2212] "$mantissa [dict get $prefixes $power]$unit"]
 }
 
 # Key table of a block, or an error naming the line of its block key

@@ -342,14 +342,8 @@ proc ::mulcas::tables::read_pfet {name run plan temperature} {
         set gms [lmap row $small {expr {abs([lindex $row [expr {2 * $index - 1}]])}}]
         set conductances [lmap row $small {expr {abs([lindex $row [expr {2 * $index}]])}}]
         set ratio [expr {double($width) / $length}]
-        if {[catch {
-            set fitted [::mulcas::device::fit $gates $currents $ratio $temperature]
-            dict set fitted check [::mulcas::device::gm_check $gates $currents $gms $fitted $ratio \
-                $temperature $::mulcas::device::check_levels]
-            dict set fitted early [::mulcas::device::early_table $gates $currents $conductances $fitted \
-                $ratio $::mulcas::device::early_levels]
-        } message]} {
-            fail "$name, pfet L = $length um: $message"
+        if {[catch {::mulcas::device::fit_curve $gates $currents $gms $conductances $ratio $temperature} fitted]} {
+            fail "$name, pfet L = $length um: $fitted"
         }
         dict set fits $length $fitted
     }

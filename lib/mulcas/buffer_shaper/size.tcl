@@ -32,6 +32,8 @@ namespace eval ::mulcas::buffer_shaper::size {
 
     # Quiet while a changed specification is tried for a stop message
     variable quiet 0
+
+    namespace import ::mulcas::spec::engineering
 }
 
 # One rule value
@@ -46,16 +48,6 @@ proc ::mulcas::buffer_shaper::size::say {text} {
     if {!$quiet} {
         puts "size: $text"
     }
-}
-
-# Engineering format with a unit
-proc ::mulcas::buffer_shaper::size::show {value unit} {
-    foreach {scale prefix} {1e12 T 1e9 G 1e6 M 1e3 k 1.0 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f 1e-18 a} {
-        if {abs($value) >= $scale * 0.9995} {
-            return "[format %.4g [expr {$value / $scale}]] $prefix$unit"
-        }
-    }
-    return "[format %.4g $value] $unit"
 }
 
 # Device tables that the characterisation runs
@@ -80,7 +72,7 @@ proc ::mulcas::buffer_shaper::size::conflicts {spec path rows} {
     set budget [dict get $spec current_budget]
     set most [expr {[::mulcas::corners::bound $path $rows current max uA] * 1e-6}]
     if {$budget > $most * (1.0 + 1e-9)} {
-        lappend found "row current: current_budget [dict get $spec text current_budget] is over the row's maximum of [show $most A] in $path; current_budget [format %.4g [expr {$most * 1e6}]]u would hold it"
+        lappend found "row current: current_budget [dict get $spec text current_budget] is over the row's maximum of [engineering $most A] in $path; current_budget [format %.4g [expr {$most * 1e6}]]u would hold it"
     }
     foreach {key row} {f_hp highpass f_lp lowpass} {
         set low [expr {[::mulcas::corners::bound $path $rows $row min kHz] * 1e3}]
@@ -88,7 +80,7 @@ proc ::mulcas::buffer_shaper::size::conflicts {spec path rows} {
         set value [dict get $spec $key]
         if {$value < $low || $value > $high} {
             set middle [expr {($low + $high) / 2.0}]
-            lappend found "row $row: $key [dict get $spec text $key] lies outside the row's [show $low Hz] to [show $high Hz] in $path, so no design from it can hold the row; $key [format %.4g [expr {$middle / 1e3}]]k would hold it"
+            lappend found "row $row: $key [dict get $spec text $key] lies outside the row's [engineering $low Hz] to [engineering $high Hz] in $path, so no design from it can hold the row; $key [format %.4g [expr {$middle / 1e3}]]k would hold it"
         }
     }
     if {[llength $found] > 0} {
@@ -106,7 +98,7 @@ proc ::mulcas::buffer_shaper::size::units {context ohms temperature {vsub 0.0}} 
     set count [expr {max(1, int(ceil($ohms / $most - 1e-9)))}]
     if {$count > [rule units_max]} {
         return -code error -errorcode {MULCAS SIZE} \
-            "[show $ohms Ohm] needs $count units of [show $most Ohm], more than [rule units_max]"
+            "[engineering $ohms Ohm] needs $count units of [engineering $most Ohm], more than [rule units_max]"
     }
 
     # Find the unit length that splits the resistance evenly, the resistance being linear in length
@@ -114,7 +106,7 @@ proc ::mulcas::buffer_shaper::size::units {context ohms temperature {vsub 0.0}} 
     set least [dict get [::mulcas::kit::xhigh_resistor $context $width $shortest $temperature $vsub] total]
     if {$least > $each} {
         return -code error -errorcode {MULCAS SIZE} \
-            "[show $ohms Ohm] is less than one unit of the least length $shortest um"
+            "[engineering $ohms Ohm] is less than one unit of the least length $shortest um"
     }
     set length [expr {$shortest + ($each - $least) / ($most - $least) * ($longest - $shortest)}]
     set length [expr {round($length / $grid) * $grid}]
@@ -147,7 +139,7 @@ proc ::mulcas::buffer_shaper::size::mim {context capacitance} {
     set high $largest
     if {[::mulcas::kit::mim $context $low $low] > $each} {
         return -code error -errorcode {MULCAS SIZE} \
-            "[show $capacitance F] is less than a MIM of the least side $smallest um"
+            "[engineering $capacitance F] is less than a MIM of the least side $smallest um"
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
@@ -167,7 +159,7 @@ proc ::mulcas::buffer_shaper::size::gamma {figures current temperature} {
     set slope [expr {1.0 + [dict get $figures gmb] / $gm}]
     set ratio [expr {$gm * $slope * [::mulcas::device::thermal_voltage $temperature] / $current}]
     set inversion [expr {$ratio >= 1.0 ? 0.0 : ((2.0 / $ratio - 1.0) ** 2 - 1.0) / 4.0}]
-    return [expr {$slope * (0.5 + (2.0 / 3.0 - 0.5) * $inversion / (1.0 + $inversion))}]
+    return [::mulcas::device::gamma [dict create n $slope] $inversion]
 }
 
 # Gate capacitances of a follower, the kit's overlap added to the intrinsic parts
@@ -210,7 +202,7 @@ proc ::mulcas::buffer_shaper::size::branch_current {setup budget} {
     set typical [dict get $setup typical]
     set count [rule pnp_count]
     set reference [rule resistor_length]
-    say "step 3, branch current from the budget of [show $budget A] at the hottest point"
+    say "step 3, branch current from the budget of [engineering $budget A] at the hottest point"
 
     # Reference current per point, as simulated and with the resistor drift by hand
     set base ""
@@ -223,8 +215,8 @@ proc ::mulcas::buffer_shaper::size::branch_current {setup budget} {
             $reference $temperature]
         set simulated [::mulcas::tables::resistor $table]
         set drift [expr {[dict get $resistor drifted] / [dict get $resistor total]}]
-        set probe [expr {[::mulcas::buffer_shaper::model::i_ref $temperature $count $simulated 1.0]}]
-        set eta [dict get [::mulcas::tables::pnp $table $probe $temperature] eta]
+        set ideal [::mulcas::buffer_shaper::model::i_ref $temperature $count $simulated 1.0]
+        set eta [dict get [::mulcas::tables::pnp $table $ideal $temperature] eta]
         set current [::mulcas::buffer_shaper::model::i_ref $temperature $count $simulated $eta]
         dict set references $name [dict create simulated $current drifted [expr {$current / $drift}] \
             eta $eta ohms $simulated drift $drift]
@@ -264,9 +256,9 @@ proc ::mulcas::buffer_shaper::size::branch_current {setup budget} {
     set step [rule current_step]
     set branch [expr {floor($budget / (2.0 * $worst) / $step + 1e-9) * $step}]
     say "  hottest point $hottest takes [format %.4f $worst] times the typical current, the larger of simulated and drifted"
-    say "  branch current [show $branch A] at $typical, [show [expr {2.0 * $branch}] A] for the two followers"
+    say "  branch current [engineering $branch A] at $typical, [engineering [expr {2.0 * $branch}] A] for the two followers"
     foreach kind {simulated hand} words {"as simulated" "with the resistor drift"} {
-        say "  at $hottest [show [expr {2.0 * $branch * [dict get $factors $hottest $kind]}] A] $words"
+        say "  at $hottest [engineering [expr {2.0 * $branch * [dict get $factors $hottest $kind]}] A] $words"
     }
     return [dict create branch $branch factors $factors hottest $hottest worst $worst references $references \
         typical_ratio $typical_ratio]
@@ -339,7 +331,7 @@ proc ::mulcas::buffer_shaper::size::low_pass {setup branch clp} {
     set f_lp [dict get $spec f_lp]
     set lengths [dict get [plan $spec] follower lengths]
     set buffer [expr {[dict get $spec buffer_length] * 1e6}]
-    say "step 4, low-pass follower for f_lp [show $f_lp Hz] on [show $clp F] at [show $branch A]"
+    say "step 4, low-pass follower for f_lp [engineering $f_lp Hz] on [engineering $clp F] at [engineering $branch A]"
 
     # Take the largest conductance any width and length reaches
     set widest [lindex [rule follower_widths] end]
@@ -348,7 +340,7 @@ proc ::mulcas::buffer_shaper::size::low_pass {setup branch clp} {
     set most [dict get $reach conductance]
     set c_out [expr {[dict get $reach figures capbs] + [dict get $reach sink capbd]}]
     set target [expr {2.0 * acos(-1.0) * $f_lp * ($clp + $c_out)}]
-    say "  conductance needed [show $target S] (C_out [show $c_out F]), largest reachable [show $most S] at W $widest um, L $shortest um"
+    say "  conductance needed [engineering $target S] (C_out [engineering $c_out F]), largest reachable [engineering $most S] at W $widest um, L $shortest um"
     if {$target > $most} {
         set c_most [expr {$most / (2.0 * acos(-1.0) * $f_lp) - $c_out}]
         set f_most [expr {0.98 * $most / (2.0 * acos(-1.0) * ($clp + $c_out))}]
@@ -357,13 +349,12 @@ proc ::mulcas::buffer_shaper::size::low_pass {setup branch clp} {
             append remedy " or f_lp [format %.4g [expr {$f_most / 1e3}]]k"
         }
         return -code error -errorcode {MULCAS SIZE} \
-            "row lowpass: c_lp [dict get $spec text c_lp] at f_lp [dict get $spec text f_lp] needs [show $target S] of output conductance at [show $branch A] a branch, and the low-pass follower reaches at most [show $most S] (W $widest um, L $shortest um); $remedy would hold it"
+            "row lowpass: c_lp [dict get $spec text c_lp] at f_lp [dict get $spec text f_lp] needs [engineering $target S] of output conductance at [engineering $branch A] a branch, and the low-pass follower reaches at most [engineering $most S] (W $widest um, L $shortest um); $remedy would hold it"
     }
 
     # Prefer the buffer's length, then the nearest length that reaches the target
-    set order [lsort -command [list apply {{buffer a b} {
-        expr {abs($a - $buffer) < abs($b - $buffer) ? -1 : (abs($a - $buffer) > abs($b - $buffer) ? 1 : ($a < $b ? -1 : 1))}
-    }} $buffer] $lengths]
+    set distances [lsort -real -index 0 [lmap length $lengths {list [expr {abs($length - $buffer)}] $length}]]
+    set order [lmap pair $distances {lindex $pair 1}]
     set chosen ""
     set sides {}
     foreach length $order {
@@ -380,15 +371,15 @@ proc ::mulcas::buffer_shaper::size::low_pass {setup branch clp} {
         set least [dict get [output_conductance $table $narrow $longest $branch $drain] conductance]
         set c_least [expr {$least / (2.0 * acos(-1.0) * $f_lp) - $c_out}]
         return -code error -errorcode {MULCAS SIZE} \
-            "row lowpass: f_lp [dict get $spec text f_lp] on c_lp [dict get $spec text c_lp] needs [show $target S], less than the low-pass follower gives at its narrowest and longest ([show $least S] at W $narrow um, L $longest um); c_lp [format %.3g [expr {$c_least * 1e12 * 1.02}]]p would hold it"
+            "row lowpass: f_lp [dict get $spec text f_lp] on c_lp [dict get $spec text c_lp] needs [engineering $target S], less than the low-pass follower gives at its narrowest and longest ([engineering $least S] at W $narrow um, L $longest um); c_lp [format %.3g [expr {$c_least * 1e12 * 1.02}]]p would hold it"
     }
     lassign $chosen width length
     set result [output_conductance $table $width $length $branch $drain]
     set figures [dict get $result figures]
     set c_out [expr {[dict get $figures capbs] + [dict get $result sink capbd]}]
     set f_lp_predicted [::mulcas::buffer_shaper::model::f_lp [dict get $result conductance] $clp $c_out]
-    say "  MLP W $width um, L $length um: gm [show [dict get $figures gm] S], gmb [show [dict get $figures gmb] S], gds [show [dict get $figures gds] S], sink gds [show [dict get $result sink gds] S]"
-    say "  conductance [show [dict get $result conductance] S], C_out [show $c_out F], f_lp [show $f_lp_predicted Hz] (gmb/gm [format %.3f [expr {[dict get $figures gmb] / [dict get $figures gm]}]])"
+    say "  MLP W $width um, L $length um: gm [engineering [dict get $figures gm] S], gmb [engineering [dict get $figures gmb] S], gds [engineering [dict get $figures gds] S], sink gds [engineering [dict get $result sink gds] S]"
+    say "  conductance [engineering [dict get $result conductance] S], C_out [engineering $c_out F], f_lp [engineering $f_lp_predicted Hz] (gmb/gm [format %.3f [expr {[dict get $figures gmb] / [dict get $figures gm]}]])"
     return [dict create width $width length $length conductance [dict get $result conductance] \
         figures $figures sink [dict get $result sink] c_out $c_out f_lp $f_lp_predicted]
 }
@@ -399,7 +390,7 @@ proc ::mulcas::buffer_shaper::size::high_pass {setup low_pass chp} {
     set typical [dict get $setup typical]
     set context [dict get $setup contexts $typical]
     set f_hp [dict get $spec f_hp]
-    say "step 5, high-pass resistor for f_hp [show $f_hp Hz] on [show $chp F]"
+    say "step 5, high-pass resistor for f_hp [engineering $f_hp Hz] on [engineering $chp F]"
 
     # Take the low-pass follower's gate as seen from HP
     set figures [dict get $low_pass figures]
@@ -411,21 +402,22 @@ proc ::mulcas::buffer_shaper::size::high_pass {setup low_pass chp} {
     # Settle the resistor's own capacitance with its length, both its ends near VDD
     set c_string 0.0
     set vsub [expr {-[dict get $spec vdd]}]
-    for {set round 0} {$round < 8} {incr round} {
+    set settled 0
+    for {set round 0} {$round < 8 && !$settled} {incr round} {
         set c_p2 [expr {$c_gate + $c_string}]
         set ohms [expr {1.0 / (2.0 * acos(-1.0) * $f_hp * ($chp + $c_p2))}]
         set units [units $context $ohms 27.0 $vsub]
         set next [ladder [dict get $units count] [dict get $units capacitance]]
-        if {abs($next - $c_string) < 1e-18} {
-            set c_string $next
-            break
-        }
+        set settled [expr {abs($next - $c_string) < 1e-18}]
         set c_string $next
+    }
+    if {!$settled} {
+        return -code error -errorcode {MULCAS SIZE} "RHP's own capacitance still moves after 8 rounds"
     }
     set c_p2 [expr {$c_gate + $c_string}]
     set predicted [::mulcas::buffer_shaper::model::f_hp [dict get $units total] $chp $c_p2]
-    say "  MLP gate from HP [show $c_gate F] (A_lp [format %.4f $gain]), resistor string [show $c_string F], C_p2 [show $c_p2 F]"
-    say "  RHP [dict get $units count] units of [rule resistor_width] by [dict get $units length] um, [show [dict get $units total] Ohm], f_hp [show $predicted Hz]"
+    say "  MLP gate from HP [engineering $c_gate F] (A_lp [format %.4f $gain]), resistor string [engineering $c_string F], C_p2 [engineering $c_p2 F]"
+    say "  RHP [dict get $units count] units of [rule resistor_width] by [dict get $units length] um, [engineering [dict get $units total] Ohm], f_hp [engineering $predicted Hz]"
     return [dict create units $units c_p2 $c_p2 c_gate $c_gate c_string $c_string gain_lp $gain f_hp $predicted]
 }
 
@@ -460,8 +452,8 @@ proc ::mulcas::buffer_shaper::size::buffer_width {setup branch clp chp} {
     set c_w [::mulcas::buffer_shaper::model::c_w [dict get $overlap cgdo] [dict get $overlap cgso] $gain $c_ox \
         [expr {$length * 1e-6}]]
     set optimum [::mulcas::buffer_shaper::model::w_opt $n_w $v_cst $c_cst $c_w]
-    say "  mu C_ox [show $mu_cox A/V^2] (from gm at W $narrow um), C_ox [show $c_ox F/m^2], gamma [format %.3f $gamma_sf], A_sf [format %.4f $gain]"
-    say "  n_w [format %.4g $n_w] V^2 m^0.5, V_cst [show $v_cst V], C_cst [show $c_cst F], C_w [format %.4g [expr {$c_w * 1e9}]] fF/um"
+    say "  mu C_ox [engineering $mu_cox A/V^2] (from gm at W $narrow um), C_ox [engineering $c_ox F/m^2], gamma [format %.3f $gamma_sf], A_sf [format %.4f $gain]"
+    say "  n_w [format %.4g $n_w] V^2 m^0.5, V_cst [engineering $v_cst V], C_cst [engineering $c_cst F], C_w [format %.4g [expr {$c_w * 1e9}]] fF/um"
     say "  W_opt [format %.4f [expr {$optimum * 1e6}]] um"
 
     # Print the charge against width around the optimum
@@ -492,7 +484,7 @@ proc ::mulcas::buffer_shaper::size::reset {setup} {
     set target [dict get $spec r_reset]
     set copies [rule reset_copies]
     set thermal [::mulcas::device::thermal_voltage $temperature]
-    say "step 7, tracking bias for R_r [show $target Ohm]"
+    say "step 7, tracking bias for R_r [engineering $target Ohm]"
 
     # Settle the reference resistor with the pair's drain-bias ratio
     set rho 1.0
@@ -500,6 +492,7 @@ proc ::mulcas::buffer_shaper::size::reset {setup} {
     set simulated [::mulcas::tables::resistor $table]
     set kit [dict get [::mulcas::kit::xhigh_resistor $context [rule resistor_width] [rule resistor_length] $temperature] total]
     set scale [expr {$simulated / $kit}]
+    set last ""
     for {set round 0} {$round < 8} {incr round} {
         set ohms [expr {$target * $eta * log($count) / ($copies * $rho)}]
         set units [units $context [expr {$ohms / $scale}] $temperature]
@@ -509,6 +502,15 @@ proc ::mulcas::buffer_shaper::size::reset {setup} {
         set i_ref [::mulcas::buffer_shaper::model::i_ref $temperature $count $resistance $eta]
         set pair [::mulcas::tables::reset $table $i_ref $copies $temperature]
         set rho [dict get $pair rho]
+        set previous $last
+        set last [list [dict get $units count] [dict get $units length] $eta $rho]
+    }
+
+    # Stop unless the last two rounds agree
+    lassign $previous count_before length_before eta_before rho_before
+    if {$count_before != [dict get $units count] || $length_before != [dict get $units length]
+            || abs($eta - $eta_before) > 1e-6 * $eta || abs($rho - $rho_before) > 1e-6 * $rho} {
+        return -code error -errorcode {MULCAS SIZE} "the reference resistor still moves after 8 rounds"
     }
 
     # Round K to whole copies of the reset device
@@ -520,8 +522,8 @@ proc ::mulcas::buffer_shaper::size::reset {setup} {
     set rho [dict get $pair rho]
     set r_reset [::mulcas::buffer_shaper::model::r_reset $copies $temperature $i_ref $rho]
     say "  N $count, eta [format %.4f $eta] (the pnp pair's delta V_BE over U_T ln N)"
-    say "  R [dict get $units count] units of [rule resistor_width] by [dict get $units length] um, [show $resistance Ohm], I_ref [show $i_ref A]"
-    say "  K $copies, rho [format %.4f $rho] (MD at V_SD [format %.3f [dict get $pair vsg]] V against MR near 0 V), R_r [show $r_reset Ohm]"
+    say "  R [dict get $units count] units of [rule resistor_width] by [dict get $units length] um, [engineering $resistance Ohm], I_ref [engineering $i_ref A]"
+    say "  K $copies, rho [format %.4f $rho] (MD at V_SD [format %.3f [dict get $pair vsg]] V against MR near 0 V), R_r [engineering $r_reset Ohm]"
     return [dict create count $count units $units resistance $resistance i_ref $i_ref eta $eta copies $copies \
         rho $rho r_reset $r_reset vsg [dict get $pair vsg]]
 }
@@ -601,9 +603,9 @@ proc ::mulcas::buffer_shaper::size::predict {setup design} {
 proc ::mulcas::buffer_shaper::size::report {predictions} {
     dict with predictions {}
     say "step 8, predictions at the typical point"
-    say "  f_hp [show $f_hp Hz], f_lp [show $f_lp Hz], f_par [show $f_par Hz], reset pole [show $f_reset Hz]"
-    say "  C_in [show $c_in F], A_sf [format %.4f $a_sf], A_lp [format %.4f $a_lp], C_hp division [format %.4f $division]"
-    say "  R_r [show $r_r Ohm], I_ref [show $i_ref A], conversion gain [format %.2f [expr {$conversion * 1e6}]] uV per electron"
+    say "  f_hp [engineering $f_hp Hz], f_lp [engineering $f_lp Hz], f_par [engineering $f_par Hz], reset pole [engineering $f_reset Hz]"
+    say "  C_in [engineering $c_in F], A_sf [format %.4f $a_sf], A_lp [format %.4f $a_lp], C_hp division [format %.4f $division]"
+    say "  R_r [engineering $r_r Ohm], I_ref [engineering $i_ref A], conversion gain [format %.2f [expr {$conversion * 1e6}]] uV per electron"
     say [format "  ENC: buffer %.2f, high-pass resistor %.2f, low-pass %.2f, reset %.2f (equation 6.11 gives %.2f), total %.2f electrons, %.2f without the high-pass resistor" \
         [dict get $enc sf] [dict get $enc hp] [dict get $enc lp] [dict get $enc r] [dict get $enc r_approx] \
         [dict get $enc total] [dict get $enc without_hp]]
@@ -676,7 +678,7 @@ proc ::mulcas::buffer_shaper::size::run {spec points device path rows own_path o
         [::mulcas::corners::bound $own_path $own_rows current_corners max uA] * 1e-6)}]
     set chp [mim $context [dict get $spec c_hp]]
     set clp [mim $context [dict get $spec c_lp]]
-    say "CHP [dict get $chp count] MIM of [dict get $chp side] um square, [show [dict get $chp total] F]; CLP [dict get $clp count] of [dict get $clp side] um, [show [dict get $clp total] F]"
+    say "CHP [dict get $chp count] MIM of [dict get $chp side] um square, [engineering [dict get $chp total] F]; CLP [dict get $clp count] of [dict get $clp side] um, [engineering [dict get $clp total] F]"
 
     set previous ""
     for {set round 1} {$round <= [rule rounds]} {incr round} {

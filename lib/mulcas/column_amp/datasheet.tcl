@@ -159,7 +159,7 @@ proc ::mulcas::column_amp::datasheet::characteristics_section {data} {
     set points [dict get $data points]
     set typical [::mulcas::datasheet::place [dict get [::mulcas::corners::typical $points] point] $points]
     lassign [dict get $data band] low high
-    set band "[::mulcas::datasheet::engineering $low Hz] to [::mulcas::datasheet::engineering $high Hz]"
+    set band "[::mulcas::spec::engineering $low Hz] to [::mulcas::spec::engineering $high Hz]"
     return [list \
         "## Characteristics" \
         "" \
@@ -329,8 +329,8 @@ proc ::mulcas::column_amp::datasheet::spectrum_plot {values points netlist spec_
     set lobe [expr {1e6 / [dict get $figures noise tcds_us $point]}]
     set pole [expr {1e3 * [dict get $figures gain f3db_khz $point]}]
     set title "Noise density referred to IN at [::mulcas::datasheet::place $point $points], extracted netlist"
-    set lobe_label "CDS band, first lobe up to 1/T_cds = [::mulcas::datasheet::engineering $lobe Hz]"
-    set pole_label "\u22123 dB at [::mulcas::datasheet::engineering $pole Hz]"
+    set lobe_label "CDS band, first lobe up to 1/T_cds = [::mulcas::spec::engineering $lobe Hz]"
+    set pole_label "\u22123 dB at [::mulcas::spec::engineering $pole Hz]"
     set script [file join $folder spectrum.gp]
     ::mulcas::datasheet::save $script [join [list \
         "set terminal pngcairo size 640,400 font \"sans,9\"" \

@@ -291,9 +291,9 @@ The buffer-shaper turns a charge pulse on the sensing node IN into a shaped volt
 5. It sets R in whole units and K in whole copies for `r_reset`, with rho, the ratio that MD's own drain bias adds, read from the reset pair's table.
 6. It predicts f_hp, f_lp, the parasitic pole, C_in, the follower gains, R_r, I_ref, the conversion gain at the band-pass peak and each ENC term. The reset term is thesis equation 6.10 integrated over frequency with the reset pole, and equation 6.11 is printed beside it. It then checks the high-pass, low-pass and current rows at tt, 27 °C and the own current row at all nine points, simulated and drifted, and writes nothing when one is missed.
 
-The sizes of the default file are committed as `cells/buffer_shaper.sizes.tcl`, and `make SPEC=specs/buffer_shaper.spec check-sizes` compares a build with them. A specification whose f_hp or f_lp lies outside its row, or whose budget is above the current row, stops in `mulcas characterise` before any simulation. A sizing takes about 3 s after characterisation.
+The sizes of the default file are committed as `cells/buffer_shaper.sizes.tcl`, and `make SPEC=specs/buffer_shaper.spec check-sizes` compares a build with them. A specification whose f_hp or f_lp lies outside its row, or whose budget is above the current row, stops in `mulcas characterise` before any simulation. A sizing took 2.3 s after characterisation in the CI run of commit 78e4efc.
 
-The follower figures between two tabulated widths are interpolated on log W, so the widths hold every bin edge of the kit's nfet_g5v0d10v5 within their range (0.75, 1, 3, 5, 7, 15 and 20 um) and a width just under each. In test `tables-5.5`, a table of 0.5 and 1 um without the 0.75 um edge gives gds 4.4% low at 0.6 um, and the characterisation names every edge that the widths skip. The pfet fits meet ngspice's gm/I within 10% except at −40 °C, where the 2 um fit is 11.5% low at IC = 0.1 (test `tables-7.1`, a listed miss). The kit's ngspice model of res_xhigh_po drifts with temperature only in its two heads, so a 135 um unit moves by about 16 Ohm in 1 MOhm between 27 and 85 °C (test `tables-6.1`). `::mulcas::kit::xhigh_resistor` gives that value and, as `drifted`, the value with the temperature coefficients of the body's model card applied too.
+The follower figures between two tabulated widths are interpolated on log W, so the widths hold every bin edge of the kit's nfet_g5v0d10v5 within their range (0.75, 1, 3, 5, 7, 15 and 20 um) and a width just under each. In test `tables-5.5` of the CI run of commit 78e4efc, a table of 0.5 and 1 um without the 0.75 um edge gives gds 4.4% low at 0.6 um, and the characterisation names every edge that the widths skip. The pfet fits meet ngspice's gm/I within 10% except at −40 °C, where the 2 um fit is 11.5% low at IC = 0.1 (test `tables-7.1`, a listed miss). The kit's ngspice model of res_xhigh_po drifts with temperature only in its two heads, so a 135 um unit moves by about 16 Ohm in 1 MOhm between 27 and 85 °C (test `tables-6.1`). `::mulcas::kit::xhigh_resistor` gives that value and, as `drifted`, the value with the temperature coefficients of the body's model card applied too.
 
 The buffer-shaper's netlists, benches, `mulcas measure` and sign-off are not built yet, so its predictions are not yet compared with ngspice. `signoff/pending` lists them.
 
