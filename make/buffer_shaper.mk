@@ -5,12 +5,16 @@ READ := lib/mulcas/mulcas.tcl lib/mulcas/spec.tcl lib/mulcas/kit.tcl lib/mulcas/
 CORE := $(READ) lib/mulcas/cli.tcl $(BLOCK)/cli.tcl
 CHARACTERISE := $(CORE) lib/mulcas/device.tcl lib/mulcas/tables.tcl lib/mulcas/ngspice.tcl
 SIZE := $(CORE) lib/mulcas/device.tcl lib/mulcas/tables.tcl $(addprefix $(BLOCK)/,model.tcl size.tcl)
+NETLIST := $(CORE) lib/mulcas/netlist.tcl lib/mulcas/ngspice.tcl $(BLOCK)/netlist.tcl
+MEASURE := $(SIZE) lib/mulcas/measure.tcl lib/mulcas/ngspice.tcl lib/mulcas/results.tcl $(BLOCK)/measure.tcl
 ROWS := signoff/buffer_shaper.rows.toml
+BENCHES := $(wildcard benches/buffer_shaper/*.spice)
 
-.PHONY: size check-sizes update
+.PHONY: size netlist measure signoff check-sizes update
 
-# Size the buffer-shaper; its netlists, benches and sign-off follow its schematic
-one: tools size
+# Size the buffer-shaper, write its netlists and decks, compare the equations with ngspice and sign off
+# its schematic; the layout does not exist yet
+one: tools size netlist measure signoff
 
 # Device tables at every corner and temperature of the current rows
 $(BUILD)/device.tcl: $(SPEC) $(LIMITS) $(ROWS) $(CHARACTERISE)
@@ -22,10 +26,48 @@ $(BUILD)/sizes.tcl: $(BUILD)/device.tcl $(SIZE) $(ROWS)
 
 size: $(BUILD)/sizes.tcl
 
+# Block and bias netlists, bench parameters and one deck a bench and point into build/
+$(BUILD)/netlist.done: $(BUILD)/sizes.tcl $(NETLIST) $(BENCHES)
+	$(MULCAS) netlist $(SPEC) --limits $(LIMITS)
+	touch $@
+
+netlist: $(BUILD)/netlist.done
+
+# Every prediction beside its ngspice value at the typical point
+$(BUILD)/measure.txt: $(BUILD)/netlist.done $(MEASURE)
+	$(MULCAS) measure $(SPEC) --limits $(LIMITS)
+
+measure: $(BUILD)/measure.txt
+
+# Sign-off of the schematic; its results land in build/signoff/NAME/
+ifeq ($(NAME),buffer_shaper)
+SIGNOFF := signoff run signoff/buffer_shaper.toml
+REBUILT :=
+else
+SIGNOFF := signoff run signoff/buffer_shaper.toml -D build=$(NAME)
+REBUILT := build/buffer_shaper/buffer_shaper.spice build/buffer_shaper/shaper_bias.spice build/buffer_shaper/buffer_shaper.param
+endif
+
+$(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/netlist.done signoff/buffer_shaper.toml $(LIMITS) $(ROWS) \
+		signoff/pending cells/buffer_shaper.spice cells/shaper_bias.spice benches/buffer_shaper/buffer_shaper.param \
+		$(BENCHES) $(wildcard tests/faults/*.patch) $(REBUILT)
+	rm -f $@
+	$(SIGNOFF)
+	touch $@
+
+# Every run compares the committed views with the default build, so another build needs it too
+ifneq ($(REBUILT),)
+$(REBUILT) &:
+	$(MAKE) SPEC=specs/buffer_shaper.spec netlist
+endif
+
+signoff: $(BUILD)/signoff.done
+
 # Sizes of this build against the committed ones
 check-sizes: $(BUILD)/sizes.tcl
 	$(MULCAS) size $(SPEC) --limits $(LIMITS) --check
 
-# Copy the built sizes over the committed ones
+# Copy the built sizes, netlists and bench parameters over the committed ones
 update: $(BUILD)/sizes.tcl
+	$(MULCAS) netlist $(SPEC) --limits $(LIMITS) --update
 	cp $(BUILD)/sizes.tcl cells/$(NAME).sizes.tcl

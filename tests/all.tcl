@@ -10,7 +10,7 @@ lappend auto_path [file join $top lib]
 package require mulcas
 
 # Start the slow files first, so that they do not finish last alone
-set slow {layout.test make.test vamodel.test datasheet.test settle_bench.test psrr_bench.test noise_bench.test}
+set slow {layout.test make.test vamodel.test datasheet.test settle_bench.test psrr_bench.test shaper_bench.test noise_bench.test}
 set all [lsort [glob -directory $here *.test]]
 set queue {}
 foreach name $slow {

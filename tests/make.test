@@ -127,10 +127,24 @@ test make-4.2 {a specification that names no block make knows stops make with it
     set output
 } -match glob -result {*stray.spec names no block that make knows*}
 
-test make-4.3 {make SPEC= of the buffer-shaper characterises and sizes it} -body {
+test make-4.3 {make SPEC= of the buffer-shaper sizes it, writes its netlists, measures and signs it off with its own configuration} -body {
     set output [exec make -n -C $top SPEC=specs/buffer_shaper.spec -W lib/mulcas/buffer_shaper/size.tcl one 2>@1]
-    list [string match "*bin/mulcas size specs/buffer_shaper.spec --limits signoff/buffer_shaper.limits.toml*" $output] \
-        [string match "*column_amp*" $output]
-} -result {1 0}
+    set out {}
+    foreach step {"bin/mulcas size specs/buffer_shaper.spec --limits signoff/buffer_shaper.limits.toml"
+            "bin/mulcas netlist specs/buffer_shaper.spec --limits signoff/buffer_shaper.limits.toml"
+            "bin/mulcas measure specs/buffer_shaper.spec --limits signoff/buffer_shaper.limits.toml"
+            "signoff run signoff/buffer_shaper.toml\n"} {
+        lappend out [string match "*[subst -nocommands -novariables $step]*" $output]
+    }
+    lappend out [string match "*column_amp*" $output]
+} -result {1 1 1 1 0}
+
+test make-4.4 {another buffer-shaper build writes its own netlists and is signed off with -D build} -body {
+    set path [file join $run_root shaper_copy.spec]
+    file copy -force specs/buffer_shaper.spec $path
+    set output [exec make -n -C $top SPEC=$path one 2>@1]
+    list [string match "*bin/mulcas netlist $path*" $output] \
+        [string match "*signoff run signoff/buffer_shaper.toml -D build=shaper_copy*" $output]
+} -result {1 1}
 
 cleanupTests

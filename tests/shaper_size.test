@@ -257,6 +257,40 @@ test shaper-4.10 {the filter corners just inside and just past each edge of thei
     set found
 } -result {{} highpass: {} highpass: {} lowpass: {} lowpass:}
 
+# Sink mirror and NB filter
+test shaper-6.1 {the sink mirror takes the count of NB diodes that comes nearest, in either order, never above} -body {
+    set ::mulcas::buffer_shaper::size::quiet 1
+    set out {}
+    # At 25.3 one, two and three diodes tie at 25 and the fewest win; at 25.47 three (76/3) lie
+    # nearer than four (101/4); at 24.76 four (99/4) lie nearer than three (74/3)
+    foreach target {25.3 25.47 24.76} {
+        set mirror [::mulcas::buffer_shaper::size::sink_mirror [expr {$target * 28e-9}] 28e-9 1.0]
+        lappend out [dict get $mirror copies] [dict get $mirror diodes] [expr {[dict get $mirror branch] <= $target * 28e-9}]
+    }
+    set ::mulcas::buffer_shaper::size::quiet 0
+    set out
+} -result {25 1 1 76 3 1 99 4 1}
+
+test shaper-6.2 {a sink current just under the largest mirror sizes and one just past it stops} -body {
+    set ::mulcas::buffer_shaper::size::quiet 1
+    set copies [::mulcas::buffer_shaper::size::rule nb_copies_max]
+    set inside [::mulcas::buffer_shaper::size::sink_mirror [expr {($copies + 0.99) * 1e-9}] 1e-9 1.0]
+    set past [failure {::mulcas::buffer_shaper::size::sink_mirror [expr {($copies + 1.0) * 1e-9}] 1e-9 1.0}]
+    set ::mulcas::buffer_shaper::size::quiet 0
+    list [dict get $inside copies] [dict get $inside diodes] $past
+} -result {100 1 {the sinks need 101 times I_ref in the NB diode, which 100 pfet copies into 1 to 4 diodes cannot give}}
+
+test shaper-6.3 {the NB filter's RC lies within a unit's step of its corner, by hand} -body {
+    set sizes [built_sizes]
+    set devices [dict get $sizes devices]
+    set context [::mulcas::kit::context tt nom]
+    set side [dict get $devices CF side]
+    set unit [dict get [::mulcas::kit::xhigh_resistor $context 0.35 [dict get $devices RF l] 27.0 -1.3] total]
+    set corner [expr {1.0 / (2.0 * acos(-1.0) * [dict get $devices RF units] * $unit * [::mulcas::kit::mim $context $side $side])}]
+    puts "shaper: NB filter [format %.4g $corner] Hz by hand, [format %.4g [dict get $sizes nb_filter_hz]] Hz from the sizing"
+    list [near $corner [dict get $sizes nb_filter_hz] 0.002] [expr {abs($corner / 16e3 - 1.0) < 1.0 / [dict get $devices RF units]}]
+} -result {1 1}
+
 # The command line
 test shaper-5.1 {mulcas size on a buffer-shaper file without its block key fails with the file and line} -body {
     set path [scratch noblock.spec [variant block - buffer_shaper.spec]]

@@ -54,3 +54,33 @@ proc ::mulcas::measure::compare {quantities predictions simulations} {
     return [list $lines $faults]
 }
 
+
+# Jobs of the decks that mulcas netlist wrote, one a bench at each point, for the ngspice runner
+proc ::mulcas::measure::jobs {decks folder names benches} {
+    set jobs {}
+    foreach name $names {
+        foreach bench $benches {
+            set path [file join $decks $name $bench.spice]
+            if {![file readable $path]} {
+                return -code error -errorcode {MULCAS MEASURE} "$path is missing: run 'mulcas netlist' first"
+            }
+            set channel [open $path r]
+            lappend jobs $name/$bench [file join $folder $name $bench] [read $channel]
+            close $channel
+        }
+    }
+    return $jobs
+}
+
+# Print every disagreement and stop on any; keep the table of a run that passed
+proc ::mulcas::measure::finish {lines faults table spec_path} {
+    foreach fault $faults {
+        puts "measure: fail: $fault"
+    }
+    if {[llength $faults] > 0} {
+        return -code error -errorcode {MULCAS MEASURE} "[llength $faults] disagreement(s) between the equations and ngspice"
+    }
+    lappend lines "measure: every prediction within its window"
+    ::mulcas::netlist::write $table "# Written by mulcas measure $spec_path\n[join $lines \n]\n"
+    puts [lindex $lines end]
+}

@@ -1,6 +1,25 @@
 # Deck writers
 
-namespace eval ::mulcas::netlist {}
+namespace eval ::mulcas::netlist {
+    namespace export um
+}
+
+# Format a size in um for the kit's scaled netlists
+proc ::mulcas::netlist::um {value} {
+    return [string trimright [string trimright [format %.3f $value] 0] .]
+}
+
+# Stop on a build name or specification path that signoff cannot take
+proc ::mulcas::netlist::check_names {name spec_path} {
+    if {![regexp {^\w[\w.+-]*$} $name]} {
+        return -code error -errorcode {MULCAS NETLIST} \
+            "build name '$name' holds a character that signoff refuses in a run's name (letters, digits and _ . + - only)"
+    }
+    if {![regexp {^[\w./+-]+$} $spec_path]} {
+        return -code error -errorcode {MULCAS NETLIST} \
+            "specification path '$spec_path' holds a character that the fault commands of signoff cannot take (letters, digits and _ . / + - only)"
+    }
+}
 
 # Write a file only when its text changes
 proc ::mulcas::netlist::write {path text} {

@@ -28,6 +28,21 @@ namespace eval ::mulcas::buffer_shaper::size {
         gamma_hp         1.0
         gamma_reset      1.0
         rounds           6
+        nb_filter_hz     16e3
+        nb_diodes_max    4
+        nb_copies_max    100
+    }
+
+    # Bias cell devices that no step sizes, widths and lengths in um. The level shift and
+    # cascodes hold the pair's drains and every pfet copy's drain near the mirror's own
+    # gate, because the kit's pfet_g5v0d10v5 moves about 5% a volt of V_SD at 28 nA.
+    variable bias_devices {
+        MN1 {w 4 l 8}      MN2 {w 4 l 8}
+        MC1 {w 40 l 0.5}   MC2 {w 40 l 0.5}
+        MP1 {w 2 l 8}      MP2 {w 2 l 8}      MP3 {w 2 l 8}
+        MT3 {w 4 l 8}      MN3 {w 4 l 8}      MN4 {w 4 l 8}     MC4 {w 4 l 8}
+        MTB {w 20 l 0.5}
+        MS1 {w 0.42 l 20}  MS2 {w 0.42 l 20}  MS3 {w 8 l 0.5}   MS4 {w 0.42 l 1}
     }
 
     # Quiet while a changed specification is tried for a stop message
@@ -373,8 +388,14 @@ proc ::mulcas::buffer_shaper::size::low_pass {setup branch clp} {
         return -code error -errorcode {MULCAS SIZE} \
             "row lowpass: f_lp [dict get $spec text f_lp] on c_lp [dict get $spec text c_lp] needs [engineering $target S], less than the low-pass follower gives at its narrowest and longest ([engineering $least S] at W $narrow um, L $longest um); c_lp [format %.3g [expr {$c_least * 1e12 * 1.02}]]p would hold it"
     }
-    lassign $chosen width length
-    set result [output_conductance $table $width $length $branch $drain]
+    return [low_pass_at $setup $branch $clp {*}$chosen]
+}
+
+# Low-pass follower of a given width and length, its conductance and corner
+proc ::mulcas::buffer_shaper::size::low_pass_at {setup branch clp width length} {
+    set typical [dict get $setup typical]
+    set result [output_conductance [dict get $setup device $typical] $width $length $branch \
+        [dict get $setup drains $typical out]]
     set figures [dict get $result figures]
     set c_out [expr {[dict get $figures capbs] + [dict get $result sink capbd]}]
     set f_lp_predicted [::mulcas::buffer_shaper::model::f_lp [dict get $result conductance] $clp $c_out]
@@ -393,11 +414,7 @@ proc ::mulcas::buffer_shaper::size::high_pass {setup low_pass chp} {
     say "step 5, high-pass resistor for f_hp [engineering $f_hp Hz] on [engineering $chp F]"
 
     # Take the low-pass follower's gate as seen from HP
-    set figures [dict get $low_pass figures]
-    set gate [gate_capacitance $context $figures [dict get $low_pass width]]
-    set gain [::mulcas::buffer_shaper::model::gain [dict get $figures gm] [dict get $figures gmb] \
-        [dict get $figures gds] [dict get $low_pass sink gds]]
-    set c_gate [expr {[dict get $gate gd] + [dict get $gate gs] * (1.0 - $gain)}]
+    lassign [hp_gate $context $low_pass] c_gate gain
 
     # Settle the resistor's own capacitance with its length, both its ends near VDD
     set c_string 0.0
@@ -414,6 +431,33 @@ proc ::mulcas::buffer_shaper::size::high_pass {setup low_pass chp} {
     if {!$settled} {
         return -code error -errorcode {MULCAS SIZE} "RHP's own capacitance still moves after 8 rounds"
     }
+    return [high_pass_result $units $chp $c_gate $gain]
+}
+
+# Capacitance of MLP's gate seen from HP, and MLP's gain
+proc ::mulcas::buffer_shaper::size::hp_gate {context low_pass} {
+    set figures [dict get $low_pass figures]
+    set gate [gate_capacitance $context $figures [dict get $low_pass width]]
+    set gain [::mulcas::buffer_shaper::model::gain [dict get $figures gm] [dict get $figures gmb] \
+        [dict get $figures gds] [dict get $low_pass sink gds]]
+    return [list [expr {[dict get $gate gd] + [dict get $gate gs] * (1.0 - $gain)}] $gain]
+}
+
+# High-pass resistor of a given count of units and unit length
+proc ::mulcas::buffer_shaper::size::high_pass_at {setup low_pass chp count length} {
+    set context [dict get $setup contexts [dict get $setup typical]]
+    set vsub [expr {-[dict get $setup spec vdd]}]
+    set width [rule resistor_width]
+    set unit [dict get [::mulcas::kit::xhigh_resistor $context $width $length 27.0 $vsub] total]
+    set units [dict create count $count length $length unit $unit total [expr {$count * $unit}] \
+        capacitance [::mulcas::kit::xhigh_capacitance $context $width $length]]
+    lassign [hp_gate $context $low_pass] c_gate gain
+    return [high_pass_result $units $chp $c_gate $gain]
+}
+
+# Corner of the high-pass section on HP's own capacitance
+proc ::mulcas::buffer_shaper::size::high_pass_result {units chp c_gate gain} {
+    set c_string [ladder [dict get $units count] [dict get $units capacitance]]
     set c_p2 [expr {$c_gate + $c_string}]
     set predicted [::mulcas::buffer_shaper::model::f_hp [dict get $units total] $chp $c_p2]
     say "  MLP gate from HP [engineering $c_gate F] (A_lp [format %.4f $gain]), resistor string [engineering $c_string F], C_p2 [engineering $c_p2 F]"
@@ -518,6 +562,12 @@ proc ::mulcas::buffer_shaper::size::reset {setup} {
     if {$copies < 1 || $copies > [rule copies_max]} {
         return -code error -errorcode {MULCAS SIZE} "K = $copies copies of the reset device is outside 1 to [rule copies_max]"
     }
+    return [reset_result $table $count $units $resistance $i_ref $eta $copies]
+}
+
+# Reset resistance of K copies fed by the reference
+proc ::mulcas::buffer_shaper::size::reset_result {table count units resistance i_ref eta copies} {
+    set temperature 27.0
     set pair [::mulcas::tables::reset $table $i_ref $copies $temperature]
     set rho [dict get $pair rho]
     set r_reset [::mulcas::buffer_shaper::model::r_reset $copies $temperature $i_ref $rho]
@@ -526,6 +576,65 @@ proc ::mulcas::buffer_shaper::size::reset {setup} {
     say "  K $copies, rho [format %.4f $rho] (MD at V_SD [format %.3f [dict get $pair vsg]] V against MR near 0 V), R_r [engineering $r_reset Ohm]"
     return [dict create count $count units $units resistance $resistance i_ref $i_ref eta $eta copies $copies \
         rho $rho r_reset $r_reset vsg [dict get $pair vsg]]
+}
+
+# Tracking bias of a given reference resistor and K, eta settled at its own current
+proc ::mulcas::buffer_shaper::size::reset_at {setup count units_count length copies} {
+    set typical [dict get $setup typical]
+    set context [dict get $setup contexts $typical]
+    set table [dict get $setup device $typical]
+    set temperature 27.0
+    set width [rule resistor_width]
+    set simulated [::mulcas::tables::resistor $table]
+    set kit [dict get [::mulcas::kit::xhigh_resistor $context $width [rule resistor_length] $temperature] total]
+    set unit [dict get [::mulcas::kit::xhigh_resistor $context $width $length $temperature] total]
+    set units [dict create count $units_count length $length unit $unit total [expr {$units_count * $unit}]]
+    set resistance [expr {$units_count * $unit * $simulated / $kit}]
+    set eta 1.0
+    for {set round 0} {$round < 8} {incr round} {
+        set i_ref [::mulcas::buffer_shaper::model::i_ref $temperature $count $resistance $eta]
+        set eta [dict get [::mulcas::tables::pnp $table $i_ref $temperature] eta]
+    }
+    set i_ref [::mulcas::buffer_shaper::model::i_ref $temperature $count $resistance $eta]
+    return [reset_result $table $count $units $resistance $i_ref $eta $copies]
+}
+
+# Pfet copies of I_ref and NB diodes that carry the sinks' current, never above it
+proc ::mulcas::buffer_shaper::size::sink_mirror {branch i_ref ratio} {
+    say "step 7, the sink mirror from I_ref [engineering $i_ref A] to [engineering $branch A] a branch"
+    set target [expr {$branch / ($i_ref * $ratio)}]
+    set best ""
+    for {set diodes 1} {$diodes <= [rule nb_diodes_max]} {incr diodes} {
+        set copies [expr {int(floor($target * $diodes + 1e-9))}]
+        if {$copies < 1 || $copies > [rule nb_copies_max]} {
+            continue
+        }
+        set error [expr {double($copies) / $diodes / $target - 1.0}]
+        if {$best eq "" || abs($error) < abs([lindex $best 2]) - 1e-12} {
+            set best [list $copies $diodes $error]
+        }
+    }
+    if {$best eq ""} {
+        return -code error -errorcode {MULCAS SIZE} \
+            "the sinks need [format %.4g $target] times I_ref in the NB diode, which [rule nb_copies_max] pfet copies into 1 to [rule nb_diodes_max] diodes cannot give"
+    }
+    lassign $best copies diodes error
+    set realised [expr {$i_ref * $copies / $diodes * $ratio}]
+    say "  NB diode current [format %.4f $target] times I_ref, sink to diode [format %.5f $ratio] at BUF's voltage"
+    say "  $copies pfet copies into $diodes NB diodes, [format %.3f [expr {100.0 * $error}]]%: [engineering $realised A] a branch"
+    return [dict create copies $copies diodes $diodes error $error branch $realised]
+}
+
+# RC on NB, the largest MIM and whole resistor units near the filter's corner
+proc ::mulcas::buffer_shaper::size::nb_filter {context vsub} {
+    set target [rule nb_filter_hz]
+    say "step 7, the NB filter near [engineering $target Hz]"
+    set side [::mulcas::kit::fact mim_side_max]
+    set capacitance [::mulcas::kit::mim $context $side $side]
+    set units [units $context [expr {1.0 / (2.0 * acos(-1.0) * $target * $capacitance)}] 27.0 $vsub]
+    set corner [expr {1.0 / (2.0 * acos(-1.0) * [dict get $units total] * $capacitance)}]
+    say "  CF [engineering $capacitance F] ($side um square), RF [dict get $units count] units of [rule resistor_width] by [dict get $units length] um, [engineering [dict get $units total] Ohm], [engineering $corner Hz]"
+    return [dict create side $side capacitance $capacitance units $units corner $corner]
 }
 
 # Follower source voltages at every point, for the sinks' drains
@@ -593,8 +702,18 @@ proc ::mulcas::buffer_shaper::size::predict {setup design} {
     foreach {name charge} [list sf $q_sf hp $q_hp lp $q_lp r $q_r r_approx $q_r_approx total $total without_hp $without] {
         dict set electrons $name [::mulcas::buffer_shaper::model::electrons $charge]
     }
+
+    # Refer each term to IN through the gains from its node to OUT, over the signal at the peak.
+    # The thesis's terms take unity gains, so they read low against a simulated ENC.
+    set peaks {}
+    foreach name {sf r hp lp} gain [list 1.0 1.0 [expr {$a_sf * $division}] [expr {$a_sf * $division * $a_lp}]] {
+        dict set peaks $name [expr {[dict get $electrons $name] / ($gain * $peak)}]
+    }
+    dict set peaks total [::mulcas::buffer_shaper::model::q_total {*}[dict values $peaks]]
+    dict set peaks without_hp [::mulcas::buffer_shaper::model::q_total [dict get $peaks sf] [dict get $peaks r] \
+        [dict get $peaks lp]]
     return [dict create f_hp $f_hp f_lp $f_lp f_par $f_par f_reset $f_reset c_in $c_in a_sf $a_sf a_lp $a_lp \
-        division $division r_r $r_r i_ref [dict get $reset i_ref] conversion $conversion \
+        division $division peak $peak enc_peak $peaks r_r $r_r i_ref [dict get $reset i_ref] conversion $conversion \
         gamma_sf $gamma_sf gamma_lp $gamma_lp c_p1 $c_p1 c_p2 [dict get $high_pass c_p2] \
         gm_sf [dict get $figures gm] enc $electrons current [expr {2.0 * $branch}]]
 }
@@ -609,6 +728,9 @@ proc ::mulcas::buffer_shaper::size::report {predictions} {
     say [format "  ENC: buffer %.2f, high-pass resistor %.2f, low-pass %.2f, reset %.2f (equation 6.11 gives %.2f), total %.2f electrons, %.2f without the high-pass resistor" \
         [dict get $enc sf] [dict get $enc hp] [dict get $enc lp] [dict get $enc r] [dict get $enc r_approx] \
         [dict get $enc total] [dict get $enc without_hp]]
+    say [format "  ENC over the signal at the peak (%.4f), each term through its gains: buffer %.2f, high-pass resistor %.2f, low-pass %.2f, reset %.2f, total %.2f electrons, %.2f without the high-pass resistor" \
+        $peak [dict get $enc_peak sf] [dict get $enc_peak hp] [dict get $enc_peak lp] [dict get $enc_peak r] \
+        [dict get $enc_peak total] [dict get $enc_peak without_hp]]
 }
 
 # Check every row, and return the misses
@@ -706,6 +828,14 @@ proc ::mulcas::buffer_shaper::size::run {spec points device path rows own_path o
         return -code error -errorcode {MULCAS SIZE} "the sizes still move after [rule rounds] rounds"
     }
 
+    # Realise the sinks' current and filter NB
+    set typical [dict get $setup typical]
+    set mirror [sink_mirror $branch [dict get $reset i_ref] [dict get $currents typical_ratio]]
+    set diode [::mulcas::tables::sink [dict get $device $typical] [dict get $mirror branch] \
+        [dict get $setup drains $typical buffer]]
+    dict set design mirror $mirror
+    dict set design filter [nb_filter $context [expr {-[dict get $diode vgs]}]]
+
     # Check every row before anything is written
     set predictions [predict $setup $design]
     report $predictions
@@ -720,7 +850,6 @@ proc ::mulcas::buffer_shaper::size::run {spec points device path rows own_path o
 proc ::mulcas::buffer_shaper::size::record {setup design predictions} {
     dict with design {}
     set typical [dict get $setup typical]
-    set mirror [expr {$branch / [dict get $reset i_ref]}]
     set devices [dict create \
         MSF [dict create w [dict get $buffer width] l [dict get $buffer length]] \
         MK1 [dict create w [rule sink_width] l [rule sink_length]] \
@@ -731,7 +860,18 @@ proc ::mulcas::buffer_shaper::size::record {setup design predictions} {
         CHP [dict create side [dict get $chp side] m [dict get $chp count]] \
         CLP [dict create side [dict get $clp side] m [dict get $clp count]] \
         RHP [dict create w [rule resistor_width] l [dict get $high_pass units length] units [dict get $high_pass units count]] \
-        RREF [dict create w [rule resistor_width] l [dict get $reset units length] units [dict get $reset units count]]]
+        RREF [dict create w [rule resistor_width] l [dict get $reset units length] units [dict get $reset units count]] \
+        Q1 [dict create device [rule pnp_device] m 1] \
+        QN [dict create device [rule pnp_device] m [dict get $reset count]]]
+    variable bias_devices
+    dict for {name size} $bias_devices {
+        dict set devices $name $size
+    }
+    dict set devices MP4 [dict merge [dict get $bias_devices MP2] [dict create m [dict get $mirror copies]]]
+    dict set devices MNB [dict create w [rule sink_width] l [rule sink_length] m [dict get $mirror diodes]]
+    dict set devices RF [dict create w [rule resistor_width] l [dict get $filter units length] \
+        units [dict get $filter units count]]
+    dict set devices CF [dict create side [dict get $filter side] m 1]
     set points [dict create]
     foreach point [dict get $setup points] {
         set name [dict get $point point]
@@ -745,13 +885,56 @@ proc ::mulcas::buffer_shaper::size::record {setup design predictions} {
     return [dict create devices $devices \
         n [dict get $reset count] k [dict get $reset copies] \
         reference_ohms [dict get $reset resistance] rhp_ohms [dict get $high_pass units total] \
-        branch_a $branch i_ref_a [dict get $reset i_ref] mirror $mirror hottest [dict get $currents hottest] \
+        branch_a $branch i_ref_a [dict get $reset i_ref] mirror [expr {$branch / [dict get $reset i_ref]}] \
+        sink_ratio [dict get $currents typical_ratio] realised_branch_a [dict get $mirror branch] \
+        nb_filter_hz [dict get $filter corner] hottest [dict get $currents hottest] \
         predicted [dict create f_hp_hz [dict get $predictions f_hp] f_lp_hz [dict get $predictions f_lp] \
             f_par_hz [dict get $predictions f_par] c_in_f [dict get $predictions c_in] \
             a_sf [dict get $predictions a_sf] a_lp [dict get $predictions a_lp] \
             r_r_ohm [dict get $predictions r_r] i_ref_a [dict get $predictions i_ref] \
             current_a [dict get $predictions current] conversion_v_e [dict get $predictions conversion] \
             c_p1_f [dict get $predictions c_p1] c_p2_f [dict get $predictions c_p2] \
-            enc_e [dict get $predictions enc]] \
+            enc_e [dict get $predictions enc] enc_peak_e [dict get $predictions enc_peak]] \
         points $points]
+}
+
+# Predictions at the sizes of a build, from the same steps as the sizing
+proc ::mulcas::buffer_shaper::size::evaluate {spec points device sizes} {
+    variable quiet
+    set setup [setup $spec $points $device {}]
+    set typical [dict get $setup typical]
+    set context [dict get $setup contexts $typical]
+
+    # Take the follower voltages and the branch that the sizing settled on
+    set drains [dict create]
+    dict for {name figures} [dict get $sizes points] {
+        dict set drains $name [dict create buffer [dict get $figures buffer_v] out [dict get $figures out_v]]
+    }
+    dict set setup drains $drains
+    set branch [dict get $sizes branch_a]
+    dict set setup branch $branch
+
+    # Every part at its committed size
+    set devices [dict get $sizes devices]
+    set saved $quiet
+    set quiet 1
+    set outcome [catch {
+        set design [dict create branch $branch buffer [dict create width [dict get $devices MSF w] \
+            length [dict get $devices MSF l]]]
+        foreach name {CHP CLP} key {chp clp} {
+            set side [dict get $devices $name side]
+            set count [dict get $devices $name m]
+            dict set design $key [dict create count $count side $side \
+                total [expr {$count * [::mulcas::kit::mim $context $side $side]}]]
+        }
+        dict set design low_pass [low_pass_at $setup $branch [dict get $design clp total] \
+            [dict get $devices MLP w] [dict get $devices MLP l]]
+        dict set design high_pass [high_pass_at $setup [dict get $design low_pass] [dict get $design chp total] \
+            [dict get $devices RHP units] [dict get $devices RHP l]]
+        dict set design reset [reset_at $setup [dict get $devices QN m] [dict get $devices RREF units] \
+            [dict get $devices RREF l] [dict get $devices MD m]]
+        predict $setup $design
+    } result options]
+    set quiet $saved
+    return -options $options $result
 }

@@ -98,17 +98,7 @@ proc ::mulcas::column_amp::cli::measure {spec_path options} {
     file delete $table
     lassign [::mulcas::column_amp::measure::run $spec $points $sizes $device [dict create out 0.0 in 0.0] \
         [dict get $paths decks] [dict get $paths measure]] lines faults
-    foreach fault $faults {
-        puts "measure: fail: $fault"
-    }
-    if {[llength $faults] > 0} {
-        return -code error -errorcode {MULCAS MEASURE} "[llength $faults] disagreement(s) between the equations and ngspice"
-    }
-
-    # Keep the table of a run that passed
-    lappend lines "measure: every prediction within its window"
-    ::mulcas::netlist::write $table "# Written by mulcas measure $spec_path\n[join $lines \n]\n"
-    puts [lindex $lines end]
+    ::mulcas::measure::finish $lines $faults $table $spec_path
 }
 
 # mulcas views SPEC: model and datasheet of the sign-off run, --update or --check against the committed ones

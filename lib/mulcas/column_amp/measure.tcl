@@ -75,19 +75,7 @@ proc ::mulcas::column_amp::measure::run {spec points sizes device wiring decks f
     set table [::mulcas::column_amp::size::evaluate $spec $device $design $values $wiring]
 
     # Decks written by mulcas netlist
-    set jobs {}
-    foreach point $points {
-        set name [dict get $point point]
-        foreach bench $benches {
-            set path [file join $decks $name $bench.spice]
-            if {![file readable $path]} {
-                return -code error -errorcode {MULCAS MEASURE} "$path is missing: run 'mulcas netlist' first"
-            }
-            set channel [open $path r]
-            lappend jobs $name/$bench [file join $folder $name $bench] [read $channel]
-            close $channel
-        }
-    }
+    set jobs [::mulcas::measure::jobs $decks $folder [lmap point $points {dict get $point point}] $benches]
     puts "measure: [llength $points] points, benches [join $benches { and }], [::mulcas::ngspice::cores] at once"
     set figures [::mulcas::ngspice::run $jobs measure]
 

@@ -2,11 +2,7 @@
 
 namespace eval ::mulcas::column_amp::netlist {
     variable resistor sky130_fd_pr__res_high_po_0p69
-}
-
-# Format a size in um for the kit's scaled netlists
-proc ::mulcas::column_amp::netlist::um {value} {
-    return [string trimright [string trimright [format %.3f $value] 0] .]
+    namespace import ::mulcas::netlist::um
 }
 
 # Schematic of the column amplifier, every unit as drawn
@@ -65,14 +61,7 @@ proc ::mulcas::column_amp::netlist::parameters {sizes spec spec_path} {
 # Views that signoff/column_amp.toml judges in a build, as its [vars]. Only build/column_amp is judged on the
 # committed views, because every bench includes benches/column_amp.param. Any other build is judged on its own.
 proc ::mulcas::column_amp::netlist::settings {name spec_path} {
-    if {![regexp {^\w[\w.+-]*$} $name]} {
-        return -code error -errorcode {MULCAS NETLIST} \
-            "build name '$name' holds a character that signoff refuses in a run's name (letters, digits and _ . + - only)"
-    }
-    if {![regexp {^[\w./+-]+$} $spec_path]} {
-        return -code error -errorcode {MULCAS NETLIST} \
-            "specification path '$spec_path' holds a character that the fault commands of signoff cannot take (letters, digits and _ . / + - only)"
-    }
+    ::mulcas::netlist::check_names $name $spec_path
     set build [file join build $name]
     if {$name eq "column_amp"} {
         set views [dict create schematic cells/$name.spice lef lef/$name.lef benches benches]

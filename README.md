@@ -16,7 +16,7 @@ MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. 
 | IN | input | column line from the pixel source follower |
 | OUT | output | to the correlated double sampling stage |
 
-The same tool sizes a second block, the buffer-shaper charge pulse detector of thesis chapter 6, at schematic level (see The buffer-shaper). The figures of the signed-off column amplifier, with its pins and a picture of its layout, are in the datasheet, `doc/column_amp_datasheet.md`. `doc/column_amp_results.md` gives the margins of each row and the study of the supply rejection.
+The same tool sizes a second block, the buffer-shaper charge pulse detector of thesis chapter 6, and writes its two cells, the block and the bias cell that an array shares, as schematics of kit devices judged by `signoff` at schematic level until they are drawn (see The buffer-shaper). The figures of the signed-off column amplifier, with its pins and a picture of its layout, are in the datasheet, `doc/column_amp_datasheet.md`. `doc/column_amp_results.md` gives the margins of each row and the study of the supply rejection.
 
 ## Two commands
 
@@ -25,7 +25,7 @@ From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA 
     make         # check the tools, then build every specification in specs/
     make test    # the project's own tests, on what make left in build/
 
-`make` builds each file of `specs/` in turn with the steps of the block that its `block` key names (`make/column_amp.mk`, `make/buffer_shaper.mk`): it sizes, draws and signs off `specs/column_amp.spec` and writes its views, and it characterises and sizes `specs/buffer_shaper.spec`, whose netlists, benches and sign-off are not built yet. `make SPEC=FILE` builds one file. `make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
+`make` builds each file of `specs/` in turn with the steps of the block that its `block` key names (`make/column_amp.mk`, `make/buffer_shaper.mk`): it sizes, draws and signs off `specs/column_amp.spec` and writes its views, and it sizes `specs/buffer_shaper.spec`, writes its netlists and decks, compares its predictions with ngspice and signs its schematic off with `signoff run signoff/buffer_shaper.toml`. `make SPEC=FILE` builds one file. `make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
 
 `signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. `make` runs it as `signoff run signoff/column_amp.toml`. It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The same configuration signs off the build of any other specification (see Your own specification).
 
@@ -288,18 +288,52 @@ The buffer-shaper turns a charge pulse on the sensing node IN into a shaped volt
 2. It sizes MLP for f_lp on its whole output conductance (gm + gmb + gds, and the sink's gds), at the buffer's length where it can. The conductance saturates as MLP widens, so a load or corner that needs more than the widest MLP reaches stops the sizing with both conductances and the c_lp that would hold the row.
 3. It sets RHP in whole units of equal length for f_hp, with the HP node's own capacitance (MLP's gate and the resistor string's capacitance to the substrate).
 4. It sets MSF's width from thesis equation 6.16, at least the kit's least width, and prints the ENC without the reset term against width around the optimum.
-5. It sets R in whole units and K in whole copies for `r_reset`, with rho, the ratio that MD's own drain bias adds, read from the reset pair's table.
-6. It predicts f_hp, f_lp, the parasitic pole, C_in, the follower gains, R_r, I_ref, the conversion gain at the band-pass peak and each ENC term. The reset term is thesis equation 6.10 integrated over frequency with the reset pole, and equation 6.11 is printed beside it. It then checks the high-pass, low-pass and current rows at tt, 27 °C and the own current row at all nine points, simulated and drifted, and writes nothing when one is missed.
+5. It sets R in whole units and K in whole copies for `r_reset`, with rho, the ratio that MD's own drain bias adds, read from the reset pair's table. It then picks the pfet copies of I_ref and the NB diodes that carry the sinks' current (the nearest ratio that does not pass it, at most 100 copies into 1 to 4 diodes), and the NB filter: one cap_mim_m3_1 of the largest side and RF in whole units near 16 kHz.
+6. It predicts f_hp, f_lp, the parasitic pole, C_in, the follower gains, R_r, I_ref, the conversion gain at the band-pass peak and each ENC term. The reset term is thesis equation 6.10 integrated over frequency with the reset pole, and equation 6.11 is printed beside it. Each ENC term is also printed referred to IN through its gains and over the signal at the band-pass peak, as `mulcas measure` compares it. It then checks the high-pass, low-pass and current rows at tt, 27 °C and the own current row at all nine points, simulated and drifted, and writes nothing when one is missed.
 
 The sizes of the default file are committed as `cells/buffer_shaper.sizes.tcl`, and `make SPEC=specs/buffer_shaper.spec check-sizes` compares a build with them. A specification whose f_hp or f_lp lies outside its row, or whose budget is above the current row, stops in `mulcas characterise` before any simulation. A sizing took 2.3 s after characterisation in the CI run of commit 78e4efc.
 
 The follower figures between two tabulated widths are interpolated on log W, so the widths hold every bin edge of the kit's nfet_g5v0d10v5 within their range (0.75, 1, 3, 5, 7, 15 and 20 um) and a width just under each. In test `tables-5.5` of the CI run of commit 78e4efc, a table of 0.5 and 1 um without the 0.75 um edge gives gds 4.4% low at 0.6 um, and the characterisation names every edge that the widths skip. The pfet fits meet ngspice's gm/I within 10% except at −40 °C, where the 2 um fit is 11.5% low at IC = 0.1 (test `tables-7.1`, a listed miss). The kit's ngspice model of res_xhigh_po drifts with temperature only in its two heads, so a 135 um unit moves by about 16 Ohm in 1 MOhm between 27 and 85 °C (test `tables-6.1`). `::mulcas::kit::xhigh_resistor` gives that value and, as `drifted`, the value with the temperature coefficients of the body's model card applied too.
 
-The buffer-shaper's netlists, benches, `mulcas measure` and sign-off are not built yet, so its predictions are not yet compared with ngspice. `signoff/pending` lists them.
+### Netlists and benches
+
+`mulcas netlist` writes the two cells from the sizes into `build/NAME/` (`make SPEC=specs/buffer_shaper.spec update` copies them over the committed `cells/buffer_shaper.spice`, `cells/shaper_bias.spice` and `benches/buffer_shaper/buffer_shaper.param`), and one standalone deck a bench at each of the nine points under `build/NAME/decks/`. Every element of both cells is a kit device.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.3 V, follower drains, reset level, high-pass bias |
+| VSS | ground | substrate, sinks, MIM returns |
+| IN | input | sensing node (block only) |
+| OUT | output | shaped pulse (block only) |
+| PR | bias | reset pfet gate, from `shaper_bias` |
+| NB | bias | sink gates, from `shaper_bias` |
+
+`shaper_bias` holds the delta V_BE core: Q1 and QN (pnp_05v5_W3p40L3p40, 1 and N), R in res_xhigh_po_0p35 units from S2 to QN's emitter, the nfet pair MN1 and MN2 (4/8 um) and the pfet mirror MP1 and MP2 (2/8 um). The kit's pfet_g5v0d10v5 moves about 5% a volt of V_SD at 28 nA whatever its length, so every pfet copy is given a drain near the mirror's own gate: MC1 (40/0.5 um, a diode) lifts MP1's drain, MC2 cascodes MN2 from the same gate, and each copy's branch ends in a diode stack. MP3 feeds I_ref into MT3 and MN3, MN4 mirrors it under the cascode MC4 into MD, which sets PR. MP4 (copies of MP2) feeds the NB diodes MNB (copies of the 0.5/8 um sinks) under MTB, and RF and CF filter NB near 16 kHz. MULCAS picks the copies and diodes whose ratio comes nearest the sinks' current, never above it. The start-up leg MS1 to MS4 senses a copy of the core current: MS3, a mirror of MN3, holds J low once the core runs, and until then the weak pull-up MS1 and MS2 (gated by NB) lifts J, so MS4 pulls the mirror's gate down. Once the core runs, MS4 carries a few picoamperes, and the leg draws 120 to 280 nA through its pull-up.
+
+The benches in `benches/buffer_shaper/` are plain ngspice decks that instantiate both cells, with the sensing device and the wiring outside the block as bench capacitors of `c_sensor` and `c_par_in` and the charge as a bench current source. Each stops with an error line on a dead chain, a node that is missing or a figure that is no number.
+
+| Bench | Figures |
+|---|---|
+| shaper | `f_hp_khz` (BUF to HP, where the phase lead falls to 45 degrees, because RHP's own capacitance lifts the section's plateau by 2% between 1 and 100 MHz), `f_lp_khz` (HP to OUT at −3 dB), `idd_ua` (the block's own supply), the band-pass `peak_khz`, `peak_gain` and edges, `conversion_uv_e` (OUT per electron at the peak of 2 pi f times the transimpedance), `cin_ff` and `a_sf` at the peak |
+| pulse | 100 electrons in 0.5 us and in 10 ns: `peak_uv`, `conversion_uv_e`, `overshoot_uv`, `peak_us` and the same with `fast_` |
+| noise | output noise `vn_out_uv` from 1 kHz to 100 MHz, `enc_e` over the conversion gain at the peak, each device's share and ENC, the flicker share, and `enc_thermal_e`, the thermal parts of MSF, MLP and the reset alone |
+| bias | `iref_na` at gmin 1e-12 and `iref_low_na` at 1e-15, `iref_gmin_pct`, `r_reset_gohm`, `startup_us` from a supply ramp of 10 us from 0 V |
+
+The noise bench replaces MR by a resistor of MR's own 1/gds, measured from the admittance of IN at 1 Hz in the same deck, and holds MR off, because the kit's pfet_g5v0d10v5 at zero drain bias gives about 0.69 of the Nyquist noise of its conductance. The bias bench reads I_ref from the core's resistor voltage across one unit of the same kit resistor at the same voltages.
+
+### Predictions beside simulation
+
+`mulcas measure` evaluates the equations at the committed sizes, runs the shaper, noise, bias and pulse decks at tt, 27 °C and prints each prediction beside its ngspice value: f_hp and f_lp within 10%, the current, C_in, A_sf, R_r and I_ref within 10%, and the conversion gain and the ENC within 25%. It fails when one lies outside its window, which is how `signoff` catches the two planted faults of the equations (f_lp without gmb, and R_r taken as I_ref / U_T as thesis section 6.3.2 prints it).
+
+The ENC is compared as ngspice gives it: each thesis term is referred to IN through the gains from its own node to OUT and set over the signal at the band-pass peak, f_lp / (f_lp + f_hp). The thesis's terms take unity gains, which reads about 10% low for the buffer and the reset and 40% low for the low-pass follower. The model has no flicker noise and leaves out the sinks and the bias cell, so the comparison takes the thermal parts of MSF, MLP and the reset from the noise bench, and `mulcas measure` prints the whole simulated ENC beside it. The kit's ngspice model of res_xhigh_po has a noiseless body, so RHP's noise is a hand term (equation 6.13 referred to IN in the same way) that `mulcas measure` prints apart and that no simulated figure contains. The same holds at f_hp 80 kHz (`tests/cases/buffer_shaper_80k.spec`, with a limits file whose high-pass row is moved to 80 kHz), where the reset pole lies nearest the high-pass corner.
+
+### Sign-off
+
+`signoff/buffer_shaper.toml` includes the locked limits and the project's own rows in `signoff/buffer_shaper.rows.toml`: the current at most 2 uA at every corner and at −40, 27 and 85 °C, the start-up within 20 us and I_ref within 2% between the two gmin values, both also at every corner and temperature. Neither cell is drawn yet, so `signoff` fails every row for want of a layout and holds the schematic to each row in an item of its own. Those items must pass, and the rows stand in `signoff/pending` until the layout exists, so the run ends `SIGNOFF OPEN`. `make SPEC=FILE` signs off any other buffer-shaper build with `-D build=NAME`, as for the column amplifier. `doc/buffer_shaper_results.md` gives every row at every point, with the ENC against thesis Table 6.3.
 
 ## The code
 
-The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation and device tables, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. `lib/mulcas/buffer_shaper/` holds the buffer-shaper's keys, model (the thesis equations) and sizing. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
+The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation and device tables, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. `lib/mulcas/buffer_shaper/` holds the buffer-shaper's keys, model (the thesis equations), sizing, netlists of both cells and predictions beside simulation. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
 
 When you change the code without meaning to change the design, show that nothing moved: `make check-sizes` compares the sizes, `signoff` compares the schematic, the parameters and the LEF with the committed ones, and `$PYTHON_EXE layout/gds_xor.py NEW.gds OLD.gds` compares your GDS with one built from the commit before your change, layer by layer and label by label (the GDS is never committed). It prints every layer and ends with PASS, or FAIL with the count of layers that differ.
 
@@ -309,7 +343,7 @@ When you change the code without meaning to change the design, show that nothing
 
 `make test` runs `tests/all.tcl`. It runs the `tests/*.test` files in parallel, each in its own `tclsh`, as many at once as `MULCAS_JOBS` says or as there are cores, and every ngspice run on one thread. Each file keeps its scratch files in `build/tests/FILE/` and its runs in `build/runs/FILE/`. The runner prints each file's output when the file ends, then the time of each file, and ends with `N passed, N failed`. A listed miss (a line `MISS NAME`) is named at the end and not counted as a failure.
 
-The tests read the build and the sign-off run that `make` leaves, so run `make` first. A test that checks a figure of the cell reads it from the sign-off run's bench logs in `build/signoff/column_amp/spec/`, rather than simulating the cell again. The bench tests run their own stand-in cells, and each kind of figure that `signoff` does not judge is compared once with a hand calculation or a second simulation. Test inputs are in `tests/cases/`. The guard-ring tests need `$PYTHON_EXE`, and their small GDS files are not committed: `tests/cases/guard_ring_cases.py` writes them into `build/tests/guard_ring/` each time the tests run.
+The tests read the build and the sign-off run that `make` leaves, so run `make` first. A test that checks a figure of the cell reads it from the sign-off run's bench logs in `build/signoff/column_amp/spec/`, rather than simulating the cell again. The bench tests run their own stand-in cells, and each kind of figure that `signoff` does not judge is compared once with a hand calculation or a second simulation. The buffer-shaper's benches run on stand-in cells of ideal elements (`tests/cases/shaper_*.spice`), whose corners, gains, input capacitance, conversion gain, I_ref, start-up time and pulse response are known by hand, and on stand-ins that are dead, hold IN, lack a node or never start, each of which must stop the bench. Test inputs are in `tests/cases/`. The guard-ring tests need `$PYTHON_EXE`, and their small GDS files are not committed: `tests/cases/guard_ring_cases.py` writes them into `build/tests/guard_ring/` each time the tests run.
 
 ## Open items
 
