@@ -9,18 +9,24 @@ XMN1 NG NG E1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 XMN2 B NG S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 XMC1 A A NG VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5
 XMC2 PG A B VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5
-XMP1 A PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
-XMP2 PG PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
+XMP1 D1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
+XMQ1 A PC D1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
+XMP2 D2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
+XMQ2 PG PC D2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
+* Cascode gate, a long pfet diode on a copy of I_ref
+XMB PC PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XMN5 PC NX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 * Reset gate, I_ref into K copies of MR as a diode
-XMP3 NT PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
+XMP3 D3 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
+XMQ3 NT PC D3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 XMT3 NT NT NX VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 XMN3 NX NX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 XMN4 NY NX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 XMC4 PR NT NY VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8
 XMD PR PR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 m=1000
 * Sink gate and its filter
-XMP4 NBT PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=76
-XMTB NBT NBT NBD VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5
+XMP4 D4 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=76
+XMQ4 NBD PC D4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=76
 XMNB NBD NBD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 m=3
 XRF1 NBD RF1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=148.49
 XRF2 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=148.49
@@ -28,9 +34,10 @@ XRF3 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=148.49
 XRF4 RF3 RF4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=148.49
 XRF5 RF4 NB VSS sky130_fd_pr__res_xhigh_po_0p35 l=148.49
 XCF NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Start-up, MS4 pulls PG down until MS3 senses the core current
+* Start-up, MS4 and MS5 pull PG and PC down until MS3 senses the core current
 XMS1 J1 NB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 XMS2 J NB J1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 XMS3 J NX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 XMS4 PG J VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
+XMS5 PC J VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
 .ends shaper_bias

@@ -142,8 +142,9 @@ test shaper_bench-2.2 {the start-up time is where the lagging core voltage reach
     set at_ramp_end [expr {$slope * (10.0 - $lag + $lag * exp(-10.0 / $lag))}]
     set expected [expr {10.0 + $lag * log((54.0 - $at_ramp_end) / (54.0 - 0.9 * 54.0))}]
     puts "  start-up by hand [format %.4f $expected] us"
-    list {*}[against $figures [dict create startup_us $expected] 2e-3] [expr {[dict get $figures iref_gmin_pct] < 1e-3}]
-} -result {startup_us 1 1}
+    list {*}[against $figures [dict create startup_us $expected] 2e-3] [expr {[dict get $figures iref_gmin_pct] < 1e-3}] \
+        [expr {abs([dict get $figures core_pct]) < 1e-6}]
+} -result {startup_us 1 1 1}
 
 test shaper_bench-2.3 {the bias bench stops on a core that never starts or a held input} -body {
     set out {}
@@ -265,7 +266,7 @@ test shaper_bench-4.3 {the noise bench's reset resistor equals the bias bench's 
     set predicted [dict get $sizes predicted enc_peak_e r]
     puts "  reset noise [dict get $noise enc_reset_e] electrons against [format %.3f $predicted] by the integral; R_r [dict get $noise r_mr_gohm] and [dict get $bias r_reset_gohm] GOhm"
     list [near [dict get $noise r_mr_gohm] [dict get $bias r_reset_gohm] 1e-3] \
-        [near [dict get $noise enc_reset_e] $predicted 0.10] [expr {abs([dict get $noise in_drift_mv]) < 0.01}]
-} -result {1 1 1}
+        [near [dict get $noise enc_reset_e] $predicted 0.10]
+} -result {1 1}
 
 cleanupTests

@@ -68,12 +68,12 @@ test shaper_netlist-1.3 {neither cell holds an ideal element: every element is a
         lappend out $cell [dict size [elements $text]] $odd
     }
     set out
-} -result {block 12 {} bias 29 {}}
+} -result {block 12 {} bias 35 {}}
 
-test shaper_netlist-1.4 {the start-up leg and the level shifts connect as drawn in the plan} -body {
+test shaper_netlist-1.4 {the start-up leg, the cascodes on PC and the pair's level shift connect as designed} -body {
     set lines [elements [::mulcas::buffer_shaper::netlist::bias [committed_sizes] specs/buffer_shaper.spec]]
-    lmap name {XMS1 XMS2 XMS3 XMS4 XMC1 XMC2 XMC4} {lrange [dict get $lines $name] 1 4}
-} -result {{J1 NB VDD VDD} {J NB J1 VDD} {J NX VSS VSS} {PG J VSS VSS} {A A NG VSS} {PG A B VSS} {PR NT NY VSS}}
+    lmap name {XMS1 XMS2 XMS3 XMS4 XMS5 XMQ1 XMQ2 XMQ3 XMQ4 XMB XMC1 XMC2 XMC4} {lrange [dict get $lines $name] 1 4}
+} -result {{J1 NB VDD VDD} {J NB J1 VDD} {J NX VSS VSS} {PG J VSS VSS} {PC J VSS VSS} {A PC D1 VDD} {PG PC D2 VDD} {NT PC D3 VDD} {NBD PC D4 VDD} {PC PC VDD VDD} {A A NG VSS} {PG A B VSS} {PR NT NY VSS}}
 
 test shaper_netlist-2.1 {a missing device, a size that is no positive number and a fraction of a unit each stop the writer} -body {
     set out {}
@@ -84,12 +84,12 @@ test shaper_netlist-2.1 {a missing device, a size that is no positive number and
     set out
 } -result {{the sizes have no MSF} {MLP w is 'abc', not a positive number} {MK2 w is '0', not a positive number} {RHP units is '2.5', not a whole number} {MP4 l is '-8', not a positive number} {QN m is '0', not a positive number}}
 
-test shaper_netlist-2.2 {MD, the sink mirror's copies and the NB diodes without their count stop the writer} -body {
-    lmap name {MD MP4 MNB} {
+test shaper_netlist-2.2 {MD, the sink mirror's copies and cascodes and the NB diodes without their count stop the writer} -body {
+    lmap name {MD MP4 MQ4 MNB} {
         set entry [dict remove [dict get [committed_sizes] devices $name] m]
         failure {::mulcas::buffer_shaper::netlist::bias [sizes_with $name $entry] specs/buffer_shaper.spec}
     }
-} -result {{the sizes give MD no m} {the sizes give MP4 no m} {the sizes give MNB no m}}
+} -result {{the sizes give MD no m} {the sizes give MP4 no m} {the sizes give MQ4 no m} {the sizes give MNB no m}}
 
 test shaper_netlist-3.1 {the bench parameters carry the specification's own sensing-node text and the reference resistor} -body {
     set spec [::mulcas::spec::read [scratch sensor.spec [variant c_sensor "c_sensor 1.5f" buffer_shaper.spec]]]

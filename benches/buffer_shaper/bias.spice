@@ -1,6 +1,11 @@
 * tracking bias: I_ref at two gmin values, the reset resistance and start-up from a supply ramp
 .include buffer_shaper.param
 
+* Start each operating point with gmin stepping. A first direct Newton step can put a large
+* voltage across a res_xhigh_po body in the reference, whose voltage coefficient then overflows
+* in ngspice.
+.option noopiter
+
 * One supply for both cells, held for the operating points and ramped from 0 V over 10 us for the start-up
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vss vss 0 0
@@ -31,12 +36,34 @@ if not (iref_na > 0.1 and iref_na < 1e4)
 end
 set iref_na = "$&iref_na"
 set vr_mv = "$&vr_mv"
+
+* Core error: the resistor's voltage against the pnp pair's delta V_BE, which the prediction takes
+let core_pct = 100 * ((v(xbias.s2) - v(xbias.en)) / (v(xbias.e1) - v(xbias.en)) - 1)
+set core_pct = "$&core_pct"
 set pr_v = "$&v(pr)"
 set nb_v = "$&v(nb)"
 
-* Reset resistance from the admittance of IN at 1 Hz, far below the reset pole
+* Reset resistance: MR's chord over a tenth of U_T either side of IN's own level, the test
+* current scaled from the admittance of IN at 1 Hz. BSIM4's conductance at zero drain bias
+* differs on the two sides of it, and IN, held by a gigaohm, settles only within the solver's
+* voltage tolerance, so the chord is taken with a tighter one.
 ac lin 1 1 1
-let r_reset_gohm = 1e-9 / real(1 / v(in))
+let test = 2.6e-3 * real(1 / v(in))
+if not (test > 1e-18 and test < 1e-9)
+  echo "error: test current of $&test A, MR is not the reset device"
+  quit 1
+end
+set test = "$&test"
+option reltol=1e-6
+alter iq dc = $test
+op
+let up = v(in)
+set up = "$&up"
+alter iq dc = -$test
+op
+let r_reset_gohm = 1e-9 * ($up - v(in)) / (2 * $test)
+alter iq dc = 0
+option reltol=1e-3
 if not (r_reset_gohm > 1e-3 and r_reset_gohm < 1e3)
   echo "error: reset resistance of $&r_reset_gohm GOhm"
   quit 1
@@ -69,6 +96,7 @@ echo "r_reset_gohm = $r_reset_gohm"
 echo "startup_us = $&startup_us"
 echo "settled_pct = $&settled_pct"
 echo "vr_mv = $vr_mv"
+echo "core_pct = $core_pct"
 echo "pr_v = $pr_v"
 echo "nb_v = $nb_v"
 .endc

@@ -1,6 +1,11 @@
 * buffer-shaper noise at OUT and its equivalent noise charge, MR replaced by a resistor
 .include buffer_shaper.param
 
+* Start each operating point with gmin stepping. A first direct Newton step can put a large
+* voltage across a res_xhigh_po body in the reference, whose voltage coefficient then overflows
+* in ngspice.
+.option noopiter
+
 * Supplies, the bias cell and the block
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -22,18 +27,27 @@ Cpar in vss {c_par_in}
 Iq vss in dc 0 ac 1
 
 .control
-* MR's conductance from the admittance of IN at 1 Hz, far below the reset pole
+* MR's chord over a tenth of U_T either side of IN's own level, as the bias bench takes it
 op
-set in_v = "$&v(in)"
 ac lin 1 1 1
-let g_mr = real(1 / v(in))
-if not (g_mr > 1e-15 and g_mr < 1e-6)
-  echo "error: conductance at IN of $&g_mr S, MR is not the reset device"
+let test = 2.6e-3 * real(1 / v(in))
+if not (test > 1e-18 and test < 1e-9)
+  echo "error: test current of $&test A, MR is not the reset device"
   quit 1
 end
-let r_mr_gohm = 1e-9 / g_mr
+set test = "$&test"
+option reltol=1e-6
+alter iq dc = $test
+op
+let up = v(in)
+set up = "$&up"
+alter iq dc = -$test
+op
+let r_mr = ($up - v(in)) / (2 * $test)
+alter iq dc = 0
+option reltol=1e-3
+let r_mr_gohm = 1e-9 * r_mr
 set r_mr_gohm = "$&r_mr_gohm"
-let r_mr = 1 / g_mr
 set r_mr = "$&r_mr"
 
 * Put the resistor in MR's place
@@ -41,8 +55,6 @@ alterparam r_mr = $r_mr
 alterparam reset_on = 0
 reset
 op
-let in_drift_mv = 1e3 * (v(in) - $in_v)
-set in_drift_mv = "$&in_drift_mv"
 
 * Conversion gain at the band-pass peak, OUT per electron
 ac dec 100 100 1g
@@ -90,7 +102,6 @@ echo "enc_e = $&enc_e"
 echo "enc_thermal_e = $&enc_thermal_e"
 echo "flicker_pct = $&flicker_pct"
 echo "r_mr_gohm = $r_mr_gohm"
-echo "in_drift_mv = $in_drift_mv"
 foreach part msf mk1 mlp mk2 reset rest msf_thermal mlp_thermal
   let share = 100 * $part
   let enc = enc_e * sqrt(abs($part))

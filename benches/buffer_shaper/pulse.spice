@@ -1,6 +1,11 @@
 * buffer-shaper response to 100 electrons in 0.5 us and in 10 ns
 .include buffer_shaper.param
 
+* Start each operating point with gmin stepping. A first direct Newton step can put a large
+* voltage across a res_xhigh_po body in the reference, whose voltage coefficient then overflows
+* in ngspice.
+.option noopiter
+
 * Supplies, the bias cell and the block
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -1,6 +1,11 @@
 * buffer-shaper sections, band-pass response, supply current and input capacitance
 .include buffer_shaper.param
 
+* Start each operating point with gmin stepping. A first direct Newton step can put a large
+* voltage across a res_xhigh_po body in the reference, whose voltage coefficient then overflows
+* in ngspice.
+.option noopiter
+
 * Supplies apart, so the block's own current can be read
 Vdd vdd 0 {vdd}
 Vbias vddb 0 {vdd}

@@ -22,4 +22,5 @@ Bcore K VSS v = 0
 Rcore K S2 2meg
 Ccore S2 VSS 1p
 Ven EN VSS 0
+Be1 E1 VSS v = 0
 .ends shaper_bias

@@ -22,4 +22,6 @@ Bcore K VSS v = 0.054 * v(VDD) / 3.3
 Rcore K S2 2meg
 Ccore S2 VSS 1p
 Ven EN VSS 0
+* Pair voltage equal to the core resistor voltage once it settles
+Be1 E1 VSS v = 0.054 * v(VDD) / 3.3
 .ends shaper_bias

@@ -35,7 +35,7 @@ proc ::mulcas::buffer_shaper::netlist::size {sizes name keys} {
 proc ::mulcas::buffer_shaper::netlist::fet {sizes name kind drain gate source bulk} {
     variable nfet
     variable pfet
-    set keys [expr {$name in {MD MP4 MNB} ? {w l m} : {w l}}]
+    set keys [expr {$name in {MD MP4 MQ4 MNB} ? {w l m} : {w l}}]
     set device [size $sizes $name $keys]
     set line "X$name $drain $gate $source $bulk [set $kind] w=[um [dict get $device w]] l=[um [dict get $device l]]"
     if {[dict exists $device m] && [dict get $device m] != 1} {
@@ -111,12 +111,20 @@ proc ::mulcas::buffer_shaper::netlist::bias {sizes spec_path} {
         [fet $sizes MN2 nfet B NG S2 VSS] \
         [fet $sizes MC1 nfet A A NG VSS] \
         [fet $sizes MC2 nfet PG A B VSS] \
-        [fet $sizes MP1 pfet A PG VDD VDD] \
-        [fet $sizes MP2 pfet PG PG VDD VDD]
+        [fet $sizes MP1 pfet D1 PG VDD VDD] \
+        [fet $sizes MQ1 pfet A PC D1 VDD] \
+        [fet $sizes MP2 pfet D2 PG VDD VDD] \
+        [fet $sizes MQ2 pfet PG PC D2 VDD]
+
+    # Cascode gate
+    lappend lines "* Cascode gate, a long pfet diode on a copy of I_ref" \
+        [fet $sizes MB pfet PC PC VDD VDD] \
+        [fet $sizes MN5 nfet PC NX VSS VSS]
 
     # Reset gate
     lappend lines "* Reset gate, I_ref into K copies of MR as a diode" \
-        [fet $sizes MP3 pfet NT PG VDD VDD] \
+        [fet $sizes MP3 pfet D3 PG VDD VDD] \
+        [fet $sizes MQ3 pfet NT PC D3 VDD] \
         [fet $sizes MT3 nfet NT NT NX VSS] \
         [fet $sizes MN3 nfet NX NX VSS VSS] \
         [fet $sizes MN4 nfet NY NX VSS VSS] \
@@ -125,18 +133,19 @@ proc ::mulcas::buffer_shaper::netlist::bias {sizes spec_path} {
 
     # Sink gate
     lappend lines "* Sink gate and its filter" \
-        [fet $sizes MP4 pfet NBT PG VDD VDD] \
-        [fet $sizes MTB nfet NBT NBT NBD VSS] \
+        [fet $sizes MP4 pfet D4 PG VDD VDD] \
+        [fet $sizes MQ4 pfet NBD PC D4 VDD] \
         [fet $sizes MNB nfet NBD NBD VSS VSS] \
         {*}[string_of $sizes RF NBD NB] \
         {*}[mims $sizes CF NB VSS]
 
     # Start-up: MS3 senses a copy of the core current and holds J low once the core runs
-    lappend lines "* Start-up, MS4 pulls PG down until MS3 senses the core current" \
+    lappend lines "* Start-up, MS4 and MS5 pull PG and PC down until MS3 senses the core current" \
         [fet $sizes MS1 pfet J1 NB VDD VDD] \
         [fet $sizes MS2 pfet J NB J1 VDD] \
         [fet $sizes MS3 nfet J NX VSS VSS] \
-        [fet $sizes MS4 nfet PG J VSS VSS]
+        [fet $sizes MS4 nfet PG J VSS VSS] \
+        [fet $sizes MS5 nfet PC J VSS VSS]
     lappend lines ".ends shaper_bias"
     return "[join $lines \n]\n"
 }

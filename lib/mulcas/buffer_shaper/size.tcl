@@ -33,16 +33,18 @@ namespace eval ::mulcas::buffer_shaper::size {
         nb_copies_max    100
     }
 
-    # Bias cell devices that no step sizes, widths and lengths in um. The level shift and
-    # cascodes hold the pair's drains and every pfet copy's drain near the mirror's own
-    # gate, because the kit's pfet_g5v0d10v5 moves about 5% a volt of V_SD at 28 nA.
+    # Bias cell devices that no step sizes, widths and lengths in um. The kit's pfet_g5v0d10v5
+    # moves about 5% a volt of V_SD at 28 nA whatever its length, so every pfet copy sits under
+    # a cascode on one gate PC and sees the mirror's own V_SD; the nfet pair's drains are held
+    # level by MC1 and MC2 in the same way.
     variable bias_devices {
         MN1 {w 4 l 8}      MN2 {w 4 l 8}
         MC1 {w 40 l 0.5}   MC2 {w 40 l 0.5}
         MP1 {w 2 l 8}      MP2 {w 2 l 8}      MP3 {w 2 l 8}
+        MQ1 {w 2 l 8}      MQ2 {w 2 l 8}      MQ3 {w 2 l 8}
+        MB {w 0.42 l 20}   MN5 {w 4 l 8}
         MT3 {w 4 l 8}      MN3 {w 4 l 8}      MN4 {w 4 l 8}     MC4 {w 4 l 8}
-        MTB {w 20 l 0.5}
-        MS1 {w 0.42 l 20}  MS2 {w 0.42 l 20}  MS3 {w 8 l 0.5}   MS4 {w 0.42 l 1}
+        MS1 {w 0.42 l 20}  MS2 {w 0.42 l 20}  MS3 {w 8 l 0.5}   MS4 {w 0.42 l 1}  MS5 {w 0.42 l 1}
     }
 
     # Quiet while a changed specification is tried for a stop message
@@ -868,6 +870,7 @@ proc ::mulcas::buffer_shaper::size::record {setup design predictions} {
         dict set devices $name $size
     }
     dict set devices MP4 [dict merge [dict get $bias_devices MP2] [dict create m [dict get $mirror copies]]]
+    dict set devices MQ4 [dict merge [dict get $bias_devices MQ2] [dict create m [dict get $mirror copies]]]
     dict set devices MNB [dict create w [rule sink_width] l [rule sink_length] m [dict get $mirror diodes]]
     dict set devices RF [dict create w [rule resistor_width] l [dict get $filter units length] \
         units [dict get $filter units count]]
