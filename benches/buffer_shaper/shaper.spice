@@ -23,7 +23,9 @@ Iq vss in dc 0 ac 1
 .control
 op
 let idd_ua = -1e6 * i(vdd)
+let bias_ua = -1e6 * i(vbias)
 set idd_ua = "$&idd_ua"
+set bias_ua = "$&bias_ua"
 set in_v = "$&v(in)"
 set buf_v = "$&v(xdut.buf)"
 set out_v = "$&v(out)"
@@ -53,7 +55,7 @@ let low_edge_khz = low_edge_hz / 1e3
 let high_edge_khz = high_edge_hz / 1e3
 
 * High-pass section, BUF to HP with the buffer driving. RHP's own capacitance lifts the
-* section's gain by about 2% between 1 and 100 MHz, so its plateau is not flat; the corner
+* section's gain by a few percent from 1 to 100 MHz, so its plateau is not flat; the corner
 * is taken where the phase lead falls to 45 degrees, as for one pole.
 let high_lead = 180 / pi * cph(v(xdut.hp) / v(xdut.buf))
 meas ac f_hp when high_lead=45 fall=1
@@ -105,6 +107,7 @@ end
 echo "f_hp_khz = $f_hp_khz"
 echo "f_lp_khz = $f_lp_khz"
 echo "idd_ua = $idd_ua"
+echo "bias_ua = $bias_ua"
 echo "peak_khz = $peak_khz"
 echo "peak_gain = $peak_gain"
 echo "low_edge_khz = $low_edge_khz"

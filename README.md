@@ -308,13 +308,13 @@ The follower figures between two tabulated widths are interpolated on log W, so 
 | PR | bias | reset pfet gate, from `shaper_bias` |
 | NB | bias | sink gates, from `shaper_bias` |
 
-`shaper_bias` holds the delta V_BE core: Q1 and QN (pnp_05v5_W3p40L3p40, 1 and N), R in res_xhigh_po_0p35 units from S2 to QN's emitter, the nfet pair MN1 and MN2 (4/8 um) and the pfet mirror MP1 and MP2 (2/8 um). The kit's pfet_g5v0d10v5 moves about 5% a volt of V_SD at 28 nA whatever its length, so every pfet copy (MP1 to MP4) sits under a cascode (MQ1 to MQ4) on one gate PC, set by the long diode MB on a copy of I_ref, and all of them see the mirror's own V_SD. MC1 (40/0.5 um, a diode) and MC2 hold the pair's two drains level in the same way. With both, the voltage across R stays within 0.3% of the pnp pair's delta V_BE at every corner from −40 to 85 °C (`core_pct` of the bias bench), which is what the prediction of I_ref takes. MQ3 feeds I_ref into MT3 and MN3, MN4 mirrors it under the cascode MC4 into MD, which sets PR. MQ4 (copies of MQ2) feeds the NB diodes MNB (copies of the 0.5/8 um sinks), and RF and CF filter NB near 16 kHz. MULCAS picks the copies and diodes whose ratio comes nearest the sinks' current, never above it. The start-up leg MS1 to MS5 senses a copy of the core current: MS3, a mirror of MN3, holds J low once the core runs. Until then the weak pull-up MS1 and MS2 (gated by NB) lifts J, so MS4 and MS5 pull the mirror's gate PG and the cascode gate PC down. Once the core runs, MS4 and MS5 carry picoamperes, and the leg draws 120 to 280 nA through its pull-up.
+`shaper_bias` holds the delta V_BE core: Q1 and QN (pnp_05v5_W3p40L3p40, 1 and N), R in res_xhigh_po_0p35 units from S2 to QN's emitter, the nfet pair MN1 and MN2 (4/8 um) and the pfet mirror MP1 and MP2 (2/8 um). The kit's pfet_g5v0d10v5 moves about 5% a volt of V_SD at 28 nA whatever its length, so every pfet copy (MP1 to MP4) sits under a cascode (MQ1 to MQ4) on one gate PC, set by the long diode MB on a copy of I_ref, and all of them see the mirror's own V_SD. MC1 (40/0.5 um, a diode) and MC2 hold the pair's two drains level in the same way. With both, the voltage across R stays within 0.3% of the pnp pair's delta V_BE at every corner from −40 to 85 °C (`core_pct` of the bias bench), which is what the prediction of I_ref takes. MQ3 feeds I_ref into MT3 and MN3, MN4 mirrors it under the cascode MC4 into MD, which sets PR. MQ4 (copies of MQ2) feeds the NB diodes MNB (copies of the 0.5/8 um sinks), and RF and CF filter NB near 16 kHz. MULCAS picks the copies and diodes whose ratio comes nearest the sinks' current, never above it. The start-up leg MS1 to MS5 senses a copy of the core current: MS3, a mirror of MN3, holds J low once the core runs. Until then the weak pull-up MS1 and MS2 (gated by NB) lifts J, so MS4 and MS5 pull the mirror's gate PG and the cascode gate PC down. Once the core runs, MS4 and MS5 carry picoamperes, while the pull-up keeps drawing a weak current.
 
 The benches in `benches/buffer_shaper/` are plain ngspice decks that instantiate both cells, with the sensing device and the wiring outside the block as bench capacitors of `c_sensor` and `c_par_in` and the charge as a bench current source. Each stops with an error line on a dead chain, a node that is missing or a figure that is no number.
 
 | Bench | Figures |
 |---|---|
-| shaper | `f_hp_khz` (BUF to HP, where the phase lead falls to 45 degrees, because RHP's own capacitance lifts the section's plateau by 2% between 1 and 100 MHz), `f_lp_khz` (HP to OUT at −3 dB), `idd_ua` (the block's own supply), the band-pass `peak_khz`, `peak_gain` and edges, `conversion_uv_e` (OUT per electron at the peak of 2 pi f times the transimpedance), `cin_ff` and `a_sf` at the peak |
+| shaper | `f_hp_khz` (BUF to HP, where the phase lead falls to 45 degrees, because RHP's own capacitance keeps lifting the section's gain far above the corner, so it has no flat plateau), `f_lp_khz` (HP to OUT at −3 dB), `idd_ua` (the block's own supply), `bias_ua` (the bias cell's), the band-pass `peak_khz`, `peak_gain` and edges, `conversion_uv_e` (OUT per electron at the peak of 2 pi f times the transimpedance), `cin_ff` and `a_sf` at the peak |
 | pulse | 100 electrons in 0.5 us and in 10 ns: `peak_uv`, `conversion_uv_e`, `overshoot_uv`, `peak_us` and the same with `fast_` |
 | noise | output noise `vn_out_uv` from 1 kHz to 100 MHz, `enc_e` over the conversion gain at the peak, each device's share and ENC, the flicker share, and `enc_thermal_e`, the thermal parts of MSF, MLP and the reset alone |
 | bias | `iref_na` at gmin 1e-12 and `iref_low_na` at 1e-15, `iref_gmin_pct`, `core_pct` (R's voltage against the pnp pair's delta V_BE), `r_reset_gohm`, `startup_us` from a supply ramp of 10 us from 0 V |
