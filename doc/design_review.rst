@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, findings 9 to 12 those of its review of the linearity change, and findings 13 to 17 those of its review of the buffer-shaper plan, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, and finding P6 against the shape of the code before the second block. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, findings 9 to 12 those of its review of the linearity change, and findings 13 to 17 those of its review of the buffer-shaper plan, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, finding P6 against the shape of the code before the second block, and findings P7 to P9 against the buffer-shaper's schematic and benches. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74ea, with ``PDK`` unset and an empty ``HOME``: the sizes from its ``make``, the figures of tests from its ``make test``, and the rows from its ``signoff run signoff/column_amp.toml`` on the extracted layout. A row that quotes another source names it.
 
@@ -33,12 +33,12 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The buffer-shaper's f_lp, sized on gate gm alone, lands at 1.9 to 2.1 MHz against a 1.92 MHz maximum.
      - high
      - Size on gm + gmb + gds of follower and sink against C_lp plus the node. Step 4 of ``mulcas size`` takes gm, gmb and gds of MLP from the follower table (bulk on VSS, at the branch current) and the sink's gds at OUT's voltage, and solves MLP's width for f_lp on their sum.
-     - The sizes that ``mulcas size specs/buffer_shaper.spec`` wrote in the CI run of commit 78e4efc (committed as ``cells/buffer_shaper.sizes.tcl``) give MLP 0.44/1 um with gm 8.353 uS and gmb 1.645 uS, so gmb is 16% of the 10.05 uS that sets f_lp at 1.599 MHz. Tests ``tables-5.1`` (the follower table against a direct operating point off the grid) and ``shaper-3.1`` to ``shaper-3.3``. The low-pass bench that compares the prediction with ngspice within 10% is not built yet (``mulcas:model:buffer_shaper_measure`` in ``signoff/pending``).
+     - The sizes that ``mulcas size specs/buffer_shaper.spec`` writes (committed as ``cells/buffer_shaper.sizes.tcl``) give MLP 0.44/1 um with gm 8.353 uS and gmb 1.645 uS, so gmb is 16% of the 10.05 uS that sets f_lp at 1.599 MHz. In the CI run of commit 77f3e1e the shaper bench on the schematic gives f_lp = 1593.6 kHz at tt, and ``mulcas measure`` sets the prediction beside it (ratio 1.004, window 10%). The ``flp_without_gmb`` ``[[fault]]`` drops gmb from the output conductance in the equations alone, and ``mulcas measure`` then fails on the low-pass corner (1338 kHz predicted, −16%). Tests ``tables-5.1`` (the follower table against a direct operating point off the grid), ``shaper-3.1`` to ``shaper-3.3``, ``shaper_measure-1.3`` (each window just inside and just past its edge, both senses) and ``shaper_bench-1.1`` (the bench's corners against a stand-in of known gm and C).
    * - 5
      - Two mirrored 1 uA sinks put the buffer-shaper current at 2.05 to 2.2 uA against 2 uA.
      - high
      - Bias each branch below the budget with the sinks as built, and print the budget and its margin. Finding 13 sets the branch lower still.
-     - See finding 13. The bench's ``idd_ua`` at tt is not built yet.
+     - In the CI run of commit 77f3e1e the shaper bench, with the sinks mirrored from the bias cell, gives ``idd_ua`` = 1.439 uA at tt, 27 °C against the 2 uA row, and 1.715 uA at ff, 85 °C, the worst of the project's nine points, against 1.721 uA predicted. See finding 13 for the drift.
    * - 6
      - A square 1 pF MIM is 22.2 um wide and does not fit the 20 um column.
      - medium
@@ -48,12 +48,12 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - A 1 GOhm PTAT reset needs 26 pA and an unbuildable resistor.
      - medium
      - Run the PTAT near 26 nA with about 2 MOhm, scale the reset pfet 1000:1, add a start-up path, report at gmin 1e-12 and 1e-15. Step 7 of ``mulcas size`` sets R in whole res_xhigh_po units and K in whole copies of MR, with eta of the simulated pnp pair and rho, the ratio that MD's drain bias adds, from the reset pair's table.
-     - The sizes of the CI run of commit 78e4efc give R = 1.94 MOhm in 2 units of 0.35 by 131.565 um, I_ref 28.27 nA, eta 1.020, rho 1.093 (MD at V_SD 0.609 V) and K = 1000 for R_r = 1.000 GOhm. Tests ``shaper_model-3.1`` to ``shaper_model-3.3`` (R_r against a hand value and its sense) and ``tables-5.3`` (the reset pair's table against a direct simulation, 1.073 GOhm both ways). The bias cell, its start-up leg and its DC bench are not built yet.
+     - The sizes give R = 1.94 MOhm in 2 units of 0.35 by 131.565 um, I_ref 28.27 nA, eta 1.020, rho 1.093 (MD at V_SD 0.609 V) and K = 1000 for R_r = 1.000 GOhm. ``shaper_bias`` is written from them with a start-up leg that senses a copy of the core current. In the CI run of commit 77f3e1e the bias bench gives I_ref 28.28 nA at gmin 1e-12 at tt, 27 °C, the two gmin values within 0.017% at every point (own row ``iref_gmin``, at most 2%), start-up within 5.08 us at ss, −40 °C, the slowest point (own row ``startup``, at most 20 us), the voltage across R within 0.3% of the pnp pair's delta V_BE (``core_pct``), and R_r = 0.982 GOhm at tt against 1.000 predicted. Tests ``shaper_model-3.1`` to ``shaper_model-3.3`` (R_r against a hand value and its sense), ``tables-5.3`` (the reset pair's table against a direct simulation), ``shaper_bench-2.1`` to ``shaper_bench-2.3`` (I_ref, R_r and the start-up time of a stand-in by hand, and a core that never starts stops the bench), and the ``rr_inverted`` ``[[fault]]``, which takes R_r as I_ref / U_T and makes ``mulcas measure`` fail on R_r.
    * - 8
      - ``signoff`` fails every buffer-shaper row while the block has no layout.
      - medium
-     - Keep the three rows in ``signoff/pending`` until the layout exists, while their schematic items pass.
-     - ``signoff/pending`` holds the three rows. ``signoff/buffer_shaper.toml`` is not written yet.
+     - Keep every buffer-shaper row in ``signoff/pending`` until the layout exists, while their schematic items pass. ``signoff/buffer_shaper.toml`` names both cells with no layout, so each row fails for want of it and is held to the schematic in an item of its own.
+     - In the CI run of commit 77f3e1e ``signoff run signoff/buffer_shaper.toml`` ends SIGNOFF OPEN: the three locked rows and the own rows ``current_corners``, ``startup`` and ``iref_gmin`` fail only for want of a layout, each with its row in ``signoff/pending``, and every schematic item passes, as do both faults. Test ``make-4.3`` (``make`` signs the buffer-shaper off with its own configuration).
    * - 9
      - RD/RS sits on a rounding edge for a gain of 8, and widening M1 alone cannot bring the INL back at the upper ratio. The review of the linearity change (Design review of the architecture, Review of the linearity change) quotes 2.11% at ss_rc_high and ss_rc_low, −40 °C, against 2%, for the first layout (M1 110.72/4 um, RD/RS = 12), from review benches that are not in this project.
      - high
@@ -78,17 +78,17 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The buffer-shaper's sinks follow the PTAT reference, so the project's own 2 uA row at every temperature fails at 85 °C: 1.855 uA at 27 °C becomes 2.21 uA by the PTAT ratio alone, and about 2.56 uA with the temperature coefficients of res_xhigh_po, which the kit's ngspice model does not apply to the resistor's body.
      - high
      - Step 3 of ``mulcas size`` takes the reference current eta U_T ln N / R at each of the nine points of the own current row (tt, ss and ff at −40, 27 and 85 °C), from the pnp pair's and the res_xhigh_po unit's tables, and the same with the resistor's tc1 and tc2 applied by hand. It budgets the larger at the hottest point and rounds the branch down to whole nA. Step 8 checks the locked current row at tt and the own row at all nine points, both ways, before anything is written.
-     - The sizes of the CI run of commit 78e4efc set 722 nA a branch, 1.444 uA at tt, 27 °C. At ff, 85 °C the two followers draw 1.721 uA as simulated and 1.998 uA with the drift, and 1 nA more a branch would give 2.0005 uA (test ``shaper-1.4``). Tests ``shaper-1.1`` (every row at every point), ``shaper-4.2`` (the hottest point in both orders and on a tie), ``shaper-4.8`` and ``shaper-4.9`` (the own row's worst miss in both orders, a current just under and just over both rows), ``shaper-2.7`` and ``shaper-2.8`` (a budget just over and just inside the row), ``shaper-5.3`` (both currents at 85 °C are printed), ``tables-6.1`` and ``tables-6.2`` (the kit's resistor against ngspice, and the drift against a hand value). The own row ``current_corners`` is written in ``signoff/buffer_shaper.rows.toml`` and waits in ``signoff/pending`` for the block's netlist and benches.
+     - The sizes of the CI run of commit 78e4efc set 722 nA a branch, 1.444 uA at tt, 27 °C. At ff, 85 °C the two followers draw 1.721 uA as simulated and 1.998 uA with the drift, and 1 nA more a branch would give 2.0005 uA (test ``shaper-1.4``). Tests ``shaper-1.1`` (every row at every point), ``shaper-4.2`` (the hottest point in both orders and on a tie), ``shaper-4.8`` and ``shaper-4.9`` (the own row's worst miss in both orders, a current just under and just over both rows), ``shaper-2.7`` and ``shaper-2.8`` (a budget just over and just inside the row), ``shaper-5.3`` (both currents at 85 °C are printed), ``tables-6.1`` and ``tables-6.2`` (the kit's resistor against ngspice, and the drift against a hand value). In the CI run of commit 77f3e1e the own row ``current_corners`` is met on the schematic at all nine points, worst 1.715 uA at ff, 85 °C, which the kit's resistor drift by hand (0.8615 of the simulated value at 85 °C) would raise to 1.991 uA. It waits in ``signoff/pending`` for the layout. The bias cell keeps every pfet copy under a cascode, so the core's resistor voltage stays within 0.3% of the pnp pair's delta V_BE from −40 to 85 °C, as the sizing's temperature factors assume: with the pfet copies bare (commit 8b695da), its sign-off run drew 1.775 uA at ff, 85 °C, 2.061 uA with the drift.
    * - 14
      - CI never builds or signs off the buffer-shaper, so a broken shaper netlist, its planted faults and its schematic items never run.
      - high
-     - ``make`` builds every file in ``specs/``, each with the steps of the block that its ``block`` key names (``make/column_amp.mk``, ``make/buffer_shaper.mk``), and ``make SPEC=FILE`` builds one. The buffer-shaper's steps are characterise and size until its netlists exist.
-     - Tests ``make-4.1`` (plain ``make`` takes every specification), ``make-4.2`` (a file naming no known block stops ``make``), ``make-4.3`` (the buffer-shaper's steps). ``.ci/run`` prints ``make: specs/buffer_shaper.spec`` and its sizing. Its netlists, benches, faults and ``signoff run signoff/buffer_shaper.toml`` are not built yet (``mulcas:block:buffer_shaper`` in ``signoff/pending``).
+     - ``make`` builds every file in ``specs/``, each with the steps of the block that its ``block`` key names (``make/column_amp.mk``, ``make/buffer_shaper.mk``), and ``make SPEC=FILE`` builds one. The buffer-shaper's steps size, write the netlists and decks, run ``mulcas measure`` and sign off with ``signoff run signoff/buffer_shaper.toml``, with ``-D build=NAME`` for any other build.
+     - In the CI run of commit 77f3e1e ``.ci/run`` prints ``make: specs/buffer_shaper.spec``, its ``mulcas measure`` table and its sign-off with both ``[[fault]]`` entries caught. Tests ``make-4.1`` (plain ``make`` takes every specification), ``make-4.2`` (a file naming no known block stops ``make``), ``make-4.3`` and ``make-4.4`` (the buffer-shaper's steps, and ``-D build`` for another build).
    * - 15
      - The reset-noise prediction and the noise bench disagree by 21% at 160 kHz and by 29% at 80 kHz, because equation 6.11 drops the reset pole near 37 kHz and the kit's pfet at zero drain bias gives 0.69 of the Nyquist noise.
      - high
-     - ``model::q_r`` integrates equation 6.10 over frequency with the reset pole, f_hp, f_lp and the parasitic pole, and ``mulcas size`` prints equation 6.11 beside it. The noise bench with MR replaced by a resistor of its own 1/gds belongs to the schematic, which is not built yet.
-     - Tests ``shaper_model-4.1`` (the integral against the closed form of the three-pole integral at 160 and 80 kHz, 10.762 and 14.293 electrons for 1 GOhm and 4.3 fF), ``shaper_model-4.2`` (equation 6.11 reads 17.7% and 25.4% higher there), ``shaper_model-4.3`` to ``shaper_model-4.6``. The sizes that ``mulcas size specs/buffer_shaper.spec`` wrote in the CI run of commit 78e4efc (committed as ``cells/buffer_shaper.sizes.tcl``) predict 10.72 electrons of reset noise against 12.67 by equation 6.11. The architecture (MULCAS architecture, Buffer-shaper, Equations) quotes 8% and 21% for equation 6.11's excess. The closed form gives 17.7% and 25.4% with the low-pass pole, and about 11% and 21% without it, so its 8% matches neither. The comparison with the noise bench waits in ``signoff/pending`` (``mulcas:model:buffer_shaper_measure``).
+     - ``model::q_r`` integrates equation 6.10 over frequency with the reset pole, f_hp, f_lp and the parasitic pole, and ``mulcas size`` prints equation 6.11 beside it. The noise bench replaces MR by a resistor of MR's own chord resistance from the same deck. ``mulcas measure`` refers each term to IN through the gains from its node to OUT, over the signal at the band-pass peak, and compares the ENC without RHP with the thermal parts of MSF, MLP and the reset in ngspice.
+     - Tests ``shaper_model-4.1`` (the integral against the closed form of the three-pole integral at 160 and 80 kHz, 10.762 and 14.293 electrons for 1 GOhm and 4.3 fF), ``shaper_model-4.2`` (equation 6.11 reads 17.7% and 25.4% higher there), ``shaper_model-4.3`` to ``shaper_model-4.6``. The sizes that ``mulcas size specs/buffer_shaper.spec`` wrote in the CI run of commit 78e4efc (committed as ``cells/buffer_shaper.sizes.tcl``) predict 10.72 electrons of reset noise against 12.67 by equation 6.11. The architecture (MULCAS architecture, Buffer-shaper, Equations) quotes 8% and 21% for equation 6.11's excess. The closed form gives 17.7% and 25.4% with the low-pass pole, and about 11% and 21% without it, so its 8% matches neither. In the CI run of commit 77f3e1e ``mulcas measure`` gives 12.13 electrons predicted against 12.71 simulated at f_hp 160 kHz (window 25%), the reset term 11.80 against 12.09, and test ``shaper_measure-4.1`` gives 15.17 against 15.76 at 80 kHz. Test ``shaper_bench-4.3`` holds the bench's reset term within 10% of the integral.
    * - 16
      - The sizing had no stop when f_lp cannot be reached: the low-pass follower's conductance saturates as it widens, so ``c_lp 3p`` at 1.6 MHz has no width.
      - medium
@@ -129,3 +129,18 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - medium
      - Shared code stays in ``lib/mulcas/`` and names no block. The column amplifier moved to ``lib/mulcas/column_amp/``, with its specification keys in ``block.tcl``. The first key of a specification, ``block``, names the block, and the command line runs that block's step. Each Makefile step depends on the files it reads. The layout generator draws in named steps that take the sizes and the positions of earlier steps, the sizing steps pass named dicts, and the datasheet writer is split into shared tables and pictures and the amplifier's own text. Kit facts are kept once, in ``lib/mulcas/kit.tcl``. The sizes of the default build are committed as ``cells/column_amp.sizes.tcl``.
      - Tests ``spec-3.1`` to ``spec-3.8`` (a missing, unknown, repeated or late block key, each with the file and line), ``cli-4.1`` to ``cli-4.3`` (dispatch, a step the block lacks, a sweep folder of mixed blocks), ``cli-5.1`` to ``cli-5.4`` (the comparison of saved sizes in both orders, a changed, missing or garbled committed file, and ``make check-sizes`` on the default build), ``make-3.1`` to ``make-3.4`` (the steps that a change to the datasheet code, the drawing helpers, the sizing and a bench each redo, from ``make -n -W``), ``sizes-1.1`` to ``sizes-1.5`` (the generator's size check at and just past each kit limit), ``size-3.2``, ``size-4.11``, ``size-4.12`` and ``size-5.7`` to ``size-5.10`` (the named results of the sizing steps, each just inside and just past its limit, worst figures in both orders), ``size-7.6`` (the round prints what the linearity step tried before a model error stops it), ``datasheet-11.1`` and ``xor-1.0`` to ``xor-1.6``. ``mulcas size`` prints the same text before and after, and writes the same sizes for both builds and the 14 files of the sweep. The GDS of the default and the 2 pF build XOR to no difference on all 28 layers against the GDS built from commit 882b8fc (``layout/gds_xor.py``), and so does each of the five layout faults. At the kit's least finger width of 0.42 um the size check passes but the generator finds no stripes and stops. That case is listed as miss ``sizes-1.6``, because the sizing gives fingers of 28 to 37 um.
+   * - P7
+     - The bias cell's bare pfet copies sat at unequal V_SD (the kit's pfet_g5v0d10v5 moves about 5% a volt at 28 nA whatever its length), and the difference changed with temperature, so I_ref left the pnp pair's delta V_BE by −4% at −40 °C and +2% at 85 °C. The sinks then drew 1.775 uA at ff, 85 °C on the schematic, 3% over the sizing's 1.721 uA, and 2.061 uA with the resistor drift by hand, over the 2 uA that the sizing budgets (sign-off run of commit 8b695da).
+     - high
+     - Every pfet copy (MP1 to MP4) sits under a cascode (MQ1 to MQ4) on one gate PC from a long diode on a copy of I_ref, and the start-up pulls PC down with PG. The bias bench prints ``core_pct``, the voltage across R against the pair's delta V_BE.
+     - In the CI run of commit 77f3e1e ``core_pct`` lies within 0.3% at all nine points, and the own row ``current_corners`` gives 1.715 uA at ff, 85 °C against 1.721 uA predicted (1.991 uA with the drift by hand). Test ``shaper_bench-2.2`` holds ``core_pct`` of a stand-in at zero.
+   * - P8
+     - MR's resistance read from the admittance of IN at 1 Hz depended on how ngspice found the operating point: IN, held by a gigaohm, settles only within the solver's voltage tolerance of VDD (0.83 mV off at tt, 27 °C), and BSIM4's conductance at zero drain bias differs on the two sides of it, so R_r came out 0.955 GOhm after gmin stepping and 1.216 GOhm after source stepping in hand runs of the same deck.
+     - medium
+     - The bias and noise benches take MR's resistance as the chord over a tenth of U_T either side of IN's level, with the solver's relative tolerance at 1e-6 for those two operating points.
+     - In the CI run of commit 77f3e1e both benches give 0.982 GOhm at tt, 27 °C against 1.000 GOhm predicted. Test ``shaper_bench-4.3`` (the noise bench's resistor equals the bias bench's R_r within 0.1%), ``shaper_bench-2.1`` (a stand-in's 1 GOhm).
+   * - P9
+     - A first direct Newton step of the operating point can put a large voltage across a res_xhigh_po body in the reference, whose voltage coefficient then overflows: ngspice prints an error and goes on, and ``signoff`` voids the run (the shaper bench at ss, 27 °C and at ss, 85 °C). Source stepping, tried as a cure in hand runs, ended in the bias bench at ff, −40 °C at a state with every node of the bias cell near or below 0 V.
+     - medium
+     - Every buffer-shaper bench starts its operating points with gmin stepping (``.option noopiter``).
+     - In the CI run of commit 77f3e1e the shaper and bias benches ran at all nine points of the sign-off run, and all four benches at tt, 27 °C in ``mulcas measure``, with no error line. Tests ``shaper_bench-1.1`` to ``shaper_bench-4.3`` run the same benches on stand-ins and on the block.

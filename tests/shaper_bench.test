@@ -154,6 +154,22 @@ test shaper_bench-2.3 {the bias bench stops on a core that never starts or a hel
     lappend out [string match "*the reference has not started*" [lindex [shaper_run stalled_bias bias tests/cases/shaper_stalled.spice] 1]]
 } -result {stalled_bias 1 held_bias 1 1}
 
+test shaper_bench-2.4 {the committed bias cell without its start-up pull-downs stays off after the supply ramp, so the bench stops} -body {
+    set cell [file join $run_root no_startup.spice]
+    set texts {}
+    foreach path {cells/buffer_shaper.spice cells/shaper_bias.spice} {
+        set channel [open $path r]
+        append texts [read $channel]
+        close $channel
+    }
+    set kept [lsearch -all -inline -not -regexp [split $texts \n] {^XMS[45] }]
+    set channel [open $cell w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+    lassign [shaper_run no_startup bias $cell] status message
+    list [expr {[llength [split $texts \n]] - [llength $kept]}] $status [string match "*start*" $message]
+} -result {2 1 1}
+
 # Response of the stand-in to a square current pulse of a width carrying a charge, on a 1 ns grid:
 # peak in uV, time of the peak after the pulse starts in us, and the overshoot after it in uV
 proc pulse_by_hand {charge width} {

@@ -278,7 +278,14 @@ test shaper-6.2 {a sink current just under the largest mirror sizes and one just
     set past [failure {::mulcas::buffer_shaper::size::sink_mirror [expr {($copies + 1.0) * 1e-9}] 1e-9 1.0}]
     set ::mulcas::buffer_shaper::size::quiet 0
     list [dict get $inside copies] [dict get $inside diodes] $past
-} -result {100 1 {the sinks need 101 times I_ref in the NB diode, which 100 pfet copies into 1 to 4 diodes cannot give}}
+} -result {100 1 {I_ref of 1 nA needs 101 times itself in the NB diode, more than 100 pfet copies into 1 to 4 diodes give}}
+
+test shaper-6.4 {a reset resistance whose I_ref no mirror can lift to the sinks stops naming r_reset, and the value it names sizes} -body {
+    set stop [failure {size_variant shaper_r10g r_reset "r_reset 10g"}]
+    regexp {r_reset ([0-9.]+g) would hold it} $stop -> fits
+    set sizes [size_variant shaper_rfits r_reset "r_reset $fits"]
+    list [string match "r_reset 10g: I_ref of * needs * times itself in the NB diode*" $stop] [expr {[dict get $sizes devices MP4 m] <= 100}]
+} -result {1 1}
 
 test shaper-6.3 {the NB filter's RC lies within a unit's step of its corner, by hand} -body {
     set sizes [built_sizes]

@@ -618,13 +618,38 @@ proc ::mulcas::buffer_shaper::size::sink_mirror {branch i_ref ratio} {
     }
     if {$best eq ""} {
         return -code error -errorcode {MULCAS SIZE} \
-            "the sinks need [format %.4g $target] times I_ref in the NB diode, which [rule nb_copies_max] pfet copies into 1 to [rule nb_diodes_max] diodes cannot give"
+            "I_ref of [engineering $i_ref A] needs [format %.4g $target] times itself in the NB diode, more than [rule nb_copies_max] pfet copies into 1 to [rule nb_diodes_max] diodes give"
     }
     lassign $best copies diodes error
     set realised [expr {$i_ref * $copies / $diodes * $ratio}]
     say "  NB diode current [format %.4f $target] times I_ref, sink to diode [format %.5f $ratio] at BUF's voltage"
     say "  $copies pfet copies into $diodes NB diodes, [format %.3f [expr {100.0 * $error}]]%: [engineering $realised A] a branch"
     return [dict create copies $copies diodes $diodes error $error branch $realised]
+}
+
+# Largest reset resistance, in steps of 2%, whose I_ref the sink mirror can lift to the branch
+proc ::mulcas::buffer_shaper::size::mirror_fit {setup branch ratio} {
+    variable quiet
+    set saved $quiet
+    set quiet 1
+    set value [dict get $setup spec r_reset]
+    set found ""
+    for {set step 0} {$step < 100 && $found eq ""} {incr step} {
+        set value [expr {$value * 0.98}]
+        dict set setup spec r_reset $value
+        if {![catch {sink_mirror $branch [dict get [reset $setup] i_ref] $ratio}]} {
+            set found $value
+        }
+    }
+    set quiet $saved
+    if {$found eq ""} {
+        return "no r_reset down to [engineering $value Ohm]"
+    }
+
+    # Round down to three figures, so the value named still fits
+    set gigaohms [expr {$found / 1e9}]
+    set scale [expr {10.0 ** (2 - int(floor(log10($gigaohms))))}]
+    return "r_reset [format %.6g [expr {floor($gigaohms * $scale) / $scale}]]g"
 }
 
 # RC on NB, the largest MIM and whole resistor units near the filter's corner
@@ -832,7 +857,10 @@ proc ::mulcas::buffer_shaper::size::run {spec points device path rows own_path o
 
     # Realise the sinks' current and filter NB
     set typical [dict get $setup typical]
-    set mirror [sink_mirror $branch [dict get $reset i_ref] [dict get $currents typical_ratio]]
+    if {[catch {sink_mirror $branch [dict get $reset i_ref] [dict get $currents typical_ratio]} mirror]} {
+        return -code error -errorcode {MULCAS SIZE} \
+            "r_reset [dict get $spec text r_reset]: $mirror; [mirror_fit $setup $branch [dict get $currents typical_ratio]] would hold it"
+    }
     set diode [::mulcas::tables::sink [dict get $device $typical] [dict get $mirror branch] \
         [dict get $setup drains $typical buffer]]
     dict set design mirror $mirror

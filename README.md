@@ -288,7 +288,7 @@ The buffer-shaper turns a charge pulse on the sensing node IN into a shaped volt
 2. It sizes MLP for f_lp on its whole output conductance (gm + gmb + gds, and the sink's gds), at the buffer's length where it can. The conductance saturates as MLP widens, so a load or corner that needs more than the widest MLP reaches stops the sizing with both conductances and the c_lp that would hold the row.
 3. It sets RHP in whole units of equal length for f_hp, with the HP node's own capacitance (MLP's gate and the resistor string's capacitance to the substrate).
 4. It sets MSF's width from thesis equation 6.16, at least the kit's least width, and prints the ENC without the reset term against width around the optimum.
-5. It sets R in whole units and K in whole copies for `r_reset`, with rho, the ratio that MD's own drain bias adds, read from the reset pair's table. It then picks the pfet copies of I_ref and the NB diodes that carry the sinks' current (the nearest ratio that does not pass it, at most 100 copies into 1 to 4 diodes), and the NB filter: one cap_mim_m3_1 of the largest side and RF in whole units near 16 kHz.
+5. It sets R in whole units and K in whole copies for `r_reset`, with rho, the ratio that MD's own drain bias adds, read from the reset pair's table. It then picks the pfet copies of I_ref and the NB diodes that carry the sinks' current (the nearest ratio that does not pass it, at most 100 copies into 1 to 4 diodes), and the NB filter: one cap_mim_m3_1 of the largest side and RF in whole units near 16 kHz. A reset resistance so high that no such mirror lifts its I_ref to the sinks' current stops the sizing, naming the largest `r_reset` that fits, found by trial in steps of 2%.
 6. It predicts f_hp, f_lp, the parasitic pole, C_in, the follower gains, R_r, I_ref, the conversion gain at the band-pass peak and each ENC term. The reset term is thesis equation 6.10 integrated over frequency with the reset pole, and equation 6.11 is printed beside it. Each ENC term is also printed referred to IN through its gains and over the signal at the band-pass peak, as `mulcas measure` compares it. It then checks the high-pass, low-pass and current rows at tt, 27 °C and the own current row at all nine points, simulated and drifted, and writes nothing when one is missed.
 
 The sizes of the default file are committed as `cells/buffer_shaper.sizes.tcl`, and `make SPEC=specs/buffer_shaper.spec check-sizes` compares a build with them. A specification whose f_hp or f_lp lies outside its row, or whose budget is above the current row, stops in `mulcas characterise` before any simulation. A sizing took 2.3 s after characterisation in the CI run of commit 78e4efc.
