@@ -27,11 +27,11 @@ From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA 
 
 `make` builds each file of `specs/` in turn with the steps of the block that its `block` key names (`make/column_amp.mk`, `make/buffer_shaper.mk`): it sizes, draws and signs off `specs/column_amp.spec` and writes its views, and it sizes `specs/buffer_shaper.spec`, writes its netlists and decks, compares its predictions with ngspice and signs its schematic off with `signoff run signoff/buffer_shaper.toml`. `make SPEC=FILE` builds one file. `make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
 
-`signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. `make` runs it as `signoff run signoff/column_amp.toml`. It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The same configuration signs off the build of any other specification (see Your own specification).
+`signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. `make` runs it as `signoff run signoff/column_amp.toml`, and as `signoff run signoff/buffer_shaper.toml` for the buffer-shaper, whose schematic it judges while neither cell is drawn (see The buffer-shaper). It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The same configuration signs off the build of any other specification (see Your own specification).
 
 `make` then writes the Verilog-A model and the datasheet of that run into `build/column_amp/views/`, and `make test` checks that the committed ones equal them. `.ci/run` runs these two commands, and between them `make SPEC=tests/cases/column_amp_2pf.spec`, which builds and signs off the 2 pF case of the tests. It counts each of the two builds as one test that passed or failed, and prints `signoff/pending`.
 
-From a clean clone, `make` took 3 min 21 s, `make SPEC=tests/cases/column_amp_2pf.spec` 2 min 33 s and `make test` 2 min 44 s on 8 cores (the CI run of commit fc462c1), and 9 min 8 s, 8 min 26 s and 6 min 58 s on 2 cores (`taskset -c 0,1`, the CI run of commit f96d8bb). `make` runs the sign-off again only when one of its inputs has changed.
+From a clean clone, `make` took 6 min 3 s (both blocks), `make SPEC=tests/cases/column_amp_2pf.spec` 3 min 9 s and `make test` 3 min 18 s on 8 cores, and 12 min 51 s, 10 min 48 s and 11 min 46 s on 2 cores (`taskset -c 0,1`), in the CI runs of commit 9079c0a, which took 12 min 30 s and 35 min 24 s in all. `make` runs the sign-off again only when one of its inputs has changed.
 ## The specification file
 
 The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`). Its first key, `block`, names the block that the file specifies, and the other keys are that block's. MULCAS reads the file and never writes it. A file whose first key is not `block`, or which names a block that MULCAS does not have, stops every step with the file and line. A key that is missing, unknown, given twice or garbled, a value without the suffix that its unit needs (`cload 1`), a value in two words (`cload 1 pF`) and a value out of range each stop the run with the file, line and key.
