@@ -112,6 +112,12 @@ test cli-4.2 {a step the block lacks stops naming it} -body {
     failure {::mulcas::cli::step frobnicate specs/column_amp.spec {limits "" update 0 check 0}}
 } -result {the column_amp block has no step 'frobnicate'}
 
+test cli-4.4 {each command that the buffer-shaper lacks stops naming it, whatever helpers its steps hold} -body {
+    lmap command {views model wiring} {
+        failure {::mulcas::cli::step $command specs/buffer_shaper.spec {limits "" update 0 check 0}}
+    }
+} -result {{the buffer_shaper block has no step 'views'} {the buffer_shaper block has no step 'model'} {the buffer_shaper block has no step 'wiring'}}
+
 test cli-4.3 {a sweep folder must hold specifications of one block} -body {
     set empty [file join $run_root empty_sweep]
     set mixed [file join $run_root mixed_sweep]

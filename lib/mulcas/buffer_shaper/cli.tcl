@@ -55,7 +55,7 @@ proc ::mulcas::buffer_shaper::cli::size {spec_path options} {
 }
 
 # Committed and built paths of the block's views
-proc ::mulcas::buffer_shaper::cli::views {paths} {
+proc ::mulcas::buffer_shaper::cli::view_paths {paths} {
     set name [dict get $paths name]
     set build [dict get $paths build]
     set bias [expr {$name eq "buffer_shaper" ? "shaper_bias" : "${name}_bias"}]
@@ -77,7 +77,7 @@ proc ::mulcas::buffer_shaper::cli::netlist {spec_path options} {
         bias [::mulcas::buffer_shaper::netlist::bias $sizes $spec_path] \
         parameters [::mulcas::buffer_shaper::netlist::parameters $sizes $spec $spec_path]]
     puts "netlist:"
-    dict for {view places} [views $paths] {
+    dict for {view places} [view_paths $paths] {
         lassign $places committed built
         ::mulcas::netlist::write $built [dict get $texts $view]
         if {[dict get $options update]} {
