@@ -46,4 +46,16 @@ test:
 clean:
 	rm -rf build
 
+# Sign-off: the default build of a block on its configuration alone, any other with -D build. Every run
+# compares the committed views with the default build's, which the block's steps name as DEFAULT_VIEWS
+# and remake with DEFAULT_STEPS.
+SIGNOFF := signoff run signoff/$(BLOCK_NAME).toml$(if $(filter $(BLOCK_NAME),$(NAME)),, -D build=$(NAME))
+REBUILT = $(if $(filter $(BLOCK_NAME),$(NAME)),,$(DEFAULT_VIEWS))
+
 include make/$(BLOCK_NAME).mk
+
+# Build the default views that another build's sign-off compares
+ifneq ($(REBUILT),)
+$(REBUILT) &:
+	$(MAKE) SPEC=specs/$(BLOCK_NAME).spec $(DEFAULT_STEPS)
+endif

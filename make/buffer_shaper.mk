@@ -40,13 +40,8 @@ $(BUILD)/measure.txt: $(BUILD)/netlist.done $(MEASURE)
 measure: $(BUILD)/measure.txt
 
 # Sign-off of the schematic; its results land in build/signoff/NAME/
-ifeq ($(NAME),buffer_shaper)
-SIGNOFF := signoff run signoff/buffer_shaper.toml
-REBUILT :=
-else
-SIGNOFF := signoff run signoff/buffer_shaper.toml -D build=$(NAME)
-REBUILT := build/buffer_shaper/buffer_shaper.spice build/buffer_shaper/shaper_bias.spice build/buffer_shaper/buffer_shaper.param
-endif
+DEFAULT_VIEWS := build/buffer_shaper/buffer_shaper.spice build/buffer_shaper/shaper_bias.spice build/buffer_shaper/buffer_shaper.param
+DEFAULT_STEPS := netlist
 
 $(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/netlist.done signoff/buffer_shaper.toml $(LIMITS) $(ROWS) \
 		signoff/pending cells/buffer_shaper.spice cells/shaper_bias.spice benches/buffer_shaper/buffer_shaper.param \
@@ -54,12 +49,6 @@ $(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/netlist.done signoff/buffer
 	rm -f $@
 	$(SIGNOFF)
 	touch $@
-
-# Every run compares the committed views with the default build, so another build needs it too
-ifneq ($(REBUILT),)
-$(REBUILT) &:
-	$(MAKE) SPEC=specs/buffer_shaper.spec netlist
-endif
 
 signoff: $(BUILD)/signoff.done
 

@@ -66,13 +66,8 @@ check-guard:
 	$(PYTHON_EXE) layout/guard_ring.py $(BUILD)/column_amp.gds
 
 # Sign-off on the extracted layout; its results land in build/signoff/NAME/
-ifeq ($(NAME),column_amp)
-SIGNOFF := signoff run signoff/column_amp.toml
-REBUILT :=
-else
-SIGNOFF := signoff run signoff/column_amp.toml -D build=$(NAME)
-REBUILT := build/column_amp/column_amp.spice build/column_amp/column_amp.param build/column_amp/column_amp.lef
-endif
+DEFAULT_VIEWS := build/column_amp/column_amp.spice build/column_amp/column_amp.param build/column_amp/column_amp.lef
+DEFAULT_STEPS := netlist lef
 
 $(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/column_amp.gds $(BUILD)/column_amp.lef $(BUILD)/netlist.done \
 		signoff/column_amp.toml $(LIMITS) signoff/pending cells/column_amp.spice benches/column_amp.param \
@@ -80,12 +75,6 @@ $(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/column_amp.gds $(BUILD)/col
 	rm -f $@
 	$(SIGNOFF)
 	touch $@
-
-# Every run compares the committed views with the default build, so another build needs it too
-ifneq ($(REBUILT),)
-$(REBUILT) &:
-	$(MAKE) SPEC=specs/column_amp.spec netlist lef
-endif
 
 signoff: $(BUILD)/signoff.done
 
