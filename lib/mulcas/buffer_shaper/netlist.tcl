@@ -6,9 +6,6 @@ namespace eval ::mulcas::buffer_shaper::netlist {
     variable resistor sky130_fd_pr__res_xhigh_po_0p35
     variable mim sky130_fd_pr__cap_mim_m3_1
 
-    # Cells in the order a deck takes them
-    variable cells {buffer_shaper shaper_bias}
-
     namespace import ::mulcas::netlist::um
 }
 
