@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, findings 9 to 12 those of its review of the linearity change, and findings 13 to 17 those of its review of the buffer-shaper plan, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, finding P6 against the shape of the code before the second block, and findings P7 to P9 against the buffer-shaper's schematic and benches. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, findings 9 to 12 those of its review of the linearity change, and findings 13 to 17 those of its review of the buffer-shaper plan, and findings 18 to 21 those of its review of the layout and views plan, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, finding P6 against the shape of the code before the second block, findings P7 to P9 against the buffer-shaper's schematic and benches, and findings P10 and P11 against the buffer-shaper's first layout. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74ea, with ``PDK`` unset and an empty ``HOME``: the sizes from its ``make``, the figures of tests from its ``make test``, and the rows from its ``signoff run signoff/column_amp.toml`` on the extracted layout. A row that quotes another source names it.
 
@@ -99,6 +99,26 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - medium
      - ``block`` is the first key of every file. The shared reader checks it and takes the key table of the block it names, and the command line and ``make`` run that block's steps.
      - Tests ``spec-3.1`` to ``spec-3.8``, ``spec-5.7`` and ``spec-5.8`` (a buffer-shaper file without ``block`` or naming an unknown block stops with the file and line), ``spec-5.1`` to ``spec-5.6`` and ``spec-6.*`` (every buffer-shaper key just inside and just past its range), ``shaper-5.1`` and ``shaper-5.2`` (``mulcas size`` on such files), ``make-4.2``.
+   * - 18
+     - The deep n-well of the column amplifier spans 14.95 um of its 19.46 um cell, so neighbours in a row of columns sit 4.5 um apart against the kit's 6.3 um, and each cell's guard ring keeps the wells from merging.
+     - high
+     - The deep n-well is held to the cell width less 6.3 um, which bounds M1's fingers across the cell. The sizing takes it as a size limit and a stop on it names ``cell_width``.
+     - Not built yet: the row of columns, its DRC at the cell pitch and the tests just inside and past the bound come with ``column_row``, which stands in ``signoff/pending`` as ``mulcas:release:column_row``.
+   * - 19
+     - The column amplifier's input-capacitance check adds the IN wiring at face value, so the Miller part of M1's gate-to-drain contacts (about 12.4 fF, seen times 1 + G) goes uncounted, and the sweep's 2 pF file predicts 0.967 pF where its extracted layout gives 1.011 pF.
+     - high
+     - The IN to OUT coupling is to be weighted by 1 + G and the IN to S coupling by 1 − gm RS / (1 + gm RS), per um of M1 width, from the committed wiring file.
+     - Not built yet: the 2 pF case stands in ``signoff/pending`` as ``mulcas:sweep:column_amp_load_2pf`` until the weighted check is built.
+   * - 20
+     - A ``cin`` row of 4.6 fF for the buffer-shaper cannot be met by any layout, because the extraction adds MSF's gate head, MR's drain metal, MR's drain junction (which a netlist without AD and PD omits) and the IN route.
+     - high
+     - Every transistor line of both cells carries AD, AS, PD and PS as the kit's generator draws one finger (``::mulcas::kit::diffusion``). The prediction counts MR's overlap and drain junction (the kit's phv_model card at zero bias), MR's drain metal, MSF's gate head and the IN route (the tech file's own extraction coefficients times the generator's shapes and the floorplan's route), and prints each part. The project's own row ``cin`` is 5.4 fF. The generator draws IN as 2.54 um of metal 1 and checks the drawn length against the floorplan's.
+     - ``make`` at commit XXXXXXX (figures below as CI's clean clone gave them): the drawn block predicts 5.246 fF (sensor 1.000, outside 2.900, MSF gate 0.250, MR overlap 0.082, MR drain junction 0.252, MR drain metal 0.109, MSF gate head 0.438, route 0.215 fF), the schematic gives 4.600 fF against 4.483 fF of schematic parts, and the shaper bench on the extracted block with the schematic bias gives 5.344 fF at tt, 27 °C, 1.0% under the row. Tests ``shaper_input-*`` (each part against a hand calculation, AD, AS, PD and PS against Magic's extraction of the generator at two sizes of each kind, a tech file without a coefficient or with a garbled one), ``shaper_netlist-1.5`` and ``shaper_netlist-1.6``, ``shaper_layout-1.2`` (the drawn route against the floorplan). The row stands in ``signoff/pending`` until ``shaper_bias`` is drawn.
+   * - 21
+     - A wide MD passes LVS, because netgen merges parallel devices by summed width, while 100 devices 4.2 um wide draw about 12 times the current of 1000 of 0.42 um at the same V_SG and cut R_r to about 70 MOhm.
+     - medium
+     - The project's own row ``r_reset`` (0.7 to 1.4 GOhm at every corner and temperature, extracted) and a planted fault that draws MD as 100 devices of 4.2 um.
+     - Not built yet: ``shaper_bias`` is not drawn, so the row and the fault come with its layout (``mulcas:release:buffer_shaper_layout`` in ``signoff/pending``).
    * - P1
      - V_sf was a free sizing result, so the benches could force a reset point that no pixel follower reaches, and V_sf could even be negative.
      - high
@@ -144,3 +164,13 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - medium
      - Every buffer-shaper bench starts its operating points with gmin stepping (``.option noopiter``).
      - In the CI run of commit 77f3e1e the shaper and bias benches ran at all nine points of the sign-off run, and all four benches at tt, 27 °C in ``mulcas measure``, with no error line. Tests ``shaper_bench-1.1`` to ``shaper_bench-4.3`` run the same benches on stand-ins and on the block.
+   * - P10
+     - The first layout of ``buffer_shaper`` gave f_hp 149.8 kHz and f_lp 1522 kHz after extraction against 159.9 kHz and 1594 kHz on the schematic, because Magic's extraction puts the top plate's metal 4 over the bottom plate's metal 3 between a MiM's plates beside the device (9.3 fF across CHP, 46 fF across CLP). One RHP unit shorted then raised f_hp to 185.2 kHz only, inside the 192 kHz limit, so the planted fault could not be caught.
+     - high
+     - The sizing counts each MiM's plate coupling from the tech file's metal 4 over metal 3 coefficients and the generator's top plate (``::mulcas::kit::mim_coupling``, 10.19 fF for CHP and 46.16 fF for CLP) in both corners, so the drawn block is sized for 160 kHz and 1.6 MHz, and the schematic alone reads higher (167.7 kHz and 1670 kHz). ``mulcas measure`` compares the schematic predictions with the schematic and prints the drawn block's. The OUT track ends at CLP's stack instead of the cell's edge.
+     - ``make`` at commit XXXXXXX: 157.1 kHz and 1595.7 kHz on the extracted block with the schematic bias against 160.0 kHz and 1603 kHz predicted; with one unit shorted, 194.4 kHz, and the ``rhp_unit_shorted`` ``[[fault]]`` is caught by ``spec:highpass``. Test ``shaper_input-1.4`` (the coupling of a 9.85 um MiM against a hand value), ``shaper_input-1.3`` (a tech file without the coefficients stops).
+   * - P11
+     - The first layout placed MR in its own guarded n-well outside the row's ring, so IN ran 6.11 um of metal 1 across two rings and C_in extracted at 5.755 fF, over the 5.4 fF row.
+     - high
+     - MR sits inside the row's ring beside MSF, with its drain stripe level with MSF's gate contact, in an n-well that an n+ tap beyond its source ties, so IN is 2.54 um of straight metal 1. The gap between MSF's diffusion and MR's n-well (1.2 um) is the least that keeps the two hvi regions 0.7 um apart.
+     - ``make`` at commit XXXXXXX: C_in 5.344 fF extracted. Tests ``shaper_layout-1.1`` to ``shaper_layout-1.4`` (the drawn devices against the sizes, the route, an even unit count, DRC and LVS of both).

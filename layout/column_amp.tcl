@@ -588,9 +588,9 @@ if {[catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
     lappend auto_path [file join $root lib]
     package require mulcas
-    source [file join $root lib mulcas column_amp draw.tcl]
+    source [file join $root lib mulcas draw.tcl]
     namespace eval ::mulcas::column_amp::layout {
-        namespace import ::mulcas::column_amp::draw::*
+        namespace import ::mulcas::draw::*
     }
     set build [file join $root build column_amp]
     if {[info exists ::env(MULCAS_BUILD)]} {

@@ -84,13 +84,13 @@ def bodies(layout, inst):
     return sorted(found, key=lambda box: box.left)
 
 
-def ports(layout, top):
+def ports(layout, top, names=PORTS):
     found = {}
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each():
-            if shape.is_text() and shape.text_string in PORTS:
+            if shape.is_text() and shape.text_string in names:
                 found[shape.text_string] = shape.dtext.position()
-    missing = [name for name in PORTS if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise Mismatch("no label %s in %s" % (", ".join(missing), top.name))
     return found
@@ -203,13 +203,26 @@ def annotate(view, found, name, box, window):
 
 
 def render(gds, png, plan_path):
+    draw(gds, png, MARGINS, PIXELS_PER_UM, lambda layout, top: places(layout, top, read_plan(plan_path)), annotate)
+
+
+def draw(gds, png, margins, pixels_per_um, find, annotate_cell):
+    """Picture of a GDS's top cell with room around it, labelled from what find reads in it."""
     layout, top = read(gds)
     box = top.dbbox()
     if box.empty():
         raise Unreadable("%s: cell %s is empty" % (gds, top.name))
-    plan = read_plan(plan_path)
-    found = places(layout, top, plan)
+    found = find(layout, top)
+    window = db.DBox(box.left - margins["left"], box.bottom - margins["bottom"],
+                     box.right + margins["right"], box.top + margins["top"])
+    picture(gds, png, window, pixels_per_um, lambda view: annotate_cell(view, found, top.name, box, window))
+    say("wrote %s, %d x %d pixels, %d bytes, cell %s of %.3f x %.3f um"
+        % (png, int(round(window.width() * pixels_per_um)), int(round(window.height() * pixels_per_um)),
+           os.path.getsize(png), top.name, box.width(), box.height()))
 
+
+def picture(gds, png, window, pixels_per_um, annotate_view):
+    """Save the window of a GDS in the kit's colours, with the labels that annotate_view adds."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -225,16 +238,12 @@ def render(gds, png, plan_path):
     else:
         say("no sky130A.lyp under $PDK_ROOT, default colours")
     view.max_hier()
-    window = db.DBox(box.left - MARGINS["left"], box.bottom - MARGINS["bottom"],
-                     box.right + MARGINS["right"], box.top + MARGINS["top"])
-    width = int(round(window.width() * PIXELS_PER_UM))
-    height = int(round(window.height() * PIXELS_PER_UM))
-    annotate(view, found, top.name, box, window)
+    width = int(round(window.width() * pixels_per_um))
+    height = int(round(window.height() * pixels_per_um))
+    annotate_view(view)
     view.zoom_box(window)
     view.save_image_with_options(png, width, height, 0, 1, RESOLUTION, window, False)
     check_png(png)
-    say("wrote %s, %d x %d pixels, %d bytes, cell %s of %.3f x %.3f um"
-        % (png, width, height, os.path.getsize(png), top.name, box.width(), box.height()))
 
 
 def layer_properties():

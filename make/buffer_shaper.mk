@@ -4,17 +4,19 @@
 READ := lib/mulcas/mulcas.tcl lib/mulcas/spec.tcl lib/mulcas/kit.tcl lib/mulcas/corners.tcl $(BLOCK)/block.tcl
 CORE := $(READ) lib/mulcas/cli.tcl $(BLOCK)/cli.tcl
 CHARACTERISE := $(CORE) lib/mulcas/device.tcl lib/mulcas/tables.tcl lib/mulcas/ngspice.tcl
-SIZE := $(CORE) lib/mulcas/device.tcl lib/mulcas/tables.tcl $(addprefix $(BLOCK)/,model.tcl size.tcl)
+SIZE := $(CORE) lib/mulcas/device.tcl lib/mulcas/tables.tcl $(addprefix $(BLOCK)/,model.tcl floorplan.tcl size.tcl)
 NETLIST := $(CORE) lib/mulcas/netlist.tcl lib/mulcas/ngspice.tcl $(BLOCK)/netlist.tcl
 MEASURE := $(SIZE) lib/mulcas/measure.tcl lib/mulcas/ngspice.tcl lib/mulcas/results.tcl $(BLOCK)/measure.tcl
 ROWS := signoff/buffer_shaper.rows.toml
 BENCHES := $(wildcard benches/buffer_shaper/*.spice)
+DRAWING := lib/mulcas/kit.tcl lib/mulcas/cli.tcl lib/mulcas/draw.tcl $(BLOCK)/floorplan.tcl
+DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/buffer_shaper.tcl < /dev/null
 
-.PHONY: size netlist measure signoff check-sizes update
+.PHONY: size netlist measure layout lef redraw picture signoff check-sizes update
 
-# Size the buffer-shaper, write its netlists and decks, compare the equations with ngspice and sign off
-# its schematic; the layout does not exist yet
-one: tools size netlist measure signoff
+# Size the buffer-shaper, write its netlists and decks, draw the block, compare the equations with
+# ngspice and sign it off
+one: tools size netlist layout lef measure signoff
 
 # Device tables at every corner and temperature of the current rows
 $(BUILD)/device.tcl: $(SPEC) $(LIMITS) $(ROWS) $(CHARACTERISE)
@@ -39,13 +41,35 @@ $(BUILD)/measure.txt: $(BUILD)/netlist.done $(MEASURE)
 
 measure: $(BUILD)/measure.txt
 
-# Sign-off of the schematic; its results land in build/signoff/NAME/
-DEFAULT_VIEWS := build/buffer_shaper/buffer_shaper.spice build/buffer_shaper/shaper_bias.spice build/buffer_shaper/buffer_shaper.param
-DEFAULT_STEPS := netlist
+# Per-pixel block in Magic with the kit's generators, from the sizes of this build
+$(BUILD)/buffer_shaper.gds: $(BUILD)/sizes.tcl layout/buffer_shaper.tcl $(DRAWING)
+	$(DRAW)
 
-$(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/netlist.done signoff/buffer_shaper.toml $(LIMITS) $(ROWS) \
+layout: $(BUILD)/buffer_shaper.gds
+
+# Abstract view, pins on their labels and every other shape an obstruction
+$(BUILD)/buffer_shaper.lef: $(BUILD)/buffer_shaper.gds layout/lef.tcl layout/gds_box.py layout/gds_file.py
+	MULCAS_CELL=buffer_shaper MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+
+lef: $(BUILD)/buffer_shaper.lef
+
+# Draw again from the sizes already built
+redraw:
+	$(DRAW)
+
+# Labelled picture of the drawn block for its results
+picture: $(BUILD)/buffer_shaper.gds layout/render_shaper.py layout/render.py layout/gds_file.py
+	$(PYTHON_EXE) layout/render_shaper.py $(BUILD)/buffer_shaper.gds doc/$(NAME)_layout.png
+
+# Sign-off on the extracted block; its results land in build/signoff/NAME/
+DEFAULT_VIEWS := build/buffer_shaper/buffer_shaper.spice build/buffer_shaper/shaper_bias.spice \
+	build/buffer_shaper/buffer_shaper.param build/buffer_shaper/buffer_shaper.lef
+DEFAULT_STEPS := netlist lef
+
+$(BUILD)/signoff.done: $(BUILD)/measure.txt $(BUILD)/netlist.done $(BUILD)/buffer_shaper.gds $(BUILD)/buffer_shaper.lef \
+		signoff/buffer_shaper.toml $(LIMITS) $(ROWS) \
 		signoff/pending cells/buffer_shaper.spice cells/shaper_bias.spice benches/buffer_shaper/buffer_shaper.param \
-		$(BENCHES) $(wildcard tests/faults/*.patch) $(REBUILT)
+		lef/buffer_shaper.lef $(BENCHES) $(wildcard tests/faults/*.patch) $(REBUILT)
 	rm -f $@
 	$(SIGNOFF)
 	touch $@
@@ -56,7 +80,8 @@ signoff: $(BUILD)/signoff.done
 check-sizes: $(BUILD)/sizes.tcl
 	$(MULCAS) size $(SPEC) --limits $(LIMITS) --check
 
-# Copy the built sizes, netlists and bench parameters over the committed ones
-update: $(BUILD)/sizes.tcl
+# Copy the built sizes, netlists, bench parameters and LEF over the committed ones
+update: $(BUILD)/sizes.tcl $(BUILD)/buffer_shaper.lef
 	$(MULCAS) netlist $(SPEC) --limits $(LIMITS) --update
+	cp $(BUILD)/buffer_shaper.lef lef/$(NAME).lef
 	cp $(BUILD)/sizes.tcl cells/$(NAME).sizes.tcl

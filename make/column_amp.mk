@@ -7,7 +7,7 @@ CHARACTERISE := $(READ) lib/mulcas/device.tcl lib/mulcas/ngspice.tcl
 SIZE := $(CORE) lib/mulcas/device.tcl $(addprefix $(BLOCK)/,model.tcl size.tcl array.tcl floorplan.tcl wiring.tcl)
 NETLIST := $(CORE) lib/mulcas/netlist.tcl lib/mulcas/ngspice.tcl $(BLOCK)/netlist.tcl $(BLOCK)/array.tcl
 MEASURE := $(SIZE) lib/mulcas/measure.tcl lib/mulcas/ngspice.tcl lib/mulcas/results.tcl $(BLOCK)/measure.tcl
-DRAWING := lib/mulcas/kit.tcl lib/mulcas/cli.tcl $(addprefix $(BLOCK)/,draw.tcl floorplan.tcl array.tcl)
+DRAWING := lib/mulcas/kit.tcl lib/mulcas/cli.tcl lib/mulcas/draw.tcl $(addprefix $(BLOCK)/,floorplan.tcl array.tcl)
 VIEWS := $(CORE) lib/mulcas/results.tcl lib/mulcas/datasheet.tcl $(BLOCK)/datasheet.tcl $(BLOCK)/vamodel.tcl
 DRAW := MULCAS_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_amp.tcl < /dev/null
 

@@ -10,8 +10,32 @@ lappend auto_path [file join $top lib]
 package require mulcas
 
 # Start the slow files first, so that they do not finish last alone
-set slow {layout.test make.test vamodel.test datasheet.test settle_bench.test psrr_bench.test shaper_bench.test noise_bench.test}
+set slow {layout.test make.test vamodel.test datasheet.test settle_bench.test psrr_bench.test shaper_bench.test shaper_layout.test noise_bench.test}
 set all [lsort [glob -directory $here *.test]]
+
+# Keep the files that tcltest's -file patterns name, every file without them
+set patterns *.test
+foreach {option value} $argv {
+    if {$option eq "-file"} {
+        set patterns $value
+    }
+}
+set chosen {}
+foreach path $all {
+    foreach pattern $patterns {
+        if {[string match $pattern [file tail $path]]} {
+            lappend chosen $path
+            break
+        }
+    }
+}
+if {[llength $chosen] == 0} {
+    puts "tests: no test file matches -file $patterns"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set all $chosen
+
 set queue {}
 foreach name $slow {
     set path [file join $here $name]

@@ -97,4 +97,13 @@ test kit-2.5 {overlap, oxide and junction values of nfet_g5v0d10v5} -body {
          [expr {[dict get $fet cjd] > 0}]
 } -result {1 1 1 1 1}
 
+test kit-2.8 {overlap and drain junction values of pfet_g5v0d10v5, the drain's from the card's source values} -body {
+    # cgdo 1.94171e-10, cjs sw_psd_nw_cj 7.408e-4, cjsws 9.960545e-11 and cjswgs 1.47314e-10
+    # both by sw_func_psd_nw_cj 1.0037668
+    set fet [::mulcas::kit::pfet_capacitance [::mulcas::kit::context tt nom]]
+    list [near [dict get $fet cgdo] 1.94171e-10 1e-6] [near [dict get $fet cjd] 7.408e-4 1e-6] \
+         [near [dict get $fet cjswd] 9.998e-11 1e-4] [near [dict get $fet cjswgd] 1.4787e-10 1e-4] \
+         [expr {[dict get $fet cgdo] != [dict get [::mulcas::kit::nfet_capacitance [::mulcas::kit::context tt nom]] cgdo]}]
+} -result {1 1 1 1 1}
+
 cleanupTests

@@ -99,8 +99,14 @@ test make-3.1 {a change to the datasheet code redraws nothing and only writes th
 } -result {{} views}
 
 test make-3.2 {a change to the drawing helpers draws again without sizing} -body {
-    redone lib/mulcas/column_amp/draw.tcl build
+    redone lib/mulcas/draw.tcl build
 } -result {layout lef}
+
+test make-3.5 {a change to the buffer-shaper's generator draws it again and writes its LEF without sizing} -body {
+    set output [exec make -n -C $top SPEC=specs/buffer_shaper.spec -W layout/buffer_shaper.tcl size netlist layout lef 2>@1]
+    list [string match "*layout/buffer_shaper.tcl*" $output] [string match "*layout/lef.tcl*" $output] \
+        [string match "*mulcas size*" $output] [string match "*mulcas netlist*" $output]
+} -result {1 1 0 0}
 
 test make-3.3 {a change to the sizing sizes, netlists, measures and draws again} -body {
     redone lib/mulcas/column_amp/size.tcl build
@@ -127,17 +133,19 @@ test make-4.2 {a specification that names no block make knows stops make with it
     set output
 } -match glob -result {*stray.spec names no block that make knows*}
 
-test make-4.3 {make SPEC= of the buffer-shaper sizes it, writes its netlists, measures and signs it off with its own configuration} -body {
+test make-4.3 {make SPEC= of the buffer-shaper sizes it, writes its netlists, draws it, measures and signs it off with its own configuration} -body {
     set output [exec make -n -C $top SPEC=specs/buffer_shaper.spec -W lib/mulcas/buffer_shaper/size.tcl one 2>@1]
     set out {}
     foreach step {"bin/mulcas size specs/buffer_shaper.spec --limits signoff/buffer_shaper.limits.toml"
             "bin/mulcas netlist specs/buffer_shaper.spec --limits signoff/buffer_shaper.limits.toml"
+            "MULCAS_BUILD=build/buffer_shaper magic * layout/buffer_shaper.tcl"
+            "MULCAS_CELL=buffer_shaper MULCAS_BUILD=build/buffer_shaper magic * layout/lef.tcl"
             "bin/mulcas measure specs/buffer_shaper.spec --limits signoff/buffer_shaper.limits.toml"
             "signoff run signoff/buffer_shaper.toml\n"} {
         lappend out [string match "*[subst -nocommands -novariables $step]*" $output]
     }
     lappend out [string match "*column_amp*" $output]
-} -result {1 1 1 1 0}
+} -result {1 1 1 1 1 1 0}
 
 test make-4.4 {another buffer-shaper build writes its own netlists and is signed off with -D build} -body {
     set path [file join $run_root shaper_copy.spec]

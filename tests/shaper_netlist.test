@@ -40,7 +40,7 @@ test shaper_netlist-1.1 {the block holds every device at its committed size, RHP
         [llength [lsearch -all -glob [dict keys $lines] XRHP*]] $units
     lappend out [expr {"l=[::mulcas::netlist::um [dict get $devices RHP l]]" in [dict get $lines XRHP2]}]
     lappend out [expr {"w=[::mulcas::netlist::um [dict get $devices MLP w]]" in [dict get $lines XMLP]}]
-} -result {{XMSF VDD IN BUF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1} {XMR IN PR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2} {XCHP HP BUF sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85} {HP RHP1} {RHP4 VDD} 5 5 1 1}
+} -result {{XMSF VDD IN BUF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {XMR IN PR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {XCHP HP BUF sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85} {HP RHP1} {RHP4 VDD} 5 5 1 1}
 
 test shaper_netlist-1.2 {the bias cell takes N, K, the reference units, the sink mirror and the filter from the sizes} -body {
     set sizes [committed_sizes]
@@ -75,6 +75,94 @@ test shaper_netlist-1.4 {the start-up leg, the cascodes on PC and the pair's lev
     lmap name {XMS1 XMS2 XMS3 XMS4 XMS5 XMQ1 XMQ2 XMQ3 XMQ4 XMB XMC1 XMC2 XMC4} {lrange [dict get $lines $name] 1 4}
 } -result {{J1 NB VDD VDD} {J NB J1 VDD} {J NX VSS VSS} {PG J VSS VSS} {PC J VSS VSS} {A PC D1 VDD} {PG PC D2 VDD} {NT PC D3 VDD} {NBD PC D4 VDD} {PC PC VDD VDD} {A A NG VSS} {PG A B VSS} {PR NT NY VSS}}
 
+test shaper_netlist-1.5 {the diffusion that Magic extracts from the kit's generators is the netlist's, as a set} -body {
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set folder [file join $run_root extracted]
+    file delete -force $folder
+    file mkdir $folder
+    set devices {1 nfet 0.42 1 2 nfet 4 8 3 pfet 0.42 2 4 pfet 2 8}
+
+    # Draw and extract each device in its own cell
+    set channel [open [file join $folder extract.tcl] w]
+    puts $channel [list cd $folder]
+    puts $channel [list set devices $devices]
+    puts $channel {
+        if {[catch {
+            foreach {index kind w l} $devices {
+                load top$index -silent
+                set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 w $w l $l nf 1 guard 0]
+                writeall force $cell
+                load $cell
+                extract all
+                ext2spice lvs
+                ext2spice -o device$index.spice
+                puts "magic: extracted $kind W $w um, L $l um"
+            }
+        } message]} {
+            puts "magic: $message"
+            exit 1
+        }
+        quit -noprompt
+    }
+    close $channel
+    set output [exec magic -dnull -noconsole -rcfile $magicrc [file join $folder extract.tcl] < /dev/null 2>@1]
+    puts [join [lsearch -all -inline [split $output \n] {magic: *}] \n]
+
+    # Compare areas and perimeters within 1%, source and drain either way round
+    set out {}
+    foreach {index kind w l} $devices {
+        set channel [open [file join $folder device$index.spice] r]
+        set lines [lsearch -all -inline -regexp [split [read $channel] \n] "^X.* sky130_fd_pr__${kind}_g5v0d10v5 "]
+        close $channel
+        set line [lindex $lines 0]
+        set extracted [dict create]
+        foreach key {ad as pd ps} {
+            if {[regexp "\\m$key=(\\S+)" $line -> value]} {
+                dict set extracted $key $value
+            }
+        }
+        set ours [::mulcas::kit::diffusion $kind $w]
+        puts "  $kind W $w um, L $l um: Magic [lindex [regexp -inline {ad=.*} $line] 0]; netlist [dict map {key value} $ours {format %.4g $value}]"
+        if {[llength $lines] != 1 || [dict size $extracted] != 4} {
+            lappend out "[llength $lines] devices, [dict keys $extracted]"
+            continue
+        }
+        set verdict 1
+        foreach pair {{ad as} {pd ps}} {
+            set theirs [lsort -real [lmap key $pair {dict get $extracted $key}]]
+            set mine [lsort -real [lmap key $pair {dict get $ours $key}]]
+            foreach a $theirs b $mine {
+                set verdict [expr {$verdict && [near $b $a 0.01]}]
+            }
+        }
+        lappend out $verdict
+    }
+    set out
+} -result {1 1 1 1}
+
+test shaper_netlist-1.6 {every fet line of both cells carries the diffusion of its kind and width} -body {
+    set sizes [committed_sizes]
+    set out {}
+    foreach cell {block bias} {
+        set count 0
+        set wrong {}
+        dict for {name line} [elements [::mulcas::buffer_shaper::netlist::$cell $sizes specs/buffer_shaper.spec]] {
+            if {![regexp {sky130_fd_pr__([np]fet)_g5v0d10v5 w=(\S+)} $line -> kind width]} {
+                continue
+            }
+            incr count
+            set diffusion [::mulcas::kit::diffusion $kind $width]
+            foreach key {ad as pd ps} {
+                if {![regexp "\\m$key=(\\S+)" $line -> value] || ![near $value [dict get $diffusion $key] 1e-6]} {
+                    lappend wrong $name/$key
+                }
+            }
+        }
+        lappend out $cell $count $wrong
+    }
+    lappend out [failure {::mulcas::kit::diffusion nmos 1.0}]
+} -result {block 5 {} bias 25 {} {no diffusion facts for a fet of kind 'nmos'}}
+
 test shaper_netlist-2.1 {a missing device, a size that is no positive number and a fraction of a unit each stop the writer} -body {
     set out {}
     foreach {name entry cell} {MSF "" block MLP {w abc l 1} block MK2 {w 0 l 8} block RHP {w 0.35 l 130 units 2.5} block
@@ -106,12 +194,14 @@ test shaper_netlist-3.2 {settings name the committed views for the default build
 spec = "specs/buffer_shaper.spec"
 block = "cells/buffer_shaper.spice"
 bias = "cells/shaper_bias.spice"
+lef = "lef/buffer_shaper.lef"
 benches = "benches/buffer_shaper"
 } {# Written by mulcas netlist from tests/cases/other.spec; do not edit
 [vars]
 spec = "tests/cases/other.spec"
 block = "build/other/buffer_shaper.spice"
 bias = "build/other/shaper_bias.spice"
+lef = "build/other/buffer_shaper.lef"
 benches = "build/other/benches"
 } {build name 'two words' holds a character that signoff refuses in a run's name (letters, digits and _ . + - only)}}
 

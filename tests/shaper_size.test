@@ -133,7 +133,7 @@ test shaper-2.8 {a budget just inside the current row sizes a smaller branch} -b
 test shaper-3.1 {c_lp 3p stops naming the conductance needed and the largest reachable} -body {
     size_variant shaper_clp_3p c_lp "c_lp 3p"
 } -returnCodes error -match regexp \
-    -result {row lowpass: c_lp 3p at f_lp 1.6meg needs 30.\d+ uS of output conductance at \d+ nA a branch, and the low-pass follower reaches at most 1\d.\d+ uS \(W 50 um, L 0.5 um\); c_lp [0-9.]+p would hold it}
+    -result {row lowpass: c_lp 3p at f_lp 1.6meg needs 3\d.\d+ uS of output conductance at \d+ nA a branch, and the low-pass follower reaches at most 1\d.\d+ uS \(W 50 um, L 0.5 um\); c_lp [0-9.]+p would hold it}
 
 test shaper-3.2 {the c_lp that the stop names sizes, and 3% more stops} -body {
     catch {size_variant shaper_clp_3p c_lp "c_lp 3p"} message
@@ -317,8 +317,8 @@ test shaper-5.3 {the sizing prints every step, the current at 85 C both ways and
     puts "shaper: one sizing took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     set found {}
     foreach pattern {{step 3, branch current} {step 4, low-pass follower} {step 5, high-pass resistor}
-            {step 6, buffer width} {step 7, tracking bias} {step 8, predictions} {at *_85 * as simulated}
-            {at *_85 * with the resistor drift} {ENC without the reset} {equation 6.11 gives}
+            {step 6, buffer width} {step 7, tracking bias} {step 8, predictions} {C_in parts: sensor * route *fF}
+            {at *_85 * as simulated} {at *_85 * with the resistor drift} {ENC without the reset} {equation 6.11 gives}
             {row current_corners at 9 points*hold}} {
         if {![string match "*$pattern*" $output]} {
             lappend found $pattern

@@ -16,7 +16,7 @@ namespace eval ::mulcas::kit {
     # The grid is Magic's internal unit at magscale 1 2. Cut sizes are the least that
     # sky130::mcon_draw and sky130::via1_draw to via3_draw accept, and the n-well ring's
     # offset is where sky130::mvdeep_nwell_draw centres its li ring outside the deep n-well
-    # (both in sky130A.tcl). Metal widths are the rules met2.1 to met4.1 of sky130A.tech.
+    # (both in sky130A.tcl). Metal widths are the rules met1.1 to met4.1 of sky130A.tech.
     # The unit width is the fixed width of res_high_po_0p69 and the least unit length its
     # lmin. The least M1 gate length and finger width are the lmin and wmin of the
     # nfet_g5v0d10v5 generator, and the MiM sides are the wmin, lmin, wmax and lmax of the
@@ -24,7 +24,18 @@ namespace eval ::mulcas::kit {
     # wide and its body ring 0.815 um beyond the outer stripes, and the MiM generator draws
     # its bottom-plate strip 1.86 um beside the MiM. The pfet's least length and width are the
     # lmin and wmin of the pfet_g5v0d10v5 generator, and the least length of a 0.35 um
-    # res_xhigh_po unit is the lmin of its generator.
+    # res_xhigh_po unit is the lmin of its generator. The MiM generator draws the top plate's
+    # metal 4 0.195 um inside the MiM on every side.
+    # One-finger g5v0d10v5 fets are drawn by sky130::mos_draw with the ruleset of sky130A.tcl.
+    # The pfet's source and drain stripes are 0.29 um wide as the nfet's (diff_extension), and
+    # Magic's extraction reports each as that stripe across the finger width. The gate's poly
+    # reaches 0.13 um beyond the channel on a side without a contact (gate_extension) and
+    # 0.44 um on the nfet's contact side (gate_to_polycont 0.275 to the contact's centre, half
+    # of the 0.17 um contact, then poly_surround 0.08). A contact row stops 0.08 um inside the
+    # poly ends (poly_surround) and 0.06 um inside the diffusion ends (diff_surround). Over a
+    # row, li is the contact's 0.17 um wide and reaches 0.08 um past each end (metal_surround),
+    # and metal 1 is 0.23 um wide and reaches 0.06 um past each end, as the generator draws it
+    # with full_metal and its default viasrc, viadrn and viagate.
     variable facts {
         grid               0.005
         cut_mcon           0.17
@@ -32,6 +43,7 @@ namespace eval ::mulcas::kit {
         cut_via2           0.28
         cut_via3           0.32
         nwell_ring_offset  0.03
+        width_metal1       0.14
         width_metal2       0.14
         width_metal3       0.30
         width_metal4       0.30
@@ -47,6 +59,16 @@ namespace eval ::mulcas::kit {
         pfet_length_min    0.50
         pfet_width_min     0.42
         xhigh_length_min   0.50
+        mim_top_inset      0.195
+        pfet_stripe_width  0.29
+        gate_extension     0.13
+        nfet_gate_reach    0.44
+        poly_contact_inset 0.08
+        diffusion_contact_inset 0.06
+        li_row_width       0.17
+        li_row_reach       0.08
+        metal1_row_width   0.23
+        metal1_row_reach   0.06
     }
 }
 
@@ -440,17 +462,28 @@ proc ::mulcas::kit::width_edges {name} {
 
 # Overlap, oxide and drain junction values of nfet_g5v0d10v5, equal in every bin of nhv_model
 proc ::mulcas::kit::nfet_capacitance {context} {
+    return [fet_capacitance $context sky130_fd_pr__nfet_g5v0d10v5 nhv_model]
+}
+
+# Overlap, oxide and drain junction values of pfet_g5v0d10v5, equal in every bin of phv_model
+proc ::mulcas::kit::pfet_capacitance {context} {
+    return [fet_capacitance $context sky130_fd_pr__pfet_g5v0d10v5 phv_model]
+}
+
+# Capacitance values of a fet's first model card, the drain's junction taken from the source's
+# where the card gives only one
+proc ::mulcas::kit::fet_capacitance {context name prefix} {
     variable cache
-    set key "fet/[dict get $context process]/[dict get $context rc]"
+    set key "fet/$prefix/[dict get $context process]/[dict get $context rc]"
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
-    set lines [subckt continuous/models_fet.spice sky130_fd_pr__nfet_g5v0d10v5]
-    set models [regexp -all -inline {nhv_model\.[0-9]+} [join $lines]]
+    set lines [subckt continuous/models_fet.spice $name]
+    set models [regexp -all -inline "$prefix\\.\[0-9\]+" [join $lines]]
     if {[llength $models] == 0} {
         set card {}
         foreach line [logical_lines [file join [root] continuous/models_fet.spice]] {
-            if {[string match -nocase ".model nhv_model.1 *" $line]} {
+            if {[string match -nocase ".model $prefix.1 *" $line]} {
                 set card [assignments $line]
                 break
             }
@@ -459,7 +492,7 @@ proc ::mulcas::kit::nfet_capacitance {context} {
         set card [model $lines [lindex $models 0]]
     }
     if {[llength $card] == 0} {
-        return -code error -errorcode {MULCAS KIT} "no nhv_model card for nfet_g5v0d10v5"
+        return -code error -errorcode {MULCAS KIT} "no $prefix card for [string map {sky130_fd_pr__ ""} $name]"
     }
     set result [dict create]
     foreach name {cgdo cgso cgdl cgsl toxe epsrox dlc cjd cjswd cjswgd cjs cjsws cjswgs} {
@@ -474,9 +507,165 @@ proc ::mulcas::kit::nfet_capacitance {context} {
     }
     foreach name {cgdo cgso cgdl cgsl toxe epsrox dlc cjd cjswd cjswgd} {
         if {![dict exists $result $name]} {
-            return -code error -errorcode {MULCAS KIT} "nhv_model has no $name"
+            return -code error -errorcode {MULCAS KIT} "$prefix has no $name"
         }
     }
     dict set cache $key $result
     return $result
+}
+
+# Source and drain diffusion of a one-finger g5v0d10v5 fet of a width in um, as the kit's
+# generator draws it and Magic extracts it: ad and as in um^2, pd and ps in um, each for one
+# copy because ngspice multiplies by m itself. The perimeters hold the gate edge, as the kit's
+# cards take them (permod 1).
+proc ::mulcas::kit::diffusion {kind width} {
+    if {$kind ni {nfet pfet}} {
+        return -code error -errorcode {MULCAS KIT} "no diffusion facts for a fet of kind '$kind'"
+    }
+    set stripe [fact ${kind}_stripe_width]
+    set area [expr {$stripe * $width}]
+    set perimeter [expr {2.0 * ($stripe + $width)}]
+    return [dict create ad $area as $area pd $perimeter ps $perimeter]
+}
+
+# Area and perimeter of a rectangle, in um^2 and um
+proc ::mulcas::kit::rectangle {width length} {
+    return [dict create area [expr {$width * $length}] perimeter [expr {2.0 * ($width + $length)}]]
+}
+
+# Gate head of a one-finger nfet of a length in um, drawn with its contact on one side only
+# (topc 1 botc 0): the poly beyond the channel and the li and metal 1 pad on the contact
+proc ::mulcas::kit::gate_head {length} {
+    set reach [expr {[fact nfet_gate_reach] + [fact gate_extension]}]
+    set row [expr {$length - 2.0 * [fact poly_contact_inset]}]
+
+    # Poly ends at the channel's two edges, which are no edges of the poly
+    set poly [dict create area [expr {$length * $reach}] perimeter [expr {2.0 * ($length + $reach)}]]
+    return [dict create poly $poly \
+        li [rectangle [expr {$row + 2.0 * [fact li_row_reach]}] [fact li_row_width]] \
+        metal1 [rectangle [expr {$row + 2.0 * [fact metal1_row_reach]}] [fact metal1_row_width]]]
+}
+
+# Li and metal 1 stripe on one drain of a one-finger fet of a width in um
+proc ::mulcas::kit::drain_stripe {width} {
+    set row [expr {$width - 2.0 * [fact diffusion_contact_inset]}]
+    return [dict create \
+        li [rectangle [fact li_row_width] [expr {$row + 2.0 * [fact li_row_reach]}]] \
+        metal1 [rectangle [fact metal1_row_width] [expr {$row + 2.0 * [fact metal1_row_reach]}]]]
+}
+
+# Magic technology file of the kit
+proc ::mulcas::kit::tech_file {} {
+    set libraries [file dirname [root]]
+    set pdk [file tail [file dirname $libraries]]
+    return [file join $libraries magic $pdk.tech]
+}
+
+# Substrate capacitance coefficients of poly, li and metal 1 that Magic extracts with its first
+# style in its first variant (ngspice()), area in aF/um^2 and perimeter in aF/um
+proc ::mulcas::kit::extraction {{path ""}} {
+    variable cache
+    if {$path eq ""} {
+        set path [tech_file]
+    }
+    set key "extraction/$path"
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    if {![file readable $path]} {
+        return -code error -errorcode {MULCAS KIT} "cannot read Magic technology file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Walk the extract section's first style, where the first variant is in force
+    set layers {*poly poly allli li allm1 metal1 allm4/allm3 metal4_metal3}
+    set found [dict create]
+    set section ""
+    set styles 0
+    set active 1
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [regsub {#.*$} $line {}]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        set head [lindex $words 0]
+        if {$section eq ""} {
+            if {$head eq "extract" && [llength $words] == 1} {
+                set section extract
+            }
+            continue
+        }
+        if {$head eq "end"} {
+            break
+        }
+        if {$head eq "style"} {
+            if {[incr styles] > 1} {
+                break
+            }
+            set style [lindex $words 1]
+            set first ""
+            set at [lsearch $words variants]
+            if {$at >= 0} {
+                set first [lindex [split [lindex $words [expr {$at + 1}]] ,] 0]
+            }
+            continue
+        }
+        if {$head eq "variants"} {
+            set active [expr {[lindex $words 1] eq "*" || $first in [split [lindex $words 1] ,]}]
+            continue
+        }
+        # Take the top plate's metal 4 over the bottom plate's metal 3 under the pair's name
+        if {$active && $head in {defaultoverlap defaultsideoverlap} && [lrange $words 1 4] eq {allm4 metal4 allm3 metal3}} {
+            set words [list [expr {$head eq "defaultoverlap" ? "defaultareacap" : "defaultperimeter"}] allm4/allm3 \
+                metal4 [lindex $words 5]]
+        }
+        if {!$active || $head ni {defaultareacap defaultperimeter defaultoverlap defaultsideoverlap} || [llength $words] != 4} {
+            continue
+        }
+        lassign $words kind types plane value
+        if {![dict exists $layers $types] || [dict exists $found $kind $types]} {
+            continue
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error -errorcode {MULCAS KIT} "$path: $kind of $types is '$value', not a positive number"
+        }
+        dict set found $kind $types $value
+    }
+    if {$styles == 0} {
+        return -code error -errorcode {MULCAS KIT} "$path has no extract style"
+    }
+
+    set result [dict create]
+    dict for {types layer} $layers {
+        foreach {kind name} {defaultareacap area defaultperimeter perimeter} {
+            if {![dict exists $found $kind $types]} {
+                return -code error -errorcode {MULCAS KIT} \
+                    "$path: extract style $style$first has no $kind for $types"
+            }
+            dict set result $layer $name [dict get $found $kind $types]
+        }
+    }
+    dict set cache $key $result
+    return $result
+}
+
+# Capacitance in farads that Magic's extraction puts between a MiM's plates beside the
+# device, from the top plate's metal 4 over the bottom plate's metal 3
+proc ::mulcas::kit::mim_coupling {side} {
+    set coefficients [dict get [extraction] metal4_metal3]
+    set top [expr {$side - 2.0 * [fact mim_top_inset]}]
+    return [expr {($top * $top * [dict get $coefficients area] + 4.0 * $top * [dict get $coefficients perimeter]) * 1e-18}]
+}
+
+# Substrate capacitance in farads of shapes given as layer, area and perimeter in um
+proc ::mulcas::kit::wiring {shapes} {
+    set coefficients [extraction]
+    set total 0.0
+    dict for {layer shape} $shapes {
+        set total [expr {$total + [dict get $shape area] * [dict get $coefficients $layer area]
+            + [dict get $shape perimeter] * [dict get $coefficients $layer perimeter]}]
+    }
+    return [expr {$total * 1e-18}]
 }

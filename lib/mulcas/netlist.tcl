@@ -4,9 +4,9 @@ namespace eval ::mulcas::netlist {
     namespace export um
 }
 
-# Format a size in um for the kit's scaled netlists
-proc ::mulcas::netlist::um {value} {
-    return [string trimright [string trimright [format %.3f $value] 0] .]
+# Format a size in um, or an area in um^2 at more places, for the kit's scaled netlists
+proc ::mulcas::netlist::um {value {places 3}} {
+    return [string trimright [string trimright [format %.${places}f $value] 0] .]
 }
 
 # Stop on a build name or specification path that signoff cannot take

@@ -24,6 +24,6 @@ namespace eval ::mulcas::buffer_shaper {
 }
 
 # Load the block's steps
-foreach part {model size netlist measure cli} {
+foreach part {model floorplan size netlist measure cli} {
     source [file join $::mulcas::buffer_shaper::home $part.tcl]
 }

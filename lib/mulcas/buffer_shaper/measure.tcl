@@ -46,8 +46,9 @@ proc ::mulcas::buffer_shaper::measure::simulated {figures point} {
         enc [$figure $figures $point noise enc_thermal_e]]
 }
 
-# Lines that the comparison leaves out: the hand RHP term and the simulated flicker
-proc ::mulcas::buffer_shaper::measure::notes {predictions figures point} {
+# Lines that the comparison leaves out: the hand RHP term, the simulated flicker, the parts of C_in
+# and the drawn block's predictions
+proc ::mulcas::buffer_shaper::measure::notes {predictions drawn figures point} {
     set figure ::mulcas::measure::figure
     set peak [dict get $predictions enc_peak]
     set total [$figure $figures $point noise enc_e]
@@ -60,6 +61,10 @@ proc ::mulcas::buffer_shaper::measure::notes {predictions figures point} {
         [dict get $peak sf] [$figure $figures $point noise enc_msf_thermal_e] \
         [dict get $peak lp] [$figure $figures $point noise enc_mlp_thermal_e] \
         [dict get $peak r] [$figure $figures $point noise enc_reset_e]]
+    lappend lines [::mulcas::buffer_shaper::size::parts_text [dict get $predictions c_in_parts]]
+    lappend lines [format "drawn block, with the layout's own metal on IN, MSF's gate head and the MiMs' plate coupling, which the schematic lacks: C_in %.3f fF, f_hp %.1f kHz, f_lp %.0f kHz, conversion gain %.2f uV per electron" \
+        [expr {[dict get $drawn c_in] * 1e15}] [expr {[dict get $drawn f_hp] * 1e-3}] \
+        [expr {[dict get $drawn f_lp] * 1e-3}] [expr {[dict get $drawn conversion] * 1e6}]]
     lappend lines [format "pulse of 100 electrons, not predicted: %.2f uV per electron in 0.5 us and %.2f in 10 ns, where the band-pass peak gives %.2f" \
         [$figure $figures $point pulse conversion_uv_e] [$figure $figures $point pulse fast_conversion_uv_e] \
         [$figure $figures $point shaper conversion_uv_e]]
@@ -71,7 +76,8 @@ proc ::mulcas::buffer_shaper::measure::run {spec points sizes device decks folde
     variable benches
     variable quantities
     set typical [dict get [::mulcas::corners::typical $points] point]
-    set predictions [::mulcas::buffer_shaper::size::evaluate $spec $points $device $sizes]
+    set predictions [::mulcas::buffer_shaper::size::evaluate $spec $points $device $sizes 0]
+    set drawn [::mulcas::buffer_shaper::size::evaluate $spec $points $device $sizes 1]
 
     # Decks written by mulcas netlist
     set jobs [::mulcas::measure::jobs $decks $folder [list $typical] $benches]
@@ -82,7 +88,7 @@ proc ::mulcas::buffer_shaper::measure::run {spec points sizes device decks folde
     lassign [::mulcas::measure::compare $quantities [dict create $typical [predicted $predictions]] \
         [dict create $typical [simulated $figures $typical]]] lines faults
     set lines [lmap line $lines {expr {[string match "  *" $line] ? $line : "measure: $line"}}]
-    foreach note [notes $predictions $figures $typical] {
+    foreach note [notes $predictions $drawn $figures $typical] {
         lappend lines "measure: $note"
     }
     puts [join $lines \n]

@@ -27,14 +27,19 @@ proc ::mulcas::buffer_shaper::netlist::size {sizes name keys} {
     return $device
 }
 
-# One transistor line, with m where the sizes give copies. The devices whose count is a design
-# number must give it, so a size without it cannot pass as one device.
+# One transistor line with its diffusion as the kit's generator draws it, and m where the sizes
+# give copies. The devices whose count is a design number must give it, so a size without it
+# cannot pass as one device.
 proc ::mulcas::buffer_shaper::netlist::fet {sizes name kind drain gate source bulk} {
     variable nfet
     variable pfet
     set keys [expr {$name in {MD MP4 MQ4 MNB} ? {w l m} : {w l}}]
     set device [size $sizes $name $keys]
     set line "X$name $drain $gate $source $bulk [set $kind] w=[um [dict get $device w]] l=[um [dict get $device l]]"
+    set diffusion [::mulcas::kit::diffusion $kind [dict get $device w]]
+    foreach key {ad as pd ps} places {5 5 3 3} {
+        append line " $key=[um [dict get $diffusion $key] $places]"
+    }
     if {[dict exists $device m] && [dict get $device m] != 1} {
         append line " m=[dict get $device m]"
     }
@@ -168,10 +173,10 @@ proc ::mulcas::buffer_shaper::netlist::settings {name spec_path} {
     set build [file join build $name]
     if {$name eq "buffer_shaper"} {
         set views [dict create block cells/buffer_shaper.spice bias cells/shaper_bias.spice \
-            benches benches/buffer_shaper]
+            lef lef/buffer_shaper.lef benches benches/buffer_shaper]
     } else {
         set views [dict create block $build/buffer_shaper.spice bias $build/shaper_bias.spice \
-            benches $build/benches]
+            lef $build/buffer_shaper.lef benches $build/benches]
     }
     set lines [list "# Written by mulcas netlist from $spec_path; do not edit" {[vars]} "spec = \"$spec_path\""]
     dict for {key path} $views {

@@ -47,6 +47,12 @@ namespace eval ::mulcas::buffer_shaper::size {
         MS1 {w 0.42 l 20}  MS2 {w 0.42 l 20}  MS3 {w 8 l 0.5}   MS4 {w 0.42 l 1}  MS5 {w 0.42 l 1}
     }
 
+    # Parts of C_in that only the layout holds, none of them in the schematic netlists
+    variable drawn_parts {mr_metal msf_head route}
+
+    # Predict the drawn block, with what only its extraction holds, or the schematic alone
+    variable drawn 1
+
     # Quiet while a changed specification is tried for a stop message
     variable quiet 0
 
@@ -167,7 +173,28 @@ proc ::mulcas::buffer_shaper::size::mim {context capacitance} {
         }
     }
     set side [expr {round(($low + $high) / 2.0 / $grid) * $grid}]
-    return [dict create count $count side $side total [expr {$count * [::mulcas::kit::mim $context $side $side]}]]
+    return [dict create count $count side $side total [expr {$count * [::mulcas::kit::mim $context $side $side]}] \
+        coupling [expr {$count * [::mulcas::kit::mim_coupling $side]}]]
+}
+
+# Capacitance a specification names for a MiM whose plates, as the sizing counts them, give a load
+proc ::mulcas::buffer_shaper::size::named {setup load} {
+    set context [dict get $setup contexts [dict get $setup typical]]
+    set named $load
+    for {set step 0} {$step < 8} {incr step} {
+        if {$named <= 0 || [catch {mim $context $named} drawn]} {
+            return $load
+        }
+        set named [expr {$load - ([plates $drawn] - $named)}]
+    }
+    return $named
+}
+
+# Capacitance of a MiM as the sizing counts it: the device, and in a drawn block the
+# coupling that the extraction adds between its plates
+proc ::mulcas::buffer_shaper::size::plates {mim} {
+    variable drawn
+    return [expr {[dict get $mim total] + ($drawn ? [dict get $mim coupling] : 0.0)}]
 }
 
 # Thermal noise factor of a follower from its gm/I and body effect
@@ -186,6 +213,44 @@ proc ::mulcas::buffer_shaper::size::gate_capacitance {context figures width} {
     return [dict create \
         gd [expr {[dict get $figures cgd] + [dict get $overlap cgdo] * $metres}] \
         gs [expr {[dict get $figures cgs] + [dict get $overlap cgso] * $metres}]]
+}
+
+# Capacitance on IN part by part, in farads: the sensing node's own, MSF's gate through
+# equation 6.5, then MR's drain and the wiring that the kit's generators and the floorplan draw.
+# MR's gate PR is held by the bias, so its overlap goes to ground.
+proc ::mulcas::buffer_shaper::size::input_parts {context spec gate a_sf msf_length} {
+    set width [rule reset_width]
+    set pfet [::mulcas::kit::pfet_capacitance $context]
+    set diffusion [::mulcas::kit::diffusion pfet $width]
+
+    # Take MR's drain junction at zero bias, IN resting at VDD with MR's source and well. The
+    # kit's perimeter holds the gate edge, which takes cjswgd.
+    set junction [expr {[dict get $pfet cjd] * [dict get $diffusion ad] * 1e-12
+        + [dict get $pfet cjswd] * ([dict get $diffusion pd] - $width) * 1e-6
+        + [dict get $pfet cjswgd] * $width * 1e-6}]
+
+    # Count only the route's sides, because its ends join MSF's gate pad and MR's drain stripe
+    set route [::mulcas::buffer_shaper::floorplan::in_route $msf_length $width]
+    set route_width [::mulcas::buffer_shaper::floorplan::rule in_route_width]
+    set wire [dict create metal1 [dict create area [expr {$route * $route_width}] perimeter [expr {2.0 * $route}]]]
+
+    return [dict create \
+        sensor [dict get $spec c_sensor] \
+        outside [dict get $spec c_par_in] \
+        msf_gate [expr {[dict get $gate gd] + [dict get $gate gs] * (1.0 - $a_sf)}] \
+        mr_overlap [expr {[dict get $pfet cgdo] * $width * 1e-6}] \
+        mr_junction $junction \
+        mr_metal [::mulcas::kit::wiring [::mulcas::kit::drain_stripe $width]] \
+        msf_head [::mulcas::kit::wiring [::mulcas::kit::gate_head $msf_length]] \
+        route [::mulcas::kit::wiring $wire]]
+}
+
+# One line of the parts of C_in in fF
+proc ::mulcas::buffer_shaper::size::parts_text {parts} {
+    set labels {sensor sensor outside {IN outside} msf_gate {MSF gate} mr_overlap {MR overlap}
+        mr_junction {MR drain junction} mr_metal {MR drain metal} msf_head {MSF gate head} route route}
+    set words [lmap {key label} $labels {format "%s %.3f" $label [expr {[dict get $parts $key] * 1e15}]}]
+    return "C_in parts: [join $words {, }] fF"
 }
 
 # Set-up of one sizing: the specification, the points, their tables, the low-pass row's window,
@@ -359,7 +424,7 @@ proc ::mulcas::buffer_shaper::size::low_pass {setup branch clp} {
     set target [expr {2.0 * acos(-1.0) * $f_lp * ($clp + $c_out)}]
     say "  conductance needed [engineering $target S] (C_out [engineering $c_out F]), largest reachable [engineering $most S] at W $widest um, L $shortest um"
     if {$target > $most} {
-        set c_most [expr {$most / (2.0 * acos(-1.0) * $f_lp) - $c_out}]
+        set c_most [named $setup [expr {$most / (2.0 * acos(-1.0) * $f_lp) - $c_out}]]
         set f_most [expr {0.98 * $most / (2.0 * acos(-1.0) * ($clp + $c_out))}]
         set remedy "c_lp [format %.3g [expr {$c_most * 1e12 * 0.98}]]p"
         if {$f_most >= [lindex [dict get $setup window] 0]} {
@@ -386,7 +451,7 @@ proc ::mulcas::buffer_shaper::size::low_pass {setup branch clp} {
         set longest [lindex $lengths end]
         set narrow [::mulcas::kit::fact nfet_width_min]
         set least [dict get [output_conductance $table $narrow $longest $branch $drain] conductance]
-        set c_least [expr {$least / (2.0 * acos(-1.0) * $f_lp) - $c_out}]
+        set c_least [named $setup [expr {$least / (2.0 * acos(-1.0) * $f_lp) - $c_out}]]
         return -code error -errorcode {MULCAS SIZE} \
             "row lowpass: f_lp [dict get $spec text f_lp] on c_lp [dict get $spec text c_lp] needs [engineering $target S], less than the low-pass follower gives at its narrowest and longest ([engineering $least S] at W $narrow um, L $longest um); c_lp [format %.3g [expr {$c_least * 1e12 * 1.02}]]p would hold it"
     }
@@ -703,14 +768,24 @@ proc ::mulcas::buffer_shaper::size::predict {setup design} {
     set c_p1 [expr {[dict get $figures capbs] + [dict get $sink capbd] + [dict get $gate gs] * $a_sf}]
     set f_par [::mulcas::buffer_shaper::model::f_par [dict get $figures gm] $c_p1 [dict get $high_pass c_p2]]
 
+    # Add the block's own parts on IN beside equation 6.5, the layout's only in a drawn block
+    variable drawn
+    variable drawn_parts
+    set parts [input_parts $context $spec $gate $a_sf $length]
+    foreach name {mr_overlap mr_junction mr_metal msf_head route} {
+        if {$drawn || $name ni $drawn_parts} {
+            set c_in [expr {$c_in + [dict get $parts $name]}]
+        }
+    }
+
     # Noise terms, the low-pass follower's current leaving OUT through the whole conductance
     set lp [dict get $low_pass figures]
     set gamma_lp [expr {[gamma $lp $branch $temperature] * [dict get $lp gm] / [dict get $low_pass conductance]}]
     set f_hp [dict get $high_pass f_hp]
     set f_lp [dict get $low_pass f_lp]
     set q_sf [::mulcas::buffer_shaper::model::q_sf $c_in $temperature $gamma_sf $f_lp [dict get $figures gm]]
-    set q_hp [::mulcas::buffer_shaper::model::q_hp $c_in $temperature [rule gamma_hp] [dict get $chp total]]
-    set q_lp [::mulcas::buffer_shaper::model::q_lp $c_in $temperature $gamma_lp [dict get $clp total]]
+    set q_hp [::mulcas::buffer_shaper::model::q_hp $c_in $temperature [rule gamma_hp] [plates $chp]]
+    set q_lp [::mulcas::buffer_shaper::model::q_lp $c_in $temperature $gamma_lp [plates $clp]]
     set r_r [dict get $reset r_reset]
     set q_r [::mulcas::buffer_shaper::model::q_r $c_in $temperature [rule gamma_reset] $r_r $f_hp $f_lp $f_par]
     set q_r_approx [::mulcas::buffer_shaper::model::q_r_approx $temperature [rule gamma_reset] $r_r $f_hp]
@@ -718,7 +793,7 @@ proc ::mulcas::buffer_shaper::size::predict {setup design} {
     set without [::mulcas::buffer_shaper::model::q_total $q_sf $q_lp $q_r]
 
     # Conversion gain at the band-pass peak
-    set chp_total [dict get $chp total]
+    set chp_total [plates $chp]
     set division [expr {$chp_total / ($chp_total + [dict get $high_pass c_p2])}]
     set peak [expr {$f_lp / ($f_lp + $f_hp)}]
     set a_lp [dict get $high_pass gain_lp]
@@ -739,7 +814,8 @@ proc ::mulcas::buffer_shaper::size::predict {setup design} {
     dict set peaks total [::mulcas::buffer_shaper::model::q_total {*}[dict values $peaks]]
     dict set peaks without_hp [::mulcas::buffer_shaper::model::q_total [dict get $peaks sf] [dict get $peaks r] \
         [dict get $peaks lp]]
-    return [dict create f_hp $f_hp f_lp $f_lp f_par $f_par f_reset $f_reset c_in $c_in a_sf $a_sf a_lp $a_lp \
+    return [dict create f_hp $f_hp f_lp $f_lp f_par $f_par f_reset $f_reset c_in $c_in c_in_parts $parts \
+        a_sf $a_sf a_lp $a_lp \
         division $division peak $peak enc_peak $peaks r_r $r_r i_ref [dict get $reset i_ref] conversion $conversion \
         gamma_sf $gamma_sf gamma_lp $gamma_lp c_p1 $c_p1 c_p2 [dict get $high_pass c_p2] \
         gm_sf [dict get $figures gm] enc $electrons current [expr {2.0 * $branch}]]
@@ -751,6 +827,7 @@ proc ::mulcas::buffer_shaper::size::report {predictions} {
     say "step 8, predictions at the typical point"
     say "  f_hp [engineering $f_hp Hz], f_lp [engineering $f_lp Hz], f_par [engineering $f_par Hz], reset pole [engineering $f_reset Hz]"
     say "  C_in [engineering $c_in F], A_sf [format %.4f $a_sf], A_lp [format %.4f $a_lp], C_hp division [format %.4f $division]"
+    say "  [parts_text $c_in_parts]"
     say "  R_r [engineering $r_r Ohm], I_ref [engineering $i_ref A], conversion gain [format %.2f [expr {$conversion * 1e6}]] uV per electron"
     say [format "  ENC: buffer %.2f, high-pass resistor %.2f, low-pass %.2f, reset %.2f (equation 6.11 gives %.2f), total %.2f electrons, %.2f without the high-pass resistor" \
         [dict get $enc sf] [dict get $enc hp] [dict get $enc lp] [dict get $enc r] [dict get $enc r_approx] \
@@ -828,15 +905,16 @@ proc ::mulcas::buffer_shaper::size::run {spec points device path rows own_path o
     set chp [mim $context [dict get $spec c_hp]]
     set clp [mim $context [dict get $spec c_lp]]
     say "CHP [dict get $chp count] MIM of [dict get $chp side] um square, [engineering [dict get $chp total] F]; CLP [dict get $clp count] of [dict get $clp side] um, [engineering [dict get $clp total] F]"
+    say "  the extraction adds [engineering [dict get $chp coupling] F] between CHP's plates and [engineering [dict get $clp coupling] F] between CLP's, counted in the corners"
 
     set previous ""
     for {set round 1} {$round <= [rule rounds]} {incr round} {
         say "round $round"
         set currents [branch_current $setup $budget]
         set branch [dict get $currents branch]
-        set low_pass [low_pass $setup $branch [dict get $clp total]]
-        set high_pass [high_pass $setup $low_pass [dict get $chp total]]
-        set buffer [buffer_width $setup $branch [dict get $clp total] [dict get $chp total]]
+        set low_pass [low_pass $setup $branch [plates $clp]]
+        set high_pass [high_pass $setup $low_pass [plates $chp]]
+        set buffer [buffer_width $setup $branch [plates $clp] [plates $chp]]
         set reset [reset $setup]
         set design [dict create branch $branch currents $currents low_pass $low_pass high_pass $high_pass \
             buffer $buffer reset $reset chp $chp clp $clp]
@@ -921,6 +999,7 @@ proc ::mulcas::buffer_shaper::size::record {setup design predictions} {
         nb_filter_hz [dict get $filter corner] hottest [dict get $currents hottest] \
         predicted [dict create f_hp_hz [dict get $predictions f_hp] f_lp_hz [dict get $predictions f_lp] \
             f_par_hz [dict get $predictions f_par] c_in_f [dict get $predictions c_in] \
+            c_in_parts_f [dict get $predictions c_in_parts] \
             a_sf [dict get $predictions a_sf] a_lp [dict get $predictions a_lp] \
             r_r_ohm [dict get $predictions r_r] i_ref_a [dict get $predictions i_ref] \
             current_a [dict get $predictions current] conversion_v_e [dict get $predictions conversion] \
@@ -929,9 +1008,11 @@ proc ::mulcas::buffer_shaper::size::record {setup design predictions} {
         points $points]
 }
 
-# Predictions at the sizes of a build, from the same steps as the sizing
-proc ::mulcas::buffer_shaper::size::evaluate {spec points device sizes} {
+# Predictions at the sizes of a build, from the same steps as the sizing, of the drawn block or
+# of its schematic alone
+proc ::mulcas::buffer_shaper::size::evaluate {spec points device sizes {layout 1}} {
     variable quiet
+    variable drawn
     set setup [setup $spec $points $device {}]
     set typical [dict get $setup typical]
     set context [dict get $setup contexts $typical]
@@ -947,8 +1028,9 @@ proc ::mulcas::buffer_shaper::size::evaluate {spec points device sizes} {
 
     # Every part at its committed size
     set devices [dict get $sizes devices]
-    set saved $quiet
+    set saved [list $quiet $drawn]
     set quiet 1
+    set drawn $layout
     set outcome [catch {
         set design [dict create branch $branch buffer [dict create width [dict get $devices MSF w] \
             length [dict get $devices MSF l]]]
@@ -956,16 +1038,17 @@ proc ::mulcas::buffer_shaper::size::evaluate {spec points device sizes} {
             set side [dict get $devices $name side]
             set count [dict get $devices $name m]
             dict set design $key [dict create count $count side $side \
-                total [expr {$count * [::mulcas::kit::mim $context $side $side]}]]
+                total [expr {$count * [::mulcas::kit::mim $context $side $side]}] \
+                coupling [expr {$count * [::mulcas::kit::mim_coupling $side]}]]
         }
-        dict set design low_pass [low_pass_at $setup $branch [dict get $design clp total] \
+        dict set design low_pass [low_pass_at $setup $branch [plates [dict get $design clp]] \
             [dict get $devices MLP w] [dict get $devices MLP l]]
-        dict set design high_pass [high_pass_at $setup [dict get $design low_pass] [dict get $design chp total] \
+        dict set design high_pass [high_pass_at $setup [dict get $design low_pass] [plates [dict get $design chp]] \
             [dict get $devices RHP units] [dict get $devices RHP l]]
         dict set design reset [reset_at $setup [dict get $devices QN m] [dict get $devices RREF units] \
             [dict get $devices RREF l] [dict get $devices MD m]]
         predict $setup $design
     } result options]
-    set quiet $saved
+    lassign $saved quiet drawn
     return -options $options $result
 }

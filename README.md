@@ -16,7 +16,7 @@ MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. 
 | IN | input | column line from the pixel source follower |
 | OUT | output | to the correlated double sampling stage |
 
-The same tool sizes a second block, the buffer-shaper charge pulse detector of thesis chapter 6, and writes its two cells, the block and the bias cell that an array shares, as schematics of kit devices judged by `signoff` at schematic level until they are drawn (see The buffer-shaper). The figures of the signed-off column amplifier, with its pins and a picture of its layout, are in the datasheet, `doc/column_amp_datasheet.md`. `doc/column_amp_results.md` gives the margins of each row and the study of the supply rejection.
+The same tool sizes a second block, the buffer-shaper charge pulse detector of thesis chapter 6, and writes its two cells, the block and the bias cell that an array shares, as schematics of kit devices. The block is drawn, and `signoff` judges it on its extracted netlist with the bias cell's schematic until the bias cell is drawn too (see The buffer-shaper). The figures of the signed-off column amplifier, with its pins and a picture of its layout, are in the datasheet, `doc/column_amp_datasheet.md`. `doc/column_amp_results.md` gives the margins of each row and the study of the supply rejection.
 
 ## Two commands
 
@@ -25,9 +25,9 @@ From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA 
     make         # check the tools, then build every specification in specs/
     make test    # the project's own tests, on what make left in build/
 
-`make` builds each file of `specs/` in turn with the steps of the block that its `block` key names (`make/column_amp.mk`, `make/buffer_shaper.mk`): it sizes, draws and signs off `specs/column_amp.spec` and writes its views, and it sizes `specs/buffer_shaper.spec`, writes its netlists and decks, compares its predictions with ngspice and signs its schematic off with `signoff run signoff/buffer_shaper.toml`. `make SPEC=FILE` builds one file. `make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
+`make` builds each file of `specs/` in turn with the steps of the block that its `block` key names (`make/column_amp.mk`, `make/buffer_shaper.mk`): it sizes, draws and signs off `specs/column_amp.spec` and writes its views, and it sizes `specs/buffer_shaper.spec`, writes its netlists and decks, draws the block, compares its predictions with ngspice and signs it off with `signoff run signoff/buffer_shaper.toml`. `make SPEC=FILE` builds one file. `make` first checks its tools. When a Debian package that the project uses is missing (tcl, tcllib, gnuplot-nox, patch or git), it installs it if you are root, or stops and prints the one `sudo apt-get install -y ...` line to run. The other tools come with the machine and are never installed by the project: `ngspice`, `magic`, `netgen`, `openvaf`, `$PYTHON_EXE` (a Python with the klayout module), the kit under `$PDK_ROOT/sky130A` and `signoff`. A missing one stops `make` with its name.
 
-`signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. `make` runs it as `signoff run signoff/column_amp.toml`, and as `signoff run signoff/buffer_shaper.toml` for the buffer-shaper, whose schematic it judges while neither cell is drawn (see The buffer-shaper). It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The same configuration signs off the build of any other specification (see Your own specification).
+`signoff` is the sign-off tool of the machine, `/usr/local/bin/signoff`, which runs `/opt/signoff` (read `signoff help`). It builds nothing. `make` runs it as `signoff run signoff/column_amp.toml`, and as `signoff run signoff/buffer_shaper.toml` for the buffer-shaper, whose bias cell is not drawn yet (see The buffer-shaper). It extracts the layout, runs DRC, LVS and the benches at every corner and temperature of the locked limits, plants each fault of `signoff/column_amp.toml` in a copy of the project, and leaves its results in `build/signoff/column_amp/`: `report.json`, the table of rows in `spec/table.md`, every row's figure in `spec/values.csv`, and each bench's deck and log at each point under `spec/BENCH/POINT/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The same configuration signs off the build of any other specification (see Your own specification).
 
 `make` then writes the Verilog-A model and the datasheet of that run into `build/column_amp/views/`, and `make test` checks that the committed ones equal them. `.ci/run` runs these two commands, and between them `make SPEC=tests/cases/column_amp_2pf.spec`, which builds and signs off the 2 pF case of the tests. It counts each of the two builds as one test that passed or failed, and prints `signoff/pending`.
 
@@ -327,13 +327,19 @@ The noise bench replaces MR by a resistor of MR's own resistance from the same d
 
 The ENC is compared as ngspice gives it: each thesis term is referred to IN through the gains from its own node to OUT and set over the signal at the band-pass peak, f_lp / (f_lp + f_hp). The thesis's terms take unity gains, which reads about 10% low for the buffer and the reset and 40% low for the low-pass follower. The model has no flicker noise and leaves out the sinks and the bias cell, so the comparison takes the thermal parts of MSF, MLP and the reset from the noise bench, and `mulcas measure` prints the whole simulated ENC beside it. The kit's ngspice model of res_xhigh_po has a noiseless body, so RHP's noise is a hand term (equation 6.13 referred to IN in the same way) that `mulcas measure` prints apart and that no simulated figure contains. The same holds at f_hp 80 kHz (`tests/cases/buffer_shaper_80k.spec`, with a limits file whose high-pass row is moved to 80 kHz), where the reset pole lies nearest the high-pass corner.
 
+### Layout
+
+`layout/buffer_shaper.tcl` draws the block `buffer_shaper` in Magic from `build/NAME/sizes.tcl` with the kit's generators (`make SPEC=specs/buffer_shaper.spec layout lef`, or `redraw` from the sizes already built). RHP's units lie side by side along the cell as bars of res_xhigh_po_0p35 with a dummy at each end, joined in series at alternate ends from HP at the left. A VSS tap rail runs under them and the row's tap rail over them. MLP, MK2, MK1 and MSF stand in one row of nfets with their gate contacts below, inside a p+ tap ring whose lower side is that rail, and MR stands in the same ring beside MSF, in an n-well tied by an n+ tap beyond its source. MR's drain stripe lies level with MSF's gate contact, so IN is 2.54 um of straight metal 1 (the floorplan's `in_route`, which the generator checks against what it draws) and lies under no MiM. Each stripe rises on metal 1 to a metal 2 track over the row (VSS, NB, BUF, OUT, PR and VDD from the lowest), and CHP and CLP lie over the row and the strip on metal 3 and 4. NB, PR and VDD end at the cell's right edge, VSS is the lower rail and OUT ends at the stack up to CLP. The generator stops naming the size when one cannot be drawn: a device under the kit's least length or width, an RHP unit that is not 0.35 um wide or shorter than the kit's least, a MiM side outside 2 to 30 um, or a MiM count other than one. The cell of the default file is 130.70 um by 22.91 um.
+
+Every transistor line of both netlists carries AD, AS, PD and PS as the kit's generator draws one finger (a 0.29 um diffusion each side of the gate), so the schematic holds MR's drain junction. The sizing's C_in adds the parts that only the layout holds, each printed: MR's drain metal, MSF's gate head and the IN route, from the tech file's extraction coefficients and the generator's shapes. It also counts the capacitance that Magic's extraction puts between each MiM's plates beside the device (10.2 fF across CHP and 46.2 fF across CLP), so the corners are sized for the drawn block and the schematic alone reads about 5% higher. `mulcas measure` compares the schematic's predictions with the schematic and prints the drawn block's beside them.
+
 ### Sign-off
 
-`signoff/buffer_shaper.toml` includes the locked limits and the project's own rows in `signoff/buffer_shaper.rows.toml`: the current at most 2 uA at every corner and at −40, 27 and 85 °C, the start-up within 20 us and I_ref within 2% between the two gmin values, both also at every corner and temperature. Neither cell is drawn yet, so `signoff` fails every row for want of a layout and holds the schematic to each row in an item of its own. Those items must pass, and the rows stand in `signoff/pending` until the layout exists, so the run ends `SIGNOFF OPEN`. `make SPEC=FILE` signs off any other buffer-shaper build with `-D build=NAME`, as for the column amplifier. `doc/buffer_shaper_results.md` gives every row at every point, with the ENC against thesis Table 6.3.
+`signoff/buffer_shaper.toml` includes the locked limits and the project's own rows in `signoff/buffer_shaper.rows.toml`: the current at most 2 uA at every corner and at −40, 27 and 85 °C, the start-up within 20 us and I_ref within 2% between the two gmin values, both also at every corner and temperature, and C_in at most 5.4 fF at tt. The block `buffer_shaper` is drawn, and `signoff` checks its DRC, LVS, extraction and LEF and runs the benches on its extracted netlist with the bias cell's schematic. `shaper_bias` is not drawn yet, so `signoff` fails every row for want of its layout and holds the schematic to each row in an item of its own. Those items must pass, and the rows stand in `signoff/pending` until the bias cell is drawn, so the run ends `SIGNOFF OPEN`. The fault `rhp_unit_shorted` draws the block again with one RHP unit shorted by metal 1, which LVS cannot see, and `spec:highpass` must fail. `make SPEC=FILE` signs off any other buffer-shaper build with `-D build=NAME`, as for the column amplifier. `doc/buffer_shaper_results.md` gives every row at every point, with the ENC against thesis Table 6.3.
 
 ## The code
 
-The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation and device tables, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. `lib/mulcas/buffer_shaper/` holds the buffer-shaper's keys, model (the thesis equations), sizing, netlists of both cells and predictions beside simulation. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
+The library is split by block, so that a second block adds a folder. The files in `lib/mulcas/` are shared and name no block: the specification reader, the kit and corner readers, the device characterisation and device tables, the ngspice runner, the deck writer, the table of predictions beside simulations, the results reader, the shared parts of the datasheet writer and the command line. `lib/mulcas/column_amp/` holds the column amplifier: its specification keys (`block.tcl`), model, sizing, array plan, floorplan, drawing helpers, netlists, benches' predictions, wiring, Verilog-A fit, sweep, datasheet text and steps. `lib/mulcas/buffer_shaper/` holds the buffer-shaper's keys, model (the thesis equations), floorplan rules, sizing, netlists of both cells and predictions beside simulation. The Magic drawing helpers that both generators use are shared, in `lib/mulcas/draw.tcl`. The command line reads the `block` key of the file it is given and runs that block's step. Kit facts that both the sizing and the drawing need, such as the width of a res_high_po_0p69 unit, the side limits of cap_mim_m3_1 and the cut sizes, are kept once, in `lib/mulcas/kit.tcl`.
 
 When you change the code without meaning to change the design, show that nothing moved: `make check-sizes` compares the sizes, `signoff` compares the schematic, the parameters and the LEF with the committed ones, and `$PYTHON_EXE layout/gds_xor.py NEW.gds OLD.gds` compares your GDS with one built from the commit before your change, layer by layer and label by label (the GDS is never committed). It prints every layer and ends with PASS, or FAIL with the count of layers that differ.
 
