@@ -113,7 +113,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - A ``cin`` row of 4.6 fF for the buffer-shaper cannot be met by any layout, because the extraction adds MSF's gate head, MR's drain metal, MR's drain junction (which a netlist without AD and PD omits) and the IN route.
      - high
      - Every transistor line of both cells carries AD, AS, PD and PS as the kit's generator draws one finger (``::mulcas::kit::diffusion``). The prediction counts MR's overlap and drain junction (the kit's phv_model card at zero bias), MR's drain metal, MSF's gate head and the IN route (the tech file's own extraction coefficients times the generator's shapes and the floorplan's route), and prints each part. The project's own row ``cin`` is 5.4 fF. The generator draws IN as 2.54 um of metal 1 and checks the drawn length against the floorplan's.
-     - ``make`` at commit XXXXXXX (figures below as CI's clean clone gave them): the drawn block predicts 5.246 fF (sensor 1.000, outside 2.900, MSF gate 0.250, MR overlap 0.082, MR drain junction 0.252, MR drain metal 0.109, MSF gate head 0.438, route 0.215 fF), the schematic gives 4.600 fF against 4.483 fF of schematic parts, and the shaper bench on the extracted block with the schematic bias gives 5.344 fF at tt, 27 °C, 1.0% under the row. Tests ``shaper_input-*`` (each part against a hand calculation, AD, AS, PD and PS against Magic's extraction of the generator at two sizes of each kind, a tech file without a coefficient or with a garbled one), ``shaper_netlist-1.5`` and ``shaper_netlist-1.6``, ``shaper_layout-1.2`` (the drawn route against the floorplan). The row stands in ``signoff/pending`` until ``shaper_bias`` is drawn.
+     - The CI run of commit 60990a0 (``bash .ci/run`` on a clean clone): the drawn block predicts 5.246 fF (sensor 1.000, outside 2.900, MSF gate 0.250, MR overlap 0.082, MR drain junction 0.252, MR drain metal 0.109, MSF gate head 0.438, route 0.215 fF), the schematic gives 4.600 fF against 4.483 fF of schematic parts, and the shaper bench on the extracted block with the schematic bias gives 5.344 fF at tt, 27 °C, 1.0% under the row. Tests ``shaper_input-*`` (each part against a hand calculation, AD, AS, PD and PS against Magic's extraction of the generator at two sizes of each kind, a tech file without a coefficient or with a garbled one), ``shaper_netlist-1.5`` and ``shaper_netlist-1.6``, ``shaper_layout-1.2`` (the drawn route against the floorplan). The row stands in ``signoff/pending`` until ``shaper_bias`` is drawn.
    * - 21
      - A wide MD passes LVS, because netgen merges parallel devices by summed width, while 100 devices 4.2 um wide draw about 12 times the current of 1000 of 0.42 um at the same V_SG and cut R_r to about 70 MOhm.
      - medium
@@ -168,9 +168,9 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - The first layout of ``buffer_shaper`` gave f_hp 149.8 kHz and f_lp 1522 kHz after extraction against 159.9 kHz and 1594 kHz on the schematic, because Magic's extraction puts the top plate's metal 4 over the bottom plate's metal 3 between a MiM's plates beside the device (9.3 fF across CHP, 46 fF across CLP). One RHP unit shorted then raised f_hp to 185.2 kHz only, inside the 192 kHz limit, so the planted fault could not be caught.
      - high
      - The sizing counts each MiM's plate coupling from the tech file's metal 4 over metal 3 coefficients and the generator's top plate (``::mulcas::kit::mim_coupling``, 10.19 fF for CHP and 46.16 fF for CLP) in both corners, so the drawn block is sized for 160 kHz and 1.6 MHz, and the schematic alone reads higher (167.7 kHz and 1670 kHz). ``mulcas measure`` compares the schematic predictions with the schematic and prints the drawn block's. The OUT track ends at CLP's stack instead of the cell's edge.
-     - ``make`` at commit XXXXXXX: 157.1 kHz and 1595.7 kHz on the extracted block with the schematic bias against 160.0 kHz and 1603 kHz predicted; with one unit shorted, 194.4 kHz, and the ``rhp_unit_shorted`` ``[[fault]]`` is caught by ``spec:highpass``. Test ``shaper_input-1.4`` (the coupling of a 9.85 um MiM against a hand value), ``shaper_input-1.3`` (a tech file without the coefficients stops).
+     - The CI run of commit 60990a0: 157.1 kHz and 1595.7 kHz on the extracted block with the schematic bias against 160.0 kHz and 1603 kHz predicted; with one unit shorted, 194.4 kHz, and the ``rhp_unit_shorted`` ``[[fault]]`` is caught by ``spec:highpass``. Test ``shaper_input-1.4`` (the coupling of a 9.85 um MiM against a hand value), ``shaper_input-1.3`` (a tech file without the coefficients stops).
    * - P11
      - The first layout placed MR in its own guarded n-well outside the row's ring, so IN ran 6.11 um of metal 1 across two rings and C_in extracted at 5.755 fF, over the 5.4 fF row.
      - high
      - MR sits inside the row's ring beside MSF, with its drain stripe level with MSF's gate contact, in an n-well that an n+ tap beyond its source ties, so IN is 2.54 um of straight metal 1. The gap between MSF's diffusion and MR's n-well (1.2 um) is the least that keeps the two hvi regions 0.7 um apart.
-     - ``make`` at commit XXXXXXX: C_in 5.344 fF extracted. Tests ``shaper_layout-1.1`` to ``shaper_layout-1.4`` (the drawn devices against the sizes, the route, an even unit count, DRC and LVS of both).
+     - The CI run of commit 60990a0: C_in 5.344 fF extracted. Tests ``shaper_layout-1.1`` to ``shaper_layout-1.4`` (the drawn devices against the sizes, the route, an even unit count, DRC and LVS of both).

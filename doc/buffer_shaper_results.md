@@ -1,6 +1,6 @@
 # Buffer-shaper results
 
-These are the figures of the buffer-shaper as sized from `specs/buffer_shaper.spec`, written as two schematics of kit devices, `cells/buffer_shaper.spice` and `cells/shaper_bias.spice`, and with the block `buffer_shaper` drawn. The bias cell `shaper_bias` is not drawn yet. The rows come from `signoff run signoff/buffer_shaper.toml` in the CI run of commit XXXXXXX (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN with every row waiting for the bias cell's layout), at the three locked corners (tt, ss and ff) at −40, 27 and 85 °C. `signoff` runs each bench on the extracted netlist of the block with the bias cell's schematic, and calls that item the schematic item while the bias cell has no layout. The figures of the schematic alone, the predictions, the noise and the pulse come from `mulcas measure` in the same run, at tt, 27 °C. You can reproduce them with `make`, and read them in `build/signoff/buffer_shaper/spec/values.csv`, the bench logs under `build/signoff/buffer_shaper/spec/` and `build/buffer_shaper/measure.txt`.
+These are the figures of the buffer-shaper as sized from `specs/buffer_shaper.spec`, written as two schematics of kit devices, `cells/buffer_shaper.spice` and `cells/shaper_bias.spice`, and with the block `buffer_shaper` drawn. The bias cell `shaper_bias` is not drawn yet. The rows come from `signoff run signoff/buffer_shaper.toml` in the CI run of commit 60990a0 (`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN with every row waiting for the bias cell's layout), at the three locked corners (tt, ss and ff) at −40, 27 and 85 °C. `signoff` runs each bench on the extracted netlist of the block with the bias cell's schematic, and calls that item the schematic item while the bias cell has no layout. The figures of the schematic alone, the predictions, the noise and the pulse come from `mulcas measure` in the same run, at tt, 27 °C. You can reproduce them with `make`, and read them in `build/signoff/buffer_shaper/spec/values.csv`, the bench logs under `build/signoff/buffer_shaper/spec/` and `build/buffer_shaper/measure.txt`.
 
 ## Design
 
