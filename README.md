@@ -31,7 +31,7 @@ From a fresh clone, with the SKY130 kit under `$PDK_ROOT` and the machine's EDA 
 
 `make` then writes the Verilog-A model and the datasheet of that run into `build/column_amp/views/`, and `make test` checks that the committed ones equal them. `.ci/run` runs these two commands, and between them `make SPEC=tests/cases/column_amp_2pf.spec`, which builds and signs off the 2 pF case of the tests. It counts each of the two builds as one test that passed or failed, and prints `signoff/pending`.
 
-From a clean clone, `make` took 6 min 3 s (both blocks), `make SPEC=tests/cases/column_amp_2pf.spec` 3 min 9 s and `make test` 3 min 18 s on 8 cores, and 12 min 51 s, 10 min 48 s and 11 min 46 s on 2 cores (`taskset -c 0,1`), in the CI runs of commit 9079c0a, which took 12 min 30 s and 35 min 24 s in all. `make` runs the sign-off again only when one of its inputs has changed.
+From a clean clone, `make` took 7 min 21 s (both blocks), `make SPEC=tests/cases/column_amp_2pf.spec` 4 min 0 s and `make test` 3 min 58 s on 8 cores in the CI run of commit 60990a0 (15 min 19 s in all), and 19 min 58 s, 12 min 7 s and 13 min 28 s on 2 cores (`taskset -c 0,1`) in the CI run of commit d45ff92 (45 min 33 s in all). `make` runs the sign-off again only when one of its inputs has changed.
 ## The specification file
 
 The file is a list of `key value` lines with SPICE suffixes (`f p n u m k meg`). Its first key, `block`, names the block that the file specifies, and the other keys are that block's. MULCAS reads the file and never writes it. A file whose first key is not `block`, or which names a block that MULCAS does not have, stops every step with the file and line. A key that is missing, unknown, given twice or garbled, a value without the suffix that its unit needs (`cload 1`), a value in two words (`cload 1 pF`) and a value out of range each stop the run with the file, line and key.
