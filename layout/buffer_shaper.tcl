@@ -24,10 +24,10 @@ proc ::mulcas::buffer_shaper::layout::draw_cell {build} {
     start_cell $build buffer_shaper
     set strip [draw_strip [dict get $devices RHP]]
     set rails [draw_rails $strip]
-    set row [draw_row $devices $rails]
+    set caps [draw_capacitors $devices]
+    set row [draw_row $devices $rails $caps]
     set reset [draw_reset [dict get $devices MR] $row]
     set row [draw_ring $row $reset $rails]
-    set caps [draw_capacitors $devices]
     set tracks [draw_tracks $row $reset $strip]
     route_strip $strip $rails $tracks $row $caps
     set tracks [route_row $row $rails $tracks $caps]
@@ -176,12 +176,11 @@ proc ::mulcas::buffer_shaper::layout::draw_strip {rhp} {
     set heads [moved [cell_rects $cell xpolycontact] $x $y 1]
     set bars {}
     foreach row [groups $heads y] {
-        lassign $row a b c d
         set pair [lmap head $heads {
             expr {abs([lindex [centre $head] 1] - ([lindex [centre $row] 1])) < 0.2 ? $head : [continue]}
         }]
         set pair [lsort -real -index 0 $pair]
-        lappend bars [dict create y [lindex [centre $row] 1] left [lindex $pair 0] right [lindex $pair end]]
+        lappend bars [dict create left [lindex $pair 0] right [lindex $pair end]]
     }
     if {[llength $bars] != $units + 2} {
         error "expected [expr {$units + 2}] resistor bars, found [llength $bars]"
@@ -212,9 +211,9 @@ proc ::mulcas::buffer_shaper::layout::draw_rails {strip} {
     return [dict create low $low high $high]
 }
 
-# Paint a p+ tap strip with its li and contacts, and metal 1 when asked
-proc ::mulcas::buffer_shaper::layout::tap_strip {x0 y0 x1 y1 metal} {
-    rect mvpsd $x0 $y0 $x1 $y1
+# Paint a tap strip, p+ unless named, with its li and contacts, and metal 1 when asked
+proc ::mulcas::buffer_shaper::layout::tap_strip {x0 y0 x1 y1 metal {diffusion mvpsd} {contact mvpsc}} {
+    rect $diffusion $x0 $y0 $x1 $y1
     rect li $x0 $y0 $x1 $y1
     set inset [rule cut_inset]
     set cut [half guard_cut]
@@ -225,7 +224,7 @@ proc ::mulcas::buffer_shaper::layout::tap_strip {x0 y0 x1 y1 metal} {
         set middle [expr {($x0 + $x1) / 2.0}]
         set cuts [list [expr {$middle - $cut}] [expr {$y0 + $inset}] [expr {$middle + $cut}] [expr {$y1 - $inset}]]
     }
-    rect mvpsc {*}$cuts
+    rect $contact {*}$cuts
     if {$metal} {
         rect metal1 $x0 $y0 $x1 $y1
         rect mcon {*}$cuts
@@ -233,7 +232,7 @@ proc ::mulcas::buffer_shaper::layout::tap_strip {x0 y0 x1 y1 metal} {
 }
 
 # Draw MLP, MK2, MK1 and MSF in one row inside a p+ tap ring on the high rail
-proc ::mulcas::buffer_shaper::layout::draw_row {devices rails} {
+proc ::mulcas::buffer_shaper::layout::draw_row {devices rails caps} {
     set floor [lindex [dict get $rails high] 3]
     set x [expr {[rule row_left] + [rule ring_width] + [rule ring_gap]}]
     set row [dict create]
@@ -245,7 +244,8 @@ proc ::mulcas::buffer_shaper::layout::draw_row {devices rails} {
         lassign [extent [cell_rects $cell mvndiff]] dx0 dy0 dx1 dy1
         lassign [extent [cell_rects $cell poly]] gx0 gy0 gx1 gy1
         if {$name eq "MSF"} {
-            set x [expr {max($x, [msf_left $devices])}]
+            # Start MSF past CLP's plate, so that IN lies under no plate
+            set x [expr {max($x, [lindex [dict get $caps CLP plate] 2] + [rule msf_gap])}]
         }
         set centre_x [expr {$x - $dx0}]
         set centre_y [expr {$floor + [rule ring_gap] - $gy0}]
@@ -279,13 +279,6 @@ proc ::mulcas::buffer_shaper::layout::draw_ring {row reset rails} {
     return $row
 }
 
-# Left edge of MSF's diffusion, past both MiMs, so that IN lies under no plate
-proc ::mulcas::buffer_shaper::layout::msf_left {devices} {
-    set overhang [::mulcas::kit::fact mim_overhang]
-    return [expr {[rule chp_left] + [dict get $devices CHP side] + [dict get $devices CLP side]
-        + 2.0 * $overhang + [rule cap_gap] + [rule msf_gap]}]
-}
-
 # Draw MR beside MSF inside the row's ring, its drain stripe level with MSF's gate contact, in an
 # n-well that an n+ tap beyond its source ties
 proc ::mulcas::buffer_shaper::layout::draw_reset {mr row} {
@@ -293,8 +286,8 @@ proc ::mulcas::buffer_shaper::layout::draw_reset {mr row} {
         nf 1 guard 0 topc 1 botc 0]
     lassign [extent [cell_rects $cell mvpdiff]] dx0 dy0 dx1 dy1
     set contacts [groups [cell_rects $cell mvpdiffc] x]
-    lassign [centre [lindex $contacts 0]] stripe_x stripe_y
-    lassign [centre [dict get $row MSF gate]] gate_x gate_y
+    set stripe_y [lindex [centre [lindex $contacts 0]] 1]
+    set gate_y [lindex [centre [dict get $row MSF gate]] 1]
     set well_x0 [expr {[lindex [dict get $row MSF box] 2] + [rule reset_gap]}]
     set enclosure [rule well_enclosure]
     set x [expr {$well_x0 + $enclosure - $dx0}]
@@ -308,12 +301,8 @@ proc ::mulcas::buffer_shaper::layout::draw_reset {mr row} {
     set tap_x1 [expr {$tap_x0 + [rule tap_width]}]
     set half [expr {[rule tap_height] / 2.0}]
     set middle [expr {$y + $stripe_y}]
-    rect mvnsd $tap_x0 [expr {$middle - $half}] $tap_x1 [expr {$middle + $half}]
-    rect li $tap_x0 [expr {$middle - $half}] $tap_x1 [expr {$middle + $half}]
-    set cut [half guard_cut]
+    tap_strip $tap_x0 [expr {$middle - $half}] $tap_x1 [expr {$middle + $half}] 0 mvnsd mvnsc
     set tap_middle [expr {($tap_x0 + $tap_x1) / 2.0}]
-    rect mvnsc [expr {$tap_middle - $cut}] [expr {$middle - $half + [rule cut_inset]}] \
-        [expr {$tap_middle + $cut}] [expr {$middle + $half - [rule cut_inset]}]
     set well [list $well_x0 [expr {min($y + $dy0, $middle - $half) - $enclosure}] \
         [expr {$tap_x1 + $enclosure}] [expr {max($y + $dy1, $middle + $half) + $enclosure}]]
     rect nwell {*}$well
@@ -362,12 +351,10 @@ proc ::mulcas::buffer_shaper::layout::draw_tracks {row reset strip} {
     return $tracks
 }
 
-# Paint a riser of metal 1 from a point up or down to a height, with a via 1 at its end when asked
-proc ::mulcas::buffer_shaper::layout::riser {x y0 y1 {via 1}} {
+# Paint a riser of metal 1 from a point up to a track, with a via 1 onto it
+proc ::mulcas::buffer_shaper::layout::riser {x y0 y1} {
     vline metal1 $x $y0 $y1 [half riser]
-    if {$via} {
-        via1 $x $y1
-    }
+    via1 $x $y1
 }
 
 # Join the strip's units in series, tie the dummies and take HP and VDD out
@@ -406,7 +393,7 @@ proc ::mulcas::buffer_shaper::layout::route_strip {strip rails tracks row caps} 
     via1 $x $gate_y
     rect metal1 $x [expr {$gb - [rule pad_cover]}] [expr {($ga + $gc) / 2.0}] [expr {$gd + [rule pad_cover]}]
     stack $x $stack_y
-    hline metal4 $stack_y $x [expr {$ta + 1.0}]
+    hline metal4 $stack_y $x [expr {$ta + [rule top_reach]}]
 
     # VDD end of the last unit
     if {$units % 2} {
@@ -442,6 +429,7 @@ proc ::mulcas::buffer_shaper::layout::hp_x {strip} {
 # Take each stripe of the row up to its track, join the sink gates and tie the row to its rail;
 # return the tracks with OUT's end
 proc ::mulcas::buffer_shaper::layout::route_row {row rails tracks caps} {
+    set x_of [dict create]
     foreach {name side net} {
         MLP left VDD   MLP right OUT
         MK2 left OUT   MK2 right VSS
@@ -450,6 +438,7 @@ proc ::mulcas::buffer_shaper::layout::route_row {row rails tracks caps} {
     } {
         lassign [centre [dict get $row $name $side]] x y
         riser $x $y [dict get $tracks $net]
+        dict lappend x_of $net $x
     }
 
     # NB from both sink gates up between the sinks
@@ -464,12 +453,8 @@ proc ::mulcas::buffer_shaper::layout::route_row {row rails tracks caps} {
     set vss_x [expr {([lindex [dict get $row MK1 box] 2] + [lindex [dict get $row MSF box] 0]) / 2.0}]
     riser $vss_x [lindex [centre [dict get $rails high]] 1] [dict get $tracks VSS]
 
-    # Tracks, each from its first stripe to its last, NB, OUT and VDD on to the cell's edge
+    # Tracks, each from its first riser to its last, NB and VDD on to the cell's edge
     set right_edge [dict get $tracks right_end]
-    set x_of [dict create]
-    foreach {name side net} {MLP left VDD MLP right OUT MK2 left OUT MK2 right VSS MK1 left VSS MK1 right BUF MSF left BUF MSF right VDD} {
-        dict lappend x_of $net [lindex [centre [dict get $row $name $side]] 0]
-    }
     dict lappend x_of NB $nb_x $right_edge
     dict lappend x_of VSS $vss_x
     dict lappend x_of VDD [dict get $tracks left_end] $right_edge
@@ -488,7 +473,7 @@ proc ::mulcas::buffer_shaper::layout::route_row {row rails tracks caps} {
     set gap_x [expr {([lindex $chp 2] + [lindex $clp 0]) / 2.0}]
     set out_y [dict get $tracks OUT]
     stack $gap_x $out_y
-    hline metal4 $out_y $gap_x [expr {[lindex [dict get $caps CLP top] 0] + 1.0}]
+    hline metal4 $out_y $gap_x [expr {[lindex [dict get $caps CLP top] 0] + [rule top_reach]}]
     dict lappend x_of OUT $gap_x
     dict set tracks out_pin $gap_x
 
@@ -499,7 +484,7 @@ proc ::mulcas::buffer_shaper::layout::route_row {row rails tracks caps} {
     return $tracks
 }
 
-# Join IN from MSF's gate to MR's drain, take MR's gate to PR and its source and ring to VDD
+# Join IN from MSF's gate to MR's drain, take MR's gate to PR and its source and well's tap to VDD
 proc ::mulcas::buffer_shaper::layout::route_reset {row reset tracks} {
     set pad [dict get $row MSF gate]
     lassign [centre $pad] gate_x gate_y
@@ -566,7 +551,6 @@ if {[catch {
     lappend auto_path [file join $root lib]
     package require mulcas
     source [file join $root lib mulcas draw.tcl]
-    source [file join $root lib mulcas buffer_shaper floorplan.tcl]
     namespace eval ::mulcas::buffer_shaper::layout {
         namespace import ::mulcas::draw::*
     }

@@ -1,6 +1,17 @@
 # Column amplifier layout
 
-namespace eval ::mulcas::column_amp::layout {}
+namespace eval ::mulcas::column_amp::layout {
+    # Wire half widths in um beyond the shared ones
+    variable wires {
+        bar           0.18
+        stripe_pad_x  0.18
+        stripe_pad_y  0.25
+        jumper        0.3
+        dummy         0.295
+        tap           0.2
+        tie           0.3
+    }
+}
 
 # Read one floorplan rule
 proc ::mulcas::column_amp::layout::rule {name} {
@@ -9,6 +20,8 @@ proc ::mulcas::column_amp::layout::rule {name} {
 
 # Draw the cell from the sizes of a build
 proc ::mulcas::column_amp::layout::draw_cell {build} {
+    variable wires
+    wire_names $wires
     set path [file join $build sizes.tcl]
     set sizes [check_sizes [::mulcas::cli::load $path "size SPEC"] $path]
     start_cell $build

@@ -262,12 +262,13 @@ def check_png(png):
             raise RuntimeError("%s is not a PNG" % png)
 
 
-def main(argv):
-    if len(argv) != 4:
-        say("usage: render.py GDS PNG PLAN")
+def command(argv, usage, function):
+    """Exit status of a picture script run with the arguments that its usage names."""
+    if len(argv) != len(usage.split()):
+        say("usage: " + usage)
         return 2
     try:
-        render(argv[1], argv[2], argv[3])
+        function(*argv[1:])
     except Unreadable as error:
         say("FAIL: %s" % error)
         return 2
@@ -275,6 +276,10 @@ def main(argv):
         say("FAIL: %s" % error)
         return 1
     return 0
+
+
+def main(argv):
+    return command(argv, "render.py GDS PNG PLAN", render)
 
 
 if __name__ == "__main__":

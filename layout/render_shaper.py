@@ -5,8 +5,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-from gds_file import Unreadable
-from render import Mismatch, draw, note, ports, say, span
+from render import Mismatch, command, draw, note, ports, say, span
 
 # Scale of the picture, and the room around the cell in um for the labels
 PIXELS_PER_UM = 12.0
@@ -87,20 +86,5 @@ def render(gds, png):
     draw(gds, png, MARGINS, PIXELS_PER_UM, places, annotate)
 
 
-def main(argv):
-    if len(argv) != 3:
-        say("usage: render_shaper.py GDS PNG")
-        return 2
-    try:
-        render(argv[1], argv[2])
-    except Unreadable as error:
-        say("FAIL: %s" % error)
-        return 2
-    except (Mismatch, RuntimeError) as error:
-        say("FAIL: %s" % error)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(command(sys.argv, "render_shaper.py GDS PNG", render))

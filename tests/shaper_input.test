@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+source [file join $top lib mulcas draw.tcl]
 set context [::mulcas::kit::context tt nom]
 
 # Parts of C_in at a sensing node of 1 and 2.9 fF, an MSF gate of 0.1 and 0.5 fF and a gain of 0.8
@@ -43,23 +44,14 @@ proc drawn {name devices} {
     set output [exec magic -dnull -noconsole -rcfile $magicrc [file join $folder draw.tcl] < /dev/null 2>@1]
     puts [join [lsearch -all -inline [split $output \n] {magic: *}] \n]
 
-    # Read each cell's rectangles, Magic's internal unit being 0.005 um at magscale 1 2
+    # Read each cell's rectangles of the layers the tests measure
     set cells [dict create]
     foreach {index kind w l} $devices {
-        set channel [open [file join $folder device$index.mag] r]
-        set text [read $channel]
-        close $channel
-        if {![regexp {magscale 1 2} $text]} {
-            error "device$index.mag is not at magscale 1 2"
-        }
-        set layer ""
         set rects [dict create]
-        foreach line [split $text \n] {
-            if {[regexp {^<< (\S+) >>} $line -> layer]} {
-                continue
-            }
-            if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-                dict lappend rects $layer [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * 0.005}}]
+        foreach layer {mvnmos mvpmos poly polycont locali viali metal1 mvpdiffc} {
+            set found [::mulcas::draw::cell_rects [file join $folder device$index] $layer]
+            if {[llength $found] > 0} {
+                dict set rects $layer $found
             }
         }
         dict set cells $index $rects
@@ -164,7 +156,7 @@ test shaper_input-1.2 {a tech file without the nominal allm1 area line, or with 
 
 test shaper_input-1.3 {a tech file without the metal 4 over metal 3 lines stops naming them} -body {
     failure {::mulcas::kit::extraction [file join $cases tech_no_mim_overlap.tech]}
-} -match glob -result {*tech_no_mim_overlap.tech: extract style ngspice() has no defaultareacap for allm4/allm3}
+} -match glob -result {*tech_no_mim_overlap.tech: extract style ngspice() has no defaultoverlap for allm4 over allm3}
 
 # A 9.85 um MiM has a top plate of 9.46 um: 9.46^2 x 84.03 + 4 x 9.46 x 70.52 aF = 7520 + 2668 aF.
 # Magic's extraction of the committed layout put 9.34 fF between HP and BUF.

@@ -5,19 +5,13 @@ namespace eval ::mulcas::draw {
     namespace export half wire_names ongrid place rect hline vline mcon via1 via2 via3 pin cell_rects extent cluster
 
     # Wire half widths in um
-    # Routes take their layer's width unless a drawing names another.
+    # Routes take their layer's width unless a drawing names another, and each generator adds
+    # its own names with wire_names.
     variable wires {
         metal2        0.2
         metal3        0.2
         metal4        0.3
-        bar           0.18
-        stripe_pad_x  0.18
-        stripe_pad_y  0.25
-        jumper        0.3
-        dummy         0.295
         guard_cut     0.13
-        tap           0.2
-        tie           0.3
         pin           0.2
     }
 }

@@ -561,8 +561,9 @@ proc ::mulcas::kit::tech_file {} {
     return [file join $libraries magic $pdk.tech]
 }
 
-# Substrate capacitance coefficients of poly, li and metal 1 that Magic extracts with its first
-# style in its first variant (ngspice()), area in aF/um^2 and perimeter in aF/um
+# Capacitance coefficients that Magic extracts with its first style in its first variant
+# (ngspice()): poly, li and metal 1 over the substrate, and a MiM's top-plate metal 4 over its
+# bottom-plate metal 3, area in aF/um^2 and perimeter in aF/um
 proc ::mulcas::kit::extraction {{path ""}} {
     variable cache
     if {$path eq ""} {
@@ -579,8 +580,19 @@ proc ::mulcas::kit::extraction {{path ""}} {
     set lines [split [read $channel] \n]
     close $channel
 
+    # Lines that give each coefficient, by their words before the value
+    set wanted {
+        {defaultareacap *poly active}                    {poly area}
+        {defaultperimeter *poly active}                  {poly perimeter}
+        {defaultareacap allli locali}                    {li area}
+        {defaultperimeter allli locali}                  {li perimeter}
+        {defaultareacap allm1 metal1}                    {metal1 area}
+        {defaultperimeter allm1 metal1}                  {metal1 perimeter}
+        {defaultoverlap allm4 metal4 allm3 metal3}       {metal4_metal3 area}
+        {defaultsideoverlap allm4 metal4 allm3 metal3}   {metal4_metal3 perimeter}
+    }
+
     # Walk the extract section's first style, where the first variant is in force
-    set layers {*poly poly allli li allm1 metal1 allm4/allm3 metal4_metal3}
     set found [dict create]
     set section ""
     set styles 0
@@ -616,39 +628,38 @@ proc ::mulcas::kit::extraction {{path ""}} {
             set active [expr {[lindex $words 1] eq "*" || $first in [split [lindex $words 1] ,]}]
             continue
         }
-        # Take the top plate's metal 4 over the bottom plate's metal 3 under the pair's name
-        if {$active && $head in {defaultoverlap defaultsideoverlap} && [lrange $words 1 4] eq {allm4 metal4 allm3 metal3}} {
-            set words [list [expr {$head eq "defaultoverlap" ? "defaultareacap" : "defaultperimeter"}] allm4/allm3 \
-                metal4 [lindex $words 5]]
-        }
-        if {!$active || $head ni {defaultareacap defaultperimeter defaultoverlap defaultsideoverlap} || [llength $words] != 4} {
+        set leading [lrange $words 0 end-1]
+        if {!$active || ![dict exists $wanted $leading] || [dict exists $found $leading]} {
             continue
         }
-        lassign $words kind types plane value
-        if {![dict exists $layers $types] || [dict exists $found $kind $types]} {
-            continue
-        }
+        set value [lindex $words end]
         if {![string is double -strict $value] || $value <= 0} {
-            return -code error -errorcode {MULCAS KIT} "$path: $kind of $types is '$value', not a positive number"
+            return -code error -errorcode {MULCAS KIT} "$path: [coefficient $leading of] is '$value', not a positive number"
         }
-        dict set found $kind $types $value
+        dict set found $leading $value
     }
     if {$styles == 0} {
         return -code error -errorcode {MULCAS KIT} "$path has no extract style"
     }
 
     set result [dict create]
-    dict for {types layer} $layers {
-        foreach {kind name} {defaultareacap area defaultperimeter perimeter} {
-            if {![dict exists $found $kind $types]} {
-                return -code error -errorcode {MULCAS KIT} \
-                    "$path: extract style $style$first has no $kind for $types"
-            }
-            dict set result $layer $name [dict get $found $kind $types]
+    dict for {leading place} $wanted {
+        if {![dict exists $found $leading]} {
+            return -code error -errorcode {MULCAS KIT} "$path: extract style $style$first has no [coefficient $leading for]"
         }
+        dict set result {*}$place [dict get $found $leading]
     }
     dict set cache $key $result
     return $result
+}
+
+# Name of a tech file's coefficient from its line's words, such as defaultareacap for allm1
+proc ::mulcas::kit::coefficient {leading joint} {
+    set kind [lindex $leading 0]
+    if {[llength $leading] == 5} {
+        return "$kind $joint [lindex $leading 1] over [lindex $leading 3]"
+    }
+    return "$kind $joint [lindex $leading 1]"
 }
 
 # Capacitance in farads that Magic's extraction puts between a MiM's plates beside the

@@ -33,6 +33,7 @@ namespace eval ::mulcas::buffer_shaper::floorplan {
         stack_pad         0.25
         via_lift          0.5
         plate_reach       0.8
+        top_reach         1.0
         pin_length        0.4
     }
 }

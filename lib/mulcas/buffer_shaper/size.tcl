@@ -173,6 +173,12 @@ proc ::mulcas::buffer_shaper::size::mim {context capacitance} {
         }
     }
     set side [expr {round(($low + $high) / 2.0 / $grid) * $grid}]
+    return [mims $context $side $count]
+}
+
+# Square MiMs of a side in parallel: the devices' capacitance, and the coupling that the
+# extraction adds between their plates
+proc ::mulcas::buffer_shaper::size::mims {context side count} {
     return [dict create count $count side $side total [expr {$count * [::mulcas::kit::mim $context $side $side]}] \
         coupling [expr {$count * [::mulcas::kit::mim_coupling $side]}]]
 }
@@ -1035,11 +1041,7 @@ proc ::mulcas::buffer_shaper::size::evaluate {spec points device sizes {layout 1
         set design [dict create branch $branch buffer [dict create width [dict get $devices MSF w] \
             length [dict get $devices MSF l]]]
         foreach name {CHP CLP} key {chp clp} {
-            set side [dict get $devices $name side]
-            set count [dict get $devices $name m]
-            dict set design $key [dict create count $count side $side \
-                total [expr {$count * [::mulcas::kit::mim $context $side $side]}] \
-                coupling [expr {$count * [::mulcas::kit::mim_coupling $side]}]]
+            dict set design $key [mims $context [dict get $devices $name side] [dict get $devices $name m]]
         }
         dict set design low_pass [low_pass_at $setup $branch [plates [dict get $design clp]] \
             [dict get $devices MLP w] [dict get $devices MLP l]]
