@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, findings 9 to 12 those of its review of the linearity change, and findings 13 to 17 those of its review of the buffer-shaper plan, and findings 18 to 21 those of its review of the layout and views plan, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, finding P6 against the shape of the code before the second block, findings P7 to P9 against the buffer-shaper's schematic and benches, and findings P10 and P11 against the buffer-shaper's first layout. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This table keeps every finding against the MULCAS plan with the case that fails, its severity, the fix that the project carries, and the test or run that covers it. Findings 1 to 8 are those of the design review of the architecture, findings 9 to 12 those of its review of the linearity change, and findings 13 to 17 those of its review of the buffer-shaper plan, and findings 18 to 21 those of its review of the layout and views plan, numbered as there. Finding P1 was raised against the project's first layout, findings P2 to P5 against the signed-off column amplifier, in its review of CI time, hand-over, supply rejection and sizing of any specification, finding P6 against the shape of the code before the second block, findings P7 to P9 against the buffer-shaper's schematic and benches, findings P10 and P11 against the buffer-shaper's first layout, and finding P12 against two statements of the documents. Where a covering test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74ea, with ``PDK`` unset and an empty ``HOME``: the sizes from its ``make``, the figures of tests from its ``make test``, and the rows from its ``signoff run signoff/column_amp.toml`` on the extracted layout. A row that quotes another source names it.
 
@@ -48,7 +48,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - A 1 GOhm PTAT reset needs 26 pA and an unbuildable resistor.
      - medium
      - Run the PTAT near 26 nA with about 2 MOhm, scale the reset pfet 1000:1, add a start-up path, report at gmin 1e-12 and 1e-15. Step 7 of ``mulcas size`` sets R in whole res_xhigh_po units and K in whole copies of MR, with eta of the simulated pnp pair and rho, the ratio that MD's drain bias adds, from the reset pair's table.
-     - The sizes give R = 1.94 MOhm in 2 units of 0.35 by 131.565 um, I_ref 28.27 nA, eta 1.020, rho 1.093 (MD at V_SD 0.609 V) and K = 1000 for R_r = 1.000 GOhm. ``shaper_bias`` is written from them with a start-up leg that senses a copy of the core current. In the CI run of commit 77f3e1e the bias bench gives I_ref 28.28 nA at gmin 1e-12 at tt, 27 °C, the two gmin values within 0.017% at every point (own row ``iref_gmin``, at most 2%), start-up within 5.08 us at ss, −40 °C, the slowest point (own row ``startup``, at most 20 us), the voltage across R within 0.3% of the pnp pair's delta V_BE (``core_pct``), and R_r = 0.982 GOhm at tt against 1.000 predicted. Tests ``shaper_model-3.1`` to ``shaper_model-3.3`` (R_r against a hand value and its sense), ``tables-5.3`` (the reset pair's table against a direct simulation), ``shaper_bench-2.1`` to ``shaper_bench-2.3`` (I_ref, R_r and the start-up time of a stand-in by hand, and a core that never starts stops the bench), and the ``rr_inverted`` ``[[fault]]``, which takes R_r as I_ref / U_T and makes ``mulcas measure`` fail on R_r.
+     - The sizes give R = 1.94 MOhm in 2 units of 0.35 by 131.565 um, I_ref 28.27 nA, eta 1.020, rho 1.093 (MD at V_SD 0.609 V) and K = 1000 for R_r = 1.000 GOhm. ``shaper_bias`` is written from them with a start-up leg that senses a copy of the core current. In the CI run of commit 77f3e1e the bias bench gives I_ref 28.28 nA at gmin 1e-12 at tt, 27 °C, the two gmin values within 0.017% at every point (own row ``iref_gmin``, at most 2%), the core's first 90% crossing at 5.08 us at ss, −40 °C, the slowest point (own row ``startup``, at most 20 us), the voltage across R within 0.3% of the pnp pair's delta V_BE (``core_pct``), and R_r = 0.982 GOhm at tt against 1.000 predicted. Tests ``shaper_model-3.1`` to ``shaper_model-3.3`` (R_r against a hand value and its sense), ``tables-5.3`` (the reset pair's table against a direct simulation), ``shaper_bench-2.1`` to ``shaper_bench-2.3`` (I_ref, R_r and the start-up time of a stand-in by hand, and a core that never starts stops the bench), and the ``rr_inverted`` ``[[fault]]``, which takes R_r as I_ref / U_T and makes ``mulcas measure`` fail on R_r.
    * - 8
      - ``signoff`` fails every buffer-shaper row while the block has no layout.
      - medium
@@ -174,3 +174,8 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - high
      - MR sits inside the row's ring beside MSF, with its drain stripe level with MSF's gate contact, in an n-well that an n+ tap beyond its source ties, so IN is 2.54 um of straight metal 1. The gap between MSF's diffusion and MR's n-well (1.2 um) is the least that keeps the two hvi regions 0.7 um apart.
      - The CI run of commit 60990a0: C_in 5.344 fF extracted. Tests ``shaper_layout-1.1`` to ``shaper_layout-1.4`` (the drawn devices against the sizes, the route, an even unit count, DRC and LVS of both).
+   * - P12
+     - The documents read the bias cell's first 90% crossing as a start-up time, and never said that every column amplifier row has only CL on OUT.
+     - medium
+     - Both statements reworded in the results, README and datasheet generator.
+     - Test ``cli-3.1``.

@@ -104,6 +104,8 @@ proc ::mulcas::column_amp::datasheet::introduction {} {
         "M1 is an nfet_g5v0d10v5 in a p-well isolated by deep n-well, with its bulk on its source, so the body effect does not\
             move its threshold with the signal. RD and RS are chains of res_high_po_0p69 units, and their ratio sets the gain.\
             CL is a cap_mim_m3_1 from OUT to VSS that sets the noise bandwidth and the settling time.\
+            Every row is measured with nothing on OUT beyond CL. The CDS stage's input capacitance lengthens the settling time,\
+            and a few hundred femtofarads on OUT make the settling row fail at ff_rc_high, 85 \u00b0C.\
             The operating point is the one that the pixel source follower reaches at reset, when it closes the loop from OUT back to IN.\
             The noise row is referred to IN after CDS." \
         "" \
@@ -114,7 +116,7 @@ proc ::mulcas::column_amp::datasheet::introduction {} {
         "| VDD | supply | 3.3 V, also biases the deep n-well |" \
         "| VSS | ground | substrate, guard ring, RS and CL return |" \
         "| IN | input | column line from the pixel source follower |" \
-        "| OUT | output | to the correlated double sampling stage |" \
+        "| OUT | output | to the correlated double sampling stage, whose input capacitance adds to CL |" \
         ""]
 }
 

@@ -14,7 +14,7 @@ MULCAS sizes low-noise readout amplifiers for image sensors on SKY130 at 3.3 V. 
 | VDD | supply | 3.3 V, also biases the deep n-well |
 | VSS | ground | substrate, guard ring, RS and CL return |
 | IN | input | column line from the pixel source follower |
-| OUT | output | to the correlated double sampling stage |
+| OUT | output | to the correlated double sampling stage, whose input capacitance adds to CL |
 
 The same tool sizes a second block, the buffer-shaper charge pulse detector of thesis chapter 6, and writes its two cells, the block and the bias cell that an array shares, as schematics of kit devices. The block is drawn, and `signoff` judges it on its extracted netlist with the bias cell's schematic until the bias cell is drawn too (see The buffer-shaper). The figures of the signed-off column amplifier, with its pins and a picture of its layout, are in the datasheet, `doc/column_amp_datasheet.md`. `doc/column_amp_results.md` gives the margins of each row and the study of the supply rejection.
 
@@ -335,7 +335,7 @@ Every transistor line of both netlists carries AD, AS, PD and PS as the kit's ge
 
 ### Sign-off
 
-`signoff/buffer_shaper.toml` includes the locked limits and the project's own rows in `signoff/buffer_shaper.rows.toml`: the current at most 2 uA at every corner and at −40, 27 and 85 °C, the start-up within 20 us and I_ref within 2% between the two gmin values, both also at every corner and temperature, and C_in at most 5.4 fF at tt. The block `buffer_shaper` is drawn, and `signoff` checks its DRC, LVS, extraction and LEF and runs the benches on its extracted netlist with the bias cell's schematic. `shaper_bias` is not drawn yet, so `signoff` fails every row for want of its layout and holds the schematic to each row in an item of its own. Those items must pass, and the rows stand in `signoff/pending` until the bias cell is drawn, so the run ends `SIGNOFF OPEN`. The fault `rhp_unit_shorted` draws the block again with one RHP unit shorted by metal 1, which LVS cannot see, and `spec:highpass` must fail. `make SPEC=FILE` signs off any other buffer-shaper build with `-D build=NAME`, as for the column amplifier. `doc/buffer_shaper_results.md` gives every row at every point, with the ENC against thesis Table 6.3.
+`signoff/buffer_shaper.toml` includes the locked limits and the project's own rows in `signoff/buffer_shaper.rows.toml`: the current at most 2 uA at every corner and at −40, 27 and 85 °C, the core's first crossing of 90% of its settled current within 20 us of the start of a 10 us supply ramp and I_ref within 2% between the two gmin values, both also at every corner and temperature, and C_in at most 5.4 fF at tt. The block `buffer_shaper` is drawn, and `signoff` checks its DRC, LVS, extraction and LEF and runs the benches on its extracted netlist with the bias cell's schematic. `shaper_bias` is not drawn yet, so `signoff` fails every row for want of its layout and holds the schematic to each row in an item of its own. Those items must pass, and the rows stand in `signoff/pending` until the bias cell is drawn, so the run ends `SIGNOFF OPEN`. The fault `rhp_unit_shorted` draws the block again with one RHP unit shorted by metal 1, which LVS cannot see, and `spec:highpass` must fail. `make SPEC=FILE` signs off any other buffer-shaper build with `-D build=NAME`, as for the column amplifier. `doc/buffer_shaper_results.md` gives every row at every point, with the ENC against thesis Table 6.3.
 
 ## The code
 

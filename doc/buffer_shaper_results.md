@@ -46,7 +46,7 @@ The conversion gain at the band-pass peak is 17.47 uV per electron on the extrac
 
 The project's own rows hold at every point, the current on the extracted block and the start-up and gmin rows on the bias cell's schematic:
 
-| Corner | Temperature | Current (at most 2 uA) | Start-up (at most 20 us) | I_ref between the gmin values (at most 2%) |
+| Corner | Temperature | Current (at most 2 uA) | First 90% crossing (at most 20 us) | I_ref between the gmin values (at most 2%) |
 |---|---|---|---|---|
 | tt | −40 °C | 1.124 uA | 5.04 us | 0.015% |
 | tt | 27 °C | 1.439 uA | 4.89 us | 0.015% |
@@ -120,4 +120,4 @@ On the schematic, the pulse response of 0.5 us overshoots the baseline by 227 uV
 
 ## Bias cell
 
-The bias cell, which an array shares, draws 2.47 uA at tt, 27 °C, and from 1.96 uA (ss, −40 °C) to 2.94 uA (ff, 85 °C), apart from the block's 2 uA row (`bias_ua` of the shaper bench). Most of it is the 76 copies of I_ref that set NB. The NB filter sits at 16.0 kHz, a decade under the high-pass corner. The start-up leg brings the core to 90% of its current within 4.44 us (ff, 85 °C) to 5.08 us (ss, −40 °C) of the start of a 10 us supply ramp. Without MS4 and MS5 the core stays off after the ramp, and the bias bench stops on the start-up time it cannot find (test `shaper_bench-2.4`).
+The bias cell, which an array shares, draws 2.47 uA at tt, 27 °C, and from 1.96 uA (ss, −40 °C) to 2.94 uA (ff, 85 °C), apart from the block's 2 uA row (`bias_ua` of the shaper bench). Most of it is the 76 copies of I_ref that set NB. The NB filter sits at 16.0 kHz, a decade under the high-pass corner. The start-up leg first brings the core to 90% of its current within 4.56 us (ff, 85 °C) to 5.24 us (ss, −40 °C) of the start of a 10 us supply ramp. The core then overshoots to more than twice its settled current and settles later, so this first crossing is not a settling time. Without MS4 and MS5 the core stays off after the ramp, and the bias bench stops because it finds no crossing of 90% (test `shaper_bench-2.4`).
