@@ -4,11 +4,11 @@
 
 The figures and pictures come from `signoff run signoff/column_amp.toml`, whose verdict was PASS. It ran on the committed schematic `cells/column_amp.spice` with SHA-256 `514b78b4df84d089e99c7a86c6b86e72cfe940e3405d12f54163746d8ccf2a88`.
 
-The views were made from commit `02fd3361ba5dd055449a723ffffac86909f184ab`.
+The views were made from commit `66a2a63d4eecdfe6e50a7d97c461143b945acc28`.
 
 The column amplifier is an open-loop degenerate common-source stage for the column-level readout of an image sensor. You place one at the foot of every pixel column, where it takes the column line on IN and drives the correlated double sampling (CDS) stage from OUT. It is built on SKY130 and runs from 3.3 V.
 
-M1 is an nfet_g5v0d10v5 in a p-well isolated by deep n-well, with its bulk on its source, so the body effect does not move its threshold with the signal. RD and RS are chains of res_high_po_0p69 units, and their ratio sets the gain. CL is a cap_mim_m3_1 from OUT to VSS that sets the noise bandwidth and the settling time. The operating point is the one that the pixel source follower reaches at reset, when it closes the loop from OUT back to IN. The noise row is referred to IN after CDS.
+M1 is an nfet_g5v0d10v5 in a p-well isolated by deep n-well, with its bulk on its source, so the body effect does not move its threshold with the signal. RD and RS are chains of res_high_po_0p69 units, and their ratio sets the gain. CL is a cap_mim_m3_1 from OUT to VSS that sets the noise bandwidth and the settling time. Every row is measured with nothing on OUT beyond CL. The CDS stage's input capacitance lengthens the settling time, and a few hundred femtofarads on OUT make the settling row fail at ff_rc_high, 85 °C. The operating point is the one that the pixel source follower reaches at reset, when it closes the loop from OUT back to IN. The noise row is referred to IN after CDS.
 
 ## Ports
 
@@ -17,7 +17,7 @@ M1 is an nfet_g5v0d10v5 in a p-well isolated by deep n-well, with its bulk on it
 | VDD | supply | 3.3 V, also biases the deep n-well |
 | VSS | ground | substrate, guard ring, RS and CL return |
 | IN | input | column line from the pixel source follower |
-| OUT | output | to the correlated double sampling stage |
+| OUT | output | to the correlated double sampling stage, whose input capacitance adds to CL |
 
 ## Pins
 
