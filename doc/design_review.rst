@@ -175,7 +175,7 @@ Figures quoted below come from ``bash .ci/run`` on a clean clone of commit 80b74
      - MR sits inside the row's ring beside MSF, with its drain stripe level with MSF's gate contact, in an n-well that an n+ tap beyond its source ties, so IN is 2.54 um of straight metal 1. The gap between MSF's diffusion and MR's n-well (1.2 um) is the least that keeps the two hvi regions 0.7 um apart.
      - The CI run of commit 60990a0: C_in 5.344 fF extracted. Tests ``shaper_layout-1.1`` to ``shaper_layout-1.4`` (the drawn devices against the sizes, the route, an even unit count, DRC and LVS of both).
    * - P12
-     - The documents read the bias cell's first 90% crossing as a start-up time, and never said that every column amplifier row has only CL on OUT.
+     - Documents called the bias cell's first 90% crossing a start-up time, and omitted that column amplifier rows carry only CL on OUT.
      - medium
-     - Both statements reworded in the results, README and datasheet generator.
-     - Test ``cli-3.1``.
+     - Both reworded in results, README and datasheet generator.
+     - ``cli-3.1`` covers the datasheet, no test the rest.

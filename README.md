@@ -335,7 +335,7 @@ Every transistor line of both netlists carries AD, AS, PD and PS as the kit's ge
 
 ### Sign-off
 
-`signoff/buffer_shaper.toml` includes the locked limits and the project's own rows in `signoff/buffer_shaper.rows.toml`: the current at most 2 uA at every corner and at −40, 27 and 85 °C, the core's first crossing of 90% of its settled current within 20 us of the start of a 10 us supply ramp and I_ref within 2% between the two gmin values, both also at every corner and temperature, and C_in at most 5.4 fF at tt. The block `buffer_shaper` is drawn, and `signoff` checks its DRC, LVS, extraction and LEF and runs the benches on its extracted netlist with the bias cell's schematic. `shaper_bias` is not drawn yet, so `signoff` fails every row for want of its layout and holds the schematic to each row in an item of its own. Those items must pass, and the rows stand in `signoff/pending` until the bias cell is drawn, so the run ends `SIGNOFF OPEN`. The fault `rhp_unit_shorted` draws the block again with one RHP unit shorted by metal 1, which LVS cannot see, and `spec:highpass` must fail. `make SPEC=FILE` signs off any other buffer-shaper build with `-D build=NAME`, as for the column amplifier. `doc/buffer_shaper_results.md` gives every row at every point, with the ENC against thesis Table 6.3.
+`signoff/buffer_shaper.toml` includes the locked limits and the project's own rows in `signoff/buffer_shaper.rows.toml`: the current at most 2 uA at every corner and at −40, 27 and 85 °C, the core's first crossing of 90% of its settled current within 20 us of the bias bench's supply ramp and I_ref within 2% between the two gmin values, both also at every corner and temperature, and C_in at most 5.4 fF at tt. The block `buffer_shaper` is drawn, and `signoff` checks its DRC, LVS, extraction and LEF and runs the benches on its extracted netlist with the bias cell's schematic. `shaper_bias` is not drawn yet, so `signoff` fails every row for want of its layout and holds the schematic to each row in an item of its own. Those items must pass, and the rows stand in `signoff/pending` until the bias cell is drawn, so the run ends `SIGNOFF OPEN`. The fault `rhp_unit_shorted` draws the block again with one RHP unit shorted by metal 1, which LVS cannot see, and `spec:highpass` must fail. `make SPEC=FILE` signs off any other buffer-shaper build with `-D build=NAME`, as for the column amplifier. `doc/buffer_shaper_results.md` gives every row at every point, with the ENC against thesis Table 6.3.
 
 ## The code
 
